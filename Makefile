@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
+GDS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).gds)
+SOURCES := $(wildcard genmatch/*.py)
+
+.PHONY: all cells test pytest signoff views clean
+
+all:
+	@start=$$(date +%s); $(MAKE) --no-print-directory cells; \
+	echo "make: built $(words $(CELLS)) cells in $$(( $$(date +%s) - start )) s"
+
+cells: $(GDS)
+
+define cell_rule
+build/cells/$(1)/$(1).gds: cells/$(1).yaml $(SOURCES)
+	$(PYTHON) -m genmatch build $$< build/cells/$(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+# COMMITTED VIEWS
+views: cells
+	@for cell in $(CELLS); do \
+	  cp build/cells/$$cell/$$cell.spice build/cells/$$cell/$$cell.lef views/; done
+
+test: cells
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build spec

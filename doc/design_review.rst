@@ -1,0 +1,197 @@
+Design review
+=============
+
+The plan of the discriminator and of the library was reviewed against its
+requirements. The tables below record each finding, the fix made in the plan
+and the test or run that covers it. No limit was eased to close a finding.
+
+The project has only started on its first cell, the NMOS ABBA pair
+``pair_n_abba`` with a simple trunk wiring, its ``pair_abba`` bench and the
+request validation. A finding is open while the part that carries it is not
+built, and the status column names that part by its entry on the pending list.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - DR-1
+     - The first stage gains (8 and 12.5) reached exactly 40 dB before any
+       loss. With FILT coupled to the gate at 0.82 and the gain lost at
+       ss_hot, a0_db came to about 38 dB at tt and 34 dB at ss_hot.
+     - High
+     - Stage 1 has current-source loads with the common-mode feedback on
+       their gates. The budget is 48 dB from FILT at tt and 43 dB at ss_hot,
+       and the poles and delay were worked out again (the plan, section
+       Budgets).
+     - The gain row at three corners on the extracted netlist, and a
+       schematic gain run at each corner before layout.
+     - Open. The gain bench (``discriminator:spec:gain``) and the stage 1
+       schematic are not built, and neither run exists yet.
+   * - DR-2
+     - A common-mode loop acting on the tail pulls a doubled tail back to the
+       loads' current (90.45 against 90.56 uA in simulation). The current row
+       could then not fail, and the tail fault entry would break sign-off.
+     - High
+     - The tail is a fixed mirror output and the common-mode feedback drives
+       the PMOS load gates. A doubled tail then adds about 60 uA to the
+       120 uA budget and crosses the 150 uA limit (the plan, section Circuit).
+     - The tail_doubled fault entry, which must fail spec:current.
+     - Open. The current bench (``discriminator:spec:current``) and the fault
+       (``genmatch:fault:tail_doubled``) are still missing.
+   * - DR-3
+     - Mirroring ``D A B B A D`` about its axis maps each A unit onto another
+       A unit. A twin found that way lands on INP's own gates, and the router
+       either shorts INN to INP or repeats the same geometry until the rip-up
+       bound runs out.
+     - High
+     - The twin map comes from the A and B exchange of the pattern, twin
+       trunks run on adjacent tracks, and the match is judged by extracted
+       capacitance within 2 % (the plan, section Router).
+     - Router tests on ABBA and 2-D pairs, LVS of pair_n_abba and pair_p_2d,
+       and the capacitance match printed by the pair benches.
+     - Partly covered. The trunk wiring of pair_n_abba takes its twin map
+       from ``genmatch.placement.twin_partners`` and puts twin nets on
+       adjacent trunks. The router (``genmatch:router``) and its tests, the
+       LVS of both pairs and the capacitance match are still open.
+   * - DR-4
+     - GatPoly over Activ is empty for cap_cmim, which has no GatPoly, and for
+       rppd, which has no Activ. The centroid check would then divide zero by
+       zero or pass without judging anything.
+     - Medium
+     - The defining area depends on the device type (gate over Activ, MIM,
+       or the PolyRes body), and a group with no area fails (the plan, section
+       Own checks).
+     - Check tests on caps_1248 and res_pair, and a case with an empty group
+       that must fail.
+     - Open. The centroid check (``genmatch:check:centroid``) and the
+       caps_1248 and res_pair cells are not built.
+   * - DR-5
+     - The test pulse with its linear edge, through 160 fF, 4 kOhm and 40 fF,
+       peaks at 7.06 mV (5.7 mV at ff_cold), under the 9 mV amplitude row.
+       Even the paper's filter gives only about 7.8 mV with the same pulse.
+     - Medium (stretch row)
+     - The pulse shape is stated and the filter is sized at the fast corner,
+       with tau near 1.35 ns at a ratio of 0.8 or a ratio near 0.9. The study
+       reports the pulse width and the load on the CSA (the plan, section
+       Filter).
+     - The filter study, with its hand value held to an ``.ac`` run, and the
+       amplitude row at three corners.
+     - Open. The filter study (``genmatch:study:filter``) and the filter
+       bench (``discriminator:spec:cutoff``) are still missing.
+   * - DR-6
+     - The stage 1 gates float on C_az in the subtraction phase. The DC point
+       settles them at 0.31 V instead of the stored 0.5 V with the tail in
+       triode (61 against 109 uA), which is a state the circuit never reaches.
+     - Medium
+     - The gain and noise benches find the stored voltages in the storage
+       phase, hold each input there through a 1 TOhm bench resistor, and fail
+       if the held point is more than 5 mV off (the plan, section Benches).
+     - Both benches print the held point, and the gain is compared once with
+       a transient step measurement.
+     - Open. The gain and noise benches (``discriminator:spec:gain``,
+       ``discriminator:spec:noise``) are not built.
+   * - DR-7
+     - The first inverter's shorting switch is off at Vgs = 0 with 0.5 V
+       across it. A transmission gate there leaks up to 3 nA at 125 C (ff)
+       and moves the stored point by about 3 mV at the input within 90 us.
+     - Medium
+     - The switch is NMOS only, and the chain polarity keeps the inverter
+       input below its switching point between pulses. The simulated shift
+       falls to 6 to 68 mV at stage 2's output, under 0.7 mV at the input.
+     - The droop row at ss_hot, the storage capacitor study for this node,
+       and a crossing run at fast and hot.
+     - Open. The output stage, the offset bench
+       (``discriminator:spec:offset``) and both studies
+       (``genmatch:study:storage_capacitor``, ``genmatch:study:crossings``)
+       are still missing.
+   * - DR-8
+     - The first storage formula left the switches out. Minimum switches give
+       tau near 7 ns at ss_hot, and 25 % of a step is still missing after
+       10 ns against a 1 % row.
+     - Medium
+     - tau = C (1/gm + R_in) (1 + R_fb / R_out), with an input transmission
+       gate of about 8 um NMOS and 16 um PMOS and a feedback NMOS of 12 um or
+       more (the plan, section Circuit).
+     - The storage row at three corners, and the storage capacitor study
+       with a hand value of tau against simulation.
+     - Open. The storage bench (``discriminator:spec:storage``) and the
+       storage capacitor study are not built.
+   * - DR-9
+     - The CI budget had no fault runs in it. Three rebuilds and 160 more
+       offset runs take it to about 62 minutes on 2 cores, and one 91 us
+       schematic run already took 8.9 s.
+     - Medium
+     - The offset bench lets the step grow during the hold, one extracted run
+       must take at most 5 s before the budget is trusted, and the budget was
+       counted again at 42 minutes (the plan, section Time budget of CI).
+     - The CI run prints the time of each stage, and the first landing of the
+       discriminator records the time of one extracted offset run.
+     - Open. There is no extracted discriminator to time, and the offset bench
+       and the fault runs (``discriminator:faults``) are still missing.
+   * - DR-10
+     - With VTH at VCM the first inverter rests at its switching point after
+       storage. Two inverters then draw about 45 uA at ff_cold and the block
+       reaches about 163 uA.
+     - Medium
+     - The current bench puts VTH 4 mV above VCM, as in operation (the plan,
+       section Benches).
+     - The current row at three corners, with the supply current at
+       VTH = VCM printed as an unbound figure.
+     - Open. The current bench (``discriminator:spec:current``) is not built.
+
+The same review corrected the sum of the supply current items, which now comes
+to 120 uA. The threshold storage arithmetic, the pattern centroids, the pair
+headroom at 1.08 V, the gate leakage, the current-density values, the cut-off
+at ff_cold, the noise and the area were checked and needed no change.
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the plan, not by simulation. None of them is
+built yet, so none was simulated here. Each rule is written into the reason of
+the pending row of the part that carries it, because the pending list may only
+narrow the rows of the locked list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 34 16
+
+   * - Pending row
+     - Failing case
+     - Rule for the discriminator
+     - Status
+   * - ``discriminator:spec:blanking``
+     - After storage the inverter chain can rest at the wrong rail until the
+       preamplifier settles, and the output gate opens as soon as AZ falls.
+       OUT can then show a false detection that the blanking row misses,
+       because it counts OUT edges only while AZ is high.
+     - OUT is released by a delayed AZ, after the input switches and the
+       preamplifier have settled. The storage bench also counts OUT edges in
+       a window after AZ falls, over the mismatch samples, with FILT driven
+       only through its filter.
+     - Not built yet.
+   * - ``genmatch:check:centroid``
+     - The centroid check trusts the device property of each unit instance.
+       A unit map that swaps the wiring of two units keeps those properties
+       and passes the centroid check, LVS and the offset row.
+     - The check names each unit's device from the nets traced to its gate,
+       source and drain in the GDS, not from the instance property. A case
+       with the wiring of two units swapped must fail it.
+     - Not built yet. The centroid check arrives with the common-centroid
+       work.
+   * - ``discriminator:spec:offset``
+     - The offset bench leaves VTH free. At VTH = VCM the first inverter sits
+       at its switching point and its shorting switch has almost no voltage
+       across it, so a leaky switch would pass.
+     - The offset bench puts VTH at least 4 mV above VCM, as the current bench
+       does, and FILT returns to VCM for the whole hold.
+     - Not built yet.

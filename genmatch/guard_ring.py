@@ -1,0 +1,77 @@
+import klayout.db as db
+
+from genmatch import tech
+
+RING_WIDTH = 360          # Activ and Metal1 width of a ring side
+CONT_ENCLOSURE = 100      # Activ and Metal1 around each ring contact
+CONT_PITCH = 360          # Cnt.a plus 0.2 um, the array spacing of Cnt.b1
+IMPLANT_MARGIN = 100      # pSD or nSD beyond the ring Activ on both sides
+WELL_MARGIN = 400         # NWell beyond an ntap ring
+
+
+class RingError(ValueError):
+    pass
+
+
+def ring_region(inner):
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    return db.Region(outer) - db.Region(inner)
+
+
+def side_contacts(start, stop, fixed, vertical):
+    """Contact boxes centred along one side from start to stop (database units)."""
+    length = stop - start - 2 * CONT_ENCLOSURE
+    if length < tech.CONT_SIZE:
+        return []
+    count = (length - tech.CONT_SIZE) // CONT_PITCH + 1
+    used = (count - 1) * CONT_PITCH + tech.CONT_SIZE
+    first = start + CONT_ENCLOSURE + (length - used) // 2
+    first -= first % tech.GRID
+    half = tech.CONT_SIZE // 2
+    boxes = []
+    for k in range(count):
+        a = first + k * CONT_PITCH
+        if vertical:
+            boxes.append(db.Box(fixed - half, a, fixed + half, a + tech.CONT_SIZE))
+        else:
+            boxes.append(db.Box(a, fixed - half, a + tech.CONT_SIZE, fixed + half))
+    return boxes
+
+
+def ring_contacts(inner):
+    """Contacts along all four sides; corners belong to the top and bottom sides."""
+    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+    mid = RING_WIDTH // 2
+    bottom = inner.bottom - mid
+    top = inner.top + mid
+    left = inner.left - mid
+    right = inner.right + mid
+    boxes = side_contacts(outer.left, outer.right, bottom, False)
+    boxes += side_contacts(outer.left, outer.right, top, False)
+    boxes += side_contacts(inner.bottom, inner.top, left, True)
+    boxes += side_contacts(inner.bottom, inner.top, right, True)
+    return boxes
+
+
+def draw_ring(layout, cell, inner, kind):
+    """A closed tap ring whose hole is `inner`; returns the ring's Metal1 region."""
+    if kind not in ("ptap", "ntap"):
+        raise RingError(f"guard_ring: unknown ring kind {kind}")
+    if inner.width() % tech.GRID or inner.height() % tech.GRID:
+        raise RingError("guard_ring: the hole is off the kit grid")
+    ring = ring_region(inner)
+
+    def put(layer, region):
+        cell.shapes(layout.layer(*layer)).insert(region)
+
+    put(tech.ACTIV, ring)
+    put(tech.METAL1, ring)
+    implant = ring.sized(IMPLANT_MARGIN)
+    put(tech.PSD if kind == "ptap" else tech.NSD, implant)
+    if kind == "ntap":
+        put(tech.NWELL, db.Region(inner.enlarged(RING_WIDTH + WELL_MARGIN, RING_WIDTH + WELL_MARGIN)))
+    contacts = db.Region()
+    for box in ring_contacts(inner):
+        contacts.insert(box)
+    put(tech.CONT, contacts)
+    return ring

@@ -1,0 +1,104 @@
+import json
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from genmatch import tech
+
+JOB_SCRIPT = Path(__file__).with_name("pcell_job.py")
+MOS_PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+class LeafError(RuntimeError):
+    pass
+
+
+def um(value):
+    """A length as the kit PCells want it, such as '2.5u'."""
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+@dataclass(frozen=True)
+class Leaf:
+    name: str
+    pcell: str
+    params: dict
+
+
+def leaves_for(request):
+    """The distinct leaves of a request; every unit of one request is the same device."""
+    if request.device in MOS_PCELLS:
+        params = {"w": um(request.w), "l": um(request.l), "ng": str(request.fingers)}
+        tag = f"w{request.w:g}_l{request.l:g}_ng{request.fingers}".replace(".", "p")
+        return [Leaf(f"{request.name}_{MOS_PCELLS[request.device]}_{tag}",
+                     MOS_PCELLS[request.device], params)]
+    raise LeafError(f"device: {request.device} leaves are not built yet")
+
+
+def klayout_command():
+    exe = shutil.which("klayout")
+    if exe is None:
+        raise LeafError("klayout is not on PATH")
+    return exe
+
+
+def build_leaves(request, folder):
+    """Run one `klayout -zz -r` process for every leaf of `request`; returns the GDS path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    leaves = leaves_for(request)
+    job = folder / "leaves.json"
+    out = folder / "leaves.gds"
+    job.write_text(json.dumps({"leaves": [leaf.__dict__ for leaf in leaves]}, indent=1) + "\n")
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise LeafError("PDK_ROOT is not set")
+    env = dict(os.environ)
+    env["KLAYOUT_PATH"] = str(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout")
+    env.setdefault("HOME", str(folder))
+    command = [klayout_command(), "-zz", "-rd", f"job={job}", "-rd", f"out={out}",
+               "-r", str(JOB_SCRIPT)]
+    result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
+    (folder / "leaves.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not out.exists():
+        raise LeafError(f"klayout leaf job failed ({result.returncode}): "
+                        f"{(result.stdout + result.stderr).strip()[-600:]}")
+    return out, leaves
+
+
+# MOS LEAF GEOMETRY
+
+@dataclass
+class MosLeaf:
+    activ: db.Box
+    gates: list          # GatPoly boxes over the channel, left to right
+    strips: list         # Metal1 diffusion strips, left to right
+    height: int          # finger width in database units
+
+    def terminal_of_strip(self, index):
+        return "s" if index % 2 == 0 else "d"
+
+
+def read_mos_leaf(layout, cell):
+    def boxes(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return []
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        return sorted((poly.bbox() for poly in region.each()), key=lambda b: (b.left, b.bottom))
+
+    activ = boxes(tech.ACTIV)
+    if len(activ) != 1:
+        raise LeafError(f"{cell.name}: expected one Activ region, found {len(activ)}")
+    activ = activ[0]
+    gates = [b for b in boxes(tech.GATPOLY) if b.bottom < activ.bottom and b.top > activ.top]
+    strips = [b for b in boxes(tech.METAL1) if b.bottom >= activ.bottom and b.top <= activ.top]
+    if not gates or len(strips) != len(gates) + 1:
+        raise LeafError(f"{cell.name}: {len(gates)} gates and {len(strips)} Metal1 strips")
+    return MosLeaf(activ, gates, strips, activ.height())

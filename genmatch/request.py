@@ -1,0 +1,366 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from genmatch.placement import DUMMY, PatternError, require_common_centroid, with_dummies
+
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+GRID = 0.005             # um
+TOLERANCE = 1e-9         # um
+
+TERMINALS = {
+    "sg13_lv_nmos": ("d", "g", "s"),
+    "sg13_lv_pmos": ("d", "g", "s"),
+    "cap_cmim": ("p", "n"),          # p is the top plate
+    "rppd": ("p", "n"),
+}
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+GUARD_RINGS = ("ptap", "ntap", "none")
+FORBIDDEN_RING = {"sg13_lv_nmos": "ntap", "sg13_lv_pmos": "ptap"}
+
+# KIT MINIMUMS
+MIN_FINGER_WIDTH = 0.15
+MIN_LENGTH = {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "cap_cmim": 1.14, "rppd": 0.5}
+MIN_WIDTH = {"cap_cmim": 1.14, "rppd": 0.5}
+CONTACT_FINGER = 0.3     # narrower fingers need a 10 nm multiple
+CONTACT_STEP = 0.01
+
+KEYS = ("name", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio",
+        "dummies", "guard_ring", "bulk", "twins", "currents")
+REQUIRED = ("name", "device", "w", "l", "devices", "guard_ring")
+ARRANGEMENTS = ("pattern", "rows", "ratio")
+
+
+class RequestError(Exception):
+    def __init__(self, field, message):
+        super().__init__(f"{field}: {message}")
+        self.field = field
+        self.message = message
+
+
+@dataclass(frozen=True)
+class CellRequest:
+    name: str
+    device: str
+    w: float                 # um, one unit
+    l: float                 # um
+    fingers: int
+    devices: dict            # letter -> terminal -> net
+    rows: list | None        # pattern rows without dummies
+    ratio: dict | None
+    dummies: int
+    guard_ring: str
+    bulk: str | None
+    twins: list              # pairs of nets
+    currents: dict           # net -> A
+
+    def terminal_order(self):
+        return TERMINALS[self.device]
+
+    def nets(self):
+        order = []
+        for terminals in self.devices.values():
+            for terminal in self.terminal_order():
+                if terminals[terminal] not in order:
+                    order.append(terminals[terminal])
+        if self.bulk is not None and self.bulk not in order:
+            order.append(self.bulk)
+        return order
+
+
+# LOADING
+
+class RequestLoader(yaml.SafeLoader):
+    pass
+
+
+# YAML 1.1 reads 60e-6 as a string because it wants a dot in a float, so exponent
+# forms without one are added here to keep currents written that way numeric.
+RequestLoader.add_implicit_resolver(
+    "tag:yaml.org,2002:float",
+    re.compile(r"^[-+]?[0-9][0-9_]*(?:\.[0-9_]*)?[eE][-+]?[0-9]+$"),
+    list("-+0123456789"))
+
+
+def load_request(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise RequestError("file", f"no such file: {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise RequestError("file", f"cannot read {path}: {error}") from None
+
+    try:
+        data = yaml.load(text, Loader=RequestLoader)
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        where = f" at line {mark.line + 1}" if mark is not None else ""
+        problem = getattr(error, "problem", None) or str(error)
+        raise RequestError("file", f"garbled YAML in {path}{where}: {problem}") from None
+    return parse_request(data)
+
+
+# VALUE CHECKS
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def is_integer(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def on_step(value, step):
+    return abs(value - round(value / step) * step) <= TOLERANCE
+
+
+def identifier(field, value, what="name"):
+    if isinstance(value, bool):
+        raise RequestError(field, f"{what} reads as the boolean {value}; quote it in YAML")
+    if not isinstance(value, str) or not IDENTIFIER.fullmatch(value):
+        raise RequestError(field, f"{what} must be an identifier, got {value!r}")
+    return value
+
+
+def length(field, value):
+    if not is_number(value) or not math.isfinite(value):
+        raise RequestError(field, f"must be a number in um, got {value!r}")
+    if value <= 0:
+        raise RequestError(field, f"must be positive, got {value}")
+    if not on_step(value, GRID):
+        raise RequestError(field, f"{value} um is off the {GRID} um grid")
+    return float(value)
+
+
+# FIELDS
+
+def check_keys(data):
+    for key in data:
+        if key not in KEYS:
+            raise RequestError(str(key), "unknown key")
+    for key in REQUIRED:
+        if key not in data:
+            raise RequestError(key, "required field is missing")
+    given = [key for key in ARRANGEMENTS if key in data]
+    if len(given) != 1:
+        found = ", ".join(given) if given else "none"
+        raise RequestError("pattern", f"exactly one of pattern, rows or ratio is required, found {found}")
+    return given[0]
+
+
+def check_device(data):
+    device = data["device"]
+    if not isinstance(device, str) or device not in TERMINALS:
+        raise RequestError("device", f"unknown device {device!r}, expected one of {', '.join(TERMINALS)}")
+    return device
+
+
+def check_fingers(data, device):
+    fingers = data.get("fingers", 1)
+    if not is_integer(fingers) or fingers < 1:
+        raise RequestError("fingers", f"must be an integer of at least 1, got {fingers!r}")
+    if device not in MOS and fingers != 1:
+        raise RequestError("fingers", f"{device} has no fingers, got {fingers}")
+    return fingers
+
+
+def check_width(data, device, fingers):
+    w = length("w", data["w"])
+    if device in MOS:
+        finger = w / fingers
+        if not on_step(finger, GRID):
+            raise RequestError("w", f"{w} um over {fingers} fingers gives {finger:.6g} um, off the {GRID} um grid")
+        if finger < MIN_FINGER_WIDTH - TOLERANCE:
+            raise RequestError("w", f"{finger:.6g} um per finger is below the kit minimum of {MIN_FINGER_WIDTH} um")
+        # The PCell draws such a finger without contacts.
+        if finger < CONTACT_FINGER - TOLERANCE and not on_step(finger, CONTACT_STEP):
+            raise RequestError("w", f"{finger:.6g} um per finger is under {CONTACT_FINGER} um "
+                                    f"and not a multiple of {CONTACT_STEP} um, so it gets no contacts")
+    elif w < MIN_WIDTH[device] - TOLERANCE:
+        raise RequestError("w", f"{w} um is below the kit minimum of {MIN_WIDTH[device]} um for {device}")
+    return w
+
+
+def check_length(data, device):
+    l = length("l", data["l"])
+    if l < MIN_LENGTH[device] - TOLERANCE:
+        raise RequestError("l", f"{l} um is below the kit minimum of {MIN_LENGTH[device]} um for {device}")
+    return l
+
+
+def check_devices(data, device):
+    entries = data["devices"]
+    if not isinstance(entries, dict) or not entries:
+        raise RequestError("devices", "must be a mapping of at least one device")
+    terminals = TERMINALS[device]
+
+    devices = {}
+    for letter in sorted(entries, key=str):
+        field = f"devices.{letter}"
+        if not (isinstance(letter, str) and len(letter) == 1 and "A" <= letter <= "Z"):
+            raise RequestError(field, "device names are single capital letters")
+        if letter == DUMMY:
+            raise RequestError(field, f"{DUMMY} is reserved for dummies")
+        entry = entries[letter]
+        if not isinstance(entry, dict):
+            raise RequestError(field, f"must map the terminals {', '.join(terminals)} to nets")
+        for terminal in entry:
+            if terminal not in terminals:
+                raise RequestError(f"{field}.{terminal}", f"{device} has no terminal {terminal!r}")
+        for terminal in terminals:
+            if terminal not in entry:
+                raise RequestError(f"{field}.{terminal}", "terminal is not connected")
+            identifier(f"{field}.{terminal}", entry[terminal], "net")
+        devices[letter] = {terminal: entry[terminal] for terminal in terminals}
+    return devices
+
+
+def check_letters(field, used, devices):
+    for letter in used:
+        if letter not in devices:
+            raise RequestError(field, f"letter {letter!r} is not a device")
+    for letter in devices:
+        if letter not in used:
+            raise RequestError(field, f"device {letter} is not placed")
+
+
+def check_dummies(data):
+    dummies = data.get("dummies", 1)
+    if not is_integer(dummies) or dummies < 0:
+        raise RequestError("dummies", f"must be an integer of at least 0, got {dummies!r}")
+    return dummies
+
+
+def check_rows(data, arrangement, devices, dummies):
+    if arrangement == "pattern":
+        pattern = data["pattern"]
+        if not isinstance(pattern, str) or not pattern:
+            raise RequestError("pattern", f"must be a string of device letters, got {pattern!r}")
+        rows = [pattern]
+    else:
+        rows = data["rows"]
+        if not isinstance(rows, list) or not rows:
+            raise RequestError("rows", "must be a list of strings of device letters")
+        for index, row in enumerate(rows):
+            if not isinstance(row, str) or not row:
+                raise RequestError("rows", f"row {index} must be a string of device letters, got {row!r}")
+        if len({len(row) for row in rows}) != 1:
+            raise RequestError("rows", "rows must be of equal length")
+        rows = list(rows)
+
+    check_letters(arrangement, {c: None for row in rows for c in row}, devices)
+    try:
+        require_common_centroid(with_dummies(rows, dummies))
+    except PatternError as error:
+        raise RequestError(arrangement, str(error)) from None
+    return rows
+
+
+def check_ratio(data, devices):
+    ratio = data["ratio"]
+    if not isinstance(ratio, dict) or not ratio:
+        raise RequestError("ratio", "must map device letters to unit counts")
+    for letter, count in ratio.items():
+        if not is_integer(count) or count < 1:
+            raise RequestError(f"ratio.{letter}", f"must be a positive integer, got {count!r}")
+    check_letters("ratio", ratio, devices)
+    return dict(ratio)
+
+
+def check_guard_ring(data, device):
+    ring = data["guard_ring"]
+    if ring not in GUARD_RINGS:
+        raise RequestError("guard_ring", f"must be one of {', '.join(GUARD_RINGS)}, got {ring!r}")
+    if FORBIDDEN_RING.get(device) == ring:
+        raise RequestError("guard_ring", f"{ring} does not suit {device}")
+    return ring
+
+
+def check_bulk(data, device, ring):
+    bulk = data.get("bulk")
+    if bulk is None:
+        if device in MOS:
+            raise RequestError("bulk", f"is required for {device}")
+        if ring != "none":
+            raise RequestError("bulk", f"is required with a {ring} guard ring")
+        return None
+    return identifier("bulk", bulk, "net")
+
+
+def check_twins(data, used):
+    twins = data.get("twins", [])
+    if not isinstance(twins, list):
+        raise RequestError("twins", "must be a list of net pairs")
+
+    pairs = []
+    paired = set()
+    for index, pair in enumerate(twins):
+        field = f"twins.{index}"
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise RequestError(field, f"must be a pair of nets, got {pair!r}")
+        for net in pair:
+            identifier(field, net, "net")
+            if net not in used:
+                raise RequestError(field, f"net {net} is on no terminal")
+            if net in paired:
+                raise RequestError(field, f"net {net} is already in a pair")
+        if pair[0] == pair[1]:
+            raise RequestError(field, f"net {pair[0]} cannot be its own twin")
+        paired.update(pair)
+        pairs.append((pair[0], pair[1]))
+    return pairs
+
+
+def check_currents(data, used, bulk):
+    currents = data.get("currents", {})
+    if not isinstance(currents, dict):
+        raise RequestError("currents", "must map nets to currents in A")
+
+    checked = {}
+    for net, current in currents.items():
+        field = f"currents.{net}"
+        identifier(field, net, "net")
+        if net not in used and net != bulk:
+            raise RequestError(field, "net is on no terminal")
+        if not is_number(current) or not math.isfinite(current) or current < 0:
+            raise RequestError(field, f"must be a current of at least 0 A, got {current!r}")
+        checked[net] = float(current)
+    return checked
+
+
+# REQUEST
+
+def parse_request(data):
+    if data is None:
+        raise RequestError("file", "the request is empty")
+    if not isinstance(data, dict):
+        raise RequestError("file", f"the top level must be a mapping, got {type(data).__name__}")
+
+    arrangement = check_keys(data)
+    name = identifier("name", data["name"])
+    device = check_device(data)
+    fingers = check_fingers(data, device)
+    w = check_width(data, device, fingers)
+    l = check_length(data, device)
+    devices = check_devices(data, device)
+    dummies = check_dummies(data)
+
+    rows = ratio = None
+    if arrangement == "ratio":
+        ratio = check_ratio(data, devices)
+    else:
+        rows = check_rows(data, arrangement, devices, dummies)
+
+    guard_ring = check_guard_ring(data, device)
+    bulk = check_bulk(data, device, guard_ring)
+    used = {net for terminals in devices.values() for net in terminals.values()}
+    twins = check_twins(data, used)
+    currents = check_currents(data, used, bulk)
+
+    return CellRequest(name=name, device=device, w=w, l=l, fingers=fingers, devices=devices,
+                       rows=rows, ratio=ratio, dummies=dummies, guard_ring=guard_ring, bulk=bulk,
+                       twins=twins, currents=currents)

@@ -1,0 +1,88 @@
+import math
+
+DBU = 0.001           # um per database unit
+GRID = 5              # kit grid in database units (SG13G2 Layout Rules, section 3)
+
+# LAYERS (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+NWELL = (31, 0)
+MIM = (36, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
+POLYRES = (128, 0)
+
+PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT),
+              METAL2: (METAL2_PIN, METAL2_TEXT),
+              METAL3: (METAL3_PIN, METAL3_TEXT)}
+
+# RULES (database units), SG13G2 Layout Rules, section 5
+ACT_SPACE = 210                    # Act.b
+GAT_SPACE = 180                    # Gat.b
+GAT_TO_ACTIV = 70                  # Gat.d
+CONT_SIZE = 160                    # Cnt.a
+CONT_SPACE = 180                   # Cnt.b
+CONT_ACTIV_ENC = 70                # Cnt.c
+CONT_POLY_ENC = 70                 # Cnt.d
+CONT_POLY_TO_ACTIV = 140           # Cnt.e
+M1_WIDTH = 160                     # M1.a
+M1_SPACE = 180                     # M1.b
+M1_ENDCAP = 50                     # M1.c1
+MN_WIDTH = 200                     # Mn.a
+MN_SPACE = 210                     # Mn.b
+VIA_SIZE = 190                     # V1.a, Vn.a
+VIA_SPACE = 220                    # V1.b, Vn.b
+VIA_M1_ENC = 10                    # V1.c
+VIA_MN_ENC = 5                     # Mn.c
+VIA_ENDCAP = 50                    # V1.c1, Mn.c1
+PSD_TAP_ENC = 30                   # pSD.c1
+PSD_TO_NGATE = 300                 # pSD.j
+PSD_TO_NACTIV = 180                # pSD.d
+
+# CURRENT DENSITY, SG13G2 Process Specification, section 2.15 (105 C)
+# (maximum current for a line up to the narrow width, narrow width, current per um above it)
+LINE_CURRENT = {
+    "Metal1": (0.36e-3, 0.36, 1.0e-3),
+    "Metal2": (0.6e-3, 0.30, 2.0e-3),
+    "Metal3": (0.6e-3, 0.30, 2.0e-3),
+}
+MIN_WIDTH_UM = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
+CUT_CURRENT = {"Cont": 0.3e-3, "Via1": 0.4e-3, "Via2": 0.4e-3}
+
+
+def snap_up(value_dbu):
+    return int(math.ceil(round(value_dbu, 6) / GRID)) * GRID
+
+
+def wire_width(layer, current):
+    """Smallest width in database units that carries `current` (A) on `layer`."""
+    if current < 0:
+        raise ValueError(f"negative current {current}")
+    narrow_limit, narrow_width, density = LINE_CURRENT[layer]
+    minimum = round(MIN_WIDTH_UM[layer] / DBU)
+    if current <= narrow_limit:
+        return minimum
+    needed = max(narrow_width, current / density)
+    return max(minimum, snap_up(needed / DBU))
+
+
+def cut_count(layer, current):
+    """Cuts one junction needs for `current` (A); at least one."""
+    if current < 0:
+        raise ValueError(f"negative current {current}")
+    per_cut = CUT_CURRENT[layer]
+    return max(1, int(math.ceil(round(current / per_cut, 9))))

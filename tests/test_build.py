@@ -1,0 +1,164 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from genmatch import leaves, tech, trunks
+from genmatch.placement import PatternError, single_row, twin_partners
+from genmatch.request import load_request
+
+ROOT = Path(__file__).resolve().parents[1]
+PAIR = ROOT / "cells" / "pair_n_abba.yaml"
+
+
+def build(request_path, out):
+    return subprocess.run([sys.executable, "-m", "genmatch", "build", str(request_path), str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    out = tmp_path_factory.mktemp("pair") / "pair_n_abba"
+    result = build(PAIR, out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+# CURRENT DENSITY
+
+def test_trunk_width_and_cuts_by_hand():
+    # 0.8 mA on Metal2 at 2 mA/um needs 0.4 um, and at 0.4 mA a cut two Via1 cuts
+    assert tech.wire_width("Metal2", 0.8e-3) == 400
+    assert tech.cut_count("Via1", 0.8e-3) == 2
+    # 0.8 mA on Metal1 at 1 mA/um needs 0.8 um
+    assert tech.wire_width("Metal1", 0.8e-3) == 800
+
+
+def test_width_steps_both_ways():
+    # one grid step (5 nm at 2 mA/um) is 10 uA
+    assert tech.wire_width("Metal2", 0.80e-3 + 1e-6) == 405
+    assert tech.wire_width("Metal2", 0.80e-3 - 1e-6) == 400
+    # narrow lines carry up to 0.6 mA at the minimum width
+    assert tech.wire_width("Metal2", 0.6e-3) == 200
+    assert tech.wire_width("Metal2", 0.6e-3 + 1e-6) == 305
+    assert tech.wire_width("Metal1", 0.36e-3) == 160
+    assert tech.wire_width("Metal1", 0.36e-3 + 1e-6) == 365
+
+
+def test_cut_steps_both_ways():
+    assert tech.cut_count("Via1", 0.4e-3) == 1
+    assert tech.cut_count("Via1", 0.4e-3 + 1e-9) == 2
+    assert tech.cut_count("Via1", 0.8e-3 + 1e-9) == 3
+    assert tech.cut_count("Cont", 0.3e-3) == 1
+    assert tech.cut_count("Cont", 0.3e-3 + 1e-9) == 2
+
+
+def test_negative_current_fails():
+    with pytest.raises(ValueError):
+        tech.wire_width("Metal2", -1e-6)
+    with pytest.raises(ValueError):
+        tech.cut_count("Via1", -1e-6)
+
+
+def test_cuts_that_do_not_fit_fail():
+    overlap = db.Box(0, 0, 260, 200)
+    assert len(trunks.via_cuts(overlap, 1, "X")) == 1
+    with pytest.raises(trunks.WiringError, match="currents.X"):
+        trunks.via_cuts(overlap, 2, "X")
+
+
+# TWIN MAP
+
+def test_twin_map_comes_from_the_pattern():
+    row = single_row("ABBA", 1)[0]
+    assert row == "DABBAD"
+    # a mirror about the axis would pair column 1 with 4, both A
+    assert twin_partners(row, "A", "B") == [(1, 2), (4, 3)]
+    assert twin_partners("DBAABD", "A", "B") == [(2, 1), (3, 4)]
+
+
+def test_twin_map_needs_equal_counts():
+    with pytest.raises(PatternError):
+        twin_partners("DABAAD", "A", "B")
+
+
+def test_twins_are_flanked_on_both_sides():
+    order, shields = trunks.flank_twins(["TAIL", "OUTN", "OUTP"], [("OUTN", "OUTP")], "VSS")
+    assert order == ["TAIL", "OUTN", "OUTP", "VSS"] and shields == [False, False, False, True]
+    order, shields = trunks.flank_twins(["INP", "INN"], [("INP", "INN")], "VSS")
+    assert order == ["VSS", "INP", "INN", "VSS"] and shields == [True, False, False, True]
+
+
+def test_twin_stubs_are_the_partner_units_stubs(pair):
+    record = json.loads((pair / "pair_n_abba.json").read_text())
+    units = {(u["row"], u["col"]): u for u in record["units"]}
+    trunk_boxes = record["trunks"]
+    for twin in record["twins"]:
+        first, second = twin["nets"]
+        a = trunk_boxes[first]
+        b = trunk_boxes[second]
+        # adjacent tracks on the same side, equal width and extent
+        assert a["side"] == b["side"]
+        assert a["box"][0] == b["box"][0] and a["box"][2] == b["box"][2]
+        assert a["box"][3] - a["box"][1] == b["box"][3] - b["box"][1]
+        gap = max(a["box"][1], b["box"][1]) - min(a["box"][3], b["box"][3])
+        assert gap == trunks.TRUNK_GAP
+        for col_a, col_b in twin["columns"]:
+            dx = units[(0, col_b)]["x"] - units[(0, col_a)]["x"]
+            stubs_a = sorted(tuple(s) for s in a["stubs"] if unit_of(s, units) == col_a)
+            stubs_b = sorted(tuple(s) for s in b["stubs"] if unit_of(s, units) == col_b)
+            assert stubs_a
+            assert [(s[0] + dx, s[1], s[2] + dx, s[3]) for s in stubs_a] == stubs_b
+
+
+def unit_of(stub, units):
+    xs = sorted((u["x"], col) for (_, col), u in units.items())
+    centre = (stub[0] + stub[2]) // 2
+    return max(col for x, col in xs if x <= centre)
+
+
+# BUILD
+
+def test_same_request_gives_identical_gds(pair, tmp_path):
+    again = tmp_path / "pair_n_abba"
+    result = build(PAIR, again)
+    assert result.returncode == 0, result.stderr
+    assert (again / "pair_n_abba.gds").read_bytes() == (pair / "pair_n_abba.gds").read_bytes()
+
+
+def test_netlist_has_one_line_per_unit_and_no_multiplier(pair):
+    text = (pair / "pair_n_abba.spice").read_text()
+    units = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(units) == 6
+    assert sum(line.startswith("XD") for line in units) == 2
+    assert " m=" not in text
+    assert text.splitlines()[1] == ".subckt pair_n_abba OUTN INP TAIL OUTP INN VSS"
+
+
+def test_units_carry_their_device_letter(pair):
+    layout = db.Layout()
+    layout.read(str(pair / "pair_n_abba.gds"))
+    top = layout.cell("pair_n_abba")
+    letters = sorted((inst.trans.disp.x, inst.property(1)) for inst in top.each_inst())
+    assert "".join(letter for _, letter in letters) == "DABBAD"
+
+
+def test_lef_is_a_block_with_every_port(pair):
+    text = (pair / "pair_n_abba.lef").read_text()
+    assert "CLASS BLOCK ;" in text
+    for net in ("OUTN", "INP", "TAIL", "OUTP", "INN", "VSS"):
+        assert f"  PIN {net}\n" in text
+
+
+def test_failed_leaf_job_fails_and_leaves_nothing(tmp_path, monkeypatch):
+    request = load_request(PAIR)
+    monkeypatch.setattr(leaves, "leaves_for",
+                        lambda _: [leaves.Leaf("broken", "no_such_pcell", {})])
+    from genmatch.build import build as build_cell
+    with pytest.raises(leaves.LeafError):
+        build_cell(request, tmp_path / "out", source="test")
+    assert not (tmp_path / "out").exists()
+    assert list(tmp_path.iterdir()) == []

@@ -1,0 +1,50 @@
+# genmatch
+
+genmatch generates matched-device layouts on IHP SG13G2 from a YAML cell request: differential pairs, mirrors, capacitor and resistor arrays with dummies, guard rings and twin-routed wires. Each cell comes out as a GDS (built, never committed), a SPICE netlist, a LEF and a placement record. The library is proven by building an auto-zeroed particle discriminator from its cells and signing it off after extraction over corners and mismatch.
+
+## Set-up on a fresh machine
+
+```
+make          # builds every request in cells/ into build/cells/NAME/
+make test     # pytest, then signoff run signoff/primitives.toml
+```
+
+`make` prints how long the build took. `.ci/run` installs the Python packages (`python3 -m pip install -e ".[test]"`) and runs the same two commands.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction with Magic, benches in ngspice over corners |
+| KLayout | the SG13_dev PCells (`klayout -zz -r`) and the `klayout` Python package |
+| Magic, netgen, ngspice | run by `signoff` |
+| IHP SG13G2 under `$PDK_ROOT` | devices, rules and models |
+
+The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of unmet figures and of parts not built yet.
+
+## A cell
+
+```
+python3 -m genmatch build cells/pair_n_abba.yaml build/cells/pair_n_abba
+```
+
+A request that is wrong in any field stops with a message naming the field and writes nothing. Outputs are built in a temporary folder and renamed at the end.
+
+| path | contents |
+|---|---|
+| `cells/` | cell requests |
+| `genmatch/` | request validation, leaves, placement, ring, wiring and views |
+| `benches/` | ngspice benches of the catalog cells, run by `signoff` |
+| `views/` | the generated SPICE and LEF of the catalog, which `signoff` compares with a fresh build |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review table and notes |
+| `tests/` | pytest; `tests/cases/` holds inputs we wrote |
+
+## Catalog
+
+| cell | devices | status |
+|---|---|---|
+| `pair_n_abba` | NMOS pair, 2 x 12/0.5 um per side in 4 fingers, ABBA with one dummy at each end, ptap ring | DRC, LVS and the pair_abba row after extraction |
+| `pair_p_2d`, `mirror_n_1to4`, `caps_1248`, `res_pair` | | not built yet (see `signoff/pending`) |
+
+The pair's wiring is one Metal2 trunk per net, below the row for sources and drains and above it for gates. Twin nets sit on adjacent trunks, flanked by a trunk on each side (a VSS shield where no other net is there), and their stubs follow the pattern's A and B exchange. The grid router replaces this wiring later.
