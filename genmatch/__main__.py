@@ -1,6 +1,7 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from genmatch.request import RequestError, load_request
 
@@ -10,9 +11,29 @@ def build_command(args):
 
     started = time.monotonic()
     request = load_request(args.request)
-    build(request, args.out, source=f"{args.request} by python3 -m genmatch build")
+    build(request, args.out, source=f"{args.request} by python3 -m genmatch build",
+          request_text=Path(args.request).read_text())
     print(f"built {request.name} in {time.monotonic() - started:.1f} s")
     return 0
+
+
+def check_command(args):
+    from genmatch.checks import CHECKS, run
+
+    results = run(args.folder, args.only or CHECKS)
+    for result in results:
+        print(result.line())
+    return 0 if all(result.passed for result in results) else 1
+
+
+def check_names(text):
+    from genmatch.checks import CHECKS
+
+    names = [name.strip() for name in text.split(",")]
+    for name in names:
+        if name not in CHECKS:
+            raise argparse.ArgumentTypeError(f"unknown check {name!r}, expected some of {','.join(CHECKS)}")
+    return list(dict.fromkeys(names))
 
 
 def main(argv=None):
@@ -21,7 +42,13 @@ def main(argv=None):
     build_parser = commands.add_parser("build", help="build the views of one cell request")
     build_parser.add_argument("request")
     build_parser.add_argument("out")
+    check_parser = commands.add_parser("check", help="run the own checks on one built cell folder")
+    check_parser.add_argument("folder")
+    check_parser.add_argument("--only", type=check_names, default=None,
+                              help="comma-separated checks, such as centroid,dummies")
     args = parser.parse_args(argv)
+    if args.command == "check":
+        return check_command(args)
     try:
         return build_command(args)
     except RequestError as error:

@@ -1,14 +1,18 @@
 import shutil
 import tempfile
-from dataclasses import replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
 
 from genmatch import guard_ring, leaves, tech, trunks, views
-from genmatch.placement import DUMMY, place, single_row
+from genmatch.placement import DUMMY, place
 
-UNIT_SPACE = 400            # Activ to Activ between neighbouring units
+UNIT_SPACE = 400            # Activ to Activ between neighbouring MOS units
+RES_SPACE = 1000            # PolyRes to PolyRes between resistor units, above Sal.b and pSD.b
+STUB_OVERLAP = 100          # a diffusion stub reaches this far into its strip
+GATE_STUB_START = 300       # a gate stub starts inside the gate strap
+DUMMY_BAR = (400, 700)      # dummy Metal1 bar below the Activ edge
 RING_MARGIN = 600           # wiring and devices to the ring hole
 DEVICE_PROPERTY = 1         # GDS property attribute that carries a unit's device letter
 GATE_BAR = (150, 450)       # gate strap GatPoly above the Activ edge
@@ -39,7 +43,52 @@ def make_mos_unit(layout, leaf_cell, geometry, name):
             db.Box(x - half, top + GATE_CONT[0], x + half, top + GATE_CONT[1]))
     unit.shapes(layout.layer(*tech.METAL1)).insert(
         db.Box(xs[0] - half - tech.M1_ENDCAP, top + GATE_M1[0], xs[-1] + half + tech.M1_ENDCAP, top + GATE_M1[1]))
+
+    # pSD of neighbouring PMOS units must merge (pSD.b), so it fills half the gap on each side
+    implant = db.Region(leaf_cell.begin_shapes_rec(layout.layer(*tech.PSD))).bbox()
+    if not implant.empty():
+        unit.shapes(layout.layer(*tech.PSD)).insert(
+            db.Box(geometry.activ.left - UNIT_SPACE // 2, implant.bottom,
+                   geometry.activ.right + UNIT_SPACE // 2, implant.top))
     return unit
+
+
+def mos_geometry(geometry):
+    pins = [leaves.Pin(geometry.terminal_of_strip(i), strip.center().x, "bottom",
+                       geometry.activ.bottom + STUB_OVERLAP)
+            for i, strip in enumerate(geometry.strips)]
+    pins.append(leaves.Pin("g", geometry.activ.center().x, "top", geometry.activ.top + GATE_STUB_START))
+    return leaves.UnitGeometry(geometry.activ, pins)
+
+
+def mos_dummy_metal(slot, geometry, x_ring):
+    """Metal1 that ties a MOS dummy's diffusions and gate strap to the ring at x_ring."""
+    half = trunks.STUB_WIDTH // 2
+    xs = [slot.x + s.center().x for s in geometry.strips]
+    bottom = slot.y + geometry.activ.bottom
+    boxes = [db.Box(x - half, bottom - DUMMY_BAR[1], x + half, bottom + STUB_OVERLAP) for x in xs]
+    boxes.append(db.Box(min(x_ring, xs[0] - half), bottom - DUMMY_BAR[1],
+                        max(x_ring, xs[-1] + half), bottom - DUMMY_BAR[0]))
+    centre = slot.x + geometry.activ.center().x
+    gate = slot.y + geometry.activ.top
+    boxes.append(db.Box(min(x_ring, centre), gate + GATE_M1[0], max(x_ring, centre), gate + GATE_M1[1]))
+    return boxes
+
+
+def rppd_geometry(leaf):
+    body = db.Box(leaf.body.left, leaf.bottom_pin.bottom, leaf.body.right, leaf.top_pin.top)
+    pins = [leaves.Pin("n", leaf.bottom_pin.center().x, "bottom", leaf.bottom_pin.center().y),
+            leaves.Pin("p", leaf.top_pin.center().x, "top", leaf.top_pin.center().y)]
+    return leaves.UnitGeometry(body, pins)
+
+
+def rppd_dummy_metal(slot, leaf, x_ring):
+    """Metal1 from both ends of a dummy resistor to the ring at x_ring."""
+    boxes = []
+    for pin in (leaf.bottom_pin, leaf.top_pin):
+        moved = pin.moved(slot.x, slot.y)
+        boxes.append(db.Box(min(x_ring, moved.left), moved.bottom, max(x_ring, moved.right), moved.top))
+    return boxes
 
 
 def label(layout, cell, layer, box, net):
@@ -48,21 +97,72 @@ def label(layout, cell, layer, box, net):
     cell.shapes(layout.layer(*text)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
 
 
-def build_mos(request, work):
+@dataclass
+class Built:
+    layout: db.Layout
+    top: db.Cell
+    grid: list
+    slots: list
+    wiring: object
+    pins: dict = field(default_factory=dict)     # net -> (LEF layer, region)
+
+
+def inner_box(top):
+    inner = top.bbox().enlarged(RING_MARGIN, RING_MARGIN)
+    return db.Box(*(v - v % tech.GRID for v in (inner.left, inner.bottom)),
+                  *(v + (-v) % tech.GRID for v in (inner.right, inner.top)))
+
+
+def add_ring(layout, top, request, built):
+    """The tap ring around everything drawn so far, labelled with the bulk net."""
+    inner = inner_box(top)
+    ring = guard_ring.draw_ring(layout, top, inner, request.guard_ring)
+    bottom_side = db.Box(inner.left, inner.bottom - guard_ring.RING_WIDTH, inner.right, inner.bottom)
+    label(layout, top, tech.METAL1, bottom_side, request.bulk)
+    built.pins[request.bulk] = ("Metal1", ring)
+    return inner
+
+
+def tie_to_ring(layout, top, inner, box):
+    """Extend a Metal2 trunk of the bulk net over both ring sides and drop a Via1 on each."""
+    half = tech.VIA_SIZE // 2
+    x_left = inner.left - guard_ring.RING_WIDTH // 2
+    x_right = inner.right + guard_ring.RING_WIDTH // 2
+    top.shapes(layout.layer(*tech.METAL2)).insert(
+        db.Box(x_left - half - tech.VIA_ENDCAP, box.bottom, x_right + half + tech.VIA_ENDCAP, box.top))
+    y = box.center().y
+    for x in (x_left, x_right):
+        top.shapes(layout.layer(*tech.VIA1)).insert(db.Box(x - half, y - half, x + half, y + half))
+
+
+def build_units(request, work):
     leaves_gds, leaf_list = leaves.build_leaves(request, work)
     layout = db.Layout()
     layout.dbu = tech.DBU
     layout.read(str(leaves_gds))
     leaf_cell = layout.cell(leaf_list[0].name)
-    geometry = leaves.read_mos_leaf(layout, leaf_cell)
-
     top = layout.create_cell(request.name)
-    unit = make_mos_unit(layout, leaf_cell, geometry, f"{request.name}_unit")
-    grid = single_row(request.rows[0], request.dummies) if len(request.rows) == 1 else None
-    if grid is None:
-        raise trunks.WiringError("rows: the trunk wiring takes one row of units")
-    pitch = geometry.activ.width() + UNIT_SPACE
-    slots = place(grid, pitch, 0)
+    if request.device in leaves.MOS_PCELLS:
+        mos = leaves.read_mos_leaf(layout, leaf_cell)
+        unit = make_mos_unit(layout, leaf_cell, mos, f"{request.name}_unit")
+        geometry = mos_geometry(mos)
+        pitch_x = mos.activ.width() + UNIT_SPACE
+
+        def dummy_metal(slot, x_ring):
+            return mos_dummy_metal(slot, mos, x_ring)
+    else:
+        rppd = leaves.read_rppd_leaf(layout, leaf_cell)
+        unit = leaf_cell
+        geometry = rppd_geometry(rppd)
+        pitch_x = rppd.body.width() + RES_SPACE
+
+        def dummy_metal(slot, x_ring):
+            return rppd_dummy_metal(slot, rppd, x_ring)
+
+    grid = request.grid()
+    slots = place(grid, pitch_x, trunks.row_pitch(request, geometry))
+    if request.guard_ring == "none" and any(slot.device == DUMMY for slot in slots):
+        raise trunks.WiringError("guard_ring: dummies are tied to the ring, so a cell with dummies needs one")
 
     # UNITS
     for slot in slots:
@@ -70,76 +170,59 @@ def build_mos(request, work):
         instance.set_property(DEVICE_PROPERTY, slot.device)
 
     # WIRING
-    def origin(slot):
-        return slot.x, slot.y
-
-    trunk_map, twins, shields = trunks.wire(layout, top, request, grid, slots, geometry, origin)
-    for trunk in trunk_map.values():
-        label(layout, top, tech.METAL2, trunk.box, trunk.net)
+    wiring = trunks.wire(layout, top, request, grid, slots, geometry)
+    built = Built(layout, top, grid, slots, wiring)
+    for net in request.nets():
+        trunk = wiring.port_trunk(net)
+        if trunk is not None:
+            label(layout, top, tech.METAL2, trunk.box, net)
+            built.pins[net] = ("Metal2", db.Region(trunk.box))
 
     # RING AND DUMMIES
-    if request.guard_ring == "none" and any(slot.device == DUMMY for slot in slots):
-        raise trunks.WiringError("guard_ring: dummies are tied to the ring, so a cell with dummies needs one")
+    if request.guard_ring == "none":
+        return built
+    inner = add_ring(layout, top, request, built)
+    for trunk in wiring.trunks:
+        if trunk.to_ring:
+            tie_to_ring(layout, top, inner, trunk.box)
     m1 = layout.layer(*tech.METAL1)
-    inner = top.bbox().enlarged(RING_MARGIN, RING_MARGIN)
-    inner = db.Box(*(v - v % tech.GRID for v in (inner.left, inner.bottom)),
-                   *(v + (-v) % tech.GRID for v in (inner.right, inner.top)))
-    ring = None
-    if request.guard_ring != "none":
-        ring = guard_ring.draw_ring(layout, top, inner, request.guard_ring)
-        bottom_side = db.Box(inner.left, inner.bottom - guard_ring.RING_WIDTH, inner.right, inner.bottom)
-        label(layout, top, tech.METAL1, bottom_side, request.bulk)
-        m2 = layout.layer(*tech.METAL2)
-        v1 = layout.layer(*tech.VIA1)
-        for shield in shields:
-            x_left = inner.left - guard_ring.RING_WIDTH // 2
-            x_right = inner.right + guard_ring.RING_WIDTH // 2
-            half = tech.VIA_SIZE // 2
-            box = db.Box(x_left - half - tech.VIA_ENDCAP, shield.box.bottom,
-                         x_right + half + tech.VIA_ENDCAP, shield.box.top)
-            top.shapes(m2).insert(box)
-            y = box.center().y
-            for x in (x_left, x_right):
-                top.shapes(v1).insert(db.Box(x - half, y - half, x + half, y + half))
     reach = guard_ring.RING_WIDTH // 2
-    gate_m1 = (geometry.activ.top + GATE_M1[0], geometry.activ.top + GATE_M1[1])
-    for side, boxes in trunks.dummy_bars(slots, geometry, origin):
-        bar = boxes[-1]
-        x_ring = inner.left - reach if side < 0 else inner.right + reach
-        for box in boxes:
+    cols = max(slot.col for slot in slots) + 1
+    for slot in slots:
+        if slot.device != DUMMY:
+            continue
+        x_ring = inner.left - reach if 2 * slot.col < cols - 1 else inner.right + reach
+        for box in dummy_metal(slot, x_ring):
             top.shapes(m1).insert(box)
-        top.shapes(m1).insert(db.Box(min(x_ring, bar.left), bar.bottom, max(x_ring, bar.right), bar.top))
-        centre = bar.center().x
-        top.shapes(m1).insert(db.Box(min(x_ring, centre), gate_m1[0], max(x_ring, centre), gate_m1[1]))
-    return layout, top, grid, slots, trunk_map, twins, ring
+    return built
 
 
-def move_to_origin(top, slots, trunk_map):
+def move_to_origin(built):
     """Shift the cell so its lower left corner is at the origin, as the LEF assumes."""
-    box = top.bbox()
+    box = built.top.bbox()
     shift = db.Trans(-box.left, -box.bottom)
-    top.transform(shift)
-    for trunk in trunk_map.values():
+    built.top.transform(shift)
+    for trunk in built.wiring.trunks:
         trunk.box = trunk.box.transformed(shift)
         trunk.stubs = [stub.transformed(shift) for stub in trunk.stubs]
-    return [replace(slot, x=slot.x - box.left, y=slot.y - box.bottom) for slot in slots], shift
+    built.slots = [replace(slot, x=slot.x - box.left, y=slot.y - box.bottom) for slot in built.slots]
+    built.pins = {net: (layer, region.transformed(shift)) for net, (layer, region) in built.pins.items()}
 
 
-def build(request, out, source):
+def build(request, out, source, request_text=None):
     """Build every view of `request` into folder `out`, all or nothing."""
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
     try:
-        if request.device not in leaves.MOS_PCELLS:
+        if request.device == "cap_cmim":
             raise leaves.LeafError(f"device: {request.device} cells are not built yet")
-        layout, top, grid, slots, trunk_map, twins, ring = build_mos(request, work)
-        slots, shift = move_to_origin(top, slots, trunk_map)
-        pins = {net: ("Metal2", db.Region(trunk.box)) for net, trunk in trunk_map.items()}
-        if ring is not None:
-            pins[request.bulk] = ("Metal1", ring.transformed(shift))
-        write_gds(layout, work / f"{request.name}.gds")
-        views.write_all(request, layout, top, grid, slots, trunk_map, twins, work, pins, source)
+        built = build_units(request, work)
+        move_to_origin(built)
+        write_gds(built.layout, work / f"{request.name}.gds")
+        if request_text is not None:
+            (work / "request.yaml").write_text(request_text)
+        views.write_all(request, built, work, source)
         if out.exists():
             shutil.rmtree(out)
         work.rename(out)

@@ -67,7 +67,8 @@ def draw_ring(layout, cell, inner, kind):
     put(tech.ACTIV, ring)
     put(tech.METAL1, ring)
     implant = ring.sized(IMPLANT_MARGIN)
-    put(tech.PSD if kind == "ptap" else tech.NSD, implant)
+    if kind == "ptap":
+        put(tech.PSD, implant)
     if kind == "ntap":
         put(tech.NWELL, db.Region(inner.enlarged(RING_WIDTH + WELL_MARGIN, RING_WIDTH + WELL_MARGIN)))
     contacts = db.Region()

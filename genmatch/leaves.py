@@ -37,6 +37,10 @@ def leaves_for(request):
         tag = f"w{request.w:g}_l{request.l:g}_ng{request.fingers}".replace(".", "p")
         return [Leaf(f"{request.name}_{MOS_PCELLS[request.device]}_{tag}",
                      MOS_PCELLS[request.device], params)]
+    if request.device == "rppd":
+        params = {"w": um(request.w), "l": um(request.l), "b": "0", "ps": "0.18u"}
+        tag = f"w{request.w:g}_l{request.l:g}".replace(".", "p")
+        return [Leaf(f"{request.name}_rppd_{tag}", "rppd", params)]
     raise LeafError(f"device: {request.device} leaves are not built yet")
 
 
@@ -72,6 +76,22 @@ def build_leaves(request, folder):
     return out, leaves
 
 
+# UNIT GEOMETRY
+
+@dataclass(frozen=True)
+class Pin:
+    terminal: str
+    x: int               # stub centre in unit coordinates
+    side: str            # "top" or "bottom": the trunk stack the stub runs to
+    start: int           # y where the stub starts, inside the terminal's metal
+
+
+@dataclass
+class UnitGeometry:
+    body: db.Box         # trunk stacks start at its top and bottom edges
+    pins: list
+
+
 # MOS LEAF GEOMETRY
 
 @dataclass
@@ -102,3 +122,27 @@ def read_mos_leaf(layout, cell):
     if not gates or len(strips) != len(gates) + 1:
         raise LeafError(f"{cell.name}: {len(gates)} gates and {len(strips)} Metal1 strips")
     return MosLeaf(activ, gates, strips, activ.height())
+
+
+# RPPD LEAF GEOMETRY
+
+@dataclass
+class RppdLeaf:
+    body: db.Box         # PolyRes
+    bottom_pin: db.Box   # Metal1 at each end
+    top_pin: db.Box
+
+
+def read_rppd_leaf(layout, cell):
+    def boxes(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            return []
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        return sorted((poly.bbox() for poly in region.each()), key=lambda b: (b.bottom, b.left))
+
+    body = boxes(tech.POLYRES)
+    pins = boxes(tech.METAL1)
+    if len(body) != 1 or len(pins) != 2:
+        raise LeafError(f"{cell.name}: expected one PolyRes body and two Metal1 pins")
+    return RppdLeaf(body[0], pins[0], pins[1])

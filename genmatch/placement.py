@@ -33,6 +33,60 @@ def with_dummies(rows, dummies):
     return grid
 
 
+def ratioed_row(ratio):
+    """A 1:N mirror row: the device with an odd count in the middle, the others split evenly.
+
+    {A: 1, B: 4} gives BBABB.
+    """
+    odd = [name for name, count in ratio.items() if count % 2]
+    if len(odd) > 1:
+        raise PatternError(f"no common centroid: devices {', '.join(sorted(odd))} both have odd unit counts")
+    middle = odd[0] if odd else min(ratio, key=lambda name: (ratio[name], name))
+    half = "".join(name * (ratio[name] // 2) for name in sorted(ratio, key=lambda n: (-ratio[n], n))
+                   if name != middle)
+    return half + middle * ratio[middle] + half[::-1]
+
+
+def capacitor_array(ratio, dummies=1):
+    """Unit capacitors on an odd by odd grid, one odd-count device at the centre and the rest
+    in point-symmetric pairs, smaller devices nearer the centre, in a ring of dummy units.
+
+    {A: 1, B: 2, C: 4, E: 8} gives 5 x 3 units.
+    """
+    total = sum(ratio.values())
+    odd = [name for name, count in ratio.items() if count % 2]
+    if len(odd) != 1 or total % 2 == 0:
+        raise PatternError("no common centroid: a capacitor array needs exactly one device with an odd count")
+    rows = max(r for r in range(1, int(total ** 0.5) + 1, 2) if total % r == 0)
+    cols = total // rows
+    cells = [[None] * cols for _ in range(rows)]
+    cr, cc = rows // 2, cols // 2
+    cells[cr][cc] = odd[0]
+    pairs = sorted(((r - cr) ** 2 + (c - cc) ** 2, r, c) for r in range(rows) for c in range(cols)
+                   if (r, c) < (rows - 1 - r, cols - 1 - c))
+    queue = [name for name in sorted(ratio, key=lambda n: (ratio[n], n)) for _ in range(ratio[name] // 2)]
+    for (_, r, c), name in zip(pairs, queue):
+        cells[r][c] = name
+        cells[rows - 1 - r][cols - 1 - c] = name
+    grid = ["".join(row) for row in cells]
+    if any(None in row for row in cells):
+        raise PatternError("capacitor array left cells unfilled")
+    pad = DUMMY * dummies
+    grid = [pad * (cols + 2 * dummies)] * dummies + [pad + row + pad for row in grid] \
+        + [pad * (cols + 2 * dummies)] * dummies
+    require_common_centroid(grid)
+    return grid
+
+
+def arrange(device, rows, ratio, dummies):
+    """The grid of a request: its own rows, a capacitor array, or a ratioed mirror row."""
+    if rows is not None:
+        return with_dummies(list(rows), dummies)
+    if device == "cap_cmim":
+        return capacitor_array(ratio, dummies)
+    return with_dummies([ratioed_row(ratio)], dummies)
+
+
 def letters(grid):
     return sorted({c for row in grid for c in row if c != DUMMY})
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import yaml
 
-from genmatch.placement import DUMMY, PatternError, require_common_centroid, with_dummies
+from genmatch.placement import DUMMY, PatternError, arrange, require_common_centroid, with_dummies
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 GRID = 0.005             # um
@@ -56,6 +56,10 @@ class CellRequest:
     bulk: str | None
     twins: list              # pairs of nets
     currents: dict           # net -> A
+
+    def grid(self):
+        """The placement grid with dummies, row 0 at the bottom."""
+        return arrange(self.device, self.rows, self.ratio, self.dummies)
 
     def terminal_order(self):
         return TERMINALS[self.device]
@@ -352,6 +356,10 @@ def parse_request(data):
     rows = ratio = None
     if arrangement == "ratio":
         ratio = check_ratio(data, devices)
+        try:
+            arrange(device, None, ratio, dummies)
+        except PatternError as error:
+            raise RequestError("ratio", str(error)) from None
     else:
         rows = check_rows(data, arrangement, devices, dummies)
 

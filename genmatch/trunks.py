@@ -6,12 +6,12 @@ from genmatch import tech
 from genmatch.placement import DUMMY, twin_partners
 
 STUB_WIDTH = 260          # Metal1 stub under a Via1, V1.c on both sides with margin
-STUB_OVERLAP = 100        # stub reaches this far into a diffusion strip
 FIRST_GAP = 400           # Activ edge to the nearest trunk edge
 TRUNK_GAP = 280           # edge to edge between trunks, above Mn.e
 TRUNK_OVERHANG = 150      # trunk beyond the outermost stub centre (V1 half width plus endcap)
-DUMMY_BAR = (400, 700)    # dummy Metal1 bar, below the Activ edge
-GATE_STUB_START = 300     # gate stub starts inside the gate strap
+ROW_GAP = 400             # between the trunk stacks of neighbouring rows
+JOIN_GAP = 600            # outermost stub to the first Metal3 joiner
+JOIN_SPACE = 280          # edge to edge between joiners
 
 
 class WiringError(ValueError):
@@ -22,11 +22,30 @@ class WiringError(ValueError):
 class Trunk:
     net: str
     side: str            # "top" for gates, "bottom" for sources and drains
+    row: int
     box: db.Box = None
     current: float = 0.0
-    stubs: list = field(default_factory=list)    # stub boxes of this net
+    stubs: list = field(default_factory=list)    # stub boxes of this trunk
+    to_ring: bool = False                          # a bulk trunk, tied to the ring at both ends
     shield: bool = False                           # a bulk trunk that flanks a twin pair
 
+
+@dataclass
+class Wiring:
+    trunks: list                  # every Trunk, rows bottom to top
+    twins: dict                   # (net, net) -> unit column pairs
+    joiners: list = field(default_factory=list)    # (net, Metal3 box)
+    row_pitch: int = 0
+
+    def port_trunk(self, net):
+        """The trunk that carries the net's label: the first one in the bottom row."""
+        for trunk in self.trunks:
+            if trunk.net == net and not trunk.to_ring:
+                return trunk
+        return None
+
+
+# NET ORDER
 
 def trunk_order(nets, currents, twins):
     """Largest current first, each twin directly after its partner."""
@@ -66,12 +85,14 @@ def flank_twins(order, twins, bulk):
     return [bulk if net is None else net for net in stack], [net is None for net in stack]
 
 
+# TWIN MAP
+
 def twin_map(request, grid):
     """For each twin pair, the unit columns the pattern pairs, never a mirror about the axis."""
     result = {}
     for a, b in request.twins:
         first, second = letter_pair(request, a, b)
-        result[(a, b)] = [pair for row in grid for pair in twin_partners(row, first, second)]
+        result[(a, b)] = [(r, pair) for r, row in enumerate(grid) for pair in twin_partners(row, first, second)]
     return result
 
 
@@ -84,110 +105,168 @@ def letter_pair(request, net_a, net_b):
     raise WiringError(f"twins: {net_a} and {net_b} are not on the same terminal of two devices")
 
 
-def wire(layout, top, request, grid, slots, leaf, unit_origin):
-    """One Metal2 trunk per net above (gates) or below (sources and drains) one row of units.
+# STACKS
 
-    `leaf` is the MosLeaf geometry in unit coordinates, `unit_origin` maps a slot to its offset.
-    Returns the trunks, the twin map and the shield trunks, which the caller draws out to the ring.
-    """
-    if len(grid) != 1:
-        raise WiringError("rows: the trunk wiring takes one row of units")
-    twins = twin_map(request, grid)
-    m1 = layout.layer(*tech.METAL1)
-    m2 = layout.layer(*tech.METAL2)
-    v1 = layout.layer(*tech.VIA1)
-    activ = leaf.activ
+def pin_side(terminal):
+    """Gates and resistor p ends go to the trunks above a row, the rest below."""
+    return "top" if terminal in ("g", "p") else "bottom"
 
-    # NETS PER SIDE
-    sides = {}
-    for letter, terms in request.devices.items():
+
+def stacks(request):
+    """Per side, the trunks of one row: (net, shield, width), nearest the row first."""
+    sides = {"bottom": [], "top": []}
+    for terms in request.devices.values():
         for terminal, net in terms.items():
-            side = "top" if terminal == "g" else "bottom"
-            if sides.setdefault(net, side) != side:
-                raise WiringError(f"devices.{letter}.{terminal}: net {net} is on a gate and a diffusion, "
-                                  "which the trunk wiring cannot join")
+            side = pin_side(terminal)
+            if net not in sides[side]:
+                sides[side].append(net)
     nets = request.nets()
-    trunks = {}
-    shields = []
-    for side in ("bottom", "top"):
-        listed = [net for net in nets if sides.get(net) == side]
+    result = {}
+    for side, listed in sides.items():
+        listed = [net for net in nets if net in listed]
         order = trunk_order(listed, request.currents, request.twins)
         if request.guard_ring != "none":
             order, flags = flank_twins(order, request.twins, request.bulk)
         else:
             flags = [False] * len(order)
-        offset = FIRST_GAP
-        for net, shield in zip(order, flags):
-            current = 0.0 if shield else request.currents.get(net, 0.0)
-            width = tech.wire_width("Metal2", current)
-            if side == "bottom":
-                edge = activ.bottom - offset
-                box = db.Box(0, edge - width, 0, edge)
-            else:
-                edge = activ.top + offset
-                box = db.Box(0, edge, 0, edge + width)
-            trunk = Trunk(net, side, box, current, shield=shield)
-            if shield:
-                shields.append(trunk)
-            else:
-                trunks[net] = trunk
-            offset += width + TRUNK_GAP
+        result[side] = [(net, shield, tech.wire_width("Metal2", 0.0 if shield else request.currents.get(net, 0.0)))
+                        for net, shield in zip(order, flags)]
+    return result
+
+
+def depth(stack):
+    return FIRST_GAP + sum(width for _, _, width in stack) + TRUNK_GAP * max(0, len(stack) - 1)
+
+
+def row_pitch(request, geometry):
+    stack = stacks(request)
+    return depth(stack["bottom"]) + geometry.body.height() + depth(stack["top"]) + ROW_GAP + 2 * tech.VIA_ENDCAP
+
+
+# WIRING
+
+def wire(layout, top, request, grid, slots, geometry):
+    """One Metal2 trunk per net above (gates) or below (sources and drains) each row of units.
+
+    A net with trunks in more than one place is joined by Metal3 at both ends of the rows.
+    Trunks of the bulk net are left for the caller to tie to the ring.
+    """
+    twins = twin_map(request, grid)
+    m1 = layout.layer(*tech.METAL1)
+    v1 = layout.layer(*tech.VIA1)
+    body = geometry.body
+    stack = stacks(request)
+    bulk = request.bulk if request.guard_ring != "none" else None
+    rows = sorted({slot.row for slot in slots})
+    row_y = {slot.row: slot.y for slot in slots}
+
+    # TRUNKS
+    trunks = []
+    for row in rows:
+        y0 = row_y[row]
+        for side in ("bottom", "top"):
+            offset = FIRST_GAP
+            for net, shield, width in stack[side]:
+                if side == "bottom":
+                    edge = y0 + body.bottom - offset
+                    box = db.Box(0, edge - width, 0, edge)
+                else:
+                    edge = y0 + body.top + offset
+                    box = db.Box(0, edge, 0, edge + width)
+                current = 0.0 if shield else request.currents.get(net, 0.0)
+                trunks.append(Trunk(net, side, row, box, current, to_ring=(net == bulk), shield=shield))
+                offset += width + TRUNK_GAP
+    by_place = {(t.row, t.side, t.net): t for t in trunks if not t.shield}
 
     # STUB POSITIONS
-    stubs = []           # (net, centre x, side)
+    stubs = []           # (trunk, pin, slot)
     for slot in slots:
         if slot.device == DUMMY:
             continue
-        ox, _ = unit_origin(slot)
         terms = request.devices[slot.device]
-        for index, strip in enumerate(leaf.strips):
-            net = terms[leaf.terminal_of_strip(index)]
-            stubs.append((net, ox + strip.center().x, "bottom"))
-        stubs.append((terms["g"], ox + activ.center().x, "top"))
+        for pin in geometry.pins:
+            stubs.append((by_place[(slot.row, pin.side, terms[pin.terminal])], pin, slot))
     if not stubs:
         raise WiringError("pattern: no matched units to wire")
-    left = min(x for _, x, _ in stubs) - TRUNK_OVERHANG
-    right = max(x for _, x, _ in stubs) + TRUNK_OVERHANG
+    left = min(slot.x + pin.x for _, pin, slot in stubs) - TRUNK_OVERHANG
+    right = max(slot.x + pin.x for _, pin, slot in stubs) + TRUNK_OVERHANG
     left -= left % tech.GRID
     right += -right % tech.GRID
-    for trunk in list(trunks.values()) + shields:
+    for trunk in trunks:
         trunk.box = db.Box(left, trunk.box.bottom, right, trunk.box.top)
-        if not trunk.shield:
-            top.shapes(m2).insert(trunk.box)
 
-    # every stub on a side runs past all trunks, so twin stubs cross the same trunks
-    every = list(trunks.values()) + shields
-    low = min(t.box.bottom for t in every if t.side == "bottom") - tech.VIA_ENDCAP
-    high = max(t.box.top for t in every if t.side == "top") + tech.VIA_ENDCAP
-    for net, x, side in stubs:
-        trunk = trunks[net]
+    # STUBS
+    # every stub on a side runs past all trunks of its row, so twin stubs cross the same trunks
+    for trunk, pin, slot in stubs:
+        same = [t for t in trunks if t.row == trunk.row and t.side == trunk.side]
         width = max(STUB_WIDTH, tech.wire_width("Metal1", trunk.current))
         width += width % (2 * tech.GRID)
-        if side == "bottom":
-            box = db.Box(x - width // 2, low, x + width // 2, activ.bottom + STUB_OVERLAP)
+        x = slot.x + pin.x
+        if trunk.side == "bottom":
+            low = min(t.box.bottom for t in same) - tech.VIA_ENDCAP
+            box = db.Box(x - width // 2, low, x + width // 2, slot.y + pin.start)
         else:
-            box = db.Box(x - width // 2, activ.top + GATE_STUB_START, x + width // 2, high)
+            high = max(t.box.top for t in same) + tech.VIA_ENDCAP
+            box = db.Box(x - width // 2, slot.y + pin.start, x + width // 2, high)
         top.shapes(m1).insert(box)
         trunk.stubs.append(box)
-        for cut in via_cuts(box & trunk.box, tech.cut_count("Via1", trunk.current), net):
+        for cut in via_cuts(box & trunk.box, tech.cut_count("Via1", trunk.current), trunk.net, "Via1"):
             top.shapes(v1).insert(cut)
-    return trunks, twins, shields
+
+    wiring = Wiring(trunks, twins)
+    join(layout, top, wiring, request)
+    m2 = layout.layer(*tech.METAL2)
+    for trunk in trunks:
+        if not trunk.to_ring:
+            top.shapes(m2).insert(trunk.box)
+    return wiring
 
 
-def via_cuts(overlap, needed, net):
-    """`needed` Via1 cuts inside the overlap of a vertical Metal1 stub and a horizontal Metal2 trunk."""
-    inner = overlap.enlarged(-tech.VIA_M1_ENC, -tech.VIA_MN_ENC)
+def join(layout, top, wiring, request):
+    """Metal3 joiners at both ends for nets with several trunks; inner and outer swap sides."""
+    places = {}
+    for trunk in wiring.trunks:
+        if not trunk.to_ring:
+            places.setdefault(trunk.net, []).append(trunk)
+    joined = [net for net in request.nets() if len(places.get(net, [])) > 1]
+    if not joined:
+        return
+    m3 = layout.layer(*tech.METAL3)
+    v2 = layout.layer(*tech.VIA2)
+    left = min(t.box.left for t in wiring.trunks)
+    right = max(t.box.right for t in wiring.trunks)
+    widths = [tech.wire_width("Metal3", request.currents.get(net, 0.0)) for net in joined]
+    pitch = max(widths) + JOIN_SPACE
+    for k, net in enumerate(joined):
+        width = widths[k]
+        width += width % (2 * tech.GRID)
+        left_x = left - JOIN_GAP - k * pitch
+        right_x = right + JOIN_GAP + (len(joined) - 1 - k) * pitch
+        trunks = places[net]
+        low = min(t.box.bottom for t in trunks) - tech.VIA_ENDCAP
+        high = max(t.box.top for t in trunks) + tech.VIA_ENDCAP
+        for x in (left_x, right_x):
+            joiner = db.Box(x - width // 2, low, x + width // 2, high)
+            top.shapes(m3).insert(joiner)
+            wiring.joiners.append((net, joiner))
+        reach = width // 2 + tech.VIA_ENDCAP
+        for trunk in trunks:
+            trunk.box = db.Box(left_x - reach, trunk.box.bottom, right_x + reach, trunk.box.top)
+            for x in (left_x, right_x):
+                overlap = trunk.box & db.Box(x - width // 2, low, x + width // 2, high)
+                for cut in via_cuts(overlap, tech.cut_count("Via2", trunk.current), net, "Via2"):
+                    top.shapes(v2).insert(cut)
+
+
+def via_cuts(overlap, needed, net, layer):
+    """`needed` cuts inside the overlap of a vertical stub or joiner and a horizontal trunk."""
+    inner = overlap.enlarged(-(tech.VIA_M1_ENC if layer == "Via1" else tech.VIA_MN_ENC), -tech.VIA_MN_ENC)
     pitch = tech.VIA_SIZE + tech.VIA_SPACE
     cols = max(0, (inner.width() - tech.VIA_SIZE) // pitch + 1)
     rows = max(0, (inner.height() - tech.VIA_SIZE) // pitch + 1)
     if cols * rows < needed:
-        raise WiringError(f"currents.{net}: {needed} Via1 cuts do not fit where its stub meets its trunk")
-    cuts = []
-    for r in range(rows):
-        for c in range(cols):
-            if len(cuts) == needed:
-                break
-            cuts.append((r, c))
+        raise WiringError(f"currents.{net}: {needed} {layer} cuts do not fit where its wires meet")
+    cuts = [(r, c) for r in range(rows) for c in range(cols)][:needed]
     used_cols = max(c for _, c in cuts) + 1
     used_rows = max(r for r, _ in cuts) + 1
     x0 = inner.center().x - ((used_cols - 1) * pitch + tech.VIA_SIZE) // 2
@@ -196,27 +275,3 @@ def via_cuts(overlap, needed, net):
     y0 -= y0 % tech.GRID
     return [db.Box(x0 + c * pitch, y0 + r * pitch, x0 + c * pitch + tech.VIA_SIZE, y0 + r * pitch + tech.VIA_SIZE)
             for r, c in cuts]
-
-
-def dummy_bars(slots, leaf, unit_origin):
-    """Metal1 that ties each dummy's diffusions and gate strap together, per end of the row.
-
-    Returns (side, boxes) where side is -1 for the left end and +1 for the right end; the
-    caller extends the bars to the ring.
-    """
-    cols = max(slot.col for slot in slots) + 1
-    result = []
-    for slot in slots:
-        if slot.device != DUMMY:
-            continue
-        ox, oy = unit_origin(slot)
-        activ = leaf.activ
-        xs = [ox + s.center().x for s in leaf.strips]
-        half = STUB_WIDTH // 2
-        boxes = [db.Box(x - half, oy + activ.bottom - DUMMY_BAR[1], x + half, oy + activ.bottom + STUB_OVERLAP)
-                 for x in xs]
-        boxes.append(db.Box(xs[0] - half, oy + activ.bottom - DUMMY_BAR[1],
-                            xs[-1] + half, oy + activ.bottom - DUMMY_BAR[0]))
-        side = -1 if 2 * slot.col < cols - 1 else 1
-        result.append((side, boxes))
-    return result

@@ -23,17 +23,24 @@ def size_param(value):
 
 def spice_text(request, slots, source):
     ports = request.nets()
-    off_rail = request.bulk
+    order = request.terminal_order()
     lines = [f"* {GENERATED.format(source=source)}",
              f".subckt {request.name} {' '.join(ports)}"]
+    if request.device == "cap_cmim":
+        params = f"w={size_param(request.w)} l={size_param(request.l)}"
+    elif request.device == "rppd":
+        params = f"w={size_param(request.w)} l={size_param(request.l)} b=0"
+    else:
+        params = f"w={size_param(request.w)} l={size_param(request.l)} ng={request.fingers}"
     for slot in slots:
         if slot.device == DUMMY:
-            terms = {t: off_rail for t in ("d", "g", "s")}
+            terms = {t: request.bulk for t in order}
         else:
             terms = request.devices[slot.device]
-        nodes = [terms["d"], terms["g"], terms["s"], request.bulk]
-        lines.append(f"X{slot.device}{slot.row}_{slot.col} {' '.join(nodes)} {request.device} "
-                     f"w={size_param(request.w)} l={size_param(request.l)} ng={request.fingers}")
+        nodes = [terms[t] for t in order]
+        if request.device != "cap_cmim":
+            nodes.append(request.bulk)
+        lines.append(f"X{slot.device}{slot.row}_{slot.col} {' '.join(nodes)} {request.device} {params}")
     lines.append(f".ends {request.name}")
     return "\n".join(lines) + "\n"
 
@@ -92,23 +99,24 @@ def lef_text(request, layout, top, pins, source):
 
 # PLACEMENT RECORD
 
-def record(request, grid, slots, trunk_map, twins):
+def record(request, built):
     def box(b):
         return [b.left, b.bottom, b.right, b.top]
 
+    wiring = built.wiring
     return {
         "cell": request.name,
         "dbu_um": tech.DBU,
-        "grid": grid,
-        "units": [{"row": s.row, "col": s.col, "device": s.device, "x": s.x, "y": s.y} for s in slots],
-        "trunks": {net: {"side": t.side, "box": box(t.box), "current": t.current,
-                         "stubs": [box(s) for s in t.stubs]} for net, t in trunk_map.items()},
-        "twins": [{"nets": list(pair), "columns": [list(p) for p in cols]} for pair, cols in twins.items()],
+        "grid": built.grid,
+        "units": [{"row": s.row, "col": s.col, "device": s.device, "x": s.x, "y": s.y} for s in built.slots],
+        "trunks": [{"net": t.net, "row": t.row, "side": t.side, "box": box(t.box), "current": t.current,
+                    "to_ring": t.to_ring, "stubs": [box(s) for s in t.stubs]} for t in wiring.trunks],
+        "twins": [{"nets": list(pair), "units": [[r, a, b] for r, (a, b) in pairs]}
+                  for pair, pairs in wiring.twins.items()],
     }
 
 
-def write_all(request, layout, top, grid, slots, trunk_map, twins, folder, pins, source):
-    (folder / f"{request.name}.spice").write_text(spice_text(request, slots, source))
-    (folder / f"{request.name}.lef").write_text(lef_text(request, layout, top, pins, source))
-    (folder / f"{request.name}.json").write_text(
-        json.dumps(record(request, grid, slots, trunk_map, twins), indent=1) + "\n")
+def write_all(request, built, folder, source):
+    (folder / f"{request.name}.spice").write_text(spice_text(request, built.slots, source))
+    (folder / f"{request.name}.lef").write_text(lef_text(request, built.layout, built.top, built.pins, source))
+    (folder / f"{request.name}.json").write_text(json.dumps(record(request, built), indent=1) + "\n")

@@ -1,0 +1,437 @@
+from dataclasses import dataclass, field
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from genmatch import tech
+from genmatch.placement import DUMMY
+from genmatch.request import MOS, CellRequest, RequestError, load_request
+
+CHECKS = ("centroid", "dummies")
+DEVICE_PROPERTY = 1          # GDS property attribute with a unit's device letter
+
+# LAYERS
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_TEXT = (50, 25)
+VIA4 = (66, 0)
+METAL5_TEXT = (67, 25)
+TOPVIA1 = (125, 0)
+TOPMETAL1_TEXT = (126, 25)
+
+METALS = (                   # conductor, drawing, text
+    ("Metal1", tech.METAL1, tech.METAL1_TEXT),
+    ("Metal2", tech.METAL2, tech.METAL2_TEXT),
+    ("Metal3", tech.METAL3, tech.METAL3_TEXT),
+    ("Metal4", METAL4, METAL4_TEXT),
+    ("Metal5", tech.METAL5, METAL5_TEXT),
+    ("TopMetal1", tech.TOPMETAL1, TOPMETAL1_TEXT),
+)
+CUTS = (                     # cut, drawing, conductors it joins
+    ("Cont", tech.CONT, ("ndiff", "pdiff", "poly", "Metal1")),
+    ("Via1", tech.VIA1, ("Metal1", "Metal2")),
+    ("Via2", tech.VIA2, ("Metal2", "Metal3")),
+    ("Via3", VIA3, ("Metal3", "Metal4")),
+    ("Via4", VIA4, ("Metal4", "Metal5")),
+    ("TopVia1", TOPVIA1, ("Metal5", "TopMetal1")),
+)
+DIFFUSIONS = ("ndiff", "pdiff")
+
+SWAPPABLE = {                # terminals a unit may have exchanged
+    "sg13_lv_nmos": ("d", "s"),
+    "sg13_lv_pmos": ("d", "s"),
+    "rppd": ("p", "n"),
+}
+
+
+class CannotRun(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    name: str
+    passed: bool
+    text: str
+    figures: dict = field(default_factory=dict)
+
+    def line(self):
+        return f"{'PASS' if self.passed else 'FAIL'} {self.name}: {self.text}"
+
+
+# GEOMETRY
+
+def flat_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def flat_texts(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Texts()
+    return db.Texts(cell.begin_shapes_rec(index))
+
+
+def inside_point(polygon):
+    """A point strictly inside `polygon`, or None for a sliver under 2 database units."""
+    for shrunk in db.Region(polygon).sized(-1).each():
+        return next(shrunk.each_point_hull())
+    return None
+
+
+def contour_moments(points):
+    """Twice the area and six times the first moments of one closed contour, all positive area."""
+    a2 = mx6 = my6 = 0
+    count = len(points)
+    for k in range(count):
+        x0, y0 = points[k].x, points[k].y
+        x1, y1 = points[(k + 1) % count].x, points[(k + 1) % count].y
+        cross = x0 * y1 - x1 * y0
+        a2 += cross
+        mx6 += (x0 + x1) * cross
+        my6 += (y0 + y1) * cross
+    if a2 < 0:
+        return -a2, -mx6, -my6
+    return a2, mx6, my6
+
+
+def region_moments(region):
+    """(2 A, 6 Mx, 6 My) of a region, exact in integers for any polygon."""
+    a2 = mx6 = my6 = 0
+    for polygon in region.merged().each():
+        hull = contour_moments(list(polygon.each_point_hull()))
+        a2, mx6, my6 = a2 + hull[0], mx6 + hull[1], my6 + hull[2]
+        for hole in range(polygon.holes()):
+            cut = contour_moments(list(polygon.each_point_hole(hole)))
+            a2, mx6, my6 = a2 - cut[0], mx6 - cut[1], my6 - cut[2]
+    return a2, mx6, my6
+
+
+# NETS
+
+@dataclass(frozen=True)
+class TracedNet:
+    cluster: int
+    names: frozenset         # label texts on the net
+
+    def text(self):
+        if not self.names:
+            return "an unlabelled net"
+        return "+".join(sorted(self.names))
+
+
+class Nets:
+    """Flat connectivity of the whole cell, with net names from the labels on each metal."""
+
+    def __init__(self, layout, top):
+        self.extractor = db.LayoutToNetlist(top.name, layout.dbu)
+        activ = flat_region(layout, top, tech.ACTIV)
+        gatpoly = flat_region(layout, top, tech.GATPOLY)
+        psd = flat_region(layout, top, tech.PSD)
+        # The Rppd body is GatPoly too, so it is cut out to keep the resistor's ends apart.
+        poly = gatpoly - flat_region(layout, top, tech.POLYRES)
+        diffusion = activ - gatpoly
+        self.layers = {"ndiff": diffusion - psd, "pdiff": diffusion & psd, "poly": poly}
+        for name, drawing, _ in METALS:
+            self.layers[name] = flat_region(layout, top, drawing)
+        for name, layer in self.layers.items():
+            self.extractor.register(layer, name)
+            self.extractor.connect(layer)
+        for name, drawing, joined in CUTS:
+            cut = flat_region(layout, top, drawing)
+            self.extractor.register(cut, name)
+            self.extractor.connect(cut)
+            for conductor in joined:
+                self.extractor.connect(cut, self.layers[conductor])
+        self.extractor.extract_netlist()
+
+        # NET NAMES
+        self.names = {}
+        for name, _, text_layer in METALS:
+            for text in flat_texts(layout, top, text_layer).each():
+                net = self.extractor.probe_net(self.layers[name], text.position())
+                if net is not None:
+                    self.names.setdefault(net.cluster_id, set()).add(text.string)
+
+    def probe(self, layer_names, polygon):
+        point = inside_point(polygon)
+        if point is None:
+            return None
+        for name in layer_names:
+            net = self.extractor.probe_net(self.layers[name], point)
+            if net is not None:
+                return TracedNet(net.cluster_id, frozenset(self.names.get(net.cluster_id, ())))
+        return None
+
+
+# UNITS
+
+class UnitProblem(Exception):
+    pass
+
+
+@dataclass
+class Unit:
+    x: int                   # instance origin
+    y: int
+    carried: str | None      # device letter of the instance property
+    area: db.Region          # defining area in top cell coordinates
+    cell: db.Cell
+    trans: db.ICplxTrans
+    letter: str | None = None        # from the nets, DUMMY for a dummy
+    problem: str | None = None       # why there is no letter
+
+    def where(self):
+        return f"unit at {self.x} {self.y}"
+
+
+def defining_area(layout, cell, device):
+    if device in MOS:
+        return flat_region(layout, cell, tech.GATPOLY) & flat_region(layout, cell, tech.ACTIV)
+    if device == "cap_cmim":
+        return flat_region(layout, cell, tech.MIM)
+    return flat_region(layout, cell, tech.POLYRES)
+
+
+def find_units(layout, top, device):
+    units = []
+    areas = {}
+    for instance in top.each_inst():
+        index = instance.cell_index
+        if index not in areas:
+            areas[index] = defining_area(layout, layout.cell(index), device)
+        carried = instance.property(DEVICE_PROPERTY)
+        if carried is None and areas[index].is_empty():
+            continue
+        for trans in instance.cell_inst.each_cplx_trans():
+            units.append(Unit(trans.disp.x, trans.disp.y, None if carried is None else str(carried),
+                              areas[index].transformed(trans), layout.cell(index), trans))
+    return units
+
+
+# TERMINAL TRACING
+
+def trace_mos(layout, unit, nets):
+    """One terminal map per gate finger, from the unit's own gates and diffusion pieces."""
+    cell_activ = flat_region(layout, unit.cell, tech.ACTIV).transformed(unit.trans)
+    cell_poly = flat_region(layout, unit.cell, tech.GATPOLY).transformed(unit.trans)
+    pieces = (cell_activ - cell_poly).merged()
+    elements = []
+    for finger in (cell_activ & cell_poly).merged().each():
+        box = finger.bbox()
+        gate = nets.probe(("poly",), finger)
+        if gate is None:
+            raise UnitProblem(f"has a gate at {box.left} {box.bottom} on no conductor")
+        sides = list(pieces.interacting(db.Region(finger)).each())
+        if len(sides) != 2:
+            raise UnitProblem(f"has a gate at {box.left} {box.bottom} with {len(sides)} diffusion sides, not 2")
+        diffusions = [nets.probe(DIFFUSIONS, side) for side in sides]
+        if None in diffusions:
+            raise UnitProblem(f"has a diffusion beside the gate at {box.left} {box.bottom} on no conductor")
+        elements.append({"d": diffusions[0], "g": gate, "s": diffusions[1]})
+    if not elements:
+        raise UnitProblem("has no gate")
+    return elements
+
+
+# Caps (bottom plate Metal5, top plate TopMetal1) and rppd (PolyRes body, contacts at
+# both ends) get their tracers here.
+TRACERS = {
+    "sg13_lv_nmos": trace_mos,
+    "sg13_lv_pmos": trace_mos,
+}
+
+
+def variants(terminals, device):
+    yield terminals
+    pair = SWAPPABLE.get(device)
+    if pair is not None:
+        a, b = pair
+        yield {**terminals, a: terminals[b], b: terminals[a]}
+
+
+def describe(element, request):
+    pair = SWAPPABLE.get(request.device, ())
+    parts = [f"{terminal} {element[terminal].text()}" for terminal in request.terminal_order()
+             if terminal not in pair]
+    if pair:
+        names = sorted(element[terminal].text() for terminal in pair)
+        parts.append(f"{'/'.join(pair)} {' '.join(names)}")
+    return ", ".join(parts)
+
+
+def identify(elements, request):
+    clusters = {net.cluster for element in elements for net in element.values()}
+    if len(clusters) == 1:
+        return DUMMY
+
+    order = request.terminal_order()
+    letters = set()
+    for element in elements:
+        named = {}
+        for terminal in order:
+            names = element[terminal].names
+            if len(names) == 1:
+                named[terminal] = next(iter(names))
+        found = {letter for letter, terminals in request.devices.items()
+                 if len(named) == len(order)
+                 and any(named == variant for variant in variants(terminals, request.device))}
+        if len(found) != 1:
+            what = "no device" if not found else f"devices {' and '.join(sorted(found))}"
+            raise UnitProblem(f"matches {what} ({describe(element, request)})")
+        letters |= found
+    if len(letters) != 1:
+        raise UnitProblem(f"has gates of devices {' and '.join(sorted(letters))}")
+    return letters.pop()
+
+
+# CELL
+
+@dataclass
+class BuiltCell:
+    request: CellRequest
+    units: list
+    centre2: tuple           # doubled array centre (x, y)
+
+
+def load_cell(folder):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CannotRun(f"no cell folder {folder}")
+    try:
+        request = load_request(folder / "request.yaml")
+    except RequestError as error:
+        raise CannotRun(f"request.yaml: {error}") from None
+    if request.device not in TRACERS:
+        raise CannotRun(f"terminal tracing for {request.device} is not written yet")
+
+    path = folder / f"{request.name}.gds"
+    if not path.is_file():
+        raise CannotRun(f"no {path.name} in {folder}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CannotRun(f"{path.name} does not read as a layout: {str(error).splitlines()[0]}") from None
+    top = layout.cell(request.name)
+    if top is None:
+        raise CannotRun(f"{path.name} has no cell {request.name}")
+    if top.parent_cells():
+        raise CannotRun(f"{request.name} is not a top cell in {path.name}")
+
+    units = find_units(layout, top, request.device)
+    if not units:
+        raise CannotRun(f"{request.name} holds no units")
+    nets = Nets(layout, top)
+    for unit in units:
+        if unit.area.is_empty():
+            unit.problem = "has no defining area"
+            continue
+        try:
+            unit.letter = identify(TRACERS[request.device](layout, unit, nets), request)
+        except UnitProblem as error:
+            unit.problem = str(error)
+
+    box = db.Box()
+    for unit in units:
+        box += unit.area.bbox()
+    centre2 = (box.left + box.right, box.bottom + box.top)
+    return BuiltCell(request, units, centre2)
+
+
+# FIGURES
+
+def number(value):
+    value = Fraction(value)
+    if value.denominator == 1:
+        return str(value.numerator)
+    return f"{float(value):.6g}"
+
+
+def unit_problems(cell):
+    problems = []
+    for unit in sorted(cell.units, key=lambda u: (u.y, u.x)):
+        if unit.problem is not None:
+            problems.append(f"{unit.where()} {unit.problem}")
+        elif unit.carried is None:
+            problems.append(f"{unit.where()} carries no device property")
+        elif unit.carried != unit.letter:
+            made = "a dummy" if unit.letter == DUMMY else unit.letter
+            problems.append(f"{unit.where()} carries {unit.carried} but its nets make it {made}")
+    return problems
+
+
+def check_centroid(cell):
+    problems = unit_problems(cell)
+    cx2, cy2 = cell.centre2
+    groups = []
+    figures = {}
+    for letter in cell.request.devices:
+        a2 = mx6 = my6 = 0
+        for unit in cell.units:
+            if unit.letter == letter:
+                moments = region_moments(unit.area)
+                a2, mx6, my6 = a2 + moments[0], mx6 + moments[1], my6 + moments[2]
+        if a2 == 0:
+            problems.append(f"{letter} has no area")
+            continue
+        # offsets times 12 A
+        x_error = 2 * mx6 - 3 * a2 * cx2
+        y_error = 2 * my6 - 3 * a2 * cy2
+        offset = (Fraction(x_error, 6 * a2), Fraction(y_error, 6 * a2))
+        figures[letter] = {"centroid": (Fraction(mx6, 3 * a2), Fraction(my6, 3 * a2)), "offset": offset}
+        groups.append((letter, x_error != 0 or y_error != 0, offset))
+
+    groups.sort(key=lambda g: (-(g[2][0] ** 2 + g[2][1] ** 2), g[0]))
+    off = [letter for letter, missed, _ in groups if missed]
+    if off:
+        problems.append(f"off the centre: {', '.join(off)}")
+    parts = [f"{letter} at {number(figures[letter]['centroid'][0])} {number(figures[letter]['centroid'][1])}"
+             f" dx {number(dx)} dy {number(dy)}" for letter, _, (dx, dy) in groups]
+    text = "; ".join(problems + [", ".join(parts) +
+                                 f" (dbu, array centre {number(Fraction(cx2, 2))} {number(Fraction(cy2, 2))})"])
+    return Result("centroid", not problems, text, figures)
+
+
+def check_dummies(cell):
+    rows = {}
+    for unit in cell.units:
+        rows.setdefault(unit.y, []).append(unit)
+    problems = []
+    checked = 0
+    for y in sorted(rows):
+        row = sorted(rows[y], key=lambda u: u.x)
+        if all(unit.letter == DUMMY for unit in row):
+            continue
+        checked += 1
+        for end, unit in (("first", row[0]), ("last", row[-1])):
+            if unit.letter == DUMMY:
+                continue
+            if unit.letter is None:
+                problems.append(f"row at y {y}: {end} unit at x {unit.x} is not known to be a dummy, "
+                                f"it {unit.problem}")
+            else:
+                problems.append(f"row at y {y}: {end} unit at x {unit.x} is {unit.letter}, not a dummy")
+    if checked == 0:
+        return Result("dummies", False, "no row holds a matched unit")
+    if problems:
+        return Result("dummies", False, "; ".join(problems))
+    return Result("dummies", True, f"{checked} row{'s' if checked > 1 else ''} of units, "
+                                   "each with a dummy at both ends")
+
+
+# RUN
+
+RUNNERS = {"centroid": check_centroid, "dummies": check_dummies}
+
+
+def run(folder, names=CHECKS):
+    try:
+        cell = load_cell(folder)
+    except CannotRun as error:
+        return [Result(name, False, f"cannot run: {error}") for name in names]
+    return [RUNNERS[name](cell) for name in names]

@@ -1,0 +1,281 @@
+import random
+import re
+import shutil
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from genmatch import checks, tech
+
+ROOT = Path(__file__).resolve().parents[1]
+NAME = "pair_n_abba"
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    out = tmp_path_factory.mktemp("checks") / NAME
+    result = subprocess.run([sys.executable, "-m", "genmatch", "build", f"cells/{NAME}.yaml", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def check(folder, *only):
+    command = [sys.executable, "-m", "genmatch", "check", str(folder)]
+    if only:
+        command += ["--only", ",".join(only)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout.splitlines()
+
+
+def edited(pair, tmp_path, edit):
+    """A copy of the built cell with its GDS changed by `edit(layout, top)`."""
+    folder = tmp_path / NAME
+    shutil.copytree(pair, folder)
+    layout = db.Layout()
+    layout.read(str(folder / f"{NAME}.gds"))
+    top = layout.cell(NAME)
+    edit(layout, top)
+    layout.write(str(folder / f"{NAME}.gds"))
+    return folder
+
+
+def columns(top):
+    return sorted(top.each_inst(), key=lambda instance: instance.trans.disp.x)
+
+
+def result(folder, name):
+    return {found.name: found for found in checks.run(folder, [name])}[name]
+
+
+def figures(line):
+    """(letter, dx, dy) of each group in the order the check reports them."""
+    return re.findall(r"\b([A-Z]) at \S+ \S+ dx (-?[0-9.]+) dy (-?[0-9.]+)", line)
+
+
+def positions(pair):
+    """Unit origins x from left to right, the row's y and the pitch."""
+    layout = db.Layout()
+    layout.read(str(pair / f"{NAME}.gds"))
+    units = columns(layout.cell(NAME))
+    xs = [unit.trans.disp.x for unit in units]
+    return xs, units[0].trans.disp.y, xs[1] - xs[0]
+
+
+# HAND CHECK
+
+def test_pair_passes_both_checks(pair):
+    code, lines = check(pair)
+    assert code == 0, lines
+    assert [line.split(":")[0] for line in lines] == ["PASS centroid", "PASS dummies"]
+
+
+def test_centroid_by_hand(pair):
+    layout = db.Layout()
+    layout.read(str(pair / f"{NAME}.gds"))
+    top = layout.cell(NAME)
+    units = columns(top)
+    assert "".join(unit.property(1) for unit in units) == "DABBAD"
+    xs = [unit.trans.disp.x for unit in units]
+    pitch = xs[1] - xs[0]
+    assert all(b - a == pitch for a, b in zip(xs, xs[1:]))
+    cell = units[0].cell
+    gates = (db.Region(cell.begin_shapes_rec(layout.layer(*tech.GATPOLY)))
+             & db.Region(cell.begin_shapes_rec(layout.layer(*tech.ACTIV)))).bbox()
+    x0 = xs[0] + Fraction(gates.left + gates.right, 2)
+    y0 = units[0].trans.disp.y + Fraction(gates.bottom + gates.top, 2)
+
+    # A in columns 1 and 4, B in 2 and 3, six columns 0 to 5
+    centre = x0 + Fraction(0 + 5, 2) * pitch
+    a = x0 + Fraction(1 + 4, 2) * pitch
+    b = x0 + Fraction(2 + 3, 2) * pitch
+    assert a == b == centre
+
+    found = result(pair, "centroid")
+    assert found.passed, found.text
+    assert found.figures["A"]["centroid"] == (a, y0)
+    assert found.figures["B"]["centroid"] == (b, y0)
+    assert found.figures["A"]["offset"] == found.figures["B"]["offset"] == (0, 0)
+    assert f"A at {a} {y0} dx 0 dy 0, B at {b} {y0} dx 0 dy 0" in found.text
+
+
+# CENTROID
+
+@pytest.mark.parametrize("move, offset", [(10, "5"), (5, "2.5"), (0, "0")])
+def test_one_unit_moved(pair, tmp_path, move, offset):
+    def edit(layout, top):
+        columns(top)[1].transform(db.Trans(move, 0))
+
+    code, lines = check(edited(pair, tmp_path, edit), "centroid")
+    assert {letter: (dx, dy) for letter, dx, dy in figures(lines[0])} == {"A": (offset, "0"), "B": ("0", "0")}
+    if move:
+        assert code == 1 and lines[0].startswith("FAIL centroid: off the centre: A;")
+    else:
+        assert code == 0 and lines[0].startswith("PASS centroid:")
+
+
+@pytest.mark.parametrize("move_a, move_b, expected", [
+    (20, 10, [("A", "10", "0"), ("B", "5", "0")]),
+    (10, 20, [("B", "10", "0"), ("A", "5", "0")]),
+])
+def test_worse_group_first(pair, tmp_path, move_a, move_b, expected):
+    def edit(layout, top):
+        units = columns(top)
+        units[1].transform(db.Trans(move_a, 0))
+        units[2].transform(db.Trans(move_b, 0))
+
+    found = result(edited(pair, tmp_path, edit), "centroid")
+    assert not found.passed
+    assert f"off the centre: {expected[0][0]}, {expected[1][0]};" in found.text
+    assert figures(found.text) == expected
+
+
+def test_swapped_wiring_fails(pair, tmp_path):
+    # the wiring of columns 1 and 2 changes places under units that stay, so the nets say DBABAD
+    def edit(layout, top):
+        units = columns(top)
+        pitch = units[2].trans.disp.x - units[1].trans.disp.x
+        moves = []
+        for unit, shift in ((units[1], pitch), (units[2], -pitch)):
+            span = unit.bbox()
+            for layer in (tech.METAL1, tech.VIA1):
+                for shape in top.shapes(layout.layer(*layer)).each():
+                    box = shape.bbox()
+                    if span.left <= box.left and box.right <= span.right:
+                        moves.append((shape, shift))
+        for shape, shift in moves:
+            shape.transform(db.Trans(shift, 0))
+
+    code, lines = check(edited(pair, tmp_path, edit), "centroid")
+    xs, y, pitch = positions(pair)
+    assert code == 1
+    assert f"unit at {xs[1]} {y} carries A but its nets make it B" in lines[0]
+    assert f"unit at {xs[2]} {y} carries B but its nets make it A" in lines[0]
+    assert "off the centre: A, B;" in lines[0]
+    # A in columns 2 and 4, B in 1 and 3, centre at 2.5
+    half = checks.number(Fraction((2 + 4) - (0 + 5), 2) * pitch)
+    assert figures(lines[0]) == [("A", half, "0"), ("B", f"-{half}", "0")]
+
+
+def test_swapped_units_fail_on_their_property(pair, tmp_path):
+    # identical units exchanged: the nets still say DABBAD, the properties DBABAD
+    def edit(layout, top):
+        units = columns(top)
+        shift = units[2].trans.disp.x - units[1].trans.disp.x
+        units[1].transform(db.Trans(shift, 0))
+        units[2].transform(db.Trans(-shift, 0))
+
+    found = result(edited(pair, tmp_path, edit), "centroid")
+    xs, y, _ = positions(pair)
+    assert not found.passed
+    assert f"unit at {xs[1]} {y} carries B but its nets make it A" in found.text
+    assert f"unit at {xs[2]} {y} carries A but its nets make it B" in found.text
+    assert found.figures["A"]["offset"] == found.figures["B"]["offset"] == (0, 0)
+
+
+def test_cut_gate_matches_no_device(pair, tmp_path):
+    def edit(layout, top):
+        span = columns(top)[1].bbox()
+        vias = top.shapes(layout.layer(*tech.VIA1))
+        gate = [shape for shape in vias.each()
+                if span.left <= shape.bbox().left and shape.bbox().right <= span.right
+                and shape.bbox().bottom > span.top]
+        assert len(gate) == 1
+        vias.erase(gate[0])
+
+    found = result(edited(pair, tmp_path, edit), "centroid")
+    xs, y, _ = positions(pair)
+    assert not found.passed
+    assert f"unit at {xs[1]} {y} matches no device (g an unlabelled net, d/s OUTN TAIL)" in found.text
+
+
+def test_empty_group_fails(pair, tmp_path):
+    def edit(layout, top):
+        for unit in columns(top):
+            if unit.property(1) == "B":
+                unit.delete()
+
+    code, lines = check(edited(pair, tmp_path, edit), "centroid")
+    assert code == 1
+    assert lines[0].startswith("FAIL centroid: B has no area;")
+
+
+# INPUTS
+
+def test_missing_gds_cannot_run(pair, tmp_path):
+    folder = tmp_path / NAME
+    shutil.copytree(pair, folder)
+    (folder / f"{NAME}.gds").unlink()
+    code, lines = check(folder)
+    assert code == 1
+    assert lines == [f"FAIL centroid: cannot run: no {NAME}.gds in {folder}",
+                     f"FAIL dummies: cannot run: no {NAME}.gds in {folder}"]
+
+
+def test_garbled_gds_cannot_run(pair, tmp_path):
+    folder = tmp_path / NAME
+    shutil.copytree(pair, folder)
+    (folder / f"{NAME}.gds").write_bytes(random.Random(1).randbytes(4096))
+    code, lines = check(folder)
+    assert code == 1
+    assert len(lines) == 2
+    assert all(line.startswith(("FAIL centroid: cannot run: ", "FAIL dummies: cannot run: ")) for line in lines)
+
+
+def test_missing_request_cannot_run(pair, tmp_path):
+    folder = tmp_path / NAME
+    shutil.copytree(pair, folder)
+    (folder / "request.yaml").unlink()
+    code, lines = check(folder, "dummies")
+    assert code == 1 and lines[0].startswith("FAIL dummies: cannot run: request.yaml: file: no such file")
+
+
+def test_cell_without_units_cannot_run(pair, tmp_path):
+    def edit(layout, top):
+        for unit in columns(top):
+            unit.delete()
+
+    code, lines = check(edited(pair, tmp_path, edit))
+    assert code == 1
+    assert lines[0] == f"FAIL centroid: cannot run: {NAME} holds no units"
+
+
+def test_capacitor_cell_cannot_run_yet(pair, tmp_path):
+    folder = tmp_path / NAME
+    shutil.copytree(pair, folder)
+    (folder / "request.yaml").write_text(
+        f"name: {NAME}\ndevice: cap_cmim\nw: 5.0\nl: 5.0\n"
+        "devices:\n  A: {p: TOP, n: BOT}\n  B: {p: TOP2, n: BOT}\n"
+        "pattern: ABBA\nguard_ring: none\n")
+    code, lines = check(folder, "centroid")
+    assert code == 1
+    assert lines == ["FAIL centroid: cannot run: terminal tracing for cap_cmim is not written yet"]
+
+
+# DUMMIES
+
+@pytest.mark.parametrize("end, index, column", [("first", 0, 1), ("last", -1, 4)])
+def test_missing_end_dummy_fails(pair, tmp_path, end, index, column):
+    def edit(layout, top):
+        columns(top)[index].delete()
+
+    code, lines = check(edited(pair, tmp_path, edit), "dummies")
+    xs, y, _ = positions(pair)
+    assert code == 1
+    assert lines == [f"FAIL dummies: row at y {y}: {end} unit at x {xs[column]} is A, not a dummy"]
+
+
+def test_dummy_is_judged_by_its_nets(pair, tmp_path):
+    def edit(layout, top):
+        units = columns(top)
+        units[1].set_property(1, "D")
+        units[0].delete()
+
+    code, lines = check(edited(pair, tmp_path, edit), "dummies")
+    xs, y, _ = positions(pair)
+    assert code == 1
+    assert lines == [f"FAIL dummies: row at y {y}: first unit at x {xs[1]} is A, not a dummy"]
