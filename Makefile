@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 GDS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).gds)
 SOURCES := $(wildcard genmatch/*.py)
 
-.PHONY: all cells test pytest signoff views clean
+.PHONY: all cells check test views clean
 
 all:
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells; \
@@ -22,8 +22,12 @@ views: cells
 	@for cell in $(CELLS); do \
 	  cp build/cells/$$cell/$$cell.spice build/cells/$$cell/$$cell.lef views/; done
 
+check: cells
+	@for cell in $(CELLS); do $(PYTHON) -m genmatch check build/cells/$$cell || exit 1; done
+
 test: cells
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory check
 	signoff run signoff/primitives.toml
 
 clean:

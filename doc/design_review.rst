@@ -5,10 +5,11 @@ The plan of the discriminator and of the library was reviewed against its
 requirements. The tables below record each finding, the fix made in the plan
 and the test or run that covers it. No limit was eased to close a finding.
 
-The project has only started on its first cell, the NMOS ABBA pair
-``pair_n_abba`` with a simple trunk wiring, its ``pair_abba`` bench and the
-request validation. A finding is open while the part that carries it is not
-built, and the status column names that part by its entry on the pending list.
+The library's five catalog cells are built with a trunk wiring (Metal2 trunks,
+Metal3 joiners), with the centroid and dummy checks. The grid router, the ring
+check and the discriminator are not built yet. A finding is open while the
+part that carries it is not built, and the status column names that part by its
+entry on the pending list.
 
 Findings of the first review
 ----------------------------
@@ -72,8 +73,11 @@ Findings of the first review
        Own checks).
      - Check tests on caps_1248 and res_pair, and a case with an empty group
        that must fail.
-     - Open. The centroid check (``genmatch:check:centroid``) and the
-       caps_1248 and res_pair cells are not built.
+     - Covered. ``genmatch.checks`` weighs MOS units by gate area, MIM units
+       by the MIM layer and resistors by the PolyRes body. The tests
+       ``test_capacitor_array_passes``, ``test_resistor_pair_passes`` and
+       ``test_empty_group_fails`` in the check tests run it on caps_1248,
+       res_pair and a pair with one group deleted.
    * - DR-5
      - The test pulse with its linear edge, through 160 fF, 4 kOhm and 40 fF,
        peaks at 7.06 mV (5.7 mV at ff_cold), under the 9 mV amplitude row.
@@ -156,10 +160,10 @@ at ff_cold, the noise and the area were checked and needed no change.
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the plan, not by simulation. None of them is
-built yet, so none was simulated here. Each rule is written into the reason of
-the pending row of the part that carries it, because the pending list may only
-narrow the rows of the locked list.
+These cases were found by reading the plan, not by simulation. None of them was
+simulated here. Where the part is not built, the rule is written into the reason
+of the pending row that carries it, because the pending list may only narrow the
+rows of the locked list.
 
 .. list-table::
    :header-rows: 1
@@ -179,15 +183,18 @@ narrow the rows of the locked list.
        a window after AZ falls, over the mismatch samples, with FILT driven
        only through its filter.
      - Not built yet.
-   * - ``genmatch:check:centroid``
+   * - centroid check (no longer pending)
      - The centroid check trusts the device property of each unit instance.
        A unit map that swaps the wiring of two units keeps those properties
        and passes the centroid check, LVS and the offset row.
      - The check names each unit's device from the nets traced to its gate,
        source and drain in the GDS, not from the instance property. A case
        with the wiring of two units swapped must fail it.
-     - Not built yet. The centroid check arrives with the common-centroid
-       work.
+     - Fixed. The check traces the gate, source and drain of every finger
+       with klayout.db connectivity and names the device from the labelled
+       nets. A unit whose property disagrees with its nets fails.
+       ``test_swapped_wiring_fails`` exchanges the wiring of two units and
+       must fail.
    * - ``discriminator:spec:offset``
      - The offset bench leaves VTH free. At VTH = VCM the first inverter sits
        at its switching point and its shorting switch has almost no voltage

@@ -13,6 +13,10 @@ RES_SPACE = 1000            # PolyRes to PolyRes between resistor units, above S
 STUB_OVERLAP = 100          # a diffusion stub reaches this far into its strip
 GATE_STUB_START = 300       # a gate stub starts inside the gate strap
 DUMMY_BAR = (400, 700)      # dummy Metal1 bar below the Activ edge
+CAP_SPACE = 800             # Metal5 plate to plate, so the TopMetal1 holes stay above TM1.b
+STACK_PAD = 1000            # via stack pads at the centre of a capacitor unit
+STACK_CUTS = 205            # cut centres of a 2 x 2 via array, V.b apart
+DUMMY_TIE = 500             # Metal1 from a capacitor dummy to the ring
 RING_MARGIN = 600           # wiring and devices to the ring hole
 DEVICE_PROPERTY = 1         # GDS property attribute that carries a unit's device letter
 GATE_BAR = (150, 450)       # gate strap GatPoly above the Activ edge
@@ -91,6 +95,79 @@ def rppd_dummy_metal(slot, leaf, x_ring):
     return boxes
 
 
+def via_array(centre):
+    half = tech.VIA_SIZE // 2
+    return [db.Box(centre.x + dx - half, centre.y + dy - half, centre.x + dx + half, centre.y + dy + half)
+            for dx in (-STACK_CUTS, STACK_CUTS) for dy in (-STACK_CUTS, STACK_CUTS)]
+
+
+def stack_pad(centre):
+    half = STACK_PAD // 2
+    return db.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half)
+
+
+def make_cap_unit(layout, leaf_cell, cmim, name):
+    """The MIM leaf plus a fixed via stack from its bottom plate down to a Metal3 pad."""
+    unit = layout.create_cell(name)
+    unit.insert(db.CellInstArray(leaf_cell.cell_index(), db.Trans()))
+    centre = cmim.mim.center()
+    for layer in (tech.METAL4, tech.METAL3):
+        unit.shapes(layout.layer(*layer)).insert(stack_pad(centre))
+    for layer in (tech.VIA4, tech.VIA3):
+        for cut in via_array(centre):
+            unit.shapes(layout.layer(*layer)).insert(cut)
+    return unit
+
+
+def cap_geometry(cmim):
+    centre = cmim.mim.center()
+    pins = [leaves.Pin("n", centre.x, "bottom", centre.y, "Metal3")]
+    return leaves.UnitGeometry(stack_pad(centre), pins, cmim.bottom_plate.height() + CAP_SPACE)
+
+
+def cap_dummy_metal(layout, top, slot, cmim, inner, grid):
+    """The dummy's stack on down to Metal1 and a Metal1 bar to the nearest ring side."""
+    centre = cmim.mim.center() + db.Vector(slot.x, slot.y)
+    for layer in (tech.METAL2, tech.METAL1):
+        top.shapes(layout.layer(*layer)).insert(stack_pad(centre))
+    for layer in (tech.VIA2, tech.VIA1):
+        for cut in via_array(centre):
+            top.shapes(layout.layer(*layer)).insert(cut)
+    reach = guard_ring.RING_WIDTH // 2
+    half = DUMMY_TIE // 2
+    if slot.row == 0:
+        bar = db.Box(centre.x - half, inner.bottom - reach, centre.x + half, centre.y)
+    elif slot.row == len(grid) - 1:
+        bar = db.Box(centre.x - half, centre.y, centre.x + half, inner.top + reach)
+    elif slot.col == 0:
+        bar = db.Box(inner.left - reach, centre.y - half, centre.x, centre.y + half)
+    else:
+        bar = db.Box(centre.x, centre.y - half, inner.right + reach, centre.y + half)
+    top.shapes(layout.layer(*tech.METAL1)).insert(bar)
+
+
+def top_plate_mesh(layout, top, slots, cmim):
+    """TopMetal1 straps between the top plates of all neighbouring units, dummies included."""
+    plate = cmim.top_plate
+    at = {(slot.row, slot.col): slot for slot in slots}
+    half = tech.TM1_WIDTH // 2
+    mesh = db.Region()
+    for slot in slots:
+        here = plate.moved(slot.x, slot.y)
+        mesh.insert(here)
+        right = at.get((slot.row, slot.col + 1))
+        if right is not None:
+            there = plate.moved(right.x, right.y)
+            mesh.insert(db.Box(here.right, here.center().y - half, there.left, here.center().y + half))
+        above = at.get((slot.row + 1, slot.col))
+        if above is not None:
+            there = plate.moved(above.x, above.y)
+            mesh.insert(db.Box(here.center().x - half, here.top, here.center().x + half, there.bottom))
+    mesh.merge()
+    top.shapes(layout.layer(*tech.TOPMETAL1)).insert(mesh)
+    return mesh
+
+
 def label(layout, cell, layer, box, net):
     pin, text = tech.PIN_LAYERS[layer]
     cell.shapes(layout.layer(*pin)).insert(box)
@@ -142,6 +219,7 @@ def build_units(request, work):
     layout.read(str(leaves_gds))
     leaf_cell = layout.cell(leaf_list[0].name)
     top = layout.create_cell(request.name)
+    cmim = None
     if request.device in leaves.MOS_PCELLS:
         mos = leaves.read_mos_leaf(layout, leaf_cell)
         unit = make_mos_unit(layout, leaf_cell, mos, f"{request.name}_unit")
@@ -150,7 +228,7 @@ def build_units(request, work):
 
         def dummy_metal(slot, x_ring):
             return mos_dummy_metal(slot, mos, x_ring)
-    else:
+    elif request.device == "rppd":
         rppd = leaves.read_rppd_leaf(layout, leaf_cell)
         unit = leaf_cell
         geometry = rppd_geometry(rppd)
@@ -158,9 +236,14 @@ def build_units(request, work):
 
         def dummy_metal(slot, x_ring):
             return rppd_dummy_metal(slot, rppd, x_ring)
+    else:
+        cmim = leaves.read_cmim_leaf(layout, leaf_cell)
+        unit = make_cap_unit(layout, leaf_cell, cmim, f"{request.name}_unit")
+        geometry = cap_geometry(cmim)
+        pitch_x = cmim.bottom_plate.width() + CAP_SPACE
 
     grid = request.grid()
-    slots = place(grid, pitch_x, trunks.row_pitch(request, geometry))
+    slots = place(grid, pitch_x, max(trunks.row_pitch(request, geometry), geometry.min_pitch_y))
     if request.guard_ring == "none" and any(slot.device == DUMMY for slot in slots):
         raise trunks.WiringError("guard_ring: dummies are tied to the ring, so a cell with dummies needs one")
 
@@ -178,6 +261,15 @@ def build_units(request, work):
             label(layout, top, tech.METAL2, trunk.box, net)
             built.pins[net] = ("Metal2", db.Region(trunk.box))
 
+    if cmim is not None:
+        plates = {terms["p"] for terms in request.devices.values()}
+        if len(plates) != 1:
+            raise trunks.WiringError("devices: the capacitors of one array share one top plate net")
+        mesh = top_plate_mesh(layout, top, slots, cmim)
+        centre = slots[len(slots) // 2]
+        label(layout, top, tech.TOPMETAL1, cmim.top_plate.moved(centre.x, centre.y), plates.pop())
+        built.pins[request.devices[centre.device]["p"]] = ("TopMetal1", mesh)
+
     # RING AND DUMMIES
     if request.guard_ring == "none":
         return built
@@ -185,6 +277,11 @@ def build_units(request, work):
     for trunk in wiring.trunks:
         if trunk.to_ring:
             tie_to_ring(layout, top, inner, trunk.box)
+    if cmim is not None:
+        for slot in slots:
+            if slot.device == DUMMY:
+                cap_dummy_metal(layout, top, slot, cmim, inner, grid)
+        return built
     m1 = layout.layer(*tech.METAL1)
     reach = guard_ring.RING_WIDTH // 2
     cols = max(slot.col for slot in slots) + 1
@@ -215,8 +312,6 @@ def build(request, out, source, request_text=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
     try:
-        if request.device == "cap_cmim":
-            raise leaves.LeafError(f"device: {request.device} cells are not built yet")
         built = build_units(request, work)
         move_to_origin(built)
         write_gds(built.layout, work / f"{request.name}.gds")

@@ -238,11 +238,43 @@ def trace_mos(layout, unit, nets):
     return elements
 
 
-# Caps (bottom plate Metal5, top plate TopMetal1) and rppd (PolyRes body, contacts at
-# both ends) get their tracers here.
+def trace_cap(layout, unit, nets):
+    """The plates over and under each MIM area of the unit."""
+    elements = []
+    for mim in unit.area.merged().each():
+        # the top plate stops short of the MIM edge, so both plates are probed at the middle
+        middle = db.Polygon(db.Box(mim.bbox().center(), mim.bbox().center()).enlarged(2, 2))
+        top = nets.probe(("TopMetal1",), middle)
+        bottom = nets.probe(("Metal5",), middle)
+        if top is None or bottom is None:
+            box = mim.bbox()
+            raise UnitProblem(f"has a MIM at {box.left} {box.bottom} without both plates")
+        elements.append({"p": top, "n": bottom})
+    return elements
+
+
+def trace_rppd(layout, unit, nets):
+    """The poly heads at both ends of each resistor body of the unit."""
+    poly = (flat_region(layout, unit.cell, tech.GATPOLY)
+            - flat_region(layout, unit.cell, tech.POLYRES)).transformed(unit.trans).merged()
+    elements = []
+    for body in unit.area.merged().each():
+        heads = list(poly.interacting(db.Region(body)).each())
+        box = body.bbox()
+        if len(heads) != 2:
+            raise UnitProblem(f"has a resistor at {box.left} {box.bottom} with {len(heads)} heads, not 2")
+        ends = [nets.probe(("poly",), head) for head in heads]
+        if None in ends:
+            raise UnitProblem(f"has a resistor at {box.left} {box.bottom} with a head on no conductor")
+        elements.append({"p": ends[0], "n": ends[1]})
+    return elements
+
+
 TRACERS = {
     "sg13_lv_nmos": trace_mos,
     "sg13_lv_pmos": trace_mos,
+    "cap_cmim": trace_cap,
+    "rppd": trace_rppd,
 }
 
 
@@ -267,6 +299,9 @@ def describe(element, request):
 def identify(elements, request):
     clusters = {net.cluster for element in elements for net in element.values()}
     if len(clusters) == 1:
+        return DUMMY
+    dummy = request.dummy_terminals()
+    if all(element[t].names == {dummy[t]} for element in elements for t in dummy):
         return DUMMY
 
     order = request.terminal_order()

@@ -37,6 +37,10 @@ def leaves_for(request):
         tag = f"w{request.w:g}_l{request.l:g}_ng{request.fingers}".replace(".", "p")
         return [Leaf(f"{request.name}_{MOS_PCELLS[request.device]}_{tag}",
                      MOS_PCELLS[request.device], params)]
+    if request.device == "cap_cmim":
+        params = {"w": um(request.w), "l": um(request.l)}
+        tag = f"w{request.w:g}_l{request.l:g}".replace(".", "p")
+        return [Leaf(f"{request.name}_cmim_{tag}", "cmim", params)]
     if request.device == "rppd":
         params = {"w": um(request.w), "l": um(request.l), "b": "0", "ps": "0.18u"}
         tag = f"w{request.w:g}_l{request.l:g}".replace(".", "p")
@@ -84,12 +88,14 @@ class Pin:
     x: int               # stub centre in unit coordinates
     side: str            # "top" or "bottom": the trunk stack the stub runs to
     start: int           # y where the stub starts, inside the terminal's metal
+    layer: str = "Metal1"  # stub layer; Metal3 stubs meet the trunks through Via2
 
 
 @dataclass
 class UnitGeometry:
     body: db.Box         # trunk stacks start at its top and bottom edges
     pins: list
+    min_pitch_y: int = 0  # rows no closer than this, whatever the trunks need
 
 
 # MOS LEAF GEOMETRY
@@ -146,3 +152,23 @@ def read_rppd_leaf(layout, cell):
     if len(body) != 1 or len(pins) != 2:
         raise LeafError(f"{cell.name}: expected one PolyRes body and two Metal1 pins")
     return RppdLeaf(body[0], pins[0], pins[1])
+
+
+# CMIM LEAF GEOMETRY
+
+@dataclass
+class CmimLeaf:
+    mim: db.Box
+    bottom_plate: db.Box   # Metal5
+    top_plate: db.Box      # TopMetal1
+
+
+def read_cmim_leaf(layout, cell):
+    def box(layer):
+        index = layout.find_layer(*layer)
+        region = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+        if region.count() != 1:
+            raise LeafError(f"{cell.name}: expected one shape on layer {layer}, found {region.count()}")
+        return region.bbox()
+
+    return CmimLeaf(box(tech.MIM), box(tech.METAL5), box(tech.TOPMETAL1))

@@ -64,6 +64,16 @@ class CellRequest:
     def terminal_order(self):
         return TERMINALS[self.device]
 
+    def dummy_terminals(self):
+        """Nets of a dummy unit: every terminal on the bulk net, except that dummy capacitors
+        share the array's one top plate so that every top plate sees the same neighbours."""
+        terms = {terminal: self.bulk for terminal in self.terminal_order()}
+        if self.device == "cap_cmim":
+            plates = {terminals["p"] for terminals in self.devices.values()}
+            if len(plates) == 1:
+                terms["p"] = next(iter(plates))
+        return terms
+
     def nets(self):
         order = []
         for terminals in self.devices.values():

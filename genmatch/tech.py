@@ -20,15 +20,23 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
 NWELL = (31, 0)
 MIM = (36, 0)
-METAL5 = (67, 0)
 TOPMETAL1 = (126, 0)
+METAL5 = (67, 0)
 POLYRES = (128, 0)
 
 PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT),
               METAL2: (METAL2_PIN, METAL2_TEXT),
-              METAL3: (METAL3_PIN, METAL3_TEXT)}
+              METAL3: (METAL3_PIN, METAL3_TEXT),
+              TOPMETAL1: (TOPMETAL1_PIN, TOPMETAL1_TEXT)}
+TM1_WIDTH = 1640                   # TM1.a, TM1.b
 
 # RULES (database units), SG13G2 Layout Rules, section 5
 ACT_SPACE = 210                    # Act.b

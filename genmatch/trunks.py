@@ -107,17 +107,15 @@ def letter_pair(request, net_a, net_b):
 
 # STACKS
 
-def pin_side(terminal):
-    """Gates and resistor p ends go to the trunks above a row, the rest below."""
-    return "top" if terminal in ("g", "p") else "bottom"
-
-
-def stacks(request):
+def stacks(request, geometry):
     """Per side, the trunks of one row: (net, shield, width), nearest the row first."""
     sides = {"bottom": [], "top": []}
+    pin_side = {pin.terminal: pin.side for pin in geometry.pins}
     for terms in request.devices.values():
         for terminal, net in terms.items():
-            side = pin_side(terminal)
+            if terminal not in pin_side:
+                continue
+            side = pin_side[terminal]
             if net not in sides[side]:
                 sides[side].append(net)
     nets = request.nets()
@@ -139,7 +137,7 @@ def depth(stack):
 
 
 def row_pitch(request, geometry):
-    stack = stacks(request)
+    stack = stacks(request, geometry)
     return depth(stack["bottom"]) + geometry.body.height() + depth(stack["top"]) + ROW_GAP + 2 * tech.VIA_ENDCAP
 
 
@@ -154,11 +152,15 @@ def wire(layout, top, request, grid, slots, geometry):
     twins = twin_map(request, grid)
     m1 = layout.layer(*tech.METAL1)
     v1 = layout.layer(*tech.VIA1)
+    m3 = layout.layer(*tech.METAL3)
+    v2 = layout.layer(*tech.VIA2)
     body = geometry.body
-    stack = stacks(request)
+    stack = stacks(request, geometry)
     bulk = request.bulk if request.guard_ring != "none" else None
-    rows = sorted({slot.row for slot in slots})
+    rows = sorted({slot.row for slot in slots if slot.device != DUMMY})
     row_y = {slot.row: slot.y for slot in slots}
+    used = {row: {net for slot in slots if slot.row == row and slot.device != DUMMY
+                  for net in request.devices[slot.device].values()} for row in rows}
 
     # TRUNKS
     trunks = []
@@ -167,6 +169,8 @@ def wire(layout, top, request, grid, slots, geometry):
         for side in ("bottom", "top"):
             offset = FIRST_GAP
             for net, shield, width in stack[side]:
+                if not shield and net not in used[row]:
+                    continue
                 if side == "bottom":
                     edge = y0 + body.bottom - offset
                     box = db.Box(0, edge - width, 0, edge)
@@ -199,7 +203,7 @@ def wire(layout, top, request, grid, slots, geometry):
     # every stub on a side runs past all trunks of its row, so twin stubs cross the same trunks
     for trunk, pin, slot in stubs:
         same = [t for t in trunks if t.row == trunk.row and t.side == trunk.side]
-        width = max(STUB_WIDTH, tech.wire_width("Metal1", trunk.current))
+        width = max(STUB_WIDTH, tech.wire_width(pin.layer, trunk.current))
         width += width % (2 * tech.GRID)
         x = slot.x + pin.x
         if trunk.side == "bottom":
@@ -208,13 +212,17 @@ def wire(layout, top, request, grid, slots, geometry):
         else:
             high = max(t.box.top for t in same) + tech.VIA_ENDCAP
             box = db.Box(x - width // 2, slot.y + pin.start, x + width // 2, high)
-        top.shapes(m1).insert(box)
+        via = "Via1" if pin.layer == "Metal1" else "Via2"
+        top.shapes(m1 if pin.layer == "Metal1" else m3).insert(box)
         trunk.stubs.append(box)
-        for cut in via_cuts(box & trunk.box, tech.cut_count("Via1", trunk.current), trunk.net, "Via1"):
-            top.shapes(v1).insert(cut)
+        for cut in via_cuts(box & trunk.box, tech.cut_count(via, trunk.current), trunk.net, via):
+            top.shapes(v1 if via == "Via1" else v2).insert(cut)
 
     wiring = Wiring(trunks, twins)
-    join(layout, top, wiring, request)
+    active = [slot for slot in slots if slot.device != DUMMY]
+    body_left = min(slot.x + body.left for slot in active)
+    body_right = max(slot.x + body.right for slot in active)
+    join(layout, top, wiring, request, min(left, body_left), max(right, body_right))
     m2 = layout.layer(*tech.METAL2)
     for trunk in trunks:
         if not trunk.to_ring:
@@ -222,8 +230,11 @@ def wire(layout, top, request, grid, slots, geometry):
     return wiring
 
 
-def join(layout, top, wiring, request):
-    """Metal3 joiners at both ends for nets with several trunks; inner and outer swap sides."""
+def join(layout, top, wiring, request, left, right):
+    """Metal3 joiners at both ends for nets with several trunks; inner and outer swap sides.
+
+    `left` and `right` bound the units and stubs that the joiners must clear.
+    """
     places = {}
     for trunk in wiring.trunks:
         if not trunk.to_ring:
@@ -233,8 +244,6 @@ def join(layout, top, wiring, request):
         return
     m3 = layout.layer(*tech.METAL3)
     v2 = layout.layer(*tech.VIA2)
-    left = min(t.box.left for t in wiring.trunks)
-    right = max(t.box.right for t in wiring.trunks)
     widths = [tech.wire_width("Metal3", request.currents.get(net, 0.0)) for net in joined]
     pitch = max(widths) + JOIN_SPACE
     for k, net in enumerate(joined):

@@ -49,7 +49,7 @@ def columns(top):
 
 
 def result(folder, name):
-    return {found.name: found for found in checks.run(folder, [name])}[name]
+    return checks.run(folder, [name])[0]
 
 
 def figures(line):
@@ -157,8 +157,9 @@ def test_swapped_wiring_fails(pair, tmp_path):
     assert f"unit at {xs[2]} {y} carries B but its nets make it A" in lines[0]
     assert "off the centre: A, B;" in lines[0]
     # A in columns 2 and 4, B in 1 and 3, centre at 2.5
-    half = checks.number(Fraction((2 + 4) - (0 + 5), 2) * pitch)
-    assert figures(lines[0]) == [("A", half, "0"), ("B", f"-{half}", "0")]
+    a = checks.number(Fraction((2 + 4) - (0 + 5), 2) * pitch)
+    b = checks.number(Fraction((1 + 3) - (0 + 5), 2) * pitch)
+    assert figures(lines[0]) == [("A", a, "0"), ("B", b, "0")]
 
 
 def test_swapped_units_fail_on_their_property(pair, tmp_path):
@@ -216,10 +217,13 @@ def test_missing_gds_cannot_run(pair, tmp_path):
                      f"FAIL dummies: cannot run: no {NAME}.gds in {folder}"]
 
 
-def test_garbled_gds_cannot_run(pair, tmp_path):
+@pytest.mark.parametrize("garble", [lambda data: random.Random(1).randbytes(4096),
+                                    lambda data: data[:300]], ids=["random", "truncated"])
+def test_garbled_gds_cannot_run(pair, tmp_path, garble):
     folder = tmp_path / NAME
     shutil.copytree(pair, folder)
-    (folder / f"{NAME}.gds").write_bytes(random.Random(1).randbytes(4096))
+    gds = folder / f"{NAME}.gds"
+    gds.write_bytes(garble(gds.read_bytes()))
     code, lines = check(folder)
     assert code == 1
     assert len(lines) == 2
@@ -244,16 +248,69 @@ def test_cell_without_units_cannot_run(pair, tmp_path):
     assert lines[0] == f"FAIL centroid: cannot run: {NAME} holds no units"
 
 
-def test_capacitor_cell_cannot_run_yet(pair, tmp_path):
-    folder = tmp_path / NAME
-    shutil.copytree(pair, folder)
-    (folder / "request.yaml").write_text(
-        f"name: {NAME}\ndevice: cap_cmim\nw: 5.0\nl: 5.0\n"
-        "devices:\n  A: {p: TOP, n: BOT}\n  B: {p: TOP2, n: BOT}\n"
-        "pattern: ABBA\nguard_ring: none\n")
-    code, lines = check(folder, "centroid")
+def built(tmp_path_factory, name):
+    out = tmp_path_factory.mktemp(name) / name
+    result = subprocess.run([sys.executable, "-m", "genmatch", "build", f"cells/{name}.yaml", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def caps(tmp_path_factory):
+    return built(tmp_path_factory, "caps_1248")
+
+
+@pytest.fixture(scope="module")
+def resistors(tmp_path_factory):
+    return built(tmp_path_factory, "res_pair")
+
+
+def test_capacitor_array_passes(caps):
+    code, lines = check(caps)
+    assert code == 0, lines
+    # 1:2:4:8 on 5 x 3 units in a ring of dummies: every group sits on the array centre
+    assert lines[0].startswith("PASS centroid: A at") and lines[0].count("dx 0 dy 0") == 4
+
+
+def test_capacitor_without_top_plate_fails(caps, tmp_path):
+    def edit(layout, top):
+        unit = layout.cell("caps_1248_unit")
+        leaf = next(unit.each_inst()).cell
+        leaf.shapes(layout.layer(126, 0)).clear()
+        top.shapes(layout.layer(126, 0)).clear()
+
+    code, lines = check(edited_copy(caps, tmp_path, "caps_1248", edit), "centroid")
     assert code == 1
-    assert lines == ["FAIL centroid: cannot run: terminal tracing for cap_cmim is not written yet"]
+    assert "without both plates" in lines[0]
+
+
+def test_resistor_pair_passes(resistors):
+    code, lines = check(resistors)
+    assert code == 0, lines
+
+
+def test_resistor_with_one_head_fails(resistors, tmp_path):
+    def edit(layout, top):
+        leaf = layout.cell(next(c.name for c in layout.each_cell() if c.name.startswith("res_pair_rppd")))
+        poly = layout.layer(5, 0)
+        body = leaf.bbox_per_layer(layout.layer(128, 0))
+        for shape in [shape for shape in leaf.shapes(poly).each() if shape.bbox().top <= body.bottom]:
+            shape.delete()
+
+    code, lines = check(edited_copy(resistors, tmp_path, "res_pair", edit), "centroid")
+    assert code == 1
+    assert "1 heads, not 2" in lines[0]
+
+
+def edited_copy(folder, tmp_path, name, edit):
+    copy = tmp_path / name
+    shutil.copytree(folder, copy)
+    layout = db.Layout()
+    layout.read(str(copy / f"{name}.gds"))
+    edit(layout, layout.cell(name))
+    layout.write(str(copy / f"{name}.gds"))
+    return copy
 
 
 # DUMMIES

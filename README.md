@@ -44,7 +44,14 @@ A request that is wrong in any field stops with a message naming the field and w
 
 | cell | devices | status |
 |---|---|---|
-| `pair_n_abba` | NMOS pair, 2 x 12/0.5 um per side in 4 fingers, ABBA with one dummy at each end, ptap ring | DRC, LVS and the pair_abba row after extraction |
-| `pair_p_2d`, `mirror_n_1to4`, `caps_1248`, `res_pair` | | not built yet (see `signoff/pending`) |
+| cell | devices | pattern |
+|---|---|---|
+| `pair_n_abba` | NMOS pair, 2 x 12/0.5 um per side in 4 fingers | `D A B B A D`, ptap ring |
+| `pair_p_2d` | PMOS pair, 4 x 6/0.5 um per side in 2 fingers | `D A B B A D` over `D B A A B D`, ntap ring on VDD |
+| `mirror_n_1to4` | NMOS 1:4 mirror, 2/1 um units in 2 fingers | `D B B A B B D`, ptap ring |
+| `res_pair` | two Rppd resistors, 2 x 1/20 um in parallel each | `D A B B A D`, ptap ring |
+| `caps_1248` | 1:2:4:8 MIM array, 4 x 4 um units with a common top plate | 5 x 3 units in a ring of dummy units, ptap ring |
 
-The pair's wiring is one Metal2 trunk per net, below the row for sources and drains and above it for gates. Twin nets sit on adjacent trunks, flanked by a trunk on each side (a VSS shield where no other net is there), and their stubs follow the pattern's A and B exchange. The grid router replaces this wiring later.
+Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `python3 -m genmatch check build/cells/NAME` runs our own centroid and dummy checks, which `make test` runs on every cell.
+
+The wiring is one Metal2 trunk per net and row, below the row for sources, drains and resistor n ends, and above it for gates and resistor p ends. Nets with trunks in several places are joined by Metal3 at both ends of the rows. Twin nets sit on adjacent trunks, flanked by a trunk on each side (a bulk shield where no other net is there), and their stubs follow the pattern's A and B exchange. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Dummy capacitors share the top plate and tie their bottom plates to VSS, so every top plate sees the same neighbours. The grid router replaces this wiring later.
