@@ -1,0 +1,71 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "benches"
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run_bench(tmp_path, bench, stand_in, **params):
+    """The bench deck on a stand-in cell with ideal elements, as signoff would run it at tt."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    values = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, **params}.items())
+    deck = f"* {bench} on {stand_in}\n.param {values}\n.include {CASES / stand_in}\n{body}"
+    path = tmp_path / f"{bench}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120,
+                            cwd=tmp_path)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    assert result.returncode == 0, result.stdout + result.stderr
+    return figures
+
+
+# PAIRS: the printed offset has the sign of a source in series with INP
+@pytest.mark.parametrize("bench, stand_in", [("pair_abba", "fake_pair_n.spice"), ("pair_2d", "fake_pair_p.spice")])
+@pytest.mark.parametrize("vos", ["50u", "-50u", "0"])
+def test_pair_bench_reads_a_known_offset(tmp_path, bench, stand_in, vos):
+    figures = run_bench(tmp_path, bench, stand_in, vos=vos)
+    expected = {"50u": 50.0, "-50u": -50.0, "0": 0.0}[vos]
+    assert figures["vos_uv"] == pytest.approx(expected, abs=0.5)
+
+
+def test_pair_bench_fails_without_its_cell(tmp_path):
+    with pytest.raises(AssertionError):
+        figures = run_bench(tmp_path, "pair_abba", "fake_res.spice", ra=1000, rb=1000)
+        assert "vos_uv" in figures
+
+
+# MIRROR: 4.02 against 4 is +0.5 %, 3.98 is -0.5 %
+@pytest.mark.parametrize("gain, expected", [(4.02, 0.5), (3.98, -0.5), (4.0, 0.0)])
+def test_mirror_bench_reads_a_known_ratio(tmp_path, gain, expected):
+    figures = run_bench(tmp_path, "mirror", "fake_mirror.spice", gain=gain)
+    assert figures["ratio_err_pct"] == pytest.approx(expected, abs=1e-6)
+
+
+# RESISTORS: (RA / RB - 1), both orders
+@pytest.mark.parametrize("ra, rb, expected", [(1002, 1000, 0.2), (1000, 1002, -0.199601)])
+def test_resistor_bench_reads_a_known_ratio(tmp_path, ra, rb, expected):
+    figures = run_bench(tmp_path, "resistors", "fake_res.spice", ra=ra, rb=rb)
+    assert figures["ratio_err_pct"] == pytest.approx(expected, abs=1e-5)
+
+
+# CAPACITORS: the worst of three errors by magnitude, sign kept, wherever it stands
+@pytest.mark.parametrize("c2, c4, c8, expected", [
+    ("2.01f", "4.004f", "8f", 0.5),        # worst is the 2, positive
+    ("2.002f", "4f", "7.96f", -0.5),       # worst is the 8, negative
+    ("2f", "3.98f", "8.008f", -0.5),       # worst is the 4, negative, beside a smaller positive
+    ("2.004f", "4f", "8.04f", 0.5),        # worst is the 8, positive, beside a smaller one first
+])
+def test_capacitor_bench_picks_the_worst_ratio(tmp_path, c2, c4, c8, expected):
+    figures = run_bench(tmp_path, "caps", "fake_caps.spice", c1="1f", c2=c2, c4=c4, c8=c8)
+    assert figures["ratio_err_pct"] == pytest.approx(expected, abs=1e-4)
