@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from genmatch import guard_ring, leaves, tech, trunks, views
+from genmatch import guard_ring, leaves, router, tech, views, wiring
 from genmatch.placement import DUMMY, place
 
 UNIT_SPACE = 400            # Activ to Activ between neighbouring MOS units
@@ -32,7 +32,7 @@ def write_gds(layout, path):
     layout.write(str(path), options)
 
 
-def make_mos_unit(layout, leaf_cell, geometry, name):
+def make_mos_unit(layout, leaf_cell, geometry, name, pitch):
     """The PCell leaf plus our own gate strap: a GatPoly bar over the gates, contacts and Metal1."""
     unit = layout.create_cell(name)
     unit.insert(db.CellInstArray(leaf_cell.cell_index(), db.Trans()))
@@ -51,9 +51,9 @@ def make_mos_unit(layout, leaf_cell, geometry, name):
     # pSD of neighbouring PMOS units must merge (pSD.b), so it fills half the gap on each side
     implant = db.Region(leaf_cell.begin_shapes_rec(layout.layer(*tech.PSD))).bbox()
     if not implant.empty():
+        centre = geometry.activ.center().x
         unit.shapes(layout.layer(*tech.PSD)).insert(
-            db.Box(geometry.activ.left - UNIT_SPACE // 2, implant.bottom,
-                   geometry.activ.right + UNIT_SPACE // 2, implant.top))
+            db.Box(centre - pitch // 2, implant.bottom, centre + pitch // 2, implant.top))
     return unit
 
 
@@ -67,7 +67,7 @@ def mos_geometry(geometry):
 
 def mos_dummy_metal(slot, geometry, x_ring):
     """Metal1 that ties a MOS dummy's diffusions and gate strap to the ring at x_ring."""
-    half = trunks.STUB_WIDTH // 2
+    half = wiring.STUB_WIDTH // 2
     xs = [slot.x + s.center().x for s in geometry.strips]
     bottom = slot.y + geometry.activ.bottom
     boxes = [db.Box(x - half, bottom - DUMMY_BAR[1], x + half, bottom + STUB_OVERLAP) for x in xs]
@@ -126,10 +126,15 @@ def cap_geometry(cmim):
 
 
 def cap_dummy_metal(layout, top, slot, cmim, inner, grid):
-    """The dummy's stack on down to Metal1 and a Metal1 bar to the nearest ring side."""
+    """The dummy's stack on down to Metal1 and a Metal1 bar to the nearest ring side.
+
+    Returns (layer name, box) of the Metal1 to Metal3 it adds or owns.
+    """
     centre = cmim.mim.center() + db.Vector(slot.x, slot.y)
-    for layer in (tech.METAL2, tech.METAL1):
+    added = [("Metal3", stack_pad(centre))]
+    for name, layer in (("Metal2", tech.METAL2), ("Metal1", tech.METAL1)):
         top.shapes(layout.layer(*layer)).insert(stack_pad(centre))
+        added.append((name, stack_pad(centre)))
     for layer in (tech.VIA2, tech.VIA1):
         for cut in via_array(centre):
             top.shapes(layout.layer(*layer)).insert(cut)
@@ -144,6 +149,8 @@ def cap_dummy_metal(layout, top, slot, cmim, inner, grid):
     else:
         bar = db.Box(centre.x, centre.y - half, inner.right + reach, centre.y + half)
     top.shapes(layout.layer(*tech.METAL1)).insert(bar)
+    added.append(("Metal1", bar))
+    return added
 
 
 def top_plate_mesh(layout, top, slots, cmim):
@@ -182,6 +189,7 @@ class Built:
     slots: list
     wiring: object
     pins: dict = field(default_factory=dict)     # net -> (LEF layer, region)
+    shift: db.Trans = None                       # applied when the cell moved to the origin
 
 
 def inner_box(top):
@@ -212,6 +220,10 @@ def tie_to_ring(layout, top, inner, box):
         top.shapes(layout.layer(*tech.VIA1)).insert(db.Box(x - half, y - half, x + half, y + half))
 
 
+def flat(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
 def build_units(request, work):
     leaves_gds, leaf_list = leaves.build_leaves(request, work)
     layout = db.Layout()
@@ -222,9 +234,11 @@ def build_units(request, work):
     cmim = None
     if request.device in leaves.MOS_PCELLS:
         mos = leaves.read_mos_leaf(layout, leaf_cell)
-        unit = make_mos_unit(layout, leaf_cell, mos, f"{request.name}_unit")
         geometry = mos_geometry(mos)
-        pitch_x = mos.activ.width() + UNIT_SPACE
+        spacing = mos.strips[1].center().x - mos.strips[0].center().x
+        pitch = wiring.pitch_x(spacing)
+        footprint = mos.activ.width() + UNIT_SPACE
+        unit = make_mos_unit(layout, leaf_cell, mos, f"{request.name}_unit", -(-footprint // pitch) * pitch)
 
         def dummy_metal(slot, x_ring):
             return mos_dummy_metal(slot, mos, x_ring)
@@ -232,7 +246,8 @@ def build_units(request, work):
         rppd = leaves.read_rppd_leaf(layout, leaf_cell)
         unit = leaf_cell
         geometry = rppd_geometry(rppd)
-        pitch_x = rppd.body.width() + RES_SPACE
+        pitch = wiring.PITCH_Y
+        footprint = rppd.body.width() + RES_SPACE
 
         def dummy_metal(slot, x_ring):
             return rppd_dummy_metal(slot, rppd, x_ring)
@@ -240,57 +255,104 @@ def build_units(request, work):
         cmim = leaves.read_cmim_leaf(layout, leaf_cell)
         unit = make_cap_unit(layout, leaf_cell, cmim, f"{request.name}_unit")
         geometry = cap_geometry(cmim)
-        pitch_x = cmim.bottom_plate.width() + CAP_SPACE
+        pitch = wiring.PITCH_Y
+        footprint = cmim.bottom_plate.width() + CAP_SPACE
+    if request.guard_ring == "none":
+        raise wiring.WiringError("guard_ring: dummies and the bulk net are tied to the ring, so every cell needs one")
 
+    # PLACEMENT ON THE ROUTING GRID
     grid = request.grid()
-    slots = place(grid, pitch_x, max(trunks.row_pitch(request, geometry), geometry.min_pitch_y))
-    if request.guard_ring == "none" and any(slot.device == DUMMY for slot in slots):
-        raise trunks.WiringError("guard_ring: dummies are tied to the ring, so a cell with dummies needs one")
-
-    # UNITS
+    pitch_y = wiring.PITCH_Y
+    unit_pitch = -(-footprint // pitch) * pitch
+    if cmim is not None:
+        row_pitch = -(-geometry.min_pitch_y // pitch_y) * pitch_y
+    else:
+        tracks = wiring.tracks_beside(request, geometry, "bottom") + wiring.tracks_beside(request, geometry, "top")
+        height = geometry.body.height() + 2 * wiring.ACCESS_GAP + tracks * pitch_y
+        row_pitch = -(-height // pitch_y) * pitch_y
+    slots = place(grid, unit_pitch, row_pitch)
     for slot in slots:
         instance = top.insert(db.CellInstArray(unit.cell_index(), db.Trans(slot.x, slot.y)))
         instance.set_property(DEVICE_PROPERTY, slot.device)
 
-    # WIRING
-    wiring = trunks.wire(layout, top, request, grid, slots, geometry)
-    built = Built(layout, top, grid, slots, wiring)
-    for net in request.nets():
-        trunk = wiring.port_trunk(net)
-        if trunk is not None:
-            label(layout, top, tech.METAL2, trunk.box, net)
-            built.pins[net] = ("Metal2", db.Region(trunk.box))
-
+    x0 = geometry.pins[0].x % pitch
+    y0 = (geometry.pins[0].start % pitch_y) if cmim is not None else 0
+    units = top.bbox()
+    below = wiring.tracks_beside(request, geometry, "bottom")
+    above = wiring.tracks_beside(request, geometry, "top")
+    bottom_access, top_access = wiring.access_rows(geometry, y0)
     if cmim is not None:
-        plates = {terms["p"] for terms in request.devices.values()}
-        if len(plates) != 1:
-            raise trunks.WiringError("devices: the capacitors of one array share one top plate net")
-        mesh = top_plate_mesh(layout, top, slots, cmim)
-        centre = slots[len(slots) // 2]
-        label(layout, top, tech.TOPMETAL1, cmim.top_plate.moved(centre.x, centre.y), plates.pop())
-        built.pins[request.devices[centre.device]["p"]] = ("TopMetal1", mesh)
+        below = above = 3
+        bottom_access = (units.bottom - y0) // pitch_y
+        top_access = -(-(units.top - slots[-1].y - y0) // pitch_y)
+    j_low = bottom_access - below
+    j_high = (slots[-1].y - y0) // pitch_y + top_access + above
+    i_low = (units.left - RING_MARGIN - x0) // pitch - 2
+    i_high = -(-(units.right + RING_MARGIN - x0) // pitch) + 2
+    route_grid = router.Grid(x0 + i_low * pitch, y0 + j_low * pitch_y, pitch, pitch_y,
+                             i_high - i_low + 1, j_high - j_low + 1)
 
-    # RING AND DUMMIES
-    if request.guard_ring == "none":
-        return built
-    inner = add_ring(layout, top, request, built)
-    for trunk in wiring.trunks:
-        if trunk.to_ring:
-            tie_to_ring(layout, top, inner, trunk.box)
-    if cmim is not None:
-        for slot in slots:
-            if slot.device == DUMMY:
-                cap_dummy_metal(layout, top, slot, cmim, inner, grid)
-        return built
+    # RING ON THE OUTERMOST TRACKS
+    half = guard_ring.RING_WIDTH // 2
+    corner_low = route_grid.point(0, 0)
+    corner_high = route_grid.point(route_grid.columns - 1, route_grid.rows - 1)
+    inner = db.Box(corner_low.x + half, corner_low.y + half, corner_high.x - half, corner_high.y - half)
+    built = Built(layout, top, grid, slots, None)
+    ring = guard_ring.draw_ring(layout, top, inner, request.guard_ring)
+    bottom_side = db.Box(inner.left, inner.bottom - guard_ring.RING_WIDTH, inner.right, inner.bottom)
+    label(layout, top, tech.METAL1, bottom_side, request.bulk)
+    built.pins[request.bulk] = ("Metal1", ring)
+    bulk_nodes = {(0, i, j) for i in range(route_grid.columns) for j in (0, route_grid.rows - 1)}
+    bulk_nodes |= {(0, i, j) for i in (0, route_grid.columns - 1) for j in range(route_grid.rows)}
+
+    # DUMMIES AND TOP PLATES
+    bulk_metal = {name: db.Region() for name in router.LAYERS}
+    bulk_metal["Metal1"] += ring
     m1 = layout.layer(*tech.METAL1)
-    reach = guard_ring.RING_WIDTH // 2
     cols = max(slot.col for slot in slots) + 1
     for slot in slots:
         if slot.device != DUMMY:
             continue
-        x_ring = inner.left - reach if 2 * slot.col < cols - 1 else inner.right + reach
+        if cmim is not None:
+            for name, box in cap_dummy_metal(layout, top, slot, cmim, inner, grid):
+                bulk_metal[name].insert(box)
+            continue
+        x_ring = corner_low.x if 2 * slot.col < cols - 1 else corner_high.x
         for box in dummy_metal(slot, x_ring):
             top.shapes(m1).insert(box)
+            bulk_metal["Metal1"].insert(box)
+    net_metal = {}
+    if cmim is not None:
+        plates = {terms["p"] for terms in request.devices.values()}
+        if len(plates) != 1:
+            raise wiring.WiringError("devices: the capacitors of one array share one top plate net")
+        mesh = top_plate_mesh(layout, top, slots, cmim)
+        centre = slots[len(slots) // 2]
+        label(layout, top, tech.TOPMETAL1, cmim.top_plate.moved(centre.x, centre.y), plates.pop())
+        built.pins[request.devices[centre.device]["p"]] = ("TopMetal1", mesh)
+        for slot in slots:
+            if slot.device != DUMMY:
+                net = request.devices[slot.device]["n"]
+                pad = stack_pad(cmim.mim.center() + db.Vector(slot.x, slot.y))
+                net_metal.setdefault(net, db.Region()).insert(pad)
+
+    # ROUTING
+    blockages = {}
+    for name in router.LAYERS:
+        fixed = flat(layout, top, router.DRAWING[name]) - bulk_metal[name]
+        if name == "Metal3":
+            for region in net_metal.values():
+                fixed -= region
+        blockages[name] = fixed
+    routed = wiring.route_cell(layout, top, request, grid, slots, geometry, route_grid, bulk_nodes,
+                               blockages, bulk_metal, net_metal)
+    built.wiring = routed
+    for net in request.nets():
+        if net == request.bulk or net not in routed.router.nets:
+            continue
+        layer_name, box = wiring.port_box(routed, net)
+        label(layout, top, router.DRAWING[layer_name], box, net)
+        built.pins[net] = (layer_name, db.Region(box))
     return built
 
 
@@ -299,9 +361,7 @@ def move_to_origin(built):
     box = built.top.bbox()
     shift = db.Trans(-box.left, -box.bottom)
     built.top.transform(shift)
-    for trunk in built.wiring.trunks:
-        trunk.box = trunk.box.transformed(shift)
-        trunk.stubs = [stub.transformed(shift) for stub in trunk.stubs]
+    built.shift = shift
     built.slots = [replace(slot, x=slot.x - box.left, y=slot.y - box.bottom) for slot in built.slots]
     built.pins = {net: (layer, region.transformed(shift)) for net, (layer, region) in built.pins.items()}
 

@@ -8,7 +8,9 @@ from genmatch import tech
 from genmatch.placement import DUMMY
 from genmatch.request import MOS, CellRequest, RequestError, load_request
 
-CHECKS = ("centroid", "dummies")
+CHECKS = ("centroid", "dummies", "current_density")
+WIRES = ("Metal1", "Metal2", "Metal3")
+JUNCTION_CUTS = ("Cont", "Via1", "Via2")
 DEVICE_PROPERTY = 1          # GDS property attribute with a unit's device letter
 
 # LAYERS
@@ -128,6 +130,7 @@ class Nets:
     """Flat connectivity of the whole cell, with net names from the labels on each metal."""
 
     def __init__(self, layout, top):
+        self.layout = layout      # the regions below read from it while they live
         self.extractor = db.LayoutToNetlist(top.name, layout.dbu)
         activ = flat_region(layout, top, tech.ACTIV)
         gatpoly = flat_region(layout, top, tech.GATPOLY)
@@ -141,8 +144,10 @@ class Nets:
         for name, layer in self.layers.items():
             self.extractor.register(layer, name)
             self.extractor.connect(layer)
+        self.cuts = {}
         for name, drawing, joined in CUTS:
             cut = flat_region(layout, top, drawing)
+            self.cuts[name] = cut.dup()        # registering hands the region to the extractor
             self.extractor.register(cut, name)
             self.extractor.connect(cut)
             for conductor in joined:
@@ -331,6 +336,9 @@ class BuiltCell:
     request: CellRequest
     units: list
     centre2: tuple           # doubled array centre (x, y)
+    layout: db.Layout = None
+    top: db.Cell = None
+    nets: object = None
 
 
 def load_cell(folder):
@@ -375,7 +383,7 @@ def load_cell(folder):
     for unit in units:
         box += unit.area.bbox()
     centre2 = (box.left + box.right, box.bottom + box.top)
-    return BuiltCell(request, units, centre2)
+    return BuiltCell(request, units, centre2, layout, top, nets)
 
 
 # FIGURES
@@ -459,9 +467,67 @@ def check_dummies(cell):
                                    "each with a dummy at both ends")
 
 
+# CURRENT DENSITY
+
+def current_density(nets, currents):
+    """Every wire of each labelled net at least as wide, and every via junction with as many
+    cuts, as its declared current needs (SG13G2 Process Specification, section 2.15).
+
+    Problems are reported worst first, by the share of the width or cuts that is missing.
+    """
+    circuit = nets.extractor.netlist().top_circuit()
+    if circuit is None:
+        return Result("current_density", False, "cannot run: the cell has no nets")
+    by_name = {}
+    for net in circuit.each_net():
+        for name in nets.names.get(net.cluster_id, ()):
+            by_name.setdefault(name, []).append(net)
+    problems = []
+    for name in sorted(set(by_name) - set(currents)):
+        problems.append((2.0, f"{name} has no declared current"))
+    for name in sorted(set(currents) - set(by_name)):
+        problems.append((2.0, f"{name} has a declared current but no label"))
+    checked = 0
+    for name in sorted(set(currents) & set(by_name)):
+        current = currents[name]
+        for net in by_name[name]:
+            for layer in WIRES:
+                need = tech.wire_width(layer, current)
+                wires = nets.extractor.shapes_of_net(net, nets.layers[layer], True).merged()
+                narrow = [pair.distance() for pair in wires.width_check(need).each()]
+                if narrow:
+                    width = min(narrow)
+                    problems.append(((need - width) / need,
+                                     f"{name} has {layer} {width} wide where {current * 1e3:g} mA needs {need}"))
+                checked += wires.count()
+            for layer in JUNCTION_CUTS:
+                need = tech.cut_count(layer, current)
+                cuts = nets.cuts[layer] & nets.extractor.shapes_of_net(net, nets.layers[CUT_LANDING[layer]], True)
+                for junction in cuts.sized((tech.VIA_SPACE + 1) // 2 + 1).merged().each():
+                    count = cuts.interacting(db.Region(junction)).count()
+                    if count < need:
+                        box = junction.bbox()
+                        problems.append(((need - count) / need,
+                                         f"{name} has {count} {layer} cuts at {box.center().x} {box.center().y} "
+                                         f"where {current * 1e3:g} mA needs {need}"))
+    if problems:
+        problems.sort(key=lambda problem: (-problem[0], problem[1]))
+        return Result("current_density", False, "; ".join(text for _, text in problems))
+    if not checked:
+        return Result("current_density", False, "no labelled net has any wire")
+    return Result("current_density", True, f"{len(currents)} nets wide enough for their declared currents")
+
+
+CUT_LANDING = {"Cont": "Metal1", "Via1": "Metal2", "Via2": "Metal3"}
+
+
+def check_current_density(cell):
+    return current_density(cell.nets, cell.request.currents)
+
+
 # RUN
 
-RUNNERS = {"centroid": check_centroid, "dummies": check_dummies}
+RUNNERS = {"centroid": check_centroid, "dummies": check_dummies, "current_density": check_current_density}
 
 
 def run(folder, names=CHECKS):

@@ -104,16 +104,25 @@ def record(request, built):
     def box(b):
         return [b.left, b.bottom, b.right, b.top]
 
-    wiring = built.wiring
+    routed = built.wiring
+    grid = routed.router.grid
+    shift = built.shift.disp if built.shift is not None else db.Vector()
+    routes = {}
+    for name, net in sorted(routed.router.nets.items()):
+        length, vias = routed.length_and_vias(name)
+        routes[name] = {"length": length, "vias": vias,
+                        "edges": sorted(sorted(list(node) for node in edge) for edge in net.edges)}
     return {
         "cell": request.name,
         "dbu_um": tech.DBU,
         "grid": built.grid,
+        "routing_grid": {"x0": grid.x0 + shift.x, "y0": grid.y0 + shift.y, "pitch_x": grid.pitch_x,
+                         "pitch_y": grid.pitch_y, "columns": grid.columns, "rows": grid.rows},
         "units": [{"row": s.row, "col": s.col, "device": s.device, "x": s.x, "y": s.y} for s in built.slots],
-        "trunks": [{"net": t.net, "row": t.row, "side": t.side, "box": box(t.box), "current": t.current,
-                    "to_ring": t.to_ring, "stubs": [box(s) for s in t.stubs]} for t in wiring.trunks],
+        "access": [{"net": a.net, "node": list(a.node), "row": a.row, "col": a.col} for a in routed.access],
+        "routes": routes,
         "twins": [{"nets": list(pair), "units": [[r, a, b] for r, (a, b) in pairs]}
-                  for pair, pairs in wiring.twins.items()],
+                  for pair, pairs in routed.twins.items()],
     }
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from genmatch import leaves, tech, trunks
+from genmatch import leaves, tech
 from genmatch.placement import PatternError, single_row, twin_partners
 from genmatch.request import load_request
 
@@ -63,13 +63,6 @@ def test_negative_current_fails():
         tech.cut_count("Via1", -1e-6)
 
 
-def test_cuts_that_do_not_fit_fail():
-    overlap = db.Box(0, 0, 260, 200)
-    assert len(trunks.via_cuts(overlap, 1, "X", "Via1")) == 1
-    with pytest.raises(trunks.WiringError, match="currents.X"):
-        trunks.via_cuts(overlap, 2, "X", "Via1")
-
-
 # TWIN MAP
 
 def test_twin_map_comes_from_the_pattern():
@@ -83,44 +76,6 @@ def test_twin_map_comes_from_the_pattern():
 def test_twin_map_needs_equal_counts():
     with pytest.raises(PatternError):
         twin_partners("DABAAD", "A", "B")
-
-
-def test_twins_are_flanked_on_both_sides():
-    order, shields = trunks.flank_twins(["TAIL", "OUTN", "OUTP"], [("OUTN", "OUTP")], "VSS")
-    assert order == ["TAIL", "OUTN", "OUTP", "VSS"] and shields == [False, False, False, True]
-    order, shields = trunks.flank_twins(["INP", "INN"], [("INP", "INN")], "VSS")
-    assert order == ["VSS", "INP", "INN", "VSS"] and shields == [True, False, False, True]
-
-
-def twin_stubs_match(folder, name):
-    record = json.loads((folder / f"{name}.json").read_text())
-    units = {(u["row"], u["col"]): u for u in record["units"]}
-    for twin in record["twins"]:
-        first, second = twin["nets"]
-        for row, col_a, col_b in twin["units"]:
-            a = next(t for t in record["trunks"] if t["net"] == first and t["row"] == row)
-            b = next(t for t in record["trunks"] if t["net"] == second and t["row"] == row)
-            # adjacent tracks on the same side, equal width and extent
-            assert a["side"] == b["side"]
-            assert a["box"][0] == b["box"][0] and a["box"][2] == b["box"][2]
-            assert a["box"][3] - a["box"][1] == b["box"][3] - b["box"][1]
-            gap = max(a["box"][1], b["box"][1]) - min(a["box"][3], b["box"][3])
-            assert gap == trunks.TRUNK_GAP
-            dx = units[(row, col_b)]["x"] - units[(row, col_a)]["x"]
-            stubs_a = sorted(tuple(s) for s in a["stubs"] if unit_of(s, units, row) == col_a)
-            stubs_b = sorted(tuple(s) for s in b["stubs"] if unit_of(s, units, row) == col_b)
-            assert stubs_a
-            assert [(s[0] + dx, s[1], s[2] + dx, s[3]) for s in stubs_a] == stubs_b
-
-
-def unit_of(stub, units, row):
-    xs = sorted((u["x"], col) for (r, col), u in units.items() if r == row)
-    centre = (stub[0] + stub[2]) // 2
-    return max(col for x, col in xs if x <= centre)
-
-
-def test_twin_stubs_are_the_partner_units_stubs(pair):
-    twin_stubs_match(pair, "pair_n_abba")
 
 
 # BUILD

@@ -71,7 +71,7 @@ def positions(pair):
 def test_pair_passes_both_checks(pair):
     code, lines = check(pair)
     assert code == 0, lines
-    assert [line.split(":")[0] for line in lines] == ["PASS centroid", "PASS dummies"]
+    assert [line.split(":")[0] for line in lines] == ["PASS centroid", "PASS dummies", "PASS current_density"]
 
 
 def test_centroid_by_hand(pair):
@@ -135,14 +135,15 @@ def test_worse_group_first(pair, tmp_path, move_a, move_b, expected):
 
 
 def test_swapped_wiring_fails(pair, tmp_path):
-    # the wiring of columns 1 and 2 changes places under units that stay, so the nets say DBABAD
+    # the routed wiring of columns 1 and 2 changes places over units that stay, so the nets say DBABAD
     def edit(layout, top):
         units = columns(top)
         pitch = units[2].trans.disp.x - units[1].trans.disp.x
         moves = []
         for unit, shift in ((units[1], pitch), (units[2], -pitch)):
+            # the routed branches above the unit's access vias: Metal2 down from the spines
             span = unit.bbox()
-            for layer in (tech.METAL1, tech.VIA1):
+            for layer in (tech.METAL2, tech.VIA2):
                 for shape in top.shapes(layout.layer(*layer)).each():
                     box = shape.bbox()
                     if span.left <= box.left and box.right <= span.right:
@@ -184,7 +185,7 @@ def test_cut_gate_matches_no_device(pair, tmp_path):
         vias = top.shapes(layout.layer(*tech.VIA1))
         gate = [shape for shape in vias.each()
                 if span.left <= shape.bbox().left and shape.bbox().right <= span.right
-                and shape.bbox().bottom > span.top]
+                and shape.bbox().bottom > span.center().y]
         assert len(gate) == 1
         vias.erase(gate[0])
 
@@ -213,8 +214,7 @@ def test_missing_gds_cannot_run(pair, tmp_path):
     (folder / f"{NAME}.gds").unlink()
     code, lines = check(folder)
     assert code == 1
-    assert lines == [f"FAIL centroid: cannot run: no {NAME}.gds in {folder}",
-                     f"FAIL dummies: cannot run: no {NAME}.gds in {folder}"]
+    assert lines == [f"FAIL {name}: cannot run: no {NAME}.gds in {folder}" for name in checks.CHECKS]
 
 
 @pytest.mark.parametrize("garble", [lambda data: random.Random(1).randbytes(4096),
@@ -226,8 +226,8 @@ def test_garbled_gds_cannot_run(pair, tmp_path, garble):
     gds.write_bytes(garble(gds.read_bytes()))
     code, lines = check(folder)
     assert code == 1
-    assert len(lines) == 2
-    assert all(line.startswith(("FAIL centroid: cannot run: ", "FAIL dummies: cannot run: ")) for line in lines)
+    assert len(lines) == len(checks.CHECKS)
+    assert all(line.startswith(f"FAIL {name}: cannot run: ") for line, name in zip(lines, checks.CHECKS))
 
 
 def test_missing_request_cannot_run(pair, tmp_path):

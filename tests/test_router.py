@@ -1,0 +1,137 @@
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from genmatch import router
+from genmatch.request import load_request
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def small_router(columns=8, rows=6):
+    return router.Router(router.Grid(0, 0, 500, 500, columns, rows))
+
+
+def net(name, *pins, current=0.0):
+    return router.Net(name, current, [[pin] for pin in pins])
+
+
+# SEARCH
+
+def test_two_nets_take_their_shortest_paths():
+    grid = small_router()
+    grid.add_net(net("A", (1, 1, 1), (1, 1, 4)))
+    grid.add_net(net("B", (1, 3, 1), (1, 6, 1)))
+    router.route_all(grid, [("A",), ("B",)], lambda r, item: r.route_net(r.nets[item[0]]))
+    # A: three vertical steps on Metal2
+    assert grid.nets["A"].edges == {frozenset(((1, 1, j), (1, 1, j + 1))) for j in range(1, 4)}
+    # B: up to Metal3, three steps across and down again, plus one step at each lone Metal2
+    # pin, which Mn.d needs
+    length = sum(1 for edge in grid.nets["B"].edges if len({node[0] for node in edge}) == 1)
+    vias = len(grid.nets["B"].edges) - length
+    assert (length, vias) == (3 + 2, 2)
+
+
+def test_a_blocked_net_stops_naming_the_net():
+    grid = small_router()
+    grid.add_net(net("A", (1, 1, 1), (1, 6, 4)))
+    # a wall of blockages on every layer across the grid
+    for layer in range(3):
+        for j in range(6):
+            grid.owner[(layer, 3, j)] = "#"
+    with pytest.raises(router.RoutingError, match="currents.A: net A cannot be routed"):
+        router.route_all(grid, [("A",)], lambda r, item: r.route_net(r.nets[item[0]]))
+
+
+def test_blocked_pin_stops_naming_the_net():
+    grid = small_router()
+    grid.owner[(1, 1, 1)] = "#"
+    with pytest.raises(router.RoutingError, match="A: its pin"):
+        grid.add_net(net("A", (1, 1, 1), (1, 6, 4)))
+
+
+def test_other_nets_keep_off_a_line_end():
+    grid = router.Router(router.Grid(0, 0, 440, 500, 8, 4))
+    grid.add_net(net("A", (0, 1, 1), (0, 3, 1)))
+    assert grid.route_net(grid.nets["A"])
+    # 440 nm tracks leave less than M1.b between pads on adjacent nodes
+    assert not grid.free((0, 4, 1), "B")
+    assert grid.free((0, 4, 2), "B")
+
+
+def test_a_failed_route_leaves_no_cell(tmp_path, monkeypatch):
+    from genmatch import wiring
+    from genmatch.build import build
+    monkeypatch.setattr(router.Router, "search", lambda self, *args, **kwargs: None)
+    monkeypatch.setattr(wiring, "comb", lambda *args: None)
+    with pytest.raises(router.RoutingError, match="currents.TAIL"):
+        build(load_request(ROOT / "cells" / "pair_n_abba.yaml"), tmp_path / "out", source="test")
+    assert list(tmp_path.iterdir()) == []
+
+
+# TWINS
+
+@pytest.fixture(scope="module", params=["pair_n_abba", "pair_p_2d"])
+def pair(request, tmp_path_factory):
+    name = request.param
+    out = tmp_path_factory.mktemp(name) / name
+    result = subprocess.run([sys.executable, "-m", "genmatch", "build", f"cells/{name}.yaml", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return name, json.loads((out / f"{name}.json").read_text())
+
+
+def test_twin_paths_have_equal_length_and_vias(pair):
+    name, record = pair
+    assert record["twins"]
+    for twin in record["twins"]:
+        a, b = twin["nets"]
+        assert record["routes"][a]["length"] == record["routes"][b]["length"]
+        assert record["routes"][a]["vias"] == record["routes"][b]["vias"]
+
+
+def test_twin_branches_follow_the_pattern(pair):
+    """Each branch of a twin leaves the partner unit at the same offset, one pitch apart."""
+    name, record = pair
+    units = {(u["row"], u["col"]): u for u in record["units"]}
+    pitch = record["routing_grid"]["pitch_x"]
+    for twin in record["twins"]:
+        a, b = twin["nets"]
+        for row, col_a, col_b in twin["units"]:
+            pins_a = sorted(acc["node"][1] for acc in record["access"]
+                            if acc["net"] == a and acc["row"] == row and acc["col"] == col_a)
+            pins_b = sorted(acc["node"][1] for acc in record["access"]
+                            if acc["net"] == b and acc["row"] == row and acc["col"] == col_b)
+            shift = (units[(row, col_b)]["x"] - units[(row, col_a)]["x"]) // pitch
+            assert pins_a and [i + shift for i in pins_a] == pins_b
+
+
+def test_same_request_routes_the_same(pair, tmp_path):
+    name, record = pair
+    out = tmp_path / name
+    subprocess.run([sys.executable, "-m", "genmatch", "build", f"cells/{name}.yaml", str(out)],
+                   cwd=ROOT, check=True, capture_output=True, timeout=300)
+    assert json.loads((out / f"{name}.json").read_text())["routes"] == record["routes"]
+
+
+# EXTRACTED TWIN CAPACITANCE
+
+@pytest.mark.parametrize("bench", ["pair_abba", "pair_2d"])
+def test_twin_capacitances_match_within_two_percent(bench):
+    """Each twin net's capacitance on Magic's extraction, from the pair bench at tt."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    result = subprocess.run(["signoff", "sim", "signoff/primitives.toml", bench, "--corner", "tt"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith(f"{bench} tt:"))
+    figures = {k: float(v) for k, v in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+    for first, second in (("cinp_ff", "cinn_ff"), ("coutn_ff", "coutp_ff")):
+        a, b = figures[first], figures[second]
+        assert abs(a - b) <= 0.02 * min(a, b), (first, a, second, b)
