@@ -5,9 +5,9 @@ The plan of the discriminator and of the library was reviewed against its
 requirements. The tables below record each finding, the fix made in the plan
 and the test or run that covers it. No limit was eased to close a finding.
 
-The library's five catalog cells are built with a trunk wiring (Metal2 trunks,
-Metal3 joiners), with the centroid and dummy checks. The grid router, the ring
-check and the discriminator are not built yet. A finding is open while the
+The library's five catalog cells are built and routed by the grid router, with
+the centroid, dummy and current-density checks. The ring check and the
+discriminator are not built yet. A finding is open while the
 part that carries it is not built, and the status column names that part by its
 entry on the pending list.
 
@@ -59,10 +59,13 @@ Findings of the first review
        capacitance within 2 % (the plan, section Router).
      - Router tests on ABBA and 2-D pairs, LVS of pair_n_abba and pair_p_2d,
        and the capacitance match printed by the pair benches.
-     - Partly covered. The trunk wiring of pair_n_abba takes its twin map
-       from ``genmatch.placement.twin_partners`` and puts twin nets on
-       adjacent trunks. The router (``genmatch:router``) and its tests, the
-       LVS of both pairs and the capacitance match are still open.
+     - Covered. The router takes each twin branch from the partner unit that
+       ``genmatch.placement.twin_partners`` gives and lays twin spines on
+       adjacent tracks. ``test_twin_branches_follow_the_pattern`` and
+       ``test_twin_paths_have_equal_length_and_vias`` run on pair_n_abba and
+       pair_p_2d, both pass LVS in ``signoff run``, and
+       ``test_twin_capacitances_match_within_two_percent`` holds each twin
+       net's extracted capacitance within 2 % of its partner's.
    * - DR-4
      - GatPoly over Activ is empty for cap_cmim, which has no GatPoly, and for
        rppd, which has no Activ. The centroid check would then divide zero by

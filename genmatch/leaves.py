@@ -86,16 +86,16 @@ def build_leaves(request, folder):
 class Pin:
     terminal: str
     x: int               # stub centre in unit coordinates
-    side: str            # "top" or "bottom": the trunk stack the stub runs to
+    side: str            # "top" or "bottom": where the stub leaves the unit
     start: int           # y where the stub starts, inside the terminal's metal
-    layer: str = "Metal1"  # stub layer; Metal3 stubs meet the trunks through Via2
+    layer: str = "Metal1"  # Metal1 pins get an access stub; Metal3 pins sit on the grid
 
 
 @dataclass
 class UnitGeometry:
-    body: db.Box         # trunk stacks start at its top and bottom edges
+    body: db.Box         # access tracks lie beyond its top and bottom edges
     pins: list
-    min_pitch_y: int = 0  # rows no closer than this, whatever the trunks need
+    min_pitch_y: int = 0  # rows no closer than this, whatever the routing needs
 
 
 # MOS LEAF GEOMETRY

@@ -53,6 +53,44 @@ class Net:
     targets: set = field(default_factory=set)      # nodes already of the net, such as the ring
     nodes: set = field(default_factory=set)
     edges: set = field(default_factory=set)        # frozenset pairs of nodes
+    tracks: tuple = (1, 1, 1)                      # tracks side by side on each layer, for its current
+
+
+def tracks_for(current, grid):
+    """The smallest whole number of tracks on each layer that carries `current`
+    (SG13G2 Process Specification, section 2.15)."""
+    result = []
+    for index, layer in enumerate(LAYERS):
+        across = grid.pitch_y if HORIZONTAL[index] else grid.pitch_x
+        need = tech.wire_width(layer, current)
+        count = 1
+        while TRACK_WIDTH[index] + (count - 1) * across < need:
+            count += 1
+        result.append(count)
+    return tuple(result)
+
+
+def fence_of(net):
+    """The owner of the empty tracks kept beside a comb of `net`, which no net may use."""
+    return f"#{net}"
+
+
+def junction(a, b, tracks):
+    """The nodes a via between wide wires covers on both layers, as many tracks each way as the
+    wider of the two, so the block is as wide as either wire. None for one-track wires."""
+    across_x = across_y = max(tracks[a[0]], tracks[b[0]])
+    if across_x == 1:
+        return None
+    _, i, j = a
+    return [(layer, i + di, j + dj) for layer in (a[0], b[0]) for di in range(across_x) for dj in range(across_y)]
+
+
+def footprint(node, count):
+    """The nodes a wire of `count` tracks covers at `node`, side by side above or right of it."""
+    layer, i, j = node
+    if HORIZONTAL[layer]:
+        return [(layer, i, j + k) for k in range(count)]
+    return [(layer, i + k, j) for k in range(count)]
 
 
 class Router:
@@ -60,7 +98,8 @@ class Router:
 
     def __init__(self, grid):
         self.grid = grid
-        self.owner = {}           # node -> net name, or "#" for a blockage
+        self.reserved = {}        # node -> net name, or "#": fixed metal and pins, never ripped up
+        self.owner = {}           # node -> net name of a routed wire
         self.keepout = {}         # node -> net name that alone may use it
         self.nets = {}
 
@@ -87,21 +126,26 @@ class Router:
                     if reach.interacting(db.Region(pad)).is_empty() and not polygon.inside(p):
                         continue
                     node = (index, i, j)
-                    self.owner[node] = owner if self.owner.get(node) in (None, owner) else "#"
+                    self.reserved[node] = owner if self.reserved.get(node) in (None, owner) else "#"
 
     def claim(self, node, net):
-        if self.owner.get(node) not in (None, net):
+        if self.reserved.get(node) not in (None, net):
             raise RoutingError(f"{net}: its pin at {self.grid.point(*node[1:])} is blocked")
-        self.owner[node] = net
+        self.reserved[node] = net
 
     # SEARCH
     def free(self, node, net):
-        layer, i, j = node
-        if not self.grid.inside(i, j):
-            return False
-        if self.owner.get(node, net) != net:
-            return False
-        return self.keepout.get(node, net) == net
+        record = self.nets.get(net)
+        count = record.tracks[node[0]] if record is not None else 1
+        for layer, i, j in footprint(node, count):
+            if not self.grid.inside(i, j):
+                return False
+            covered = (layer, i, j)
+            if self.reserved.get(covered, net) != net or self.owner.get(covered, net) != net:
+                return False
+            if self.keepout.get(covered, net) != net:
+                return False
+        return True
 
     def neighbours(self, node):
         layer, i, j = node
@@ -149,6 +193,10 @@ class Router:
             for step, weight in self.neighbours(node):
                 if not self.free(step, net.name) or (avoid is not None and avoid(step)):
                     continue
+                if step[0] != node[0]:
+                    covered = junction(node, step, net.tracks)
+                    if covered and not all(self.free(c, net.name) for c in covered):
+                        continue
                 total = cost + weight
                 if total < best.get(step, total + 1):
                     best[step] = total
@@ -170,9 +218,13 @@ class Router:
     def commit(self, net, path):
         for a, b in zip(path, path[1:]):
             net.edges.add(frozenset((a, b)))
+            if a[0] != b[0]:
+                for covered in junction(a, b, net.tracks) or ():
+                    self.owner[covered] = net.name
         for node in path:
             net.nodes.add(node)
-            self.owner[node] = net.name
+            for covered in footprint(node, net.tracks[node[0]]):
+                self.owner[covered] = net.name
         self.fence(net)
 
     def pad_out(self, net):
@@ -200,7 +252,8 @@ class Router:
                     if nxt not in net.nodes and self.free(nxt, net.name):
                         net.nodes.add(nxt)
                         net.edges.add(frozenset((end, nxt)))
-                        self.owner[nxt] = net.name
+                        for covered in footprint(nxt, net.tracks[layer]):
+                            self.owner[covered] = net.name
                         grown = True
                         break
                 if grown:
@@ -213,17 +266,17 @@ class Router:
     def fence(self, net):
         """Line ends on a horizontal track keep the next node free of other nets."""
         g = self.grid
-        for layer, i, j in net.nodes:
-            pad_x = PAD[layer][0]
-            if not HORIZONTAL[layer] or g.pitch_x - pad_x >= SPACE[layer]:
-                continue
-            for k in (i - 1, i + 1):
-                self.keepout.setdefault((layer, k, j), net.name)
+        for node in net.nodes:
+            for layer, i, j in footprint(node, net.tracks[node[0]]):
+                pad_x = PAD[layer][0]
+                if not HORIZONTAL[layer] or g.pitch_x - pad_x >= SPACE[layer]:
+                    continue
+                for k in (i - 1, i + 1):
+                    self.keepout.setdefault((layer, k, j), net.name)
 
     def unroute(self, net):
-        for node in net.nodes:
-            if self.owner.get(node) == net.name:
-                del self.owner[node]
+        for node in [n for n, owner in self.owner.items() if owner in (net.name, fence_of(net.name))]:
+            del self.owner[node]
         for node in [n for n, owner in self.keepout.items() if owner == net.name]:
             del self.keepout[node]
         net.nodes = set()
@@ -283,47 +336,83 @@ def route_all(router, items, route_item):
 
 # DRAWING
 
+def node_box(grid, node, count, along):
+    """A box over `count` tracks at `node`, reaching `along` / 2 either way along the track."""
+    layer = node[0]
+    first = grid.point(*node[1:])
+    last = grid.point(*footprint(node, count)[-1][1:])
+    across = TRACK_WIDTH[layer] // 2
+    if HORIZONTAL[layer]:
+        return db.Box(first.x - along // 2, first.y - across, first.x + along // 2, last.y + across)
+    return db.Box(first.x - across, first.y - along // 2, last.x + across, first.y + along // 2)
+
+
 def draw(layout, cell, router, net):
     """Tracks, pads and via cuts of one routed net."""
     g = router.grid
     shapes = {index: db.Region() for index in range(len(LAYERS))}
-    for edge in net.edges:
-        a, b = sorted(edge)
-        if a[0] != b[0]:
-            continue
-        layer = a[0]
-        pa, pb = g.point(*a[1:]), g.point(*b[1:])
-        half = TRACK_WIDTH[layer] // 2
-        shapes[layer].insert(db.Box(min(pa.x, pb.x) - half, min(pa.y, pb.y) - half,
-                                    max(pa.x, pb.x) + half, max(pa.y, pb.y) + half))
-    degree = {}
-    for edge in net.edges:
-        for node in edge:
-            degree[node] = degree.get(node, 0) + 1
     cuts = []
     for edge in net.edges:
         a, b = sorted(edge)
-        if a[0] == b[0]:
+        if a[0] != b[0]:
+            cuts.append((CUTS[(a[0], b[0])], a, b))
             continue
-        cuts.append((CUTS[(a[0], b[0])], a))
+        layer = a[0]
+        count = net.tracks[layer]
+        shapes[layer].insert(node_box(g, a, count, 0) + node_box(g, b, count, 0))
     for node in net.nodes:
         layer = node[0]
-        p = g.point(*node[1:])
-        pad_x, pad_y = PAD[layer]
-        shapes[layer].insert(db.Box(p.x - pad_x // 2, p.y - pad_y // 2, p.x + pad_x // 2, p.y + pad_y // 2))
+        along = PAD[layer][0] if HORIZONTAL[layer] else PAD[layer][1]
+        shapes[layer].insert(node_box(g, node, net.tracks[layer], along))
 
     # one free node between two runs of the net on a track would leave a notch, so it is filled
     for layer, i, j in net.nodes:
         if not HORIZONTAL[layer] or g.pitch_x - PAD[layer][0] >= SPACE[layer]:
             continue
         if (layer, i + 2, j) in net.nodes and (layer, i + 1, j) not in net.nodes:
-            a, b = g.point(i, j), g.point(i + 2, j)
-            half = PAD[layer][1] // 2
-            shapes[layer].insert(db.Box(a.x, a.y - half, b.x, b.y + half))
+            shapes[layer].insert(node_box(g, (layer, i, j), net.tracks[layer], 0)
+                                 + node_box(g, (layer, i + 2, j), net.tracks[layer], 0))
     for index, region in shapes.items():
         cell.shapes(layout.layer(*DRAWING[LAYERS[index]])).insert(region.merged())
-    half = tech.VIA_SIZE // 2
-    for name, node in cuts:
-        p = g.point(*node[1:])
-        cell.shapes(layout.layer(*CUT_DRAWING[name])).insert(db.Box(p.x - half, p.y - half, p.x + half, p.y + half))
+
+    # CUTS
+    for name, lower, upper in cuts:
+        overlap = (node_box(g, lower, net.tracks[lower[0]], PAD[lower[0]][0])
+                   & node_box(g, upper, net.tracks[upper[0]], PAD[upper[0]][1]))
+        covered = junction(lower, upper, net.tracks)
+        if covered:
+            # wide wires meet in a block of both widths, drawn on both layers
+            box = db.Box()
+            for node in covered:
+                box += node_box(g, node, 1, PAD[node[0]][0] if HORIZONTAL[node[0]] else PAD[node[0]][1])
+            for layer in (lower[0], upper[0]):
+                cell.shapes(layout.layer(*DRAWING[LAYERS[layer]])).insert(box)
+            overlap = box
+        horizontal = lower[0] if HORIZONTAL[lower[0]] else upper[0]
+        enclosure_y = tech.VIA_M1_ENC if horizontal == 0 else tech.VIA_MN_ENC
+        for cut in cut_array(overlap, tech.cut_count(name, net.current), net.name, name,
+                             tech.VIA_MN_ENC, enclosure_y):
+            cell.shapes(layout.layer(*CUT_DRAWING[name])).insert(cut)
     return shapes
+
+
+def cut_array(overlap, needed, net, name, enclosure_x, enclosure_y):
+    """`needed` cuts centred in the overlap of two pads, kept the enclosures inside its edges.
+
+    Metal2 runs up and down, so it sets the enclosure across x; Metal1 or Metal3 sets it across y.
+    """
+    inner = overlap.enlarged(-enclosure_x, -enclosure_y)
+    pitch = tech.VIA_SIZE + tech.VIA_SPACE
+    cols = max(0, (inner.width() - tech.VIA_SIZE) // pitch + 1)
+    rows = max(0, (inner.height() - tech.VIA_SIZE) // pitch + 1)
+    if cols * rows < needed:
+        raise RoutingError(f"currents.{net}: {needed} {name} cuts do not fit where its wires meet")
+    places = [(r, c) for r in range(rows) for c in range(cols)][:needed]
+    used_cols = max(c for _, c in places) + 1
+    used_rows = max(r for r, _ in places) + 1
+    x0 = inner.center().x - ((used_cols - 1) * pitch + tech.VIA_SIZE) // 2
+    y0 = inner.center().y - ((used_rows - 1) * pitch + tech.VIA_SIZE) // 2
+    x0 -= x0 % tech.GRID
+    y0 -= y0 % tech.GRID
+    return [db.Box(x0 + c * pitch, y0 + r * pitch, x0 + c * pitch + tech.VIA_SIZE, y0 + r * pitch + tech.VIA_SIZE)
+            for r, c in places]

@@ -168,7 +168,8 @@ def comb(router, nets, pins, side):
         fenced = {(2, i, fence) for fence in fences for i in range(low - 1, high + 2)}
         fenced = {node for node in fenced if g.inside(node[1], node[2])}
         if all(router.free(node, net) for net in nets for node in plan[net]) and all(
-                router.owner.get(node) is None and node not in router.keepout for node in fenced):
+                router.reserved.get(node) in (None, *nets) and router.owner.get(node) is None
+                and node not in router.keepout for node in fenced):
             for net, spine in zip(nets, spines):
                 record = router.nets[net]
                 record.nodes |= plan[net]
@@ -182,7 +183,7 @@ def comb(router, nets, pins, side):
                     router.owner[node] = net
                 router.fence(record)
             for node in fenced:
-                router.owner[node] = "#"
+                router.owner[node] = grid_router.fence_of(nets[0])
             return dict(zip(nets, spines))
         j += step
     return None
@@ -195,6 +196,8 @@ def combs(router, access, nets):
     """
     rows = sorted({acc.row for acc in access if acc.net in nets})
     laid = {}
+    if any(router.nets[net].tracks != (1, 1, 1) for net in nets):
+        return laid
     for row in rows:
         mine = [acc for acc in access if acc.net in nets and acc.row == row]
         pins = {net: [acc.node for acc in mine if acc.net == net] for net in nets}
@@ -297,7 +300,8 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, bulk_n
         targets = set(bulk_nodes) if net == request.bulk else set()
         if not groups:
             continue
-        router.add_net(grid_router.Net(net, request.currents.get(net, 0.0), groups, targets))
+        current = request.currents.get(net, 0.0)
+        router.add_net(grid_router.Net(net, current, groups, targets, tracks=grid_router.tracks_for(current, grid)))
 
     # ORDER: largest current first, a twin pair as one item at its larger current
     pairs = {net: tuple(pair) for pair in request.twins for net in pair}

@@ -51,7 +51,7 @@ def test_a_blocked_net_stops_naming_the_net():
 
 def test_blocked_pin_stops_naming_the_net():
     grid = small_router()
-    grid.owner[(1, 1, 1)] = "#"
+    grid.reserved[(1, 1, 1)] = "#"
     with pytest.raises(router.RoutingError, match="A: its pin"):
         grid.add_net(net("A", (1, 1, 1), (1, 6, 4)))
 
@@ -73,6 +73,35 @@ def test_a_failed_route_leaves_no_cell(tmp_path, monkeypatch):
     with pytest.raises(router.RoutingError, match="currents.TAIL"):
         build(load_request(ROOT / "cells" / "pair_n_abba.yaml"), tmp_path / "out", source="test")
     assert list(tmp_path.iterdir()) == []
+
+
+# WIDTH FOR CURRENT
+
+def test_tracks_for_0_8_mA_by_hand():
+    grid = router.Grid(0, 0, 440, 500, 10, 10)
+    # Metal1 needs 0.8 um: 210 nm tracks 500 nm apart give 0.71 um on two, 1.21 um on three
+    # Metal2 needs 0.4 um: 200 nm tracks 440 nm apart give 0.64 um on two
+    assert router.tracks_for(0.8e-3, grid) == (3, 2, 2)
+    assert router.tracks_for(0.3e-3, grid) == (1, 1, 1)
+    assert router.tracks_for(0.36e-3 + 1e-6, grid) == (2, 1, 1)
+
+
+@pytest.mark.parametrize("routed_for, passed", [(0.8e-3, True), (0.3e-3, False)])
+def test_wide_net_meets_the_current_density_check(routed_for, passed):
+    """Routed for 0.8 mA, the net passes the check at 0.8 mA; routed for 0.3 mA, it fails there."""
+    from genmatch import checks, tech
+    grid = router.Router(router.Grid(0, 0, 440, 500, 12, 10))
+    wide = net("X", (1, 2, 1), (1, 8, 6), current=routed_for)
+    wide.tracks = router.tracks_for(routed_for, grid.grid)
+    grid.add_net(wide)
+    assert grid.route_net(wide)
+    layout = db.Layout()
+    cell = layout.create_cell("wide")
+    router.draw(layout, cell, grid, wide)
+    box = router.node_box(grid.grid, (1, 2, 1), wide.tracks[1], 290)
+    cell.shapes(layout.layer(*tech.METAL2_TEXT)).insert(db.Text("X", db.Trans(box.center().x, box.center().y)))
+    result = checks.current_density(checks.Nets(layout, cell), {"X": 0.8e-3})
+    assert result.passed is passed, result.text
 
 
 # TWINS

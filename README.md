@@ -52,6 +52,8 @@ A request that is wrong in any field stops with a message naming the field and w
 | `res_pair` | two Rppd resistors, 2 x 1/20 um in parallel each | `D A B B A D`, ptap ring |
 | `caps_1248` | 1:2:4:8 MIM array, 4 x 4 um units with a common top plate | 5 x 3 units in a ring of dummy units, ptap ring |
 
-Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `python3 -m genmatch check build/cells/NAME` runs our own centroid and dummy checks, which `make test` runs on every cell.
+Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy and current-density checks, which `make test` runs on every cell.
 
-The wiring is one Metal2 trunk per net and row, below the row for sources, drains and resistor n ends, and above it for gates and resistor p ends. Nets with trunks in several places are joined by Metal3 at both ends of the rows. Twin nets sit on adjacent trunks, flanked by a trunk on each side (a bulk shield where no other net is there), and their stubs follow the pattern's A and B exchange. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Dummy capacitors share the top plate and tie their bottom plates to VSS, so every top plate sees the same neighbours. The grid router replaces this wiring later.
+`genmatch/router.py` is an A* maze router on a grid of Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal) tracks, 0.44 to 0.5 um apart and aligned to the unit pins. Each pin reaches the grid through a fixed Metal1 stub and Via1. Nets are routed in a fixed order, largest declared current first, and a net that cannot be routed moves to the front for a bounded number of rounds before the build stops naming it. A net gets as many tracks side by side, and as many cuts at each via, as its declared current needs (SG13G2 Process Specification, section 2.15).
+
+Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine beside the row and a Metal2 branch from each pin. Twin nets get adjacent spines with an empty track on each side, and every branch runs on to the farther spine, so both nets have equal lengths and via counts. Their branches follow the pattern's A and B exchange. Rows are joined by A*, and a twin's join is the mirror of its partner's about the array axis, which touches no unit. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Dummy capacitors share the top plate and tie their bottom plates to VSS, so every top plate sees the same neighbours.
