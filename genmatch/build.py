@@ -192,34 +192,6 @@ class Built:
     shift: db.Trans = None                       # applied when the cell moved to the origin
 
 
-def inner_box(top):
-    inner = top.bbox().enlarged(RING_MARGIN, RING_MARGIN)
-    return db.Box(*(v - v % tech.GRID for v in (inner.left, inner.bottom)),
-                  *(v + (-v) % tech.GRID for v in (inner.right, inner.top)))
-
-
-def add_ring(layout, top, request, built):
-    """The tap ring around everything drawn so far, labelled with the bulk net."""
-    inner = inner_box(top)
-    ring = guard_ring.draw_ring(layout, top, inner, request.guard_ring)
-    bottom_side = db.Box(inner.left, inner.bottom - guard_ring.RING_WIDTH, inner.right, inner.bottom)
-    label(layout, top, tech.METAL1, bottom_side, request.bulk)
-    built.pins[request.bulk] = ("Metal1", ring)
-    return inner
-
-
-def tie_to_ring(layout, top, inner, box):
-    """Extend a Metal2 trunk of the bulk net over both ring sides and drop a Via1 on each."""
-    half = tech.VIA_SIZE // 2
-    x_left = inner.left - guard_ring.RING_WIDTH // 2
-    x_right = inner.right + guard_ring.RING_WIDTH // 2
-    top.shapes(layout.layer(*tech.METAL2)).insert(
-        db.Box(x_left - half - tech.VIA_ENDCAP, box.bottom, x_right + half + tech.VIA_ENDCAP, box.top))
-    y = box.center().y
-    for x in (x_left, x_right):
-        top.shapes(layout.layer(*tech.VIA1)).insert(db.Box(x - half, y - half, x + half, y + half))
-
-
 def flat(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
