@@ -1,7 +1,7 @@
 * mirror: ratio error of the 1:4 mirror at 5 uA with equal drain voltages
 * the reference current appears twice, in iin and in the ratio below
 
-xdut iref 0 out mirror_n_1to4
+xdut iref 0 out vdd mirror_n_1to4
 vsup vdd 0 dc {vdd}
 iin vdd iref dc 5u
 * the output drain follows the diode-connected reference drain

@@ -270,7 +270,14 @@ def build_units(request, work):
     corner_high = route_grid.point(route_grid.columns - 1, route_grid.rows - 1)
     inner = db.Box(corner_low.x + half, corner_low.y + half, corner_high.x - half, corner_high.y - half)
     built = Built(layout, top, grid, slots, None)
-    ring = guard_ring.draw_ring(layout, top, inner, request.guard_ring)
+    if request.guard_ring == "double":
+        ring, outer_ring, outer_hole = guard_ring.draw_double(layout, top, inner)
+        outer_side = db.Box(outer_hole.left, outer_hole.bottom - guard_ring.RING_WIDTH,
+                            outer_hole.right, outer_hole.bottom)
+        label(layout, top, tech.METAL1, outer_side, request.guard_net)
+        built.pins[request.guard_net] = ("Metal1", outer_ring)
+    else:
+        ring = guard_ring.draw_ring(layout, top, inner, request.guard_ring)
     bottom_side = db.Box(inner.left, inner.bottom - guard_ring.RING_WIDTH, inner.right, inner.bottom)
     label(layout, top, tech.METAL1, bottom_side, request.bulk)
     built.pins[request.bulk] = ("Metal1", ring)

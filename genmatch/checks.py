@@ -8,7 +8,7 @@ from genmatch import tech
 from genmatch.placement import DUMMY
 from genmatch.request import MOS, CellRequest, RequestError, load_request
 
-CHECKS = ("centroid", "dummies", "current_density")
+CHECKS = ("centroid", "dummies", "current_density", "ring")
 WIRES = ("Metal1", "Metal2", "Metal3")
 JUNCTION_CUTS = ("Cont", "Via1", "Via2")
 DEVICE_PROPERTY = 1          # GDS property attribute with a unit's device letter
@@ -525,9 +525,105 @@ def check_current_density(cell):
     return current_density(cell.nets, cell.request.currents)
 
 
+# RING
+
+TIE_REACH = 6000             # LU.c1, LU.d: no tap Activ farther than this from a contact
+
+
+def expected_rings(request):
+    """(kind, net) of each ring the request asks for, innermost first."""
+    if request.guard_ring == "double":
+        return [("ptap", request.bulk), ("ntap", request.guard_net)]
+    if request.guard_ring in ("ptap", "ntap"):
+        return [(request.guard_ring, request.bulk)]
+    return []
+
+
+def ring_sides(ring):
+    """The four sides of a rectangular ring, as regions, named."""
+    outer = ring.bbox()
+    holes = [db.Polygon([point for point in ring.each_point_hole(0)])] if ring.holes() else []
+    inner = holes[0].bbox() if holes else outer
+    whole = db.Region(ring)
+    return {
+        "bottom": whole & db.Region(db.Box(outer.left, outer.bottom, outer.right, inner.bottom)),
+        "top": whole & db.Region(db.Box(outer.left, inner.top, outer.right, outer.top)),
+        "left": whole & db.Region(db.Box(outer.left, inner.bottom, inner.left, inner.top)),
+        "right": whole & db.Region(db.Box(inner.right, inner.bottom, outer.right, inner.top)),
+    }
+
+
+def rings(layout, top, nets, wanted):
+    """Each wanted ring is one tap polygon with one hole around every device (or the ring inside
+    it), contacts on all four sides within TIE_REACH of every point, and Metal1 on its net."""
+    activ = flat_region(layout, top, tech.ACTIV).merged()
+    gatpoly = flat_region(layout, top, tech.GATPOLY)
+    psd = flat_region(layout, top, tech.PSD)
+    contacts = flat_region(layout, top, tech.CONT)
+    metal1 = flat_region(layout, top, tech.METAL1)
+    devices = ((gatpoly & activ) + flat_region(layout, top, tech.POLYRES)
+               + flat_region(layout, top, tech.MIM)).merged()
+    taps = activ.not_interacting(gatpoly)
+    found = {"ptap": taps.inside(psd), "ntap": taps.outside(psd)}
+    if devices.is_empty():
+        return ["cannot run: the cell has no devices"], []
+    problems = []
+    notes = []
+    inside = devices
+    for kind, net in wanted:
+        closed = [polygon for polygon in found[kind].each() if polygon.holes() > 0]
+        if not closed:
+            problems.append(f"no closed {kind} ring")
+            continue
+        if len(closed) > 1:
+            problems.append(f"{len(closed)} closed {kind} rings where one is asked for")
+            continue
+        ring = closed[0]
+        if ring.holes() != 1:
+            problems.append(f"the {kind} ring has {ring.holes()} holes, not 1")
+            continue
+        hole = db.Region(db.Polygon([point for point in ring.each_point_hole(0)]))
+        outside = inside - hole
+        if not outside.is_empty():
+            box = outside.bbox()
+            what = "a device" if inside is devices else "the inner ring"
+            problems.append(f"{what} at {box.left} {box.bottom} lies outside the {kind} ring")
+        tap = db.Region(ring)
+        cuts = contacts & tap
+        bare = [side for side, region in ring_sides(ring).items() if (cuts & region).is_empty()]
+        if bare:
+            problems.append(f"the {kind} ring has no contacts on its {' and '.join(bare)} side")
+        far = tap - cuts.sized(TIE_REACH)
+        if not far.is_empty():
+            box = far.bbox()
+            problems.append(f"the {kind} ring at {box.left} {box.bottom} is over {TIE_REACH} from a contact")
+        covered = (metal1 & tap).merged()
+        names = set()
+        for polygon in covered.each():
+            traced = nets.probe(("Metal1",), polygon)
+            if traced is not None:
+                names |= traced.names
+        if net not in names:
+            problems.append(f"the {kind} ring's Metal1 reaches no {net} label")
+        notes.append(f"{kind} ring on {net}: closed, {cuts.count()} contacts on 4 sides")
+        inside = tap
+    return problems, notes
+
+
+def check_ring(cell):
+    wanted = expected_rings(cell.request)
+    if not wanted:
+        return Result("ring", False, "cannot run: the request asks for no guard ring")
+    problems, notes = rings(cell.layout, cell.top, cell.nets, wanted)
+    if problems:
+        return Result("ring", False, "; ".join(problems))
+    return Result("ring", True, "; ".join(notes) + ", every device inside")
+
+
 # RUN
 
-RUNNERS = {"centroid": check_centroid, "dummies": check_dummies, "current_density": check_current_density}
+RUNNERS = {"centroid": check_centroid, "dummies": check_dummies, "current_density": check_current_density,
+           "ring": check_ring}
 
 
 def run(folder, names=CHECKS):

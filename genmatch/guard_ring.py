@@ -6,7 +6,8 @@ RING_WIDTH = 360          # Activ and Metal1 width of a ring side
 CONT_ENCLOSURE = 100      # Activ and Metal1 around each ring contact
 CONT_PITCH = 360          # Cnt.a plus 0.2 um, the array spacing of Cnt.b1
 IMPLANT_MARGIN = 100      # pSD or nSD beyond the ring Activ on both sides
-WELL_MARGIN = 400         # NWell beyond an ntap ring
+WELL_MARGIN = 400         # NWell beyond an ntap ring Activ, above NW.e
+DOUBLE_GAP = 1000         # inner ring Activ to outer ring Activ, so NWell keeps NW.f from the ptap
 
 
 class RingError(ValueError):
@@ -53,8 +54,11 @@ def ring_contacts(inner):
     return boxes
 
 
-def draw_ring(layout, cell, inner, kind):
-    """A closed tap ring whose hole is `inner`; returns the ring's Metal1 region."""
+def draw_ring(layout, cell, inner, kind, well=None):
+    """A closed tap ring whose hole is `inner`; returns the ring's Metal1 region.
+
+    An ntap ring's NWell covers its hole too unless `well` is "ring", as in a double ring.
+    """
     if kind not in ("ptap", "ntap"):
         raise RingError(f"guard_ring: unknown ring kind {kind}")
     if inner.width() % tech.GRID or inner.height() % tech.GRID:
@@ -69,10 +73,23 @@ def draw_ring(layout, cell, inner, kind):
     implant = ring.sized(IMPLANT_MARGIN)
     if kind == "ptap":
         put(tech.PSD, implant)
-    if kind == "ntap":
+    if kind == "ntap" and well == "ring":
+        put(tech.NWELL, ring.sized(WELL_MARGIN))
+    elif kind == "ntap":
         put(tech.NWELL, db.Region(inner.enlarged(RING_WIDTH + WELL_MARGIN, RING_WIDTH + WELL_MARGIN)))
     contacts = db.Region()
     for box in ring_contacts(inner):
         contacts.insert(box)
     put(tech.CONT, contacts)
     return ring
+
+
+def draw_double(layout, cell, inner):
+    """A ptap ring whose hole is `inner`, inside an ntap ring in its own NWell.
+
+    Returns the Metal1 regions of the inner and the outer ring, and the outer ring's hole.
+    """
+    inner_ring = draw_ring(layout, cell, inner, "ptap")
+    outer_hole = inner.enlarged(RING_WIDTH + DOUBLE_GAP, RING_WIDTH + DOUBLE_GAP)
+    outer_ring = draw_ring(layout, cell, outer_hole, "ntap", well="ring")
+    return inner_ring, outer_ring, outer_hole

@@ -18,8 +18,8 @@ TERMINALS = {
     "rppd": ("p", "n"),
 }
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-GUARD_RINGS = ("ptap", "ntap", "none")
-FORBIDDEN_RING = {"sg13_lv_nmos": "ntap", "sg13_lv_pmos": "ptap"}
+GUARD_RINGS = ("ptap", "ntap", "double", "none")     # double: ptap on bulk inside ntap on guard_net
+FORBIDDEN_RING = {"sg13_lv_nmos": ("ntap",), "sg13_lv_pmos": ("ptap", "double")}
 
 # KIT MINIMUMS
 MIN_FINGER_WIDTH = 0.15
@@ -29,7 +29,7 @@ CONTACT_FINGER = 0.3     # narrower fingers need a 10 nm multiple
 CONTACT_STEP = 0.01
 
 KEYS = ("name", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio",
-        "dummies", "guard_ring", "bulk", "twins", "currents")
+        "dummies", "guard_ring", "guard_net", "bulk", "twins", "currents")
 REQUIRED = ("name", "device", "w", "l", "devices", "guard_ring")
 ARRANGEMENTS = ("pattern", "rows", "ratio")
 
@@ -56,6 +56,7 @@ class CellRequest:
     bulk: str | None
     twins: list              # pairs of nets
     currents: dict           # net -> A
+    guard_net: str | None = None   # the outer ring's net of a double ring
 
     def grid(self):
         """The placement grid with dummies, row 0 at the bottom."""
@@ -82,6 +83,8 @@ class CellRequest:
                     order.append(terminals[terminal])
         if self.bulk is not None and self.bulk not in order:
             order.append(self.bulk)
+        if self.guard_net is not None and self.guard_net not in order:
+            order.append(self.guard_net)
         return order
 
 
@@ -289,9 +292,24 @@ def check_guard_ring(data, device):
     ring = data["guard_ring"]
     if ring not in GUARD_RINGS:
         raise RequestError("guard_ring", f"must be one of {', '.join(GUARD_RINGS)}, got {ring!r}")
-    if FORBIDDEN_RING.get(device) == ring:
+    if ring in FORBIDDEN_RING.get(device, ()):
         raise RequestError("guard_ring", f"{ring} does not suit {device}")
     return ring
+
+
+def check_guard_net(data, ring, bulk):
+    """The net of the outer ntap ring of a double ring, and only there."""
+    net = data.get("guard_net")
+    if ring != "double":
+        if net is not None:
+            raise RequestError("guard_net", "is only for a double guard ring")
+        return None
+    if net is None:
+        raise RequestError("guard_net", "is required with a double guard ring")
+    net = identifier("guard_net", net, "net")
+    if net == bulk:
+        raise RequestError("guard_net", f"must differ from the bulk net {bulk}")
+    return net
 
 
 def check_bulk(data, device, ring):
@@ -329,7 +347,7 @@ def check_twins(data, used):
     return pairs
 
 
-def check_currents(data, used, bulk):
+def check_currents(data, used, bulk, guard_net=None):
     currents = data.get("currents", {})
     if not isinstance(currents, dict):
         raise RequestError("currents", "must map nets to currents in A")
@@ -338,7 +356,7 @@ def check_currents(data, used, bulk):
     for net, current in currents.items():
         field = f"currents.{net}"
         identifier(field, net, "net")
-        if net not in used and net != bulk:
+        if net not in used and net not in (bulk, guard_net):
             raise RequestError(field, "net is on no terminal")
         if not is_number(current) or not math.isfinite(current) or current < 0:
             raise RequestError(field, f"must be a current of at least 0 A, got {current!r}")
@@ -375,10 +393,11 @@ def parse_request(data):
 
     guard_ring = check_guard_ring(data, device)
     bulk = check_bulk(data, device, guard_ring)
+    guard_net = check_guard_net(data, guard_ring, bulk)
     used = {net for terminals in devices.values() for net in terminals.values()}
     twins = check_twins(data, used)
-    currents = check_currents(data, used, bulk)
+    currents = check_currents(data, used, bulk, guard_net)
 
     return CellRequest(name=name, device=device, w=w, l=l, fingers=fingers, devices=devices,
-                       rows=rows, ratio=ratio, dummies=dummies, guard_ring=guard_ring, bulk=bulk,
+                       rows=rows, ratio=ratio, dummies=dummies, guard_ring=guard_ring, guard_net=guard_net, bulk=bulk,
                        twins=twins, currents=currents)

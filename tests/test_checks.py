@@ -68,10 +68,10 @@ def positions(pair):
 
 # HAND CHECK
 
-def test_pair_passes_both_checks(pair):
+def test_pair_passes_every_check(pair):
     code, lines = check(pair)
     assert code == 0, lines
-    assert [line.split(":")[0] for line in lines] == ["PASS centroid", "PASS dummies", "PASS current_density"]
+    assert [line.split(":")[0] for line in lines] == [f"PASS {name}" for name in checks.CHECKS]
 
 
 def test_centroid_by_hand(pair):

@@ -232,3 +232,23 @@ def test_cli_refuses_bad_request(path, field, tmp_path):
     assert result.returncode != 0
     assert re.search(rf"^error: {re.escape(field)}: ", result.stderr, re.MULTILINE), result.stderr
     assert not out.exists()
+
+
+# DOUBLE RING
+
+def test_double_ring_takes_its_outer_net():
+    request = parse_with(guard_ring="double", guard_net="VDD")
+    assert request.guard_net == "VDD"
+    assert request.nets()[-2:] == ["VSS", "VDD"]
+
+
+@pytest.mark.parametrize("changes, field", [
+    ({"guard_ring": "double"}, "guard_net"),
+    ({"guard_ring": "ptap", "guard_net": "VDD"}, "guard_net"),
+    ({"guard_ring": "double", "guard_net": "VSS"}, "guard_net"),
+    ({"guard_ring": "double", "guard_net": "VDD", "device": "sg13_lv_pmos"}, "guard_ring"),
+])
+def test_double_ring_fields(changes, field):
+    with pytest.raises(RequestError) as error:
+        parse_with(**changes)
+    assert error.value.field == field

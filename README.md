@@ -48,12 +48,14 @@ A request that is wrong in any field stops with a message naming the field and w
 |---|---|---|
 | `pair_n_abba` | NMOS pair, 2 x 12/0.5 um per side in 4 fingers | `D A B B A D`, ptap ring |
 | `pair_p_2d` | PMOS pair, 4 x 6/0.5 um per side in 2 fingers | `D A B B A D` over `D B A A B D`, ntap ring on VDD |
-| `mirror_n_1to4` | NMOS 1:4 mirror, 2/1 um units in 2 fingers | `D B B A B B D`, ptap ring |
+| `mirror_n_1to4` | NMOS 1:4 mirror, 2/1 um units in 2 fingers | `D B B A B B D`, ptap ring on VSS inside an ntap ring on VDD |
 | `res_pair` | two Rppd resistors, 2 x 1/20 um in parallel each | `D A B B A D`, ptap ring |
 | `caps_1248` | 1:2:4:8 MIM array, 4 x 4 um units with a common top plate | 5 x 3 units in a ring of dummy units, ptap ring |
 
-Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy and current-density checks, which `make test` runs on every cell.
+Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks, which `make test` runs on every cell. Planted faults in `signoff/primitives.toml` must trip the centroid, current-density and ring checks (a unit off the centroid, a narrowed wire, a cut ring).
 
 `genmatch/router.py` is an A* maze router on a grid of Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal) tracks, 0.44 to 0.5 um apart and aligned to the unit pins. Each pin reaches the grid through a fixed Metal1 stub and Via1. Nets are routed in a fixed order, largest declared current first, and a net that cannot be routed moves to the front for a bounded number of rounds before the build stops naming it. A net gets as many tracks side by side, and as many cuts at each via, as its declared current needs (SG13G2 Process Specification, section 2.15).
+
+Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in the substrate, ntap in NWell, or a ptap ring inside an ntap ring with its own NWell (`guard_ring: double` with `guard_net`). Contacts run along all four sides, Metal1 covers the ring, and a label ties it to the bulk net. The ring lies on the outermost routing tracks, so the bulk net and the dummies reach it directly.
 
 Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine beside the row and a Metal2 branch from each pin. Twin nets get adjacent spines with an empty track on each side, and every branch runs on to the farther spine, so both nets have equal lengths and via counts. Their branches follow the pattern's A and B exchange. Rows are joined by A*, and a twin's join is the mirror of its partner's about the array axis, which touches no unit. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Dummy capacitors share the top plate and tie their bottom plates to VSS, so every top plate sees the same neighbours.
