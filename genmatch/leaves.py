@@ -70,10 +70,16 @@ def build_leaves(request, folder):
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = str(Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout")
     env.setdefault("HOME", str(folder))
+    # The kit's PCell library writes preprocessed modules to the temporary folder under fixed
+    # names and deletes them again, so jobs that run at once each need a folder of their own.
+    private = folder / "tmp"
+    private.mkdir(exist_ok=True)
+    env["TMPDIR"] = str(private)
     command = [klayout_command(), "-zz", "-rd", f"job={job}", "-rd", f"out={out}",
                "-r", str(JOB_SCRIPT)]
     result = subprocess.run(command, env=env, capture_output=True, text=True, timeout=600)
     (folder / "leaves.log").write_text(result.stdout + result.stderr)
+    shutil.rmtree(private, ignore_errors=True)
     if result.returncode != 0 or not out.exists():
         raise LeafError(f"klayout leaf job failed ({result.returncode}): "
                         f"{(result.stdout + result.stderr).strip()[-600:]}")
