@@ -117,13 +117,18 @@ class MosLeaf:
         return "s" if index % 2 == 0 else "d"
 
 
+def merged_boxes(layout, cell, layer, order):
+    """Bounding boxes of the merged shapes of `cell` on `layer`, sorted by `order`."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    return sorted((polygon.bbox() for polygon in region.each()), key=order)
+
+
 def read_mos_leaf(layout, cell):
     def boxes(layer):
-        index = layout.find_layer(*layer)
-        if index is None:
-            return []
-        region = db.Region(cell.begin_shapes_rec(index)).merged()
-        return sorted((poly.bbox() for poly in region.each()), key=lambda b: (b.left, b.bottom))
+        return merged_boxes(layout, cell, layer, lambda b: (b.left, b.bottom))
 
     activ = boxes(tech.ACTIV)
     if len(activ) != 1:
@@ -146,15 +151,8 @@ class RppdLeaf:
 
 
 def read_rppd_leaf(layout, cell):
-    def boxes(layer):
-        index = layout.find_layer(*layer)
-        if index is None:
-            return []
-        region = db.Region(cell.begin_shapes_rec(index)).merged()
-        return sorted((poly.bbox() for poly in region.each()), key=lambda b: (b.bottom, b.left))
-
-    body = boxes(tech.POLYRES)
-    pins = boxes(tech.METAL1)
+    body = merged_boxes(layout, cell, tech.POLYRES, lambda b: (b.bottom, b.left))
+    pins = merged_boxes(layout, cell, tech.METAL1, lambda b: (b.bottom, b.left))
     if len(body) != 1 or len(pins) != 2:
         raise LeafError(f"{cell.name}: expected one PolyRes body and two Metal1 pins")
     return RppdLeaf(body[0], pins[0], pins[1])

@@ -34,13 +34,6 @@ class Grid:
     def point(self, i, j):
         return db.Point(self.x0 + i * self.pitch_x, self.y0 + j * self.pitch_y)
 
-    def index(self, x, y):
-        i, rx = divmod(x - self.x0, self.pitch_x)
-        j, ry = divmod(y - self.y0, self.pitch_y)
-        if rx or ry:
-            raise RoutingError(f"point {x} {y} is off the routing grid")
-        return i, j
-
     def inside(self, i, j):
         return 0 <= i < self.columns and 0 <= j < self.rows
 

@@ -33,7 +33,6 @@ class Routed:
     access: list
     twins: dict               # (net, net) -> [(row, unit column, partner column)]
     stubs: dict = field(default_factory=dict)      # net -> Metal1 stub boxes
-    labels: dict = field(default_factory=dict)     # net -> (layer name, box) of its port metal
 
     def length_and_vias(self, net):
         """Track length in database units and the number of via junctions of a routed net."""

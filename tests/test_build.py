@@ -29,8 +29,8 @@ def pair(tmp_path_factory):
 
 # CURRENT DENSITY
 
-def test_trunk_width_and_cuts_by_hand():
-    # 0.8 mA on Metal2 at 2 mA/um needs 0.4 um, and at 0.4 mA a cut two Via1 cuts
+def test_wire_width_and_cuts_by_hand():
+    # 0.8 mA on Metal2 at 2 mA/um needs 0.4 um, and at 0.4 mA a cut, two Via1 cuts
     assert tech.wire_width("Metal2", 0.8e-3) == 400
     assert tech.cut_count("Via1", 0.8e-3) == 2
     # 0.8 mA on Metal1 at 1 mA/um needs 0.8 um
