@@ -1,15 +1,15 @@
 Design review
 =============
 
-The plan of the discriminator and of the library was reviewed against its
-requirements. The tables below record each finding, the fix made in the plan
-and the test or run that covers it. No limit was eased to close a finding.
+The tables below record the faults found in the plan of the discriminator and
+of the library, the fix made in the plan for each, and the test or run that
+covers it. No limit was eased to close a finding.
 
-The library's five catalog cells are built and routed by the grid router, with
-the centroid, dummy and current-density checks. The ring check and the
-discriminator are not built yet. A finding is open while the
-part that carries it is not built, and the status column names that part by its
-entry on the pending list.
+The library's five catalog cells are built, routed by the grid router and
+signed off, with the centroid, dummy, current-density and ring checks. The
+discriminator is not built yet. A finding is open while the part that carries
+it is not built, and the status column names that part by its entry on the
+pending list.
 
 Findings of the first review
 ----------------------------
