@@ -18,7 +18,6 @@ STACK_PAD = 1000            # via stack pads at the centre of a capacitor unit
 STACK_CUTS = 205            # cut centres of a 2 x 2 via array, V.b apart
 DUMMY_TIE = 500             # Metal1 from a capacitor dummy to the ring
 RING_MARGIN = 600           # wiring and devices to the ring hole
-DEVICE_PROPERTY = 1         # GDS property attribute that carries a unit's device letter
 GATE_BAR = (150, 450)       # gate strap GatPoly above the Activ edge
 GATE_CONT = (220, 380)      # its contacts (Cnt.e needs 140)
 GATE_M1 = (200, 400)        # its Metal1 bar
@@ -245,7 +244,7 @@ def build_units(request, work):
     slots = place(grid, unit_pitch, row_pitch)
     for slot in slots:
         instance = top.insert(db.CellInstArray(unit.cell_index(), db.Trans(slot.x, slot.y)))
-        instance.set_property(DEVICE_PROPERTY, slot.device)
+        instance.set_property(tech.DEVICE_PROPERTY, slot.device)
 
     x0 = geometry.pins[0].x % pitch
     y0 = (geometry.pins[0].start % pitch_y) if cmim is not None else 0

@@ -11,32 +11,22 @@ from genmatch.request import MOS, CellRequest, RequestError, load_request
 CHECKS = ("centroid", "dummies", "current_density", "ring")
 WIRES = ("Metal1", "Metal2", "Metal3")
 JUNCTION_CUTS = ("Cont", "Via1", "Via2")
-DEVICE_PROPERTY = 1          # GDS property attribute with a unit's device letter
-
-# LAYERS
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-METAL4_TEXT = (50, 25)
-VIA4 = (66, 0)
-METAL5_TEXT = (67, 25)
-TOPVIA1 = (125, 0)
-TOPMETAL1_TEXT = (126, 25)
 
 METALS = (                   # conductor, drawing, text
     ("Metal1", tech.METAL1, tech.METAL1_TEXT),
     ("Metal2", tech.METAL2, tech.METAL2_TEXT),
     ("Metal3", tech.METAL3, tech.METAL3_TEXT),
-    ("Metal4", METAL4, METAL4_TEXT),
-    ("Metal5", tech.METAL5, METAL5_TEXT),
-    ("TopMetal1", tech.TOPMETAL1, TOPMETAL1_TEXT),
+    ("Metal4", tech.METAL4, tech.METAL4_TEXT),
+    ("Metal5", tech.METAL5, tech.METAL5_TEXT),
+    ("TopMetal1", tech.TOPMETAL1, tech.TOPMETAL1_TEXT),
 )
 CUTS = (                     # cut, drawing, conductors it joins
     ("Cont", tech.CONT, ("ndiff", "pdiff", "poly", "Metal1")),
     ("Via1", tech.VIA1, ("Metal1", "Metal2")),
     ("Via2", tech.VIA2, ("Metal2", "Metal3")),
-    ("Via3", VIA3, ("Metal3", "Metal4")),
-    ("Via4", VIA4, ("Metal4", "Metal5")),
-    ("TopVia1", TOPVIA1, ("Metal5", "TopMetal1")),
+    ("Via3", tech.VIA3, ("Metal3", "Metal4")),
+    ("Via4", tech.VIA4, ("Metal4", "Metal5")),
+    ("TopVia1", tech.TOPVIA1, ("Metal5", "TopMetal1")),
 )
 DIFFUSIONS = ("ndiff", "pdiff")
 
@@ -209,7 +199,7 @@ def find_units(layout, top, device):
         index = instance.cell_index
         if index not in areas:
             areas[index] = defining_area(layout, layout.cell(index), device)
-        carried = instance.property(DEVICE_PROPERTY)
+        carried = instance.property(tech.DEVICE_PROPERTY)
         if carried is None and areas[index].is_empty():
             continue
         for trans in instance.cell_inst.each_cplx_trans():

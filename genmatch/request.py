@@ -91,7 +91,16 @@ class CellRequest:
 # LOADING
 
 class RequestLoader(yaml.SafeLoader):
-    pass
+    def construct_mapping(self, node, deep=False):
+        """A key given twice is an error, not the last value silently winning."""
+        seen = set()
+        for key_node, _ in node.value:
+            key = self.construct_object(key_node, deep=deep)
+            if key in seen:
+                raise yaml.constructor.ConstructorError(
+                    None, None, f"key {key!r} is given twice", key_node.start_mark)
+            seen.add(key)
+        return super().construct_mapping(node, deep=deep)
 
 
 # YAML 1.1 reads 60e-6 as a string because it wants a dot in a float, so exponent

@@ -2,6 +2,7 @@ import math
 
 DBU = 0.001           # um per database unit
 GRID = 5              # kit grid in database units (SG13G2 Layout Rules, section 3)
+DEVICE_PROPERTY = 1   # GDS property attribute that carries a unit's device letter
 
 # LAYERS (layer, datatype)
 ACTIV = (1, 0)
@@ -22,6 +23,7 @@ METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+METAL4_TEXT = (50, 25)
 VIA4 = (66, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1_PIN = (126, 2)
@@ -29,6 +31,7 @@ TOPMETAL1_TEXT = (126, 25)
 NWELL = (31, 0)
 MIM = (36, 0)
 TOPMETAL1 = (126, 0)
+METAL5_TEXT = (67, 25)
 METAL5 = (67, 0)
 POLYRES = (128, 0)
 

@@ -22,6 +22,7 @@ BAD_CASES = [
     ("narrow_width.yaml", "w"),
     ("unused_current.yaml", "currents.VDD"),
     ("garbled.yaml", "file"),
+    ("duplicate_key.yaml", "file"),
 ]
 BAD_PATHS = [(CASES / name, field) for name, field in BAD_CASES] + [(MISSING, "file")]
 
