@@ -50,7 +50,7 @@ class Routed:
 # GRID
 
 def pitch_x(spacing):
-    """The widest Metal2 pitch that divides the pin spacing and is at least MIN_PITCH."""
+    """The narrowest Metal2 pitch of at least MIN_PITCH that divides the pin spacing."""
     for parts in range(max(1, spacing // MIN_PITCH), 0, -1):
         pitch = spacing // parts
         if spacing % parts == 0 and pitch % tech.GRID == 0 and pitch >= MIN_PITCH:
@@ -114,6 +114,8 @@ def make_access(request, slots, geometry, grid, layout, cell):
         bottom, top = access_rows(geometry, grid.y0 - slot.y)
         for pin in geometry.pins:
             net = terms[pin.terminal]
+            if pin.layer == "Metal1" and tech.cut_count("Via1", request.currents.get(net, 0.0)) > 1:
+                raise WiringError(f"currents.{net}: an access stub has one Via1 cut, too few for this current")
             x = slot.x + pin.x
             i, rest = divmod(x - grid.x0, grid.pitch_x)
             if rest:
@@ -218,8 +220,6 @@ def join_twins(router, pair, spines):
     a, b = pair
     first, second = router.nets[a], router.nets[b]
     rows = sorted(spines)
-    if len(rows) != len({acc for acc in rows}):
-        return False
 
     def spine(net, row):
         return {node for node in net.nodes if node[0] == 2 and node[2] == spines[row][net.name]}
