@@ -11,6 +11,7 @@ from genmatch.request import MOS, CellRequest, RequestError, load_request
 CHECKS = ("centroid", "dummies", "current_density", "ring")
 WIRES = ("Metal1", "Metal2", "Metal3")
 JUNCTION_CUTS = ("Cont", "Via1", "Via2")
+CUT_LANDING = {"Cont": "Metal1", "Via1": "Metal2", "Via2": "Metal3"}   # metal above each cut
 
 METALS = (                   # conductor, drawing, text
     ("Metal1", tech.METAL1, tech.METAL1_TEXT),
@@ -506,9 +507,6 @@ def current_density(nets, currents):
     if not checked:
         return Result("current_density", False, "no labelled net has any wire")
     return Result("current_density", True, f"{len(currents)} nets wide enough for their declared currents")
-
-
-CUT_LANDING = {"Cont": "Metal1", "Via1": "Metal2", "Via2": "Metal3"}
 
 
 def check_current_density(cell):

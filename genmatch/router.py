@@ -170,7 +170,7 @@ class Router:
         heap = []
         best = {}
         came = {}
-        for order, node in enumerate(sorted(sources)):
+        for node in sorted(sources):
             if self.free(node, net.name):
                 best[node] = 0
                 heapq.heappush(heap, (estimate(node), 0, node))
@@ -276,9 +276,9 @@ class Router:
         net.edges = set()
         self.add_net(net)
 
-    def route_net(self, net):
-        """Join the net's pin groups into one tree, nearest group first."""
-        groups = sorted(net.pins, key=lambda group: min(group))
+    def route_net(self, net, groups=None):
+        """Join the net's pin groups, or the `groups` given, into one tree, nearest group first."""
+        groups = sorted(net.pins if groups is None else groups, key=lambda group: min(group))
         if net.targets:
             tree = set(net.targets)
         else:

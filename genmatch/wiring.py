@@ -322,13 +322,10 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, bulk_n
             return False
         net = router.nets[item[0]]
         pieces = components(net) + [[node] for group in net.pins for node in group if node not in net.nodes]
-        saved = net.pins
-        net.pins = pieces
-        done = router.route_net(net) if len(pieces) + bool(net.targets) > 1 else True
-        net.pins = saved
-        if done:
-            router.pad_out(net)
-        return done
+        if len(pieces) + bool(net.targets) > 1:
+            return router.route_net(net, pieces)
+        router.pad_out(net)
+        return True
 
     grid_router.route_all(router, items, route_item)
     for net in router.nets.values():
