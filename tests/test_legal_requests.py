@@ -1,0 +1,157 @@
+import json
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "request"
+OUT = Path("build") / "legal"
+
+# Legal requests from the random draw of the catalog review (seed 20261222). Each must build,
+# pass the own checks and go through signoff's DRC and LVS clean.
+LEGAL = [
+    "caps_two_dummies_1to2",
+    "caps_two_dummies_1to2to4",
+    "caps_two_rows",
+    "mirror_1to8_450ua",
+    "nmos_gate_020",
+    "nmos_gate_0335_abbaabba",
+    "nmos_gate_0855_2d",
+    "nmos_guard_net_on_drains",
+    "nmos_one_finger_2d_double_ring",
+    "nmos_one_finger_abba",
+    "nmos_one_finger_abccba",
+    "nmos_short_gate_high_tail",
+    "nmos_short_gate_mirror_1to4",
+    "pmos_short_gate_mirror_1to2",
+    "pmos_three_fingers_mirror_1to8",
+]
+
+# Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
+# with the field named, exit 2 and nothing written.
+REFUSED = {
+    "caps_without_ring": "guard_ring",             # LU.a, LU.b and design review DR-13
+    "mirror_twins_unequal_counts": "twins",
+}
+
+# Listed misses: cases that still fail, kept in and reported without failing CI.
+MISSES = {}
+
+CONFIG = """kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.08
+temp = 125
+
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.32
+temp = -40
+
+[library]
+cells = [{cells}]
+layout = "{out}/{{cell}}/{{cell}}.gds"
+schematic = "{out}/{{cell}}/{{cell}}.spice"
+
+# an analog configuration needs a row; only drc and lvs are run here
+[[spec]]
+name = "area"
+figure = "{first}.area_um2"
+unit = "um2"
+max = 1e6
+stretch = true
+"""
+
+
+def marks(name):
+    if name in MISSES:
+        return [pytest.mark.xfail(reason=MISSES[name], strict=False)]
+    return []
+
+
+def cases(names):
+    return [pytest.param(name, marks=marks(name)) for name in names]
+
+
+def build(name, out=None):
+    out = out or ROOT / OUT / name
+    return subprocess.run([sys.executable, "-m", "genmatch", "build", str(CASES / f"{name}.yaml"), str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+
+
+@pytest.fixture(scope="module")
+def built():
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        results = dict(zip(LEGAL, pool.map(build, LEGAL)))
+    return results
+
+
+@pytest.fixture(scope="module")
+def signed(built):
+    """signoff's DRC and LVS items of every legal case that built, by cell."""
+    cells = [name for name in LEGAL if built[name].returncode == 0]
+    if not cells:
+        pytest.fail("no legal case built")
+    config = ROOT / OUT / "legal.toml"
+    config.write_text(CONFIG.format(cells=", ".join(f'"{name}"' for name in cells), out=OUT.as_posix(),
+                                    first=cells[0]))
+    result = subprocess.run(["signoff", "run", str(config.relative_to(ROOT)), "--only", "drc,lvs"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    report = ROOT / "build" / "signoff" / "legal" / "report.json"
+    if not report.is_file():
+        pytest.fail(f"signoff wrote no report: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    checks = json.loads(report.read_text())["checks"]
+    items = {}
+    for check in ("drc", "lvs"):
+        if check not in checks:
+            pytest.fail(f"signoff report has no {check} section")
+        for item in checks[check]["items"]:
+            cell = item["name"].split("/")[0]
+            items.setdefault(cell, []).append((check, item))
+    return items
+
+
+@pytest.mark.parametrize("name", cases(LEGAL))
+def test_legal_request_builds(built, name):
+    result = built[name]
+    assert result.returncode == 0, result.stderr[-2000:]
+
+
+@pytest.mark.parametrize("name", cases(LEGAL))
+def test_legal_request_passes_own_checks(built, name):
+    assert built[name].returncode == 0, built[name].stderr[-2000:]
+    result = subprocess.run([sys.executable, "-m", "genmatch", "check", str(OUT / name)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout
+
+
+@pytest.mark.parametrize("name", cases(LEGAL))
+def test_legal_request_is_drc_and_lvs_clean(built, signed, name):
+    assert built[name].returncode == 0, built[name].stderr[-2000:]
+    found = signed.get(name, [])
+    assert {check for check, _ in found} == {"drc", "lvs"}, found
+    failed = [f"{check} {item['name']}: {item['text']}" for check, item in found if item["status"] != "pass"]
+    assert not failed, "\n".join(failed)
+
+
+@pytest.mark.parametrize("name, field", sorted(REFUSED.items()))
+def test_illegal_request_is_refused_with_its_field(tmp_path, name, field):
+    out = tmp_path / name
+    result = build(name, out)
+    assert result.returncode == 2, result.stderr
+    assert result.stderr.startswith(f"error: {field}:"), result.stderr
+    assert not out.exists()
+    assert list(tmp_path.iterdir()) == []
