@@ -228,8 +228,6 @@ def build_units(request, work):
         geometry = cap_geometry(cmim)
         pitch = wiring.PITCH_Y
         footprint = cmim.bottom_plate.width() + CAP_SPACE
-    if request.guard_ring == "none":
-        raise wiring.WiringError("guard_ring: dummies and the bulk net are tied to the ring, so every cell needs one")
 
     # PLACEMENT ON THE ROUTING GRID
     grid = request.grid()

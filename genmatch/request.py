@@ -18,7 +18,7 @@ TERMINALS = {
     "rppd": ("p", "n"),
 }
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-GUARD_RINGS = ("ptap", "ntap", "double", "none")     # double: ptap on bulk inside ntap on guard_net
+GUARD_RINGS = ("ptap", "ntap", "double")     # double: ptap on bulk inside ntap on guard_net
 FORBIDDEN_RING = {"sg13_lv_nmos": ("ntap",), "sg13_lv_pmos": ("ptap", "double")}
 
 # KIT MINIMUMS
@@ -299,6 +299,12 @@ def check_ratio(data, devices):
 
 def check_guard_ring(data, device):
     ring = data["guard_ring"]
+    if ring == "none":
+        # SG13G2 Layout Rules, LU.a and LU.b: every device needs a substrate or well tie near it,
+        # and an NWell with no tap of its own floats in LVS.
+        raise RequestError("guard_ring", "none is refused: a cell without a ring of its own fails the kit's "
+                                         "latch-up rules LU.a and LU.b and leaves its NWell untied, so every "
+                                         "cell keeps a closed tap ring")
     if ring not in GUARD_RINGS:
         raise RequestError("guard_ring", f"must be one of {', '.join(GUARD_RINGS)}, got {ring!r}")
     if ring in FORBIDDEN_RING.get(device, ()):
@@ -321,18 +327,23 @@ def check_guard_net(data, ring, bulk):
     return net
 
 
-def check_bulk(data, device, ring):
+def check_bulk(data, ring):
     bulk = data.get("bulk")
     if bulk is None:
-        if device in MOS:
-            raise RequestError("bulk", f"is required for {device}")
-        if ring != "none":
-            raise RequestError("bulk", f"is required with a {ring} guard ring")
-        return None
+        raise RequestError("bulk", f"is required, since the {ring} guard ring is tied to it")
     return identifier("bulk", bulk, "net")
 
 
-def check_twins(data, used):
+def twin_letters(devices, net_a, net_b):
+    """Devices (X, Y) with net_a on a terminal of X and net_b on the same terminal of Y, or None."""
+    for x, terms_x in devices.items():
+        for y, terms_y in devices.items():
+            if x != y and any(terms_x[t] == net_a and terms_y[t] == net_b for t in terms_x):
+                return x, y
+    return None
+
+
+def check_twins(data, used, devices, grid):
     twins = data.get("twins", [])
     if not isinstance(twins, list):
         raise RequestError("twins", "must be a list of net pairs")
@@ -351,6 +362,15 @@ def check_twins(data, used):
                 raise RequestError(field, f"net {net} is already in a pair")
         if pair[0] == pair[1]:
             raise RequestError(field, f"net {pair[0]} cannot be its own twin")
+        letters = twin_letters(devices, pair[0], pair[1])
+        if letters is None:
+            raise RequestError(field, f"{pair[0]} and {pair[1]} are not on the same terminal of two devices")
+        for row in grid:
+            counts = [row.count(letter) for letter in letters]
+            if counts[0] != counts[1]:
+                raise RequestError(field, f"a twin's path is its partner's with every unit exchanged, but devices "
+                                          f"{letters[0]} and {letters[1]} have {counts[0]} and {counts[1]} units "
+                                          f"in row {row}")
         paired.update(pair)
         pairs.append((pair[0], pair[1]))
     return pairs
@@ -393,18 +413,18 @@ def parse_request(data):
     rows = ratio = None
     if arrangement == "ratio":
         ratio = check_ratio(data, devices)
-        try:
-            arrange(device, None, ratio, dummies)
-        except PatternError as error:
-            raise RequestError("ratio", str(error)) from None
     else:
         rows = check_rows(data, arrangement, devices, dummies)
+    try:
+        grid = arrange(device, rows, ratio, dummies)
+    except PatternError as error:
+        raise RequestError(arrangement, str(error)) from None
 
     guard_ring = check_guard_ring(data, device)
-    bulk = check_bulk(data, device, guard_ring)
+    bulk = check_bulk(data, guard_ring)
     guard_net = check_guard_net(data, guard_ring, bulk)
     used = {net for terminals in devices.values() for net in terminals.values()}
-    twins = check_twins(data, used)
+    twins = check_twins(data, used, devices, grid)
     currents = check_currents(data, used, bulk, guard_net)
 
     return CellRequest(name=name, device=device, w=w, l=l, fingers=fingers, devices=devices,

@@ -6,6 +6,7 @@ import klayout.db as db
 from genmatch import router as grid_router
 from genmatch import tech
 from genmatch.placement import DUMMY, twin_partners
+from genmatch.request import twin_letters
 
 ACCESS_GAP = 400          # device body to the nearest access track
 STUB_WIDTH = 260          # Metal1 access stub under a Via1
@@ -69,11 +70,10 @@ def twin_map(request, grid):
 
 def letter_pair(request, net_a, net_b):
     """Devices (X, Y) with net_a on a terminal of X and net_b on the same terminal of Y."""
-    for x, terms_x in request.devices.items():
-        for y, terms_y in request.devices.items():
-            if x != y and any(terms_x[t] == net_a and terms_y[t] == net_b for t in terms_x):
-                return x, y
-    raise WiringError(f"twins: {net_a} and {net_b} are not on the same terminal of two devices")
+    letters = twin_letters(request.devices, net_a, net_b)
+    if letters is None:
+        raise WiringError(f"twins: {net_a} and {net_b} are not on the same terminal of two devices")
+    return letters
 
 
 def side_nets(request, geometry):

@@ -98,12 +98,32 @@ def test_ratio():
     assert request.ratio == {"A": 1, "B": 4}
 
 
-def test_capacitor_without_ring_or_bulk():
+def test_capacitor_in_a_ring():
     devices = {"A": {"p": "TOP", "n": "BOT"}, "B": {"p": "TOP", "n": "BOT2"}}
     request = parse_with(device="cap_cmim", w=5.0, l=5.0, fingers=None, devices=devices,
-                         guard_ring="none", bulk=None, twins=None, currents=None)
+                         twins=None, currents=None)
     assert request.terminal_order() == ("p", "n")
-    assert request.nets() == ["TOP", "BOT", "BOT2"]
+    assert request.nets() == ["TOP", "BOT", "BOT2", "VSS"]
+
+
+@pytest.mark.parametrize("device, devices", [
+    ("cap_cmim", {"A": {"p": "TOP", "n": "BOT"}, "B": {"p": "TOP", "n": "BOT2"}}),
+    ("sg13_lv_nmos", None),
+])
+def test_cell_without_ring_is_refused(device, devices):
+    changes = dict(guard_ring="none", bulk=None, twins=None, currents=None)
+    if device == "cap_cmim":
+        changes.update(device=device, w=5.0, l=5.0, fingers=None, devices=devices)
+    with pytest.raises(RequestError) as caught:
+        parse_with(**changes)
+    assert caught.value.field == "guard_ring"
+    assert "LU.a and LU.b" in caught.value.message
+
+
+def test_capacitor_without_bulk():
+    devices = {"A": {"p": "TOP", "n": "BOT"}, "B": {"p": "TOP", "n": "BOT2"}}
+    assert error_field(device="cap_cmim", w=5.0, l=5.0, fingers=None, devices=devices, bulk=None,
+                       twins=None, currents=None) == "bulk"
 
 
 # BAD CASES
@@ -156,11 +176,40 @@ def test_top_level_not_mapping(tmp_path):
     ({"twins": [["INP", "INN"], ["INP", "OUTP"]]}, "twins.1"),
     ({"twins": [["INP", "VDD"]]}, "twins.0"),
     ({"twins": [["INP", "INN", "TAIL"]]}, "twins.0"),
+    ({"twins": [["INP", "OUTP"]]}, "twins.0"),
+    ({"twins": [["TAIL", "INN"]]}, "twins.0"),
+    ({"pattern": "ABBAAB", "twins": [["OUTN", "OUTP"]]}, "pattern"),
     ({"currents": {"TAIL": -1e-6}}, "currents.TAIL"),
     ({"currents": {"TAIL": False}}, "currents.TAIL"),
 ])
 def test_bad_field(changes, field):
     assert error_field(**changes) == field
+
+
+# TWINS
+
+MIRROR = {"A": {"d": "IREF", "g": "IREF", "s": "VSS"}, "B": {"d": "OUT", "g": "IREF", "s": "VSS"}}
+
+
+@pytest.mark.parametrize("ratio, good", [({"A": 1, "B": 4}, False), ({"A": 4, "B": 1}, False),
+                                         ({"A": 2, "B": 2}, True)])
+def test_twins_need_equal_unit_counts_in_every_row(ratio, good):
+    changes = dict(devices=MIRROR, pattern=None, ratio=ratio, twins=[["IREF", "OUT"]], currents=None)
+    if good:
+        assert parse_with(**changes).twins == [("IREF", "OUT")]
+    else:
+        with pytest.raises(RequestError) as caught:
+            parse_with(**changes)
+        assert caught.value.field == "twins.0"
+        assert "units in row" in caught.value.message
+
+
+def test_twins_counted_per_row():
+    changes = dict(pattern=None, rows=["AABB", "BBAA"])
+    assert parse_with(**changes).twins == [("INP", "INN"), ("OUTN", "OUTP")]
+    # a common centroid for both, but two A units against one B in each row
+    assert parse_with(pattern=None, rows=["AAB", "BAA"], twins=None).rows == ["AAB", "BAA"]
+    assert error_field(pattern=None, rows=["AAB", "BAA"]) == "twins.0"
 
 
 def test_pmos_with_ptap():
@@ -214,8 +263,7 @@ def test_length_limit(l, good):
 ])
 def test_passive_limits(device, w, l, field):
     devices = {"A": {"p": "P1", "n": "N1"}, "B": {"p": "P2", "n": "N2"}}
-    changes = dict(device=device, w=w, l=l, fingers=None, devices=devices, guard_ring="none",
-                   bulk=None, twins=None, currents=None)
+    changes = dict(device=device, w=w, l=l, fingers=None, devices=devices, twins=None, currents=None)
     if field is None:
         assert parse_with(**changes).device == device
     else:
