@@ -174,6 +174,33 @@ def top_plate_mesh(layout, top, slots, cmim):
     return mesh
 
 
+def guard_bridge(request, grid, outer_hole, side):
+    """A Metal2 strap from the middle column of the outermost track on `side` across the inner ring
+    to the outer ring, for a guard net that the devices use too. Returns its grid node, which the
+    router then reaches like any pin, and its shapes as (layer, box), drawn after routing because
+    the router takes all metal drawn before it as blockage."""
+    current = request.currents.get(request.guard_net, 0.0)
+    cuts = tech.cut_count("Via1", current)
+    width = max(tech.MN_WIDTH, tech.wire_width("Metal2", current),
+                cuts * tech.VIA_SIZE + (cuts - 1) * tech.VIA_SPACE + 2 * tech.VIA_MN_ENC)
+    i = grid.columns // 2
+    j = 0 if side == "bottom" else grid.rows - 1
+    node = grid.point(i, j)
+    half = guard_ring.RING_WIDTH // 2
+    ring_y = outer_hole.bottom - half if side == "bottom" else outer_hole.top + half
+    reach = router.PAD[1][1] // 2
+    shapes = [(tech.METAL2, db.Box(node.x - width // 2, min(node.y, ring_y) - reach,
+                                   node.x + width // 2, max(node.y, ring_y) + reach))]
+    pitch = tech.VIA_SIZE + tech.VIA_SPACE
+    first = node.x - ((cuts - 1) * pitch + tech.VIA_SIZE) // 2
+    first -= first % tech.GRID
+    cut = tech.VIA_SIZE // 2
+    for k in range(cuts):
+        x = first + k * pitch
+        shapes.append((tech.VIA1, db.Box(x, ring_y - cut, x + tech.VIA_SIZE, ring_y + cut)))
+    return (1, i, j), shapes
+
+
 def label(layout, cell, layer, box, net):
     pin, text = tech.PIN_LAYERS[layer]
     cell.shapes(layout.layer(*pin)).insert(box)
@@ -280,6 +307,12 @@ def build_units(request, work):
     built.pins[request.bulk] = ("Metal1", ring)
     bulk_nodes = {(0, i, j) for i in range(route_grid.columns) for j in (0, route_grid.rows - 1)}
     bulk_nodes |= {(0, i, j) for i in (0, route_grid.columns - 1) for j in range(route_grid.rows)}
+    targets = {request.bulk: bulk_nodes}
+    bridge = []
+    if request.guard_ring == "double" and request.guard_net in request.device_nets():
+        side = "top" if request.guard_net in wiring.side_nets(request, geometry)["top"] else "bottom"
+        node, bridge = guard_bridge(request, route_grid, outer_hole, side)
+        targets[request.guard_net] = {node}
 
     # DUMMIES AND TOP PLATES
     bulk_metal = {name: db.Region() for name in router.LAYERS}
@@ -320,11 +353,13 @@ def build_units(request, work):
             for region in net_metal.values():
                 fixed -= region
         blockages[name] = fixed
-    routed = wiring.route_cell(layout, top, request, grid, slots, geometry, route_grid, bulk_nodes,
+    routed = wiring.route_cell(layout, top, request, grid, slots, geometry, route_grid, targets,
                                blockages, bulk_metal, net_metal)
     built.wiring = routed
+    for layer, box in bridge:
+        top.shapes(layout.layer(*layer)).insert(box)
     for net in request.nets():
-        if net == request.bulk or net not in routed.router.nets:
+        if net in (request.bulk, request.guard_net) or net not in routed.router.nets:
             continue
         layer_name, box = wiring.port_box(routed, net)
         label(layout, top, router.DRAWING[layer_name], box, net)

@@ -75,6 +75,9 @@ class CellRequest:
                 terms["p"] = next(iter(plates))
         return terms
 
+    def device_nets(self):
+        return {net for terminals in self.devices.values() for net in terminals.values()}
+
     def nets(self):
         order = []
         for terminals in self.devices.values():

@@ -274,10 +274,11 @@ def join_rows(router, net, spines):
     return True
 
 
-def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, bulk_nodes, blockages,
+def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, targets, blockages,
                bulk_metal, net_metal):
     """Route every net of a cell.
 
+    `targets` maps a net to grid nodes it already owns, such as the ring of the bulk net;
     `blockages` maps a layer name to fixed metal no net may touch, `bulk_metal` to the ring and
     what is tied to it, and `net_metal` maps a net to its fixed Metal3 pads.
     """
@@ -296,11 +297,11 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, bulk_n
     # NETS
     for net in request.nets():
         groups = [[acc.node] for acc in access if acc.net == net]
-        targets = set(bulk_nodes) if net == request.bulk else set()
+        owned = set(targets.get(net, ()))
         if not groups:
             continue
         current = request.currents.get(net, 0.0)
-        router.add_net(grid_router.Net(net, current, groups, targets, tracks=grid_router.tracks_for(current, grid)))
+        router.add_net(grid_router.Net(net, current, groups, owned, tracks=grid_router.tracks_for(current, grid)))
 
     # ORDER: largest current first, a twin pair as one item at its larger current
     pairs = {net: tuple(pair) for pair in request.twins for net in pair}
