@@ -47,6 +47,7 @@ class Net:
     nodes: set = field(default_factory=set)
     edges: set = field(default_factory=set)        # frozenset pairs of nodes
     tracks: tuple = (1, 1, 1)                      # tracks side by side on each layer, for its current
+    port: tuple = None                             # node at the middle of the run that gets the label
 
 
 def tracks_for(current, grid):
@@ -274,6 +275,7 @@ class Router:
             del self.keepout[node]
         net.nodes = set()
         net.edges = set()
+        net.port = None
         self.add_net(net)
 
     def route_net(self, net, groups=None):

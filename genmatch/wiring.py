@@ -13,6 +13,7 @@ STUB_WIDTH = 260          # Metal1 access stub under a Via1
 MIN_PITCH = 440           # Metal2 tracks: Mn.a plus V.b between pads
 PITCH_Y = 500             # Metal1 and Metal3 tracks
 SPARE_TRACKS = 3          # free tracks beyond the twin combs on each side of a row
+SHARED_TERMINALS = {"sg13_lv_nmos": ("s", "d"), "sg13_lv_pmos": ("s", "d"), "rppd": ("p", "n")}
 
 
 class WiringError(ValueError):
@@ -190,9 +191,84 @@ def comb(router, nets, pins, side):
     return None
 
 
-def combs(router, access, nets):
+def fed_comb(router, net, segments, side):
+    """A comb cut into one spine segment per pair of twin units, each segment fed at its middle
+    by a Metal2 drop from a trunk on the next track out. The units of a pair then see the same
+    resistance to the trunk, so the trunk's own drop shifts both alike and makes no offset.
+
+    `segments` holds the access nodes of each pair, all on one track. Returns the trunk's track,
+    or None when a middle falls between grid columns, segments touch, or no tracks are free.
+    """
+    g = router.grid
+    spans = []
+    for nodes in segments:
+        columns = [node[1] for node in nodes]
+        low, high = min(columns), max(columns)
+        if (low + high) % 2:
+            return None
+        spans.append((low, high, (low + high) // 2))
+    spans.sort()
+    if any(b[0] - a[1] < 2 for a, b in zip(spans, spans[1:])):
+        return None
+    feeds = [feed for _, _, feed in spans]
+    j_access = segments[0][0][2]
+    step = -1 if side == "bottom" else 1
+    low, high = spans[0][0], spans[-1][1]
+    j = j_access + step
+    while g.inside(0, j + 2 * step) and g.inside(0, j - step):
+        spine, trunk = j, j + step
+        span = range(min(j_access, spine), max(j_access, spine) + 1)
+        nodes = set()
+        edges = set()
+        for (a, b, feed), pins in zip(spans, sorted(segments, key=lambda nodes: min(n[1] for n in nodes))):
+            nodes |= {(2, i, spine) for i in range(a, b + 1)}
+            edges |= {frozenset(((2, i, spine), (2, i + 1, spine))) for i in range(a, b)}
+            for _, i, _ in pins:
+                nodes |= {(1, i, k) for k in span}
+                edges |= {frozenset(((1, i, k), (1, i, k + 1))) for k in span[:-1]}
+                edges.add(frozenset(((1, i, spine), (2, i, spine))))
+            nodes |= {(1, feed, spine), (1, feed, trunk), (2, feed, trunk)}
+            edges |= {frozenset(((2, feed, spine), (1, feed, spine))),
+                      frozenset(((1, feed, spine), (1, feed, trunk))),
+                      frozenset(((1, feed, trunk), (2, feed, trunk)))}
+        nodes |= {(2, i, trunk) for i in range(feeds[0], feeds[-1] + 1)}
+        edges |= {frozenset(((2, i, trunk), (2, i + 1, trunk))) for i in range(feeds[0], feeds[-1])}
+        fenced = {(2, i, fence) for fence in (spine - step, trunk + step) for i in range(low - 1, high + 2)}
+        fenced = {node for node in fenced if g.inside(node[1], node[2])}
+        if all(router.free(node, net) for node in nodes) and all(
+                router.reserved.get(node) in (None, net) and router.owner.get(node) is None
+                and node not in router.keepout for node in fenced):
+            record = router.nets[net]
+            record.nodes |= nodes
+            record.edges |= edges
+            for node in nodes:
+                router.owner[node] = net
+            router.fence(record)
+            for node in fenced:
+                router.owner[node] = grid_router.fence_of(net)
+            record.port = (2, (feeds[0] + feeds[-1]) // 2, trunk)
+            return trunk
+        j += step
+    return None
+
+
+def shared_pairs(request, grid_layout, net):
+    """For a net on the same current-carrying terminal of both devices of a twin pair, the unit
+    pairs of each row that the pattern exchanges; None for any other net."""
+    for a, b in request.twins:
+        first, second = letter_pair(request, a, b)
+        terminals = [t for t in SHARED_TERMINALS.get(request.device, ())
+                     if request.devices[first][t] == net == request.devices[second][t]]
+        if terminals:
+            return {r: twin_partners(row, first, second) for r, row in enumerate(grid_layout)}
+    return None
+
+
+def combs(router, access, nets, pairs=None):
     """Lay combs for `nets` in every row where all their pins leave on one Metal2 track.
 
+    With `pairs` ({row: [(column, column)]}, one net only), each row gets a fed comb whose
+    segments follow the pairs; a row where that cannot be drawn gets a plain comb.
     Returns {row: {net: spine track}} of the rows laid, or None when a row had no room.
     """
     rows = sorted({acc.row for acc in access if acc.net in nets})
@@ -208,11 +284,67 @@ def combs(router, access, nets):
             continue
         if len(nets) == 1 and len(mine) < 2:
             continue
-        spines = comb(router, nets, pins, sides.pop())
+        side = sides.pop()
+        if pairs is not None and pairs.get(row):
+            segments = [[acc.node for acc in mine if acc.col in pair] for pair in pairs[row]]
+            if all(segments):
+                trunk = fed_comb(router, nets[0], segments, side)
+                if trunk is not None:
+                    laid[row] = {nets[0]: trunk}
+                    continue
+        spines = comb(router, nets, pins, side)
         if spines is None:
             return None
         laid[row] = spines
     return laid
+
+
+def drop_to_ring(router, net):
+    """Join every pin of the bulk net to the ring by its own path, never through another pin's,
+    so units of a row do not share a return wire and see the same resistance to the ring."""
+    for group in net.pins:
+        if set(group) & net.nodes:
+            continue
+        path = router.search(net, set(group), set(net.targets))
+        if path is None:
+            return False
+        router.commit(net, path)
+    router.pad_out(net)
+    return True
+
+
+def connect_shields(router, bulk, twins):
+    """Turn the empty tracks beside each twin comb into shields on the bulk net, so both twins
+    see the bulk on their outer side, and join each shield to the bulk's metal. A shield that
+    cannot be joined is left out, which leaves its track empty as before."""
+    record = router.nets[bulk]
+    for first, _ in twins:
+        owner = grid_router.fence_of(first)
+        fenced = sorted((node for node, name in router.owner.items() if name == owner), key=lambda n: (n[2], n[1]))
+        runs = []
+        for node in fenced:
+            if runs and runs[-1][-1][2] == node[2] and runs[-1][-1][1] == node[1] - 1:
+                runs[-1].append(node)
+            else:
+                runs.append([node])
+        for run in runs:
+            if len(run) < grid_router.MIN_RUN[2]:
+                continue
+            for node in run:
+                del router.owner[node]
+            tree = record.nodes | record.targets
+            path = router.search(record, set(run), tree) if tree else None
+            if path is None:
+                for node in run:
+                    router.owner[node] = owner
+                continue
+            for a, b in zip(run, run[1:]):
+                record.edges.add(frozenset((a, b)))
+            record.nodes |= set(run)
+            for node in run:
+                router.owner[node] = bulk
+            router.commit(record, path)
+    router.pad_out(record)
 
 
 def join_twins(router, pair, spines):
@@ -298,7 +430,7 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, target
     for net in request.nets():
         groups = [[acc.node] for acc in access if acc.net == net]
         owned = set(targets.get(net, ()))
-        if not groups:
+        if not groups and not (net == request.bulk and request.twins):
             continue
         current = request.currents.get(net, 0.0)
         router.add_net(grid_router.Net(net, current, groups, owned, tracks=grid_router.tracks_for(current, grid)))
@@ -308,11 +440,14 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, target
     items = []
     for net in sorted(router.nets, key=lambda n: (-request.currents.get(n, 0.0), request.nets().index(n))):
         item = pairs.get(net, (net,))
-        if item not in items and all(name in router.nets for name in item):
+        if item not in items and all(name in router.nets for name in item) and router.nets[net].pins:
             items.append(item)
 
     def route_item(router, item):
-        spines = combs(router, access, item)
+        if item[0] == request.bulk:
+            return drop_to_ring(router, router.nets[item[0]])
+        shared = shared_pairs(request, grid_layout, item[0]) if len(item) == 1 else None
+        spines = combs(router, access, item, shared)
         if spines is None:
             return False
         if len(item) == 2:
@@ -329,6 +464,8 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, target
         return True
 
     grid_router.route_all(router, items, route_item)
+    if request.twins and request.bulk in router.nets:
+        connect_shields(router, request.bulk, request.twins)
     for net in router.nets.values():
         grid_router.draw(layout, cell, router, net)
     return Routed(router, access, twins, stubs)
@@ -354,6 +491,8 @@ def port_box(routed, net):
     """The longest horizontal Metal3 run of a net, else its longest Metal2 run."""
     g = routed.router.grid
     record = routed.router.nets[net]
+    if record.port is not None:
+        return port_run(g, record)
     runs = []
     for layer in (2, 1):
         for edge in record.edges:
@@ -376,3 +515,22 @@ def port_box(routed, net):
     longest = max(merged.merged().each(), key=lambda polygon: (polygon.bbox().width() + polygon.bbox().height(),
                                                               -polygon.bbox().left, -polygon.bbox().bottom))
     return grid_router.LAYERS[layer], longest.bbox()
+
+
+def port_run(grid, record):
+    """The box of the straight run through the net's port node, which lies at its middle."""
+    layer, i, j = record.port
+    run = {record.port}
+    for di, dj in ((1, 0), (-1, 0)) if grid_router.HORIZONTAL[layer] else ((0, 1), (0, -1)):
+        node = record.port
+        while True:
+            nxt = (layer, node[1] + di, node[2] + dj)
+            if frozenset((node, nxt)) not in record.edges:
+                break
+            run.add(nxt)
+            node = nxt
+    low, high = min(run), max(run)
+    a, b = grid.point(*low[1:]), grid.point(*high[1:])
+    half = grid_router.TRACK_WIDTH[layer] // 2
+    return grid_router.LAYERS[layer], db.Box(min(a.x, b.x) - half, min(a.y, b.y) - half,
+                                             max(a.x, b.x) + half, max(a.y, b.y) + half)
