@@ -19,6 +19,7 @@ STACK_CUTS = 205            # cut centres of a 2 x 2 via array, V.b apart
 DUMMY_TIE = 500             # Metal1 from a capacitor dummy to the ring
 RING_MARGIN = 600           # wiring and devices to the ring hole
 GATE_BAR = (150, 450)       # gate strap GatPoly above the Activ edge
+GATE_OVERLAP = 30           # the strap overlaps gate ends that stop short of GATE_BAR (narrow fingers)
 GATE_CONT = (220, 380)      # its contacts (Cnt.e needs 140)
 GATE_M1 = (200, 400)        # its Metal1 bar
 
@@ -31,28 +32,57 @@ def write_gds(layout, path):
     layout.write(str(path), options)
 
 
+def gate_contact_xs(mos):
+    """Gate contact centres, moved down to the 5 nm grid where L is an odd multiple of 5 nm."""
+    return [(gate.left + gate.right) // (2 * tech.GRID) * tech.GRID for gate in mos.gates]
+
+
+def gate_pin_x(mos):
+    """The routing column nearest the Activ centre, the left one of two equally near.
+
+    Columns run through the strip centres at the pitch of wiring.pitch_x, so with an odd finger
+    count the middle gate may lie between two of them.
+    """
+    first = mos.strips[0].center().x
+    pitch = wiring.pitch_x(mos.strips[1].center().x - first)
+    return first + (mos.activ.left + mos.activ.right - 2 * first) // (2 * pitch) * pitch
+
+
+def gate_strap(mos):
+    """The GatPoly bar over the gate ends, its contacts and the Metal1 bar out to the gate pin."""
+    top = mos.activ.top
+    half = tech.CONT_SIZE // 2
+    contacts = [db.Box(x - half, top + GATE_CONT[0], x + half, top + GATE_CONT[1]) for x in gate_contact_xs(mos)]
+
+    # under 0.3 um the outer contacts stick out of their gates, so the bar reaches past them (Cnt.d)
+    enclosure = tech.CONT_POLY_ENC
+    bottom = min(top + GATE_BAR[0], min(gate.top for gate in mos.gates) - GATE_OVERLAP)
+    poly = db.Box(min(mos.gates[0].left, contacts[0].left - enclosure), bottom,
+                  max(mos.gates[-1].right, contacts[-1].right + enclosure), top + GATE_BAR[1])
+
+    pin = gate_pin_x(mos)
+    reach = wiring.STUB_WIDTH // 2
+    metal = db.Box(min(contacts[0].left - tech.M1_ENDCAP, pin - reach), top + GATE_M1[0],
+                   max(contacts[-1].right + tech.M1_ENDCAP, pin + reach), top + GATE_M1[1])
+    return poly, contacts, metal
+
+
 def make_mos_unit(layout, leaf_cell, geometry, name, pitch):
     """The PCell leaf plus our own gate strap: a GatPoly bar over the gates, contacts and Metal1."""
     unit = layout.create_cell(name)
     unit.insert(db.CellInstArray(leaf_cell.cell_index(), db.Trans()))
-    top = geometry.activ.top
-    gates = geometry.gates
-    unit.shapes(layout.layer(*tech.GATPOLY)).insert(
-        db.Box(gates[0].left, top + GATE_BAR[0], gates[-1].right, top + GATE_BAR[1]))
-    half = tech.CONT_SIZE // 2
-    xs = [g.center().x for g in gates]
-    for x in xs:
-        unit.shapes(layout.layer(*tech.CONT)).insert(
-            db.Box(x - half, top + GATE_CONT[0], x + half, top + GATE_CONT[1]))
-    unit.shapes(layout.layer(*tech.METAL1)).insert(
-        db.Box(xs[0] - half - tech.M1_ENDCAP, top + GATE_M1[0], xs[-1] + half + tech.M1_ENDCAP, top + GATE_M1[1]))
+    poly, contacts, metal = gate_strap(geometry)
+    unit.shapes(layout.layer(*tech.GATPOLY)).insert(poly)
+    for contact in contacts:
+        unit.shapes(layout.layer(*tech.CONT)).insert(contact)
+    unit.shapes(layout.layer(*tech.METAL1)).insert(metal)
 
     # pSD of neighbouring PMOS units must merge (pSD.b), so it fills half the gap on each side
     implant = db.Region(leaf_cell.begin_shapes_rec(layout.layer(*tech.PSD))).bbox()
     if not implant.empty():
-        centre = geometry.activ.center().x
-        unit.shapes(layout.layer(*tech.PSD)).insert(
-            db.Box(centre - pitch // 2, implant.bottom, centre + pitch // 2, implant.top))
+        activ = geometry.activ
+        left = (activ.left + activ.right - pitch) // (2 * tech.GRID) * tech.GRID
+        unit.shapes(layout.layer(*tech.PSD)).insert(db.Box(left, implant.bottom, left + pitch, implant.top))
     return unit
 
 
@@ -60,7 +90,7 @@ def mos_geometry(geometry):
     pins = [leaves.Pin(geometry.terminal_of_strip(i), strip.center().x, "bottom",
                        geometry.activ.bottom + STUB_OVERLAP)
             for i, strip in enumerate(geometry.strips)]
-    pins.append(leaves.Pin("g", geometry.activ.center().x, "top", geometry.activ.top + GATE_STUB_START))
+    pins.append(leaves.Pin("g", gate_pin_x(geometry), "top", geometry.activ.top + GATE_STUB_START))
     return leaves.UnitGeometry(geometry.activ, pins)
 
 
@@ -72,9 +102,9 @@ def mos_dummy_metal(slot, geometry, x_ring):
     boxes = [db.Box(x - half, bottom - DUMMY_BAR[1], x + half, bottom + STUB_OVERLAP) for x in xs]
     boxes.append(db.Box(min(x_ring, xs[0] - half), bottom - DUMMY_BAR[1],
                         max(x_ring, xs[-1] + half), bottom - DUMMY_BAR[0]))
-    centre = slot.x + geometry.activ.center().x
+    pin = slot.x + gate_pin_x(geometry)
     gate = slot.y + geometry.activ.top
-    boxes.append(db.Box(min(x_ring, centre), gate + GATE_M1[0], max(x_ring, centre), gate + GATE_M1[1]))
+    boxes.append(db.Box(min(x_ring, pin), gate + GATE_M1[0], max(x_ring, pin), gate + GATE_M1[1]))
     return boxes
 
 
