@@ -28,13 +28,18 @@ LEGAL = [
     "nmos_short_gate_mirror_1to4",
     "pmos_short_gate_mirror_1to2",
     "pmos_three_fingers_mirror_1to8",
+    # written with the gate strap repair: odd finger counts and lengths off the 10 nm grid
+    "nmos_narrow_abba",
+    "nmos_odd_1to4",
+    "nmos_three_05",
+    "pmos_odd_mirror",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
 # with the field named, exit 2 and nothing written.
 REFUSED = {
     "caps_without_ring": "guard_ring",             # LU.a, LU.b and design review DR-13
-    "mirror_twins_unequal_counts": "twins",
+    "mirror_twins_unequal_counts": "twins.0",
 }
 
 # Listed misses: cases that still fail, kept in and reported without failing CI.
