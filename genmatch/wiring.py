@@ -365,16 +365,32 @@ def join_twins(router, pair, spines):
 
     base = rows[0]
     for row in rows[1:]:
-        path = router.search(first, spine(first, row), spine(first, base), avoid=over_pins)
-        if path is None:
-            return False
         shift = spines[row][b] - spines[row][a]
         if spines[base][b] - spines[base][a] != shift:
             return False
-        outward = -1 if path[len(path) // 2][1] < low else 1
+
+        def mirror(node):
+            return (node[0], low + high - node[1], node[2] + shift)
+
         # a join touches no unit, so its twin may be its mirror about the array axis, which puts
-        # each twin beside the mirror of what the other passes; moved copies are the fallback
-        candidates = [[(layer, low + high - i, j + shift) for layer, i, j in path]]
+        # each twin beside the mirror of what the other passes; the first search only takes
+        # nodes whose mirror is free, and moved copies of a free path are the fallback
+        def unmirrored(node):
+            twin = mirror(node)
+            return over_pins(node) or not router.free(twin, b) or twin in first.nodes
+
+        sources = {node for node in spine(first, row) if mirror(node) in second.nodes}
+        ends = {node for node in spine(first, base) if mirror(node) in second.nodes}
+        path = router.search(first, sources, ends, avoid=unmirrored) if sources and ends else None
+        candidates = []
+        if path is not None and not set(path) & {mirror(node) for node in path}:
+            candidates.append([mirror(node) for node in path])
+        else:
+            path = router.search(first, spine(first, row), spine(first, base), avoid=over_pins)
+            if path is None:
+                return False
+        outward = -1 if path[len(path) // 2][1] < low else 1
+        candidates += [[mirror(node) for node in path]]
         candidates += [[(layer, i + di, j + shift) for layer, i, j in path]
                        for di in (outward, -outward, 2 * outward, -2 * outward)]
         for moved in candidates:
