@@ -139,17 +139,29 @@ def cap_dummy_metal(layout, top, slot, cmim, inner, grid):
             top.shapes(layout.layer(*layer)).insert(cut)
     reach = guard_ring.RING_WIDTH // 2
     half = DUMMY_TIE // 2
-    if slot.row == 0:
+    side = nearest_side(slot, grid)
+    if side == "bottom":
         bar = db.Box(centre.x - half, inner.bottom - reach, centre.x + half, centre.y)
-    elif slot.row == len(grid) - 1:
+    elif side == "top":
         bar = db.Box(centre.x - half, centre.y, centre.x + half, inner.top + reach)
-    elif slot.col == 0:
+    elif side == "left":
         bar = db.Box(inner.left - reach, centre.y - half, centre.x, centre.y + half)
     else:
         bar = db.Box(centre.x, centre.y - half, inner.right + reach, centre.y + half)
     top.shapes(layout.layer(*tech.METAL1)).insert(bar)
     added.append(("Metal1", bar))
     return added
+
+
+def nearest_side(slot, grid):
+    """The array side a dummy is fewest units from, bottom, top, left, right on a tie.
+
+    Every unit between a dummy and that side is nearer to it, so it lies in the dummy ring too
+    and the tie bar passes over dummies only.
+    """
+    steps = [(slot.row, "bottom"), (len(grid) - 1 - slot.row, "top"),
+             (slot.col, "left"), (len(grid[0]) - 1 - slot.col, "right")]
+    return min(steps, key=lambda step: step[0])[1]
 
 
 def top_plate_mesh(layout, top, slots, cmim):
@@ -304,10 +316,11 @@ def build_units(request, work):
         plates = {terms["p"] for terms in request.devices.values()}
         if len(plates) != 1:
             raise wiring.WiringError("devices: the capacitors of one array share one top plate net")
+        plate = plates.pop()
         mesh = top_plate_mesh(layout, top, slots, cmim)
         centre = slots[len(slots) // 2]
-        label(layout, top, tech.TOPMETAL1, cmim.top_plate.moved(centre.x, centre.y), plates.pop())
-        built.pins[request.devices[centre.device]["p"]] = ("TopMetal1", mesh)
+        label(layout, top, tech.TOPMETAL1, cmim.top_plate.moved(centre.x, centre.y), plate)
+        built.pins[plate] = ("TopMetal1", mesh)
         for slot in slots:
             if slot.device != DUMMY:
                 net = request.devices[slot.device]["n"]

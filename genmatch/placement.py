@@ -71,19 +71,25 @@ def capacitor_array(ratio, dummies=1):
     grid = ["".join(row) for row in cells]
     if any(None in row for row in cells):
         raise PatternError("capacitor array left cells unfilled")
-    pad = DUMMY * dummies
-    grid = [pad * (cols + 2 * dummies)] * dummies + [pad + row + pad for row in grid] \
-        + [pad * (cols + 2 * dummies)] * dummies
-    require_common_centroid(grid)
-    return grid
+    return dummy_ring(grid, dummies)
+
+
+def dummy_ring(rows, dummies):
+    """Rows padded with dummies at both ends and `dummies` full dummy rows below and above."""
+    grid = with_dummies(rows, dummies)
+    full = DUMMY * len(grid[0])
+    return [full] * dummies + grid + [full] * dummies
 
 
 def arrange(device, rows, ratio, dummies):
-    """The grid of a request: its own rows, a capacitor array, or a ratioed mirror row."""
+    """The grid of a request: its own rows, a capacitor array, or a ratioed mirror row.
+
+    Capacitors sit in a ring of dummy units, so every top plate sees the same neighbours.
+    """
+    if device == "cap_cmim":
+        return dummy_ring(list(rows), dummies) if rows is not None else capacitor_array(ratio, dummies)
     if rows is not None:
         return with_dummies(list(rows), dummies)
-    if device == "cap_cmim":
-        return capacitor_array(ratio, dummies)
     return with_dummies([ratioed_row(ratio)], dummies)
 
 

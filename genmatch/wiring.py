@@ -256,6 +256,98 @@ def join_twins(router, pair, spines):
     return True
 
 
+# MIRRORED TWINS
+
+def mirrors(access):
+    """The array's mirrors about its centre, its horizontal axis and its vertical axis, each as the
+    sums (i, j) that a node and its image share, None for a coordinate the mirror keeps."""
+    nodes = [acc.node for acc in access]
+    i_sum = min(node[1] for node in nodes) + max(node[1] for node in nodes)
+    j_sum = min(node[2] for node in nodes) + max(node[2] for node in nodes)
+    return [(i_sum, j_sum), (None, j_sum), (i_sum, None)]
+
+
+def reflect(mirror, node):
+    i_sum, j_sum = mirror
+    layer, i, j = node
+    return (layer, i if i_sum is None else i_sum - i, j if j_sum is None else j_sum - j)
+
+
+def straddles(mirror, nodes):
+    """Whether a mirror about an axis has nodes on both sides of it. A path across the axis
+    meets its own image there, so such a net cannot be copied by that mirror."""
+    if None not in mirror:
+        return False
+    k, total = (2, mirror[1]) if mirror[0] is None else (1, mirror[0])
+    return len({2 * node[k] > total for node in nodes}) > 1
+
+
+def mirror_twins(router, pair, access):
+    """Route a twin pair of Metal3 pads: the first net by A*, its twin by the mirror of every path
+    in a mirror of the array that maps the first net's units onto the twin's, so both nets get
+    equal lengths and vias. Each such mirror is tried in turn."""
+    a, b = pair
+    first, second = router.nets[a], router.nets[b]
+    if first.tracks != (1, 1, 1) or second.tracks != (1, 1, 1):
+        raise WiringError(f"twins: {a} and {b} need wires of more than one track, which a mirrored twin "
+                          "cannot copy")
+    pins = {net: {acc.node for acc in access if acc.net == net} for net in pair}
+    found = [mirror for mirror in mirrors(access) if {reflect(mirror, node) for node in pins[a]} == pins[b]]
+    if not found:
+        raise WiringError(f"twins: no mirror of the array maps the units of {a} onto those of {b}")
+    found = [mirror for mirror in found if not straddles(mirror, pins[a])]
+    if not found:
+        raise WiringError(f"twins: every mirror that maps the units of {a} onto those of {b} has units "
+                          f"of {a} on both sides of its axis")
+    for mirror in found:
+        if mirrored_tree(router, first, second, mirror):
+            return True
+        router.unroute(first)
+        router.unroute(second)
+    return False
+
+
+def mirrored_tree(router, first, second, mirror):
+    """Join the first net's pins, drawing each path and its mirror together."""
+
+    def image(nodes):
+        return [reflect(mirror, node) for node in nodes]
+
+    def blocked(node):
+        twin = reflect(mirror, node)
+        return twin == node or twin in first.nodes or not router.free(twin, second.name)
+
+    groups = sorted(first.pins, key=min)
+    tree = set(groups.pop(0))
+    first.nodes |= tree
+    second.nodes |= set(image(tree))
+    while groups:
+        groups.sort(key=lambda group: min(grid_router.distance(x, y) for x in group for y in tree))
+        group = groups.pop(0)
+        if tree & set(group):
+            continue
+        path = router.search(first, set(group), tree, avoid=blocked)
+        if path is None or set(image(path)) & set(path):
+            return False
+        router.commit(first, path)
+        router.commit(second, image(path))
+        tree |= set(path)
+
+    # runs too short for the area rules grow on the first net, and their mirrors on the twin
+    before = set(first.edges)
+    try:
+        router.pad_out(first)
+    except grid_router.RoutingError:
+        return False
+    for edge in sorted(sorted(edge) for edge in first.edges - before):
+        twin = image(edge)
+        if any(node in first.nodes or not router.free(node, second.name) for node in twin):
+            return False
+        router.commit(second, twin)
+    router.fence(first)
+    return True
+
+
 def join_rows(router, net, spines):
     """Join the combs of a net from the middle of each row's spine, so current divides evenly."""
     rows = sorted(spines)
@@ -311,6 +403,9 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, bulk_n
             items.append(item)
 
     def route_item(router, item):
+        # capacitor plates are reached at Metal3 pads, which no comb serves
+        if len(item) == 2 and any(acc.node[0] == 2 for acc in access if acc.net in item):
+            return mirror_twins(router, item, access)
         spines = combs(router, access, item)
         if spines is None:
             return False

@@ -1,7 +1,17 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
-from genmatch.placement import (DUMMY, PatternError, capacitor_array, centroid_offsets, interdigitated,
-                                ratioed_row, single_row)
+from genmatch.build import nearest_side
+from genmatch.placement import (DUMMY, PatternError, arrange, capacitor_array, centroid_offsets, interdigitated,
+                                place, ratioed_row, single_row)
+from genmatch.request import load_request
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "request"
 
 
 def centred(grid):
@@ -67,3 +77,54 @@ def test_capacitor_arrays_are_centred(ratio):
 def test_capacitor_arrays_without_one_odd_device_are_refused(ratio):
     with pytest.raises(PatternError, match="no common centroid"):
         capacitor_array(ratio)
+
+
+# DUMMY RINGS OF CAPACITORS
+
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_capacitor_array_sits_in_a_ring_of_dummies(dummies):
+    grid = capacitor_array({"A": 1, "B": 2, "C": 4, "E": 8}, dummies)
+    assert len(grid) == 3 + 2 * dummies and all(len(row) == 5 + 2 * dummies for row in grid)
+    assert grid[:dummies] == grid[-dummies:] == [DUMMY * (5 + 2 * dummies)] * dummies
+    assert all(row[:dummies] == row[-dummies:] == DUMMY * dummies for row in grid)
+    assert [row[dummies:-dummies] for row in grid[dummies:-dummies]] == ["ECBEE", "ECACE", "EEBCE"]
+    assert centred(grid)
+
+
+def test_capacitor_array_of_two_devices_with_two_dummies():
+    assert capacitor_array({"A": 1, "B": 2}, 2) == [DUMMY * 7] * 2 + ["DDBABDD"] + [DUMMY * 7] * 2
+
+
+def test_capacitor_rows_get_dummy_rows_and_mos_rows_do_not():
+    rows = ["ABBA", "BAAB"]
+    assert arrange("cap_cmim", rows, None, 1) == ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]
+    assert arrange("sg13_lv_nmos", rows, None, 1) == ["DABBAD", "DBAABD"]
+
+
+def test_a_dummy_tie_passes_over_dummies_only():
+    grid = capacitor_array({"A": 1, "B": 2}, 2)
+    sides = {}
+    for slot in place(grid, 1, 1):
+        if slot.device != DUMMY:
+            continue
+        side = nearest_side(slot, grid)
+        sides[(slot.row, slot.col)] = side
+        dr, dc = {"bottom": (-1, 0), "top": (1, 0), "left": (0, -1), "right": (0, 1)}[side]
+        row, col = slot.row, slot.col
+        while 0 <= row < len(grid) and 0 <= col < len(grid[0]):
+            assert grid[row][col] == DUMMY, (slot, side)
+            row, col = row + dr, col + dc
+    # the nearer side wins in both orders, bottom before left on a tie
+    assert (sides[(1, 2)], sides[(2, 1)], sides[(1, 1)], sides[(2, 5)]) == ("bottom", "left", "bottom", "right")
+
+
+def test_even_rows_capacitor_request_builds_with_equal_twins(tmp_path):
+    request = load_request(CASES / "caps_two_rows.yaml")
+    assert request.grid() == ["DDDDDD", "DABBAD", "DBAABD", "DDDDDD"]
+    out = tmp_path / "caps_two_rows"
+    result = subprocess.run([sys.executable, "-m", "genmatch", "build", str(CASES / "caps_two_rows.yaml"),
+                             str(out)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    routes = json.loads((out / "caps_two_rows.json").read_text())["routes"]
+    assert routes["BA"]["vias"] > 0
+    assert (routes["BA"]["length"], routes["BA"]["vias"]) == (routes["BB"]["length"], routes["BB"]["vias"])

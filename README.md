@@ -58,4 +58,4 @@ Each cell is signed off on its DRC, LVS with sizes and its matching row after ex
 
 Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in the substrate, ntap in NWell, or a ptap ring inside an ntap ring with its own NWell (`guard_ring: double` with `guard_net`). Contacts run along all four sides, Metal1 covers the ring, and a label ties it to the bulk net. The ring lies on the outermost routing tracks, so the bulk net and the dummies reach it directly.
 
-Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine beside the row and a Metal2 branch from each pin. Twin nets get adjacent spines with an empty track on each side, and every branch runs on to the farther spine, so both nets have equal lengths and via counts. Their branches follow the pattern's A and B exchange. Rows are joined by A*, and a twin's join is the mirror of its partner's about the array axis, which touches no unit. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Dummy capacitors share the top plate and tie their bottom plates to VSS, so every top plate sees the same neighbours.
+Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine beside the row and a Metal2 branch from each pin. Twin nets get adjacent spines with an empty track on each side, and every branch runs on to the farther spine, so both nets have equal lengths and via counts. Their branches follow the pattern's A and B exchange. Rows are joined by A*, and a twin's join is the mirror of its partner's about the array axis, which touches no unit. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's. A pattern that no mirror serves, such as a single row ABBA, stops the build naming `twins`.
