@@ -315,8 +315,9 @@ def drop_to_ring(router, net):
 
 def connect_shields(router, bulk, twins):
     """Turn the empty tracks beside each twin comb into shields on the bulk net, so both twins
-    see the bulk on their outer side, and join each shield to the bulk's metal. A shield that
-    cannot be joined is left out, which leaves its track empty as before."""
+    see the bulk on their outer side, and join each shield to the bulk's metal from both of its
+    ends, so neither twin alone has the join beside it. A shield that cannot be joined is left
+    out, which leaves its track empty as before."""
     record = router.nets[bulk]
     for first, _ in twins:
         owner = grid_router.fence_of(first)
@@ -332,18 +333,30 @@ def connect_shields(router, bulk, twins):
                 continue
             for node in run:
                 del router.owner[node]
-            tree = record.nodes | record.targets
-            path = router.search(record, set(run), tree) if tree else None
-            if path is None:
+            inside = set(run)
+            paths = []
+            for end in (run[0], run[-1]):
+                tree = (record.nodes | record.targets) - inside
+                path = router.search(record, {end}, tree, avoid=lambda n, end=end: n in inside and n != end)
+                if path is None:
+                    break
+                paths.append(path)
+                for node in path:
+                    router.owner[node] = bulk
+            if len(paths) < 2:
+                for path in paths:
+                    for node in path:
+                        del router.owner[node]
                 for node in run:
                     router.owner[node] = owner
                 continue
             for a, b in zip(run, run[1:]):
                 record.edges.add(frozenset((a, b)))
-            record.nodes |= set(run)
+            record.nodes |= inside
             for node in run:
                 router.owner[node] = bulk
-            router.commit(record, path)
+            for path in paths:
+                router.commit(record, path)
     router.pad_out(record)
 
 
@@ -361,7 +374,14 @@ def join_twins(router, pair, spines):
     low, high = min(columns), max(columns)
 
     def over_pins(node):
-        return node[0] == 1 and low <= node[1] <= high
+        """Over the combs, or beside another net's Metal2, where one twin would pass closer to
+        that net than the other twin does."""
+        if node[0] != 1:
+            return False
+        if low <= node[1] <= high:
+            return True
+        return any(router.owner.get((1, node[1] + di, node[2])) not in (None, a, b)
+                   for di in (-1, 1))
 
     base = rows[0]
     for row in rows[1:]:
@@ -377,7 +397,7 @@ def join_twins(router, pair, spines):
         # nodes whose mirror is free, and moved copies of a free path are the fallback
         def unmirrored(node):
             twin = mirror(node)
-            return over_pins(node) or not router.free(twin, b) or twin in first.nodes
+            return over_pins(node) or over_pins(twin) or not router.free(twin, b) or twin in first.nodes
 
         sources = {node for node in spine(first, row) if mirror(node) in second.nodes}
         ends = {node for node in spine(first, base) if mirror(node) in second.nodes}
