@@ -1,3 +1,4 @@
+from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -292,13 +293,22 @@ def describe(element, request):
     return ", ".join(parts)
 
 
+def dummy_text(dummy, request):
+    """`d g s on VSS` or `p on TOP, n on VSS`, in terminal order."""
+    groups = {}
+    for terminal in request.terminal_order():
+        groups.setdefault(dummy[terminal], []).append(terminal)
+    return ", ".join(f"{' '.join(terminals)} on {net}" for net, terminals in groups.items())
+
+
 def identify(elements, request):
-    clusters = {net.cluster for element in elements for net in element.values()}
-    if len(clusters) == 1:
-        return DUMMY
     dummy = request.dummy_terminals()
     if all(element[t].names == {dummy[t]} for element in elements for t in dummy):
         return DUMMY
+    clusters = {net.cluster for element in elements for net in element.values()}
+    if len(clusters) == 1:
+        net = next(iter(elements[0].values()))
+        raise UnitProblem(f"has every terminal on {net.text()} where a dummy has {dummy_text(dummy, request)}")
 
     order = request.terminal_order()
     letters = set()
@@ -431,31 +441,107 @@ def check_centroid(cell):
     return Result("centroid", not problems, text, figures)
 
 
+ORDINALS = ("first", "second", "third", "fourth", "fifth")
+
+
+def ordinal(k):
+    return ORDINALS[k] if k < len(ORDINALS) else f"{k + 1}th"
+
+
+def dummy_only(letters):
+    return all(letter == DUMMY for letter in letters)
+
+
+def grid_rows(found, grid):
+    """(grid row -> y, ys that fit no grid row, y of grid row 0, row step) of the found rows.
+
+    The found rows on the most common step between neighbours are laid on the grid where most of
+    them agree with it in holding only dummies or not, then where they hold the most units.
+    """
+    ys = sorted(found)
+    steps = Counter(b - a for a, b in zip(ys, ys[1:]))
+    step = min(steps, key=lambda s: (-steps[s], s)) if steps else None
+    if step is None:
+        on = ys
+    else:
+        classes = {}
+        for y in ys:
+            classes.setdefault((y - ys[0]) % step, []).append(y)
+        on = max(classes.values(), key=lambda c: (sum(len(found[y]) for y in c), -c[0]))
+    index = {y: 0 if step is None else (y - on[0]) // step for y in on}
+
+    best = None
+    for offset in range(-index[on[-1]], len(grid)):
+        placed = {index[y] + offset: y for y in on if 0 <= index[y] + offset < len(grid)}
+        agree = sum(dummy_only(grid[r]) == dummy_only(unit.letter for unit in found[y]) for r, y in placed.items())
+        score = (agree, sum(len(found[y]) for y in placed.values()))
+        if best is None or score > best[0]:
+            best = (score, offset, placed)
+    _, offset, placed = best
+    extra = sorted(set(ys) - set(placed.values()))
+    base = None if step is None else on[0] - offset * step
+    return placed, extra, base, step
+
+
+def unit_text(unit):
+    if unit.letter is None:
+        return f"is not known to be a dummy, it {unit.problem}"
+    return f"is {unit.letter}, not a dummy"
+
+
 def check_dummies(cell):
-    rows = {}
+    """The rows of units match the request's grid: every row is there, a dummy row holds only
+    dummies, and every other row has as many dummies at each end as the grid."""
+    if cell.request.dummies == 0:
+        return Result("dummies", False, "cannot run: the request asks for no dummies")
+    grid = cell.request.grid()
+    found = {}
     for unit in cell.units:
-        rows.setdefault(unit.y, []).append(unit)
+        found.setdefault(unit.y, []).append(unit)
+    for row in found.values():
+        row.sort(key=lambda u: u.x)
+    placed, extra, base, step = grid_rows(found, grid)
+
     problems = []
-    checked = 0
-    for y in sorted(rows):
-        row = sorted(rows[y], key=lambda u: u.x)
-        if all(unit.letter == DUMMY for unit in row):
+    for r, expected in enumerate(grid):
+        if r not in placed:
+            where = "" if base is None else f" at y {base + r * step}"
+            problems.append(f"row {r} of the grid ({expected}) is missing{where}")
             continue
-        checked += 1
-        for end, unit in (("first", row[0]), ("last", row[-1])):
-            if unit.letter == DUMMY:
-                continue
-            if unit.letter is None:
-                problems.append(f"row at y {y}: {end} unit at x {unit.x} is not known to be a dummy, "
-                                f"it {unit.problem}")
-            else:
-                problems.append(f"row at y {y}: {end} unit at x {unit.x} is {unit.letter}, not a dummy")
-    if checked == 0:
-        return Result("dummies", False, "no row holds a matched unit")
+        y = placed[r]
+        row = found[y]
+        if dummy_only(expected):
+            if len(row) != len(expected):
+                problems.append(f"dummy row at y {y} holds {len(row)} units where the grid has {len(expected)}")
+            for unit in row:
+                if unit.letter != DUMMY:
+                    problems.append(f"dummy row at y {y}: unit at x {unit.x} {unit_text(unit)}")
+            continue
+        if dummy_only(unit.letter for unit in row):
+            problems.append(f"row at y {y} holds only dummies where the grid has {expected}")
+            continue
+        lead = len(expected) - len(expected.lstrip(DUMMY))
+        trail = len(expected) - len(expected.rstrip(DUMMY))
+        ends = [(ordinal(k), row[k]) for k in range(min(lead, len(row)))]
+        ends += [("last" if k == 0 else f"{ordinal(k)} last", row[-1 - k]) for k in range(min(trail, len(row)))]
+        for position, unit in ends:
+            if unit.letter != DUMMY:
+                problems.append(f"row at y {y}: {position} unit at x {unit.x} {unit_text(unit)}")
+    for y in extra:
+        problems.append(f"row at y {y} is not in the request's grid of {len(grid)} rows")
     if problems:
         return Result("dummies", False, "; ".join(problems))
-    return Result("dummies", True, f"{checked} row{'s' if checked > 1 else ''} of units, "
-                                   "each with a dummy at both ends")
+
+    dummies = cell.request.dummies
+    ends = f"{dummies} dumm{'ies' if dummies > 1 else 'y'} at each end"
+    dummy_rows = sum(dummy_only(row) for row in grid)
+    if len(grid) == 1:
+        text = f"1 row as in the request, with {ends}"
+    elif dummy_rows:
+        text = f"{len(grid)} rows as in the request, {dummy_rows} of dummies only, the others with {ends}"
+    else:
+        text = f"{len(grid)} rows as in the request, each with {ends}"
+    return Result("dummies", True, text)
 
 
 # CURRENT DENSITY
@@ -541,12 +627,45 @@ def ring_sides(ring):
     }
 
 
+def well_problems(kind, tap, hole, holds_devices, nwell):
+    """An ntap ring lies in NWell at least NW.e inside its edges (SG13G2 Layout Rules, section 5.1),
+    and so does the hole of one that holds the devices, while the outer ring of a double ring has a
+    well of its own. A ptap ring lies outside NWell."""
+    if kind == "ptap":
+        covered = tap & nwell
+        if covered.is_empty():
+            return []
+        box = covered.bbox()
+        return [f"the ptap ring at {box.left} {box.bottom} lies in NWell"]
+    problems = []
+    bare = tap - nwell
+    if not bare.is_empty():
+        box = bare.bbox()
+        problems.append(f"the ntap ring at {box.left} {box.bottom} lies outside NWell")
+    short = list(nwell.enclosing_check(tap, tech.NWELL_TIE_ENC).each())
+    if short:
+        # reported at the middle of the short ring edge
+        least = min(short, key=lambda pair: (pair.distance(), pair.second.bbox().center().x,
+                                             pair.second.bbox().center().y))
+        middle = least.second.bbox().center()
+        problems.append(f"NWell encloses the ntap ring by {least.distance()} at {middle.x} {middle.y} "
+                        f"where NW.e needs {tech.NWELL_TIE_ENC}")
+    if holds_devices:
+        open_hole = hole - nwell
+        if not open_hole.is_empty():
+            box = open_hole.bbox()
+            problems.append(f"the ntap ring's hole at {box.left} {box.bottom} lies outside NWell")
+    return problems
+
+
 def rings(layout, top, nets, wanted):
     """Each wanted ring is one tap polygon with one hole around every device (or the ring inside
-    it), contacts on all four sides within TIE_REACH of every point, and Metal1 on its net."""
+    it), contacts on all four sides within TIE_REACH of every point, Metal1 on its net, and the
+    well its kind needs. Every PMOS gate lies in NWell and every NMOS gate outside it."""
     activ = flat_region(layout, top, tech.ACTIV).merged()
     gatpoly = flat_region(layout, top, tech.GATPOLY)
     psd = flat_region(layout, top, tech.PSD)
+    nwell = flat_region(layout, top, tech.NWELL).merged()
     contacts = flat_region(layout, top, tech.CONT)
     metal1 = flat_region(layout, top, tech.METAL1)
     devices = ((gatpoly & activ) + flat_region(layout, top, tech.POLYRES)
@@ -556,6 +675,15 @@ def rings(layout, top, nets, wanted):
     if devices.is_empty():
         return ["cannot run: the cell has no devices"], []
     problems = []
+    gates = (gatpoly & activ).merged()
+    pmos = (gates & psd) - nwell
+    if not pmos.is_empty():
+        box = pmos.bbox()
+        problems.append(f"a PMOS gate at {box.left} {box.bottom} lies outside NWell")
+    nmos = (gates - psd) & nwell
+    if not nmos.is_empty():
+        box = nmos.bbox()
+        problems.append(f"an NMOS gate at {box.left} {box.bottom} lies in NWell")
     notes = []
     inside = devices
     for kind, net in wanted:
@@ -593,7 +721,11 @@ def rings(layout, top, nets, wanted):
                 names |= traced.names
         if net not in names:
             problems.append(f"the {kind} ring's Metal1 reaches no {net} label")
-        notes.append(f"{kind} ring on {net}: closed, {cuts.count()} contacts on 4 sides")
+        problems += well_problems(kind, tap, hole, inside is devices, nwell)
+        well = ""
+        if kind == "ntap":
+            well = ", in NWell with its hole" if inside is devices else ", in NWell"
+        notes.append(f"{kind} ring on {net}: closed, {cuts.count()} contacts on 4 sides{well}")
         inside = tap
     return problems, notes
 

@@ -63,6 +63,7 @@ VIA_ENDCAP = 50                    # V1.c1, Mn.c1
 PSD_TAP_ENC = 30                   # pSD.c1
 PSD_TO_NGATE = 300                 # pSD.j
 PSD_TO_NACTIV = 180                # pSD.d
+NWELL_TIE_ENC = 240                # NW.e
 
 # CURRENT DENSITY, SG13G2 Process Specification, section 2.15 (105 C)
 # (maximum current for a line up to the narrow width, narrow width, current per um above it)

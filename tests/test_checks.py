@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from genmatch import checks, tech
+from genmatch import checks, guard_ring, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 NAME = "pair_n_abba"
@@ -248,9 +248,10 @@ def test_cell_without_units_cannot_run(pair, tmp_path):
     assert lines[0] == f"FAIL centroid: cannot run: {NAME} holds no units"
 
 
-def built(tmp_path_factory, name):
+def built(tmp_path_factory, name, source=None):
     out = tmp_path_factory.mktemp(name) / name
-    result = subprocess.run([sys.executable, "-m", "genmatch", "build", f"cells/{name}.yaml", str(out)],
+    source = source or f"cells/{name}.yaml"
+    result = subprocess.run([sys.executable, "-m", "genmatch", "build", source, str(out)],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     return out
@@ -264,6 +265,22 @@ def caps(tmp_path_factory):
 @pytest.fixture(scope="module")
 def resistors(tmp_path_factory):
     return built(tmp_path_factory, "res_pair")
+
+
+@pytest.fixture(scope="module")
+def mirror(tmp_path_factory):
+    return built(tmp_path_factory, "mirror_n_1to4")
+
+
+@pytest.fixture(scope="module")
+def pmos_pair(tmp_path_factory):
+    return built(tmp_path_factory, "pair_p_2d")
+
+
+@pytest.fixture(scope="module")
+def two_dummies(tmp_path_factory):
+    name = "nmos_gate_0335_abbaabba"
+    return built(tmp_path_factory, name, f"tests/cases/request/{name}.yaml")
 
 
 def test_capacitor_array_passes(caps):
@@ -336,3 +353,200 @@ def test_dummy_is_judged_by_its_nets(pair, tmp_path):
     xs, y, _ = positions(pair)
     assert code == 1
     assert lines == [f"FAIL dummies: row at y {y}: first unit at x {xs[1]} is A, not a dummy"]
+
+
+def test_unit_on_one_wrong_net_is_no_dummy(pair, tmp_path):
+    # the left dummy's Metal1 is cut from the ring and labelled OUTN, so d, g and s are all on OUTN
+    def edit(layout, top):
+        unit = columns(top)[0].bbox()
+        metal1 = top.shapes(layout.layer(*tech.METAL1))
+        bars = [shape for shape in metal1.each() if not shape.is_polygon()
+                and shape.bbox().right <= unit.right and shape.bbox().left < unit.left]
+        assert len(bars) == 2
+        left = unit.left - 900
+        for shape in bars:
+            box = shape.bbox()
+            shape.box = db.Box(left, box.bottom, box.right, box.top)
+        tie = db.Box(left, min(s.bbox().bottom for s in bars), left + 260, max(s.bbox().top for s in bars))
+        metal1.insert(tie)
+        top.shapes(layout.layer(*tech.METAL1_TEXT)).insert(db.Text("OUTN", db.Trans(tie.center().x, tie.center().y)))
+
+    folder = edited(pair, tmp_path, edit)
+    xs, y, _ = positions(pair)
+    problem = "has every terminal on OUTN where a dummy has d g s on VSS"
+    code, lines = check(folder, "dummies", "centroid")
+    assert code == 1
+    assert lines[0] == f"FAIL dummies: row at y {y}: first unit at x {xs[0]} is not known to be a dummy, it {problem}"
+    assert lines[1].startswith(f"FAIL centroid: unit at {xs[0]} {y} {problem};")
+
+
+# DUMMY ROWS AND ENDS
+
+def caps_units(caps):
+    """Unit origins of the capacitor array by row from the bottom."""
+    layout = db.Layout()
+    layout.read(str(caps / "caps_1248.gds"))
+    rows = {}
+    for unit in layout.cell("caps_1248").each_inst():
+        rows.setdefault(unit.trans.disp.y, []).append(unit.trans.disp.x)
+    return [(y, sorted(rows[y])) for y in sorted(rows)]
+
+
+def test_capacitor_array_without_dummy_rows_fails(caps, tmp_path):
+    rows = caps_units(caps)
+    assert len(rows) == 5
+
+    def edit(layout, top):
+        for unit in list(top.each_inst()):
+            if unit.trans.disp.y in (rows[0][0], rows[-1][0]):
+                unit.delete()
+
+    code, lines = check(edited_copy(caps, tmp_path, "caps_1248", edit), "dummies")
+    assert code == 1
+    assert lines == [f"FAIL dummies: row 0 of the grid (DDDDDDD) is missing at y {rows[0][0]}; "
+                     f"row 4 of the grid (DDDDDDD) is missing at y {rows[-1][0]}"]
+
+
+def test_capacitor_dummy_row_with_a_matched_unit_fails(caps, tmp_path):
+    # the second dummy of the bottom row is cut from the ring and its bottom plate labelled B1, so it is A
+    y, xs = caps_units(caps)[0]
+
+    def edit(layout, top):
+        metal1 = top.shapes(layout.layer(*tech.METAL1))
+        ties = [shape for shape in metal1.each() if not shape.is_polygon()
+                and xs[1] < shape.bbox().left and shape.bbox().right < xs[2] and shape.bbox().bottom < y]
+        assert len(ties) == 1
+        box = ties[0].bbox()
+        ties[0].box = db.Box(box.left, box.bottom + 1000, box.right, box.top)
+        top.shapes(layout.layer(*tech.METAL1_TEXT)).insert(db.Text("B1", db.Trans(box.center().x, box.top)))
+
+    code, lines = check(edited_copy(caps, tmp_path, "caps_1248", edit), "dummies")
+    assert code == 1
+    assert lines == [f"FAIL dummies: dummy row at y {y}: unit at x {xs[1]} is A, not a dummy"]
+
+
+def test_two_dummies_at_each_end_pass(two_dummies):
+    code, lines = check(two_dummies, "dummies", "ring")
+    assert code == 0, lines
+    assert lines[0] == "PASS dummies: 1 row as in the request, with 2 dummies at each end"
+    assert lines[1].endswith("ntap ring on VDD: closed, 262 contacts on 4 sides, in NWell, every device inside")
+
+
+@pytest.mark.parametrize("deleted, expected", [
+    ([1], [("second", 2, "A")]),
+    ([-2], [("second last", -3, "A")]),
+    ([0, 1], [("first", 2, "A"), ("second", 3, "B")]),
+])
+def test_one_of_two_end_dummies_missing_fails(two_dummies, tmp_path, deleted, expected):
+    name = "nmos_gate_0335_abbaabba"
+
+    def edit(layout, top):
+        units = columns(top)
+        for index in deleted:
+            units[index].delete()
+
+    layout = db.Layout()
+    layout.read(str(two_dummies / f"{name}.gds"))
+    units = columns(layout.cell(name))
+    y = units[0].trans.disp.y
+    code, lines = check(edited_copy(two_dummies, tmp_path, name, edit), "dummies")
+    assert code == 1
+    assert lines == ["FAIL dummies: " + "; ".join(
+        f"row at y {y}: {position} unit at x {units[column].trans.disp.x} is {letter}, not a dummy"
+        for position, column, letter in expected)]
+
+
+@pytest.mark.parametrize("row", [0, 4])
+def test_capacitor_array_without_one_dummy_row_fails(caps, tmp_path, row):
+    rows = caps_units(caps)
+
+    def edit(layout, top):
+        for unit in list(top.each_inst()):
+            if unit.trans.disp.y == rows[row][0]:
+                unit.delete()
+
+    code, lines = check(edited_copy(caps, tmp_path, "caps_1248", edit), "dummies")
+    assert code == 1
+    assert lines == [f"FAIL dummies: row {row} of the grid (DDDDDDD) is missing at y {rows[row][0]}"]
+
+
+def test_capacitor_dummy_row_short_of_a_unit_fails(caps, tmp_path):
+    rows = caps_units(caps)
+
+    def edit(layout, top):
+        for unit in list(top.each_inst()):
+            if (unit.trans.disp.x, unit.trans.disp.y) == (rows[0][1][3], rows[0][0]):
+                unit.delete()
+
+    code, lines = check(edited_copy(caps, tmp_path, "caps_1248", edit), "dummies")
+    assert code == 1
+    assert lines == [f"FAIL dummies: dummy row at y {rows[0][0]} holds 6 units where the grid has 7"]
+
+
+@pytest.mark.parametrize("shift", [10, -10])
+def test_unit_off_its_row_fails(caps, tmp_path, shift):
+    # the most units stay on the rows of the grid, so the moved one is the row that does not fit
+    rows = caps_units(caps)
+
+    def edit(layout, top):
+        for unit in list(top.each_inst()):
+            if (unit.trans.disp.x, unit.trans.disp.y) == (rows[4][1][3], rows[4][0]):
+                unit.transform(db.Trans(0, shift))
+
+    code, lines = check(edited_copy(caps, tmp_path, "caps_1248", edit), "dummies")
+    assert code == 1
+    assert lines == [f"FAIL dummies: dummy row at y {rows[4][0]} holds 6 units where the grid has 7; "
+                     f"row at y {rows[4][0] + shift} is not in the request's grid of 5 rows"]
+
+
+# WELLS
+
+def test_ring_wells_pass(mirror, pmos_pair):
+    for folder in (mirror, pmos_pair):
+        code, lines = check(folder, "ring")
+        assert code == 0, lines
+        assert "in NWell" in lines[0]
+
+
+def delete_nwell(layout, top, cells):
+    for cell in cells(layout, top):
+        cell.shapes(layout.layer(*tech.NWELL)).clear()
+
+
+def ring_corner(folder, name):
+    """Lower left corner of the outermost ring's Activ, from the ring's NWell in the top cell."""
+    layout = db.Layout()
+    layout.read(str(folder / f"{name}.gds"))
+    top = layout.cell(name)
+    well = db.Region(top.shapes(layout.layer(*tech.NWELL))).bbox()
+    return well.left + guard_ring.WELL_MARGIN, well.bottom + guard_ring.WELL_MARGIN
+
+
+def test_double_ring_without_nwell_fails(mirror, tmp_path):
+    name = "mirror_n_1to4"
+    x, y = ring_corner(mirror, name)
+    folder = edited_copy(mirror, tmp_path, name, lambda layout, top: delete_nwell(layout, top, lambda l, t: [t]))
+    code, lines = check(folder, "ring")
+    assert code == 1
+    assert lines == [f"FAIL ring: the ntap ring at {x} {y} lies outside NWell"]
+
+
+@pytest.mark.parametrize("scope", ["top", "all"])
+def test_pmos_cell_without_nwell_fails(pmos_pair, tmp_path, scope):
+    # the PCell leaves keep an NWell of their own unless every cell loses it
+    def cells(layout, top):
+        return [top] if scope == "top" else list(layout.each_cell())
+
+    name = "pair_p_2d"
+    x, y = ring_corner(pmos_pair, name)
+    hole = guard_ring.RING_WIDTH
+    folder = edited_copy(pmos_pair, tmp_path, name, lambda layout, top: delete_nwell(layout, top, cells))
+    code, lines = check(folder, "ring")
+    assert code == 1
+    problems = lines[0].removeprefix("FAIL ring: ").split("; ")
+    assert problems[-2:] == [f"the ntap ring at {x} {y} lies outside NWell",
+                             f"the ntap ring's hole at {x + hole} {y + hole} lies outside NWell"]
+    if scope == "all":
+        assert len(problems) == 3 and re.fullmatch(r"a PMOS gate at -?\d+ -?\d+ lies outside NWell", problems[0])
+    else:
+        assert len(problems) == 2
