@@ -313,6 +313,12 @@ def drop_to_ring(router, net):
     return True
 
 
+def crowded(router, node, *nets):
+    """A Metal2 node beside another net's Metal2, where a wire of `nets` would couple to it."""
+    return node[0] == 1 and any(router.owner.get((1, node[1] + di, node[2])) not in (None, *nets)
+                                for di in (-1, 1))
+
+
 def connect_shields(router, bulk, twins):
     """Turn the empty tracks beside each twin comb into shields on the bulk net, so both twins
     see the bulk on their outer side, and join each shield to the bulk's metal from both of its
@@ -337,7 +343,8 @@ def connect_shields(router, bulk, twins):
             paths = []
             for end in (run[0], run[-1]):
                 tree = (record.nodes | record.targets) - inside
-                path = router.search(record, {end}, tree, avoid=lambda n, end=end: n in inside and n != end)
+                path = router.search(record, {end}, tree,
+                                     avoid=lambda n, end=end: (n in inside and n != end) or crowded(router, n, bulk))
                 if path is None:
                     break
                 paths.append(path)
@@ -378,10 +385,7 @@ def join_twins(router, pair, spines):
         that net than the other twin does."""
         if node[0] != 1:
             return False
-        if low <= node[1] <= high:
-            return True
-        return any(router.owner.get((1, node[1] + di, node[2])) not in (None, a, b)
-                   for di in (-1, 1))
+        return low <= node[1] <= high or crowded(router, node, a, b)
 
     base = rows[0]
     for row in rows[1:]:
