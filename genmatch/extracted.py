@@ -1,7 +1,7 @@
 import re
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+.*)?$", re.IGNORECASE)
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 
@@ -10,12 +10,15 @@ class NetlistError(ValueError):
 
 
 def value(text):
+    """A SPICE capacitance such as 1.2e-15, 1.2f or 1.2fF, in F."""
     match = NUMBER.match(text)
     if match is None:
         raise NetlistError(f"{text!r} is not a capacitance")
     number, suffix = float(match.group(1)), match.group(2).lower()
-    if suffix in ("", "f"):
-        return number * (1 if suffix == "" else SCALE["f"])
+    if suffix.startswith("meg"):
+        raise NetlistError(f"{text!r} is not a capacitance of wiring")
+    if not suffix:
+        return number
     if suffix[0] in SCALE:
         return number * SCALE[suffix[0]]
     raise NetlistError(f"{text!r} has an unknown unit")
@@ -48,16 +51,20 @@ def couplings(text):
     return found
 
 
-def twin_coupling(found, first, second, relative=0.10, absolute=0.05e-15):
-    """Each net's coupling to `first` against its coupling to `second`; the mismatches beyond
-    both `relative` of the larger and `absolute`, worst first, as (net, to first, to second)."""
-    nets = {net for pair in found for net in pair} - {first, second}
-    if first not in {n for pair in found for n in pair} or second not in {n for pair in found for n in pair}:
-        raise NetlistError(f"{first} or {second} has no capacitance in the netlist")
+def twin_coupling(found, first, second, partners=None, relative=0.10, absolute=0.05e-15):
+    """Each net's coupling to `first` against its partner's coupling to `second`, where
+    `partners` maps each twin net to its twin (INP's coupling to OUTN is matched by INN's to
+    OUTP). Returns the mismatches beyond both `relative` of the larger and `absolute`, worst
+    first, as (net, coupling to first, partner's coupling to second)."""
+    partners = partners or {}
+    nets = {net for pair in found for net in pair}
+    for net in (first, second):
+        if net not in nets:
+            raise NetlistError(f"{net} has no capacitance in the netlist")
     problems = []
-    for net in sorted(nets):
+    for net in sorted(nets - {first, second}):
         a = found.get(tuple(sorted((first, net))), 0.0)
-        b = found.get(tuple(sorted((second, net))), 0.0)
+        b = found.get(tuple(sorted((second, partners.get(net, net)))), 0.0)
         if abs(a - b) > max(relative * max(a, b), absolute):
             problems.append((abs(a - b), net, a, b))
     problems.sort(key=lambda problem: (-problem[0], problem[1]))
