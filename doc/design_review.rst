@@ -176,15 +176,16 @@ rows of the locked list.
      - Failing case
      - Rule for the discriminator
      - Status
-   * - ``discriminator:spec:blanking``
+   * - ``discriminator:spec:release``
      - After storage the inverter chain can rest at the wrong rail until the
        preamplifier settles, and the output gate opens as soon as AZ falls.
        OUT can then show a false detection that the blanking row misses,
        because it counts OUT edges only while AZ is high.
      - OUT is released by a delayed AZ, after the input switches and the
-       preamplifier have settled. The storage bench also counts OUT edges in
-       a window after AZ falls, over the mismatch samples, with FILT driven
-       only through its filter.
+       preamplifier have settled. The storage bench counts OUT edges in the
+       50 ns after AZ falls, over 40 mismatch samples at every corner, with
+       FILT driven only through its filter. The lock now holds this as the
+       binding row release.
      - Not built yet.
    * - centroid check (no longer pending)
      - The centroid check trusts the device property of each unit instance.
@@ -205,3 +206,84 @@ rows of the locked list.
      - The offset bench puts VTH at least 4 mV above VCM, as the current bench
        does, and FILT returns to VCM for the whole hold.
      - Not built yet.
+
+Findings of the review of the block plan
+----------------------------------------
+
+The plan gained a section on blocks, a phase generator and new bench rules, and
+was read again for them. The lock gained the corner ss_cold and the binding row
+release. A finding stays open while the part that carries it is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - DR-11
+     - At ss, 1.08 V and -40 C the 8/16 um input gate measures 4.3 kOhm and
+       the 12 um feedback NMOS 3.7 kOhm, and 1.3 to 2 % of a VTH step is left
+       after 10 ns against the 1 % row. The pair's Vgs there is 0.4 V, so a
+       gate stored at 0.5 V leaves the tail about 0.1 V.
+     - High
+     - Switches sized at ss_cold (about 16/32 um and 24 um), the first
+       inverter's short too. The common-mode feedback level moves near
+       0.65 V, and ss_cold is a corner of every row, with mismatch for the
+       offset and release rows.
+     - The storage, offset and release rows at ss_cold, and the storage
+       capacitor study swept over temperature at each process.
+     - Open. The switches, the storage bench and the study
+       (``discriminator:spec:storage``, ``genmatch:study:storage_capacitor``)
+       are not built.
+   * - DR-12
+     - A capacitor array with a ring of dummy units needs about 3,150 um2 for
+       C_az alone, and end dummies on every small device push the block over
+       the 3,600 um2 stretch row.
+     - Medium (stretch row)
+     - Dummies only on matched groups, C_HPF and the coupling capacitor as
+       single plates, C_az as one interleaved row with end dummies, and the
+       area budgeted from measured footprints.
+     - The area row, and a table of each cell's area from the built LEFs.
+     - Open. Row cells with matched and unmatched groups and the block layout
+       (``discriminator:*``) are not built.
+   * - DR-13
+     - A ringless cell fails the kit's latch-up rules (LU.a, LU.b) on its
+       own, a PMOS PCell's own NWell floats in LVS, and a cell left out of the
+       sign-off list is never checked.
+     - Medium
+     - No ringless cells. A cell request may hold several groups of one device
+       type inside one ring, and every generated cell is signed off.
+     - DRC and LVS of every cell of the block, and ``guard_ring: none``
+       refused at validation.
+     - Partly covered. Validation refuses ``guard_ring: none`` with the field
+       named (``test_cell_without_ring_is_refused``, and the review case
+       ``caps_without_ring`` in ``test_illegal_request_is_refused_with_its_field``).
+       The ring check now also requires NWell under an ntap ring and over a
+       PMOS cell's hole. DRC and LVS of the block's cells wait for the block
+       (``discriminator:*``).
+   * - DR-14
+     - A release at most 7.7 ns after AZ falls at ss_hot lands inside the
+       offset bench's first ramp, so the up trip reads about 2 mV high and
+       droop_mv about -1 mV at the corner where droop is judged.
+     - Medium
+     - The release comes 3 ns (ff_cold) to 10 ns (slow corners) after AZ
+       falls, the ramps start 20 ns after it, and the bench fails unless OUT
+       is low and steady before each ramp.
+     - An offset bench test on a stand-in with a late release.
+     - Open. The phase generator and the offset bench
+       (``discriminator:spec:offset``) are not built.
+   * - DR-15
+     - The positive top plate meets two transmission gates while the negative
+       one is the VCM port, so the twin router has no partner path for the
+       storage plates and their capacitances cannot match within 2 %.
+     - Medium
+     - A replica transmission gate switches the negative plate from VCM to
+       VCM, so both plates carry equal switch load and route as twins.
+     - LVS of the block, and the storage plates' extracted capacitances
+       within 2 % of each other.
+     - Open. The input switches and the block layout (``discriminator:*``)
+       are not built.

@@ -56,6 +56,8 @@ Each cell is signed off on its DRC, LVS with sizes and its matching row after ex
 
 `genmatch/router.py` is an A* maze router on a grid of Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal) tracks, 0.44 to 0.5 um apart and aligned to the unit pins. Each pin reaches the grid through a fixed Metal1 stub and Via1. Nets are routed in a fixed order, largest declared current first, and a net that cannot be routed moves to the front for a bounded number of rounds before the build stops naming it. A net gets as many tracks side by side, and as many cuts at each via, as its declared current needs (SG13G2 Process Specification, section 2.15).
 
-Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in the substrate, ntap in NWell, or a ptap ring inside an ntap ring with its own NWell (`guard_ring: double` with `guard_net`). Contacts run along all four sides, Metal1 covers the ring, and a label ties it to the bulk net. The ring lies on the outermost routing tracks, so the bulk net and the dummies reach it directly.
+Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in the substrate, ntap in NWell, or a ptap ring inside an ntap ring with its own NWell (`guard_ring: double` with `guard_net`). Contacts run along all four sides, Metal1 covers the ring, and a label ties it to the bulk net. The ring lies on the outermost routing tracks, so the bulk net and the dummies reach it directly. A guard net that the devices use too reaches the outer ring through a Metal2 strap across the inner ring, which the router takes as that net's target. A request without a ring (`guard_ring: none`) is refused at validation, because a cell without its own ties fails the kit's latch-up rules LU.a and LU.b and leaves a PMOS well untied in LVS.
 
-Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine beside the row and a Metal2 branch from each pin. Twin nets get adjacent spines with an empty track on each side, and every branch runs on to the farther spine, so both nets have equal lengths and via counts. Their branches follow the pattern's A and B exchange. Rows are joined by A*, and a twin's join is the mirror of its partner's about the array axis, which touches no unit. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's. A pattern that no mirror serves, such as a single row ABBA, stops the build naming `twins`.
+Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine beside the row and a Metal2 branch from each pin. Twin nets get adjacent spines with a bulk shield on each side, and every branch runs on to the farther spine, so both nets have equal lengths and via counts and each spine has its twin on one side and the bulk on the other. Each shield is tied to the bulk from both of its ends. Their branches follow the pattern's A and B exchange. Rows are joined by A*, and a twin's join is the mirror of its partner's about the array axis, which touches no unit. A join keeps a free column beside other nets' Metal2, so that one twin does not pass closer to a third net than the other.
+
+A net on the same terminal of both twin devices, such as the tail of a pair, gets a fed comb: its spine is cut into one segment for each pair of units that the pattern exchanges, each segment is fed at its middle from a trunk on the next track, and the port label sits at the trunk's middle. Both units of a pair then see the same wire resistance to the port. The pins of the bulk net, such as the sources of a mirror, each drop to the ring on their own path, so no unit's return current passes through another unit's wire. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's. A pattern that no mirror serves, such as a single row ABBA, stops the build naming `twins`.
