@@ -183,9 +183,10 @@ def test_cut_gate_matches_no_device(pair, tmp_path):
     def edit(layout, top):
         span = columns(top)[1].bbox()
         vias = top.shapes(layout.layer(*tech.VIA1))
+        # the gate stub's cut, just above the unit; a shield's cut on the ring lies farther up
         gate = [shape for shape in vias.each()
                 if span.left <= shape.bbox().left and shape.bbox().right <= span.right
-                and shape.bbox().bottom > span.center().y]
+                and span.center().y < shape.bbox().bottom < span.top + 1000]
         assert len(gate) == 1
         vias.erase(gate[0])
 

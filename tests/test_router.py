@@ -70,6 +70,7 @@ def test_a_failed_route_leaves_no_cell(tmp_path, monkeypatch):
     from genmatch.build import build
     monkeypatch.setattr(router.Router, "search", lambda self, *args, **kwargs: None)
     monkeypatch.setattr(wiring, "comb", lambda *args: None)
+    monkeypatch.setattr(wiring, "fed_comb", lambda *args: None)
     with pytest.raises(router.RoutingError, match="currents.TAIL"):
         build(load_request(ROOT / "cells" / "pair_n_abba.yaml"), tmp_path / "out", source="test")
     assert list(tmp_path.iterdir()) == []
