@@ -42,8 +42,6 @@ A request that is wrong in any field stops with a message naming the field and w
 
 ## Catalog
 
-| cell | devices | status |
-|---|---|---|
 | cell | devices | pattern |
 |---|---|---|
 | `pair_n_abba` | NMOS pair, 2 x 12/0.5 um per side in 4 fingers | `D A B B A D`, ptap ring |
