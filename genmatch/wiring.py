@@ -341,6 +341,7 @@ def connect_shields(router, bulk, twins):
                 del router.owner[node]
             inside = set(run)
             paths = []
+            before = {}
             for end in (run[0], run[-1]):
                 tree = (record.nodes | record.targets) - inside
                 path = router.search(record, {end}, tree,
@@ -349,11 +350,14 @@ def connect_shields(router, bulk, twins):
                     break
                 paths.append(path)
                 for node in path:
+                    before.setdefault(node, router.owner.get(node))
                     router.owner[node] = bulk
             if len(paths) < 2:
-                for path in paths:
-                    for node in path:
-                        del router.owner[node]
+                for node, name in before.items():
+                    if name is None:
+                        router.owner.pop(node, None)
+                    else:
+                        router.owner[node] = name
                 for node in run:
                     router.owner[node] = owner
                 continue
