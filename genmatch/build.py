@@ -58,9 +58,11 @@ def make_mos_unit(layout, leaf_cell, geometry, name, pitch):
 
 def mos_geometry(geometry):
     pins = [leaves.Pin(geometry.terminal_of_strip(i), strip.center().x, "bottom",
-                       geometry.activ.bottom + STUB_OVERLAP)
+                       geometry.activ.bottom + STUB_OVERLAP, bordered=geometry.bordered(i),
+                       metal=min(strip.width(), strip.height()), contacts=geometry.contacts[i])
             for i, strip in enumerate(geometry.strips)]
-    pins.append(leaves.Pin("g", geometry.activ.center().x, "top", geometry.activ.top + GATE_STUB_START))
+    pins.append(leaves.Pin("g", geometry.activ.center().x, "top", geometry.activ.top + GATE_STUB_START,
+                           bordered=0, metal=GATE_M1[1] - GATE_M1[0], contacts=len(geometry.gates)))
     return leaves.UnitGeometry(geometry.activ, pins)
 
 
@@ -80,8 +82,10 @@ def mos_dummy_metal(slot, geometry, x_ring):
 
 def rppd_geometry(leaf):
     body = db.Box(leaf.body.left, leaf.bottom_pin.bottom, leaf.body.right, leaf.top_pin.top)
-    pins = [leaves.Pin("n", leaf.bottom_pin.center().x, "bottom", leaf.bottom_pin.center().y),
-            leaves.Pin("p", leaf.top_pin.center().x, "top", leaf.top_pin.center().y)]
+    pins = [leaves.Pin(terminal, pin.center().x, side, pin.center().y, metal=min(pin.width(), pin.height()),
+                       contacts=count)
+            for terminal, side, pin, count in (("n", "bottom", leaf.bottom_pin, leaf.contacts[0]),
+                                               ("p", "top", leaf.top_pin, leaf.contacts[1]))]
     return leaves.UnitGeometry(body, pins)
 
 
@@ -269,14 +273,16 @@ def build_units(request, work):
     corner_high = route_grid.point(route_grid.columns - 1, route_grid.rows - 1)
     inner = db.Box(corner_low.x + half, corner_low.y + half, corner_high.x - half, corner_high.y - half)
     built = Built(layout, top, grid, slots, None)
+    ring_metal = guard_ring.metal_width(request.currents.get(request.bulk, 0.0))
     if request.guard_ring == "double":
-        ring, outer_ring, outer_hole = guard_ring.draw_double(layout, top, inner)
+        guard_metal = guard_ring.metal_width(request.currents.get(request.guard_net, 0.0))
+        ring, outer_ring, outer_hole = guard_ring.draw_double(layout, top, inner, (ring_metal, guard_metal))
         outer_side = db.Box(outer_hole.left, outer_hole.bottom - guard_ring.RING_WIDTH,
                             outer_hole.right, outer_hole.bottom)
         label(layout, top, tech.METAL1, outer_side, request.guard_net)
         built.pins[request.guard_net] = ("Metal1", outer_ring)
     else:
-        ring = guard_ring.draw_ring(layout, top, inner, request.guard_ring)
+        ring = guard_ring.draw_ring(layout, top, inner, request.guard_ring, metal=ring_metal)
     bottom_side = db.Box(inner.left, inner.bottom - guard_ring.RING_WIDTH, inner.right, inner.bottom)
     label(layout, top, tech.METAL1, bottom_side, request.bulk)
     built.pins[request.bulk] = ("Metal1", ring)
@@ -295,10 +301,10 @@ def build_units(request, work):
             for name, box in cap_dummy_metal(layout, top, slot, cmim, inner, grid):
                 bulk_metal[name].insert(box)
             continue
+        # no route joins a dummy's metal, which carries nothing, so it stays out of bulk_metal
         x_ring = corner_low.x if 2 * slot.col < cols - 1 else corner_high.x
         for box in dummy_metal(slot, x_ring):
             top.shapes(m1).insert(box)
-            bulk_metal["Metal1"].insert(box)
     net_metal = {}
     if cmim is not None:
         plates = {terms["p"] for terms in request.devices.values()}

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from genmatch import tech
 from genmatch.placement import DUMMY
-from genmatch.request import MOS, CellRequest, RequestError, load_request
+from genmatch.request import MOS, CellRequest, RequestError, load_request, strip_current
 
 CHECKS = ("centroid", "dummies", "current_density", "ring")
 WIRES = ("Metal1", "Metal2", "Metal3")
@@ -460,11 +460,108 @@ def check_dummies(cell):
 
 # CURRENT DENSITY
 
-def current_density(nets, currents):
-    """Every wire of each labelled net at least as wide, and every via junction with as many
-    cuts, as its declared current needs (SG13G2 Process Specification, section 2.15).
+@dataclass
+class Terminal:
+    contacts: db.Region      # from the strip, head or gate to its Metal1
+    current: float | None    # its share of the net's current; None where the unit is not known
+    kind: str                # strip, gate or head
 
-    Problems are reported worst first, by the share of the width or cuts that is missing.
+
+def unit_terminals(layout, unit, nets, request):
+    """The strips, Rppd heads and gates of one unit, each with the contacts to its Metal1 and
+    its share of its net's current (request.strip_current)."""
+    contacts = flat_region(layout, unit.cell, tech.CONT).transformed(unit.trans)
+    parts = []               # (terminals it may be, conductor, region, bordered, fingers, kind)
+    if request.device in MOS:
+        activ = flat_region(layout, unit.cell, tech.ACTIV).transformed(unit.trans)
+        poly = flat_region(layout, unit.cell, tech.GATPOLY).transformed(unit.trans)
+        gates = (activ & poly).merged()
+        fingers = gates.count()
+        for piece in (activ - poly).merged().each():
+            region = db.Region(piece)
+            parts.append((("d", "s"), DIFFUSIONS, region, gates.interacting(region).count(), fingers, "strip"))
+        for piece in (poly - activ).merged().each():
+            parts.append((("g",), ("poly",), db.Region(piece), 0, fingers, "gate"))
+    elif request.device == "rppd":
+        poly = (flat_region(layout, unit.cell, tech.GATPOLY)
+                - flat_region(layout, unit.cell, tech.POLYRES)).transformed(unit.trans).merged()
+        for head in poly.interacting(unit.area).each():
+            parts.append((("p", "n"), ("poly",), db.Region(head), 1, 1, "head"))
+
+    found = []
+    for choices, conductors, region, bordered, fingers, kind in parts:
+        cuts = contacts.interacting(region)
+        if cuts.is_empty():
+            continue
+        traced = nets.probe(conductors, next(region.each()))
+        names = traced.names if traced is not None else frozenset()
+        found.append(Terminal(cuts, terminal_current(request, unit.letter, choices, names, bordered, fingers), kind))
+    return found
+
+
+def terminal_current(request, letter, choices, names, bordered, fingers):
+    """The share of a strip on a net labelled `names`, for the terminal of `choices` on that
+    net that carries most. None where the unit or the terminal is not known."""
+    if letter == DUMMY:
+        return 0.0
+    if letter is None:
+        return None
+    shares = [strip_current(request, letter, terminal, bordered, fingers)
+              for terminal in choices if request.devices[letter][terminal] in names]
+    return max(shares) if shares else None
+
+
+def clusters(cuts):
+    """Cuts grouped into junctions: cuts closer than the via spacing belong together."""
+    return [cuts.interacting(db.Region(junction))
+            for junction in cuts.sized((tech.VIA_SPACE + 1) // 2 + 1).merged().each()]
+
+
+def strip_pieces(metal1, contacts, via1, terminals, hole):
+    """Metal1 pieces of one net inside the ring's hole that carry only their strips' shares.
+
+    A piece holds strips and reaches the rest of the net by one way at most (one Via1 junction,
+    its join to the metal outside the hole, or a contact that is no strip's), so no more current
+    passes it than its strips carry together. Returns (piece, current, its Via1 cuts).
+    """
+    inside = (metal1 & hole).merged() if hole is not None else metal1
+    outside = metal1 - inside
+    junctions = clusters(via1)
+    pieces = []
+    for polygon in inside.each():
+        piece = db.Region(polygon)
+        held = [terminal for terminal in terminals if not terminal.contacts.interacting(piece).is_empty()]
+        if not held or any(terminal.current is None for terminal in held):
+            continue
+        own = db.Region()
+        for terminal in held:
+            own += terminal.contacts
+        ways = [junction for junction in junctions if not junction.interacting(piece).is_empty()]
+        exits = len(ways) + (not (piece.sized(1) & outside).is_empty())
+        exits += not contacts.interacting(piece).not_interacting(own).is_empty()
+        if exits <= 1:
+            pieces.append((piece, sum(terminal.current for terminal in held), ways[0] if ways else db.Region()))
+    return pieces
+
+
+def narrowest(region, need):
+    """The narrowest width under `need` in `region` and where it is, or None."""
+    found = None
+    for pair in region.width_check(need).each():
+        if found is None or pair.distance() < found[0]:
+            found = (pair.distance(), pair.bbox().center())
+    return found
+
+
+def current_density(nets, currents, terminals=(), hole=None):
+    """Each labelled net's wires at least as wide, and its via junctions with as many cuts, as the
+    current they carry needs (SG13G2 Process Specification, section 2.15).
+
+    A strip (a MOS unit's diffusion strip or gate, a Rppd head) and its contacts carry the strip's
+    share of the net's declared current (request.strip_current). So does a Metal1 piece inside
+    the ring's hole that holds strips and leaves them by one way only, with the Via1 cuts of that
+    way, at the sum of its strips' shares. Everything else carries the whole current. Problems
+    are reported worst first, by the share of the width or cuts that is missing.
     """
     circuit = nets.extractor.netlist().top_circuit()
     if circuit is None:
@@ -478,44 +575,97 @@ def current_density(nets, currents):
         problems.append((2.0, f"{name} has no declared current"))
     for name in sorted(set(currents) - set(by_name)):
         problems.append((2.0, f"{name} has a declared current but no label"))
+
+    def width(region, layer, current, where=""):
+        need = tech.wire_width(layer, current)
+        found = narrowest(region, need)
+        if found is not None:
+            at = f" at {found[1].x} {found[1].y}" if where else ""
+            problems.append(((need - found[0]) / need,
+                             f"{name} has {layer} {found[0]} wide{at} where {where}{current * 1e3:.4g} mA needs {need}"))
+
+    def cuts(found, layer, current, where=""):
+        need = tech.cut_count(layer, current)
+        count = found.count()
+        if count < need:
+            centre = found.bbox().center()
+            problems.append(((need - count) / need, f"{name} has {count} {layer} cuts at {centre.x} {centre.y} "
+                                                    f"where {where}{current * 1e3:.4g} mA needs {need}"))
+
     checked = 0
     for name in sorted(set(currents) & set(by_name)):
         current = currents[name]
         for net in by_name[name]:
+            metal = {layer: nets.extractor.shapes_of_net(net, nets.layers[layer], True).merged() for layer in WIRES}
+            found = {layer: nets.cuts[layer] & nets.extractor.shapes_of_net(net, nets.layers[CUT_LANDING[layer]], True)
+                     for layer in JUNCTION_CUTS}
+            mine = [terminal for terminal in terminals if not terminal.contacts.interacting(found["Cont"]).is_empty()]
+            pieces = strip_pieces(metal["Metal1"], found["Cont"], found["Via1"], mine, hole)
+
+            # WIRES
             for layer in WIRES:
-                need = tech.wire_width(layer, current)
-                wires = nets.extractor.shapes_of_net(net, nets.layers[layer], True).merged()
-                narrow = [pair.distance() for pair in wires.width_check(need).each()]
-                if narrow:
-                    width = min(narrow)
-                    problems.append(((need - width) / need,
-                                     f"{name} has {layer} {width} wide where {current * 1e3:g} mA needs {need}"))
-                checked += wires.count()
-            for layer in JUNCTION_CUTS:
-                need = tech.cut_count(layer, current)
-                cuts = nets.cuts[layer] & nets.extractor.shapes_of_net(net, nets.layers[CUT_LANDING[layer]], True)
-                for junction in cuts.sized((tech.VIA_SPACE + 1) // 2 + 1).merged().each():
-                    count = cuts.interacting(db.Region(junction)).count()
-                    if count < need:
-                        box = junction.bbox()
-                        problems.append(((need - count) / need,
-                                         f"{name} has {count} {layer} cuts at {box.center().x} {box.center().y} "
-                                         f"where {current * 1e3:g} mA needs {need}"))
+                wires = metal[layer]
+                if layer == "Metal1":
+                    for piece, carried, _ in pieces:
+                        width(piece, layer, min(current, carried), "the strips' share of ")
+                        wires -= piece
+                width(wires, layer, current)
+                checked += metal[layer].count()
+
+            # CUTS
+            shared = db.Region()
+            for terminal in mine:
+                if terminal.current is not None:
+                    cuts(terminal.contacts, "Cont", min(current, terminal.current), f"the {terminal.kind}'s share of ")
+                    shared += terminal.contacts
+            for junction in clusters(found["Cont"].not_interacting(shared)):
+                cuts(junction, "Cont", current)
+            for junction in clusters(found["Via1"]):
+                carried = [min(current, share) for piece, share, cut in pieces if not cut.interacting(junction).is_empty()]
+                if carried:
+                    cuts(junction, "Via1", carried[0], "the strips' share of ")
+                else:
+                    cuts(junction, "Via1", current)
+            for junction in clusters(found["Via2"]):
+                cuts(junction, "Via2", current)
     if problems:
         problems.sort(key=lambda problem: (-problem[0], problem[1]))
         return Result("current_density", False, "; ".join(text for _, text in problems))
     if not checked:
         return Result("current_density", False, "no labelled net has any wire")
-    return Result("current_density", True, f"{len(currents)} nets wide enough for their declared currents")
+    return Result("current_density", True, f"{len(currents)} nets wide enough for their declared currents, "
+                                           "strips for their shares")
+
+
+def ring_hole(layout, top):
+    """The hole of the innermost closed tap ring around every device, or None."""
+    activ = flat_region(layout, top, tech.ACTIV).merged()
+    gatpoly = flat_region(layout, top, tech.GATPOLY)
+    devices = device_areas(layout, top, activ, gatpoly)
+    best = None
+    for polygon in activ.not_interacting(gatpoly).each():
+        if polygon.holes() != 1:
+            continue
+        hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+        if (devices - hole).is_empty() and (best is None or hole.area() < best.area()):
+            best = hole
+    return best
 
 
 def check_current_density(cell):
-    return current_density(cell.nets, cell.request.currents)
+    terminals = []
+    for unit in cell.units:
+        terminals += unit_terminals(cell.layout, unit, cell.nets, cell.request)
+    return current_density(cell.nets, cell.request.currents, terminals, ring_hole(cell.layout, cell.top))
 
 
 # RING
 
 TIE_REACH = 6000             # LU.c1, LU.d: no tap Activ farther than this from a contact
+
+
+def device_areas(layout, top, activ, gatpoly):
+    return ((gatpoly & activ) + flat_region(layout, top, tech.POLYRES) + flat_region(layout, top, tech.MIM)).merged()
 
 
 def expected_rings(request):
@@ -549,8 +699,7 @@ def rings(layout, top, nets, wanted):
     psd = flat_region(layout, top, tech.PSD)
     contacts = flat_region(layout, top, tech.CONT)
     metal1 = flat_region(layout, top, tech.METAL1)
-    devices = ((gatpoly & activ) + flat_region(layout, top, tech.POLYRES)
-               + flat_region(layout, top, tech.MIM)).merged()
+    devices = device_areas(layout, top, activ, gatpoly)
     taps = activ.not_interacting(gatpoly)
     found = {"ptap": taps.inside(psd), "ntap": taps.outside(psd)}
     if devices.is_empty():

@@ -14,9 +14,15 @@ class RingError(ValueError):
     pass
 
 
-def ring_region(inner):
-    outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
+def ring_region(inner, width=RING_WIDTH):
+    outer = inner.enlarged(width, width)
     return db.Region(outer) - db.Region(inner)
+
+
+def metal_width(current):
+    """Width of a ring's Metal1 that carries `current` (A) of its net, widened outward beyond
+    the tap where the net needs it."""
+    return max(RING_WIDTH, tech.snap_up(tech.wire_width("Metal1", current)))
 
 
 def side_contacts(start, stop, fixed, vertical):
@@ -54,8 +60,9 @@ def ring_contacts(inner):
     return boxes
 
 
-def draw_ring(layout, cell, inner, kind, well=None):
-    """A closed tap ring whose hole is `inner`; returns the ring's Metal1 region.
+def draw_ring(layout, cell, inner, kind, well=None, metal=RING_WIDTH):
+    """A closed tap ring whose hole is `inner`, with Metal1 `metal` wide; returns the ring's
+    Metal1 region.
 
     An ntap ring's NWell covers its hole too unless `well` is "ring", as in a double ring.
     """
@@ -69,7 +76,8 @@ def draw_ring(layout, cell, inner, kind, well=None):
         cell.shapes(layout.layer(*layer)).insert(region)
 
     put(tech.ACTIV, ring)
-    put(tech.METAL1, ring)
+    metal1 = ring + (ring_region(inner, max(metal, RING_WIDTH)) - ring_region(inner))
+    put(tech.METAL1, metal1)
     implant = ring.sized(IMPLANT_MARGIN)
     if kind == "ptap":
         put(tech.PSD, implant)
@@ -81,15 +89,17 @@ def draw_ring(layout, cell, inner, kind, well=None):
     for box in ring_contacts(inner):
         contacts.insert(box)
     put(tech.CONT, contacts)
-    return ring
+    return metal1
 
 
-def draw_double(layout, cell, inner):
-    """A ptap ring whose hole is `inner`, inside an ntap ring in its own NWell.
+def draw_double(layout, cell, inner, metal=(RING_WIDTH, RING_WIDTH)):
+    """A ptap ring whose hole is `inner`, inside an ntap ring in its own NWell, with Metal1
+    `metal` wide on the inner and the outer ring.
 
     Returns the Metal1 regions of the inner and the outer ring, and the outer ring's hole.
     """
-    inner_ring = draw_ring(layout, cell, inner, "ptap")
-    outer_hole = inner.enlarged(RING_WIDTH + DOUBLE_GAP, RING_WIDTH + DOUBLE_GAP)
-    outer_ring = draw_ring(layout, cell, outer_hole, "ntap", well="ring")
+    inner_ring = draw_ring(layout, cell, inner, "ptap", metal=metal[0])
+    gap = max(DOUBLE_GAP, metal[0] - RING_WIDTH + tech.M1_SPACE)
+    outer_hole = inner.enlarged(RING_WIDTH + gap, RING_WIDTH + gap)
+    outer_ring = draw_ring(layout, cell, outer_hole, "ntap", well="ring", metal=metal[1])
     return inner_ring, outer_ring, outer_hole

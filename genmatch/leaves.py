@@ -95,6 +95,9 @@ class Pin:
     side: str            # "top" or "bottom": where the stub leaves the unit
     start: int           # y where the stub starts, inside the terminal's metal
     layer: str = "Metal1"  # Metal1 pins get an access stub; Metal3 pins sit on the grid
+    bordered: int = 1    # gates beside the strip, for its share of the unit's current
+    metal: int = 0       # narrowest width of the terminal's own Metal1
+    contacts: int = 0    # contacts under it
 
 
 @dataclass
@@ -112,6 +115,11 @@ class MosLeaf:
     gates: list          # GatPoly boxes over the channel, left to right
     strips: list         # Metal1 diffusion strips, left to right
     height: int          # finger width in database units
+    contacts: list       # contacts under each strip
+
+    def bordered(self, index):
+        """Gates beside strip `index`: strip k lies between gates k - 1 and k."""
+        return (index > 0) + (index < len(self.gates))
 
     def terminal_of_strip(self, index):
         return "s" if index % 2 == 0 else "d"
@@ -138,7 +146,13 @@ def read_mos_leaf(layout, cell):
     strips = [b for b in boxes(tech.METAL1) if b.bottom >= activ.bottom and b.top <= activ.top]
     if not gates or len(strips) != len(gates) + 1:
         raise LeafError(f"{cell.name}: {len(gates)} gates and {len(strips)} Metal1 strips")
-    return MosLeaf(activ, gates, strips, activ.height())
+    return MosLeaf(activ, gates, strips, activ.height(), contacts_under(layout, cell, strips))
+
+
+def contacts_under(layout, cell, boxes):
+    index = layout.find_layer(*tech.CONT)
+    cuts = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+    return [cuts.interacting(db.Region(box)).count() for box in boxes]
 
 
 # RPPD LEAF GEOMETRY
@@ -148,6 +162,7 @@ class RppdLeaf:
     body: db.Box         # PolyRes
     bottom_pin: db.Box   # Metal1 at each end
     top_pin: db.Box
+    contacts: tuple      # under the bottom and the top pin
 
 
 def read_rppd_leaf(layout, cell):
@@ -155,7 +170,7 @@ def read_rppd_leaf(layout, cell):
     pins = merged_boxes(layout, cell, tech.METAL1, lambda b: (b.bottom, b.left))
     if len(body) != 1 or len(pins) != 2:
         raise LeafError(f"{cell.name}: expected one PolyRes body and two Metal1 pins")
-    return RppdLeaf(body[0], pins[0], pins[1])
+    return RppdLeaf(body[0], pins[0], pins[1], tuple(contacts_under(layout, cell, pins)))
 
 
 # CMIM LEAF GEOMETRY

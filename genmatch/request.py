@@ -75,6 +75,15 @@ class CellRequest:
                 terms["p"] = next(iter(plates))
         return terms
 
+    def unit_counts(self):
+        """Matched units of each device."""
+        counts = {letter: 0 for letter in self.devices}
+        for row in self.grid():
+            for letter in row:
+                if letter != DUMMY:
+                    counts[letter] += 1
+        return counts
+
     def nets(self):
         order = []
         for terminals in self.devices.values():
@@ -410,3 +419,24 @@ def parse_request(data):
     return CellRequest(name=name, device=device, w=w, l=l, fingers=fingers, devices=devices,
                        rows=rows, ratio=ratio, dummies=dummies, guard_ring=guard_ring, guard_net=guard_net, bulk=bulk,
                        twins=twins, currents=currents)
+
+
+# CURRENT SHARES
+
+def strip_current(request, letter, terminal, bordered=1, fingers=1):
+    """Current through one strip of terminal `terminal` of a unit of device `letter` (A).
+
+    The declared current of a net is shared evenly over the matched units whose `terminal` is on
+    it, and a MOS unit's share divides over its diffusion strips by the gates each strip borders
+    (`bordered` of the unit's `fingers`). A Rppd head or a capacitor pad is one strip that borders
+    its one element. Gates and dummies carry nothing. The build sizes access stubs by this and
+    the current-density check judges the strips by it.
+    """
+    if letter == DUMMY or (request.device in MOS and terminal == "g"):
+        return 0.0
+    if not 0 <= bordered <= fingers or fingers < 1:
+        raise ValueError(f"a strip borders {bordered} of {fingers} gates")
+    net = request.devices[letter][terminal]
+    counts = request.unit_counts()
+    units = sum(counts[other] for other, terminals in request.devices.items() if terminals[terminal] == net)
+    return request.currents.get(net, 0.0) * bordered / (units * fingers)

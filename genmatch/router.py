@@ -47,6 +47,7 @@ class Net:
     nodes: set = field(default_factory=set)
     edges: set = field(default_factory=set)        # frozenset pairs of nodes
     tracks: tuple = (1, 1, 1)                      # tracks side by side on each layer, for its current
+    junction: int = 1                              # tracks each way a via block needs for its cuts
 
 
 def tracks_for(current, grid):
@@ -63,15 +64,29 @@ def tracks_for(current, grid):
     return tuple(result)
 
 
+def junction_size(current, grid):
+    """Tracks each way that a via block needs to hold the cuts of `current`; 1 for a single cut."""
+    need = max(tech.cut_count(name, current) for name in CUTS.values())
+    pitch = tech.VIA_SIZE + tech.VIA_SPACE
+    count = 1
+    while need > 1:
+        count += 1
+        sides = [(count - 1) * across + max(PAD[0]) - 2 * tech.VIA_M1_ENC for across in (grid.pitch_x, grid.pitch_y)]
+        if ((sides[0] - tech.VIA_SIZE) // pitch + 1) * ((sides[1] - tech.VIA_SIZE) // pitch + 1) >= need:
+            break
+    return count
+
+
 def fence_of(net):
     """The owner of the empty tracks kept beside a comb of `net`, which no net may use."""
     return f"#{net}"
 
 
-def junction(a, b, tracks):
+def junction(a, b, net):
     """The nodes a via between wide wires covers on both layers, as many tracks each way as the
-    wider of the two, so the block is as wide as either wire. None for one-track wires."""
-    across_x = across_y = max(tracks[a[0]], tracks[b[0]])
+    wider of the two or as its cuts need, so the block is as wide as either wire. None for a
+    single cut between one-track wires."""
+    across_x = across_y = max(net.tracks[a[0]], net.tracks[b[0]], net.junction)
     if across_x == 1:
         return None
     _, i, j = a
@@ -187,7 +202,7 @@ class Router:
                 if not self.free(step, net.name) or (avoid is not None and avoid(step)):
                     continue
                 if step[0] != node[0]:
-                    covered = junction(node, step, net.tracks)
+                    covered = junction(node, step, net)
                     if covered and not all(self.free(c, net.name) for c in covered):
                         continue
                 total = cost + weight
@@ -212,8 +227,13 @@ class Router:
         for a, b in zip(path, path[1:]):
             net.edges.add(frozenset((a, b)))
             if a[0] != b[0]:
-                for covered in junction(a, b, net.tracks) or ():
-                    self.owner[covered] = net.name
+                covered = junction(a, b, net) or ()
+                for node in covered:
+                    self.owner[node] = net.name
+                # a via block reaches past its nodes by a pad's length, too near the next tracks
+                for layer, i, j in covered:
+                    for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                        self.keepout.setdefault((layer, i + di, j + dj), net.name)
         for node in path:
             net.nodes.add(node)
             for covered in footprint(node, net.tracks[node[0]]):
@@ -340,6 +360,13 @@ def node_box(grid, node, count, along):
     return db.Box(first.x - across, first.y - along // 2, last.x + across, first.y + along // 2)
 
 
+def block_box(grid, covered):
+    box = db.Box()
+    for node in covered:
+        box += node_box(grid, node, 1, PAD[node[0]][0] if HORIZONTAL[node[0]] else PAD[node[0]][1])
+    return box
+
+
 def draw(layout, cell, router, net):
     """Tracks, pads and via cuts of one routed net."""
     g = router.grid
@@ -365,22 +392,25 @@ def draw(layout, cell, router, net):
         if (layer, i + 2, j) in net.nodes and (layer, i + 1, j) not in net.nodes:
             shapes[layer].insert(node_box(g, (layer, i, j), net.tracks[layer], 0)
                                  + node_box(g, (layer, i + 2, j), net.tracks[layer], 0))
-    for index, region in shapes.items():
-        cell.shapes(layout.layer(*DRAWING[LAYERS[index]])).insert(region.merged())
-
-    # CUTS
+    overlaps = []
     for name, lower, upper in cuts:
         overlap = (node_box(g, lower, net.tracks[lower[0]], PAD[lower[0]][0])
                    & node_box(g, upper, net.tracks[upper[0]], PAD[upper[0]][1]))
-        covered = junction(lower, upper, net.tracks)
+        covered = junction(lower, upper, net)
         if covered:
             # wide wires meet in a block of both widths, drawn on both layers
-            box = db.Box()
-            for node in covered:
-                box += node_box(g, node, 1, PAD[node[0]][0] if HORIZONTAL[node[0]] else PAD[node[0]][1])
+            overlap = block_box(g, covered)
             for layer in (lower[0], upper[0]):
-                cell.shapes(layout.layer(*DRAWING[LAYERS[layer]])).insert(box)
-            overlap = box
+                shapes[layer].insert(overlap)
+        overlaps.append(overlap)
+
+    # gaps under the spacing between a net's own shapes, such as two via blocks side by side, are filled
+    for index, region in shapes.items():
+        reach = (SPACE[index] + 1) // 2
+        cell.shapes(layout.layer(*DRAWING[LAYERS[index]])).insert(region.merged().sized(reach).sized(-reach))
+
+    # CUTS
+    for (name, lower, upper), overlap in zip(cuts, overlaps):
         horizontal = lower[0] if HORIZONTAL[lower[0]] else upper[0]
         enclosure_y = tech.VIA_M1_ENC if horizontal == 0 else tech.VIA_MN_ENC
         for cut in cut_array(overlap, tech.cut_count(name, net.current), net.name, name,

@@ -97,3 +97,16 @@ def cut_count(layer, current):
         raise ValueError(f"negative current {current}")
     per_cut = CUT_CURRENT[layer]
     return max(1, int(math.ceil(round(current / per_cut, 9))))
+
+
+def line_current(layer, width):
+    """Largest current (A) a line `width` database units wide carries on `layer`."""
+    narrow_limit, narrow_width, density = LINE_CURRENT[layer]
+    if width < round(MIN_WIDTH_UM[layer] / DBU):
+        return 0.0
+    return max(narrow_limit, width * DBU * density)
+
+
+def strip_capacity(width, contacts):
+    """Largest current (A) a Metal1 strip `width` wide over `contacts` contacts carries."""
+    return min(line_current("Metal1", width), contacts * CUT_CURRENT["Cont"])

@@ -6,6 +6,7 @@ import klayout.db as db
 from genmatch import router as grid_router
 from genmatch import tech
 from genmatch.placement import DUMMY, twin_partners
+from genmatch.request import MOS, RequestError, strip_current
 
 ACCESS_GAP = 400          # device body to the nearest access track
 STUB_WIDTH = 260          # Metal1 access stub under a Via1
@@ -32,7 +33,7 @@ class Routed:
     router: grid_router.Router
     access: list
     twins: dict               # (net, net) -> [(row, unit column, partner column)]
-    stubs: dict = field(default_factory=dict)      # net -> Metal1 stub boxes
+    stubs: dict = field(default_factory=dict)      # net -> (layer name, box) of its stubs
 
     def length_and_vias(self, net):
         """Track length in database units and the number of via junctions of a routed net."""
@@ -101,12 +102,48 @@ def access_rows(geometry, grid_y0):
     return bottom, top
 
 
+def stub(x, y, start, current, whole=0.0):
+    """An access stub from a pin's metal at `start` to the access node at (x, y), for its strip's
+    `current`.
+
+    Returns its Metal1 box, its Via1 cuts, stacked from the node towards the pin, and the Metal2
+    that covers the cuts beyond the node's own pad (None for one cut), as wide as the net's
+    `whole` current needs, like the routed Metal2 it joins.
+    """
+    width = max(STUB_WIDTH, tech.wire_width("Metal1", current))
+    half = -(-width // (2 * tech.GRID)) * tech.GRID
+    reach = grid_router.PAD[1][1] // 2
+    step = 1 if start > y else -1
+    count = tech.cut_count("Via1", current)
+    pitch = tech.VIA_SIZE + tech.VIA_SPACE
+    cut = tech.VIA_SIZE // 2
+    centres = [y + step * k * pitch for k in range(count)]
+    if (centres[-1] - start) * step > 0:
+        return None
+    far = centres[-1] + step * (cut + tech.VIA_ENDCAP)
+    metal1 = db.Box(x - half, min(y - reach, start, far), x + half, max(y + reach, start, far))
+    cuts = [db.Box(x - cut, c - cut, x + cut, c + cut) for c in centres]
+    metal2 = None
+    if count > 1:
+        pad = -(-max(grid_router.PAD[1][0], tech.wire_width("Metal2", whole)) // (2 * tech.GRID)) * tech.GRID
+        metal2 = db.Box(x - pad, min(y - step * reach, far), x + pad, max(y - step * reach, far))
+    return metal1, cuts, metal2
+
+
+def pin_kind(request, terminal):
+    if request.device in MOS:
+        return {"d": "drain strip", "s": "source strip", "g": "gate strap"}[terminal]
+    return f"{terminal} head"
+
+
 def make_access(request, slots, geometry, grid, layout, cell):
-    """Fixed stubs from every matched unit's pins to its access nodes; returns the nodes."""
+    """Fixed stubs from every matched unit's pins to its access nodes, each sized for its own
+    share of the net's current.
+
+    Returns the access nodes and, for each net, its stub metal as (layer name, box).
+    """
     found = []
     stubs = {}
-    m1 = layout.layer(*tech.METAL1)
-    v1 = layout.layer(*tech.VIA1)
     for slot in slots:
         if slot.device == DUMMY:
             continue
@@ -114,8 +151,6 @@ def make_access(request, slots, geometry, grid, layout, cell):
         bottom, top = access_rows(geometry, grid.y0 - slot.y)
         for pin in geometry.pins:
             net = terms[pin.terminal]
-            if pin.layer == "Metal1" and tech.cut_count("Via1", request.currents.get(net, 0.0)) > 1:
-                raise WiringError(f"currents.{net}: an access stub has one Via1 cut, too few for this current")
             x = slot.x + pin.x
             i, rest = divmod(x - grid.x0, grid.pitch_x)
             if rest:
@@ -126,18 +161,36 @@ def make_access(request, slots, geometry, grid, layout, cell):
                     raise WiringError(f"{request.name}: a {pin.terminal} pin is off the routing grid")
                 found.append(Access(net, (2, i, j), slot.row, slot.col, pin.side))
                 continue
+            current = strip_current(request, slot.device, pin.terminal, pin.bordered, request.fingers)
+            refuse_strip(request, slot.device, pin, net, current)
             j = bottom if pin.side == "bottom" else top
             y = grid.y0 + j * grid.pitch_y
-            half = STUB_WIDTH // 2
-            reach = grid_router.PAD[1][1] // 2
-            start = slot.y + pin.start
-            box = db.Box(x - half, min(y - reach, start), x + half, max(y + reach, start))
-            cell.shapes(m1).insert(box)
-            stubs.setdefault(net, []).append(box)
-            cut = tech.VIA_SIZE // 2
-            cell.shapes(v1).insert(db.Box(x - cut, y - cut, x + cut, y + cut))
+            drawn = stub(x, y, slot.y + pin.start, current, request.currents.get(net, 0.0))
+            if drawn is None:
+                raise WiringError(f"currents.{net}: the Via1 cuts that {current * 1e3:.3g} mA needs "
+                                  f"do not fit on the access stub of a {pin_kind(request, pin.terminal)}")
+            metal1, cuts, metal2 = drawn
+            cell.shapes(layout.layer(*tech.METAL1)).insert(metal1)
+            stubs.setdefault(net, []).append(("Metal1", metal1))
+            for box in cuts:
+                cell.shapes(layout.layer(*tech.VIA1)).insert(box)
+            if metal2 is not None:
+                cell.shapes(layout.layer(*tech.METAL2)).insert(metal2)
+                stubs[net].append(("Metal2", metal2))
             found.append(Access(net, (1, i, j), slot.row, slot.col, pin.side))
     return found, stubs
+
+
+def refuse_strip(request, letter, pin, net, current):
+    """Stop when a strip's share is more than the leaf's own Metal1 and contacts carry."""
+    if tech.wire_width("Metal1", current) <= pin.metal and tech.cut_count("Cont", current) <= pin.contacts:
+        return
+    remedy = "more fingers would carry it" if request.device in MOS else "a wider resistor would carry it"
+    contacts = f"{pin.contacts} contact{'s' if pin.contacts != 1 else ''}"
+    capacity = tech.strip_capacity(pin.metal, pin.contacts)
+    raise RequestError(f"currents.{net}", f"a {pin_kind(request, pin.terminal)} of device {letter} carries "
+                                          f"{current * 1e3:.4g} mA, more than its {pin.metal * tech.DBU:g} um of "
+                                          f"Metal1 and {contacts} carry ({capacity * 1e3:.4g} mA); {remedy}")
 
 
 # COMBS
@@ -197,7 +250,7 @@ def combs(router, access, nets):
     """
     rows = sorted({acc.row for acc in access if acc.net in nets})
     laid = {}
-    if any(router.nets[net].tracks != (1, 1, 1) for net in nets):
+    if any(router.nets[net].tracks != (1, 1, 1) or router.nets[net].junction > 1 for net in nets):
         return laid
     for row in rows:
         mine = [acc for acc in access if acc.net in nets and acc.row == row]
@@ -289,18 +342,24 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, bulk_n
     for net, region in net_metal.items():
         router.block_region("Metal3", region, owner=net)
     access, stubs = make_access(request, slots, geometry, grid, layout, cell)
+    # a stub's Metal1 carries only its strip's share, so no routed Metal1 may join it
     for net, boxes in stubs.items():
-        router.block_region("Metal1", db.Region(boxes), owner=net)
+        for layer in grid_router.LAYERS[:2]:
+            region = db.Region([box for name, box in boxes if name == layer])
+            router.block_region(layer, region, owner="#" if layer == "Metal1" else net)
     twins = twin_map(request, grid_layout)
 
     # NETS
     for net in request.nets():
         groups = [[acc.node] for acc in access if acc.net == net]
-        targets = set(bulk_nodes) if net == request.bulk else set()
+        targets = set()
+        if net == request.bulk:
+            targets = {node for node in bulk_nodes if router.reserved.get(node) in (None, net)}
         if not groups:
             continue
         current = request.currents.get(net, 0.0)
-        router.add_net(grid_router.Net(net, current, groups, targets, tracks=grid_router.tracks_for(current, grid)))
+        router.add_net(grid_router.Net(net, current, groups, targets, tracks=grid_router.tracks_for(current, grid),
+                                       junction=grid_router.junction_size(current, grid)))
 
     # ORDER: largest current first, a twin pair as one item at its larger current
     pairs = {net: tuple(pair) for pair in request.twins for net in pair}

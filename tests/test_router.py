@@ -164,3 +164,40 @@ def test_twin_capacitances_match_within_two_percent(bench):
     for first, second in (("cinp_ff", "cinn_ff"), ("coutn_ff", "coutp_ff")):
         a, b = figures[first], figures[second]
         assert abs(a - b) <= 0.02 * min(a, b), (first, a, second, b)
+
+
+# VIA BLOCKS
+
+def test_via_block_for_two_cuts_keeps_other_nets_away():
+    grid = router.Router(router.Grid(0, 0, 440, 500, 12, 10))
+    x = net("X", (1, 2, 2), (1, 8, 7), current=0.45e-3)
+    x.junction = router.junction_size(0.45e-3, grid.grid)
+    grid.add_net(x)
+    assert x.junction == 2 and grid.route_net(x)
+    vias = [sorted(edge) for edge in x.edges if len({node[0] for node in edge}) == 2]
+    assert vias
+    for a, b in vias:
+        block = router.junction(a, b, x)
+        assert len(block) == 8
+        for layer, i, j in block:
+            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+                near = (layer, i + di, j + dj)
+                if near not in block and grid.grid.inside(i + di, j + dj):
+                    assert not grid.free(near, "Y")
+
+
+def test_gaps_between_a_nets_own_via_blocks_are_filled():
+    from genmatch import tech
+    grid = router.Router(router.Grid(0, 0, 440, 500, 12, 10))
+    x = router.Net("X", 0.45e-3, [], junction=2)
+    # two vias two columns apart: their blocks of two by two nodes would be 150 apart
+    path = [(1, 1, 6), (1, 1, 5), (1, 1, 4), (0, 1, 4), (0, 2, 4), (0, 3, 4), (1, 3, 4), (1, 3, 5), (1, 3, 6)]
+    grid.nets["X"] = x
+    grid.commit(x, path)
+    layout = db.Layout()
+    cell = layout.create_cell("blocks")
+    router.draw(layout, cell, grid, x)
+    for layer, space in ((tech.METAL1, tech.M1_SPACE), (tech.METAL2, tech.MN_SPACE)):
+        drawn = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+        assert drawn.space_check(space).is_empty() and drawn.notch_check(space).is_empty()
+    assert db.Region(cell.begin_shapes_rec(layout.layer(*tech.VIA1))).count() == 4
