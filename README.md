@@ -42,20 +42,21 @@ A request that is wrong in any field stops with a message naming the field and w
 
 ## Catalog
 
-| cell | devices | status |
-|---|---|---|
 | cell | devices | pattern |
 |---|---|---|
 | `pair_n_abba` | NMOS pair, 2 x 12/0.5 um per side in 4 fingers | `D A B B A D`, ptap ring |
 | `pair_p_2d` | PMOS pair, 4 x 6/0.5 um per side in 2 fingers | `D A B B A D` over `D B A A B D`, ntap ring on VDD |
 | `mirror_n_1to4` | NMOS 1:4 mirror, 2/1 um units in 2 fingers | `D B B A B B D`, ptap ring on VSS inside an ntap ring on VDD |
+| `mirror_n_1to8` | NMOS 1:8 mirror, 8/1 um units in 4 fingers, 100 uA in and 800 uA out | `D B B B B A B B B B D`, ptap ring on VSS inside an ntap ring on VDD |
 | `res_pair` | two Rppd resistors, 2 x 1/20 um in parallel each | `D A B B A D`, ptap ring |
 | `caps_1248` | 1:2:4:8 MIM array, 4 x 4 um units with a common top plate | 5 x 3 units in a ring of dummy units, ptap ring |
 
-Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks, which `make test` runs on every cell. Planted faults in `signoff/primitives.toml` must trip each of these checks (a unit off the centroid, a dummy left out, a narrowed wire, a cut ring).
+Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `mirror_n_1to8` has a bench (`mirror_1to8.ratio_err_pct`) but no locked row yet. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks, which `make test` runs on every cell. Planted faults in `signoff/primitives.toml` must trip each of these checks (a unit off the centroid, a dummy left out, a narrowed wire, a cut ring).
 
 `genmatch/router.py` is an A* maze router on a grid of Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal) tracks, 0.44 to 0.5 um apart and aligned to the unit pins. Each pin reaches the grid through a fixed Metal1 stub and Via1. Nets are routed in a fixed order, largest declared current first, and a net that cannot be routed moves to the front for a bounded number of rounds before the build stops naming it. A net gets as many tracks side by side, and as many cuts at each via, as its declared current needs (SG13G2 Process Specification, section 2.15).
 
-Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in the substrate, ntap in NWell, or a ptap ring inside an ntap ring with its own NWell (`guard_ring: double` with `guard_net`). Contacts run along all four sides, Metal1 covers the ring, and a label ties it to the bulk net. The ring lies on the outermost routing tracks, so the bulk net and the dummies reach it directly.
+A net's declared current is shared evenly over the matched units whose terminal is on it, and a MOS unit's share divides over its diffusion strips by the gates each strip borders (`request.strip_current`). Each access stub and its Via1 cuts are sized for its strip's share, and no routed Metal1 joins a stub. A request whose share exceeds what the PCell's own strip carries (its 0.16 um Metal1 and its contacts) is refused, naming `currents.NET`. The current-density check judges the strips, their contacts and their stubs by the same shares and every other shape of the net by the whole current.
+
+Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in the substrate, ntap in NWell, or a ptap ring inside an ntap ring with its own NWell (`guard_ring: double` with `guard_net`). Contacts run along all four sides, Metal1 covers the ring, and a label ties it to the bulk net. The ring's Metal1 carries the declared current of its net and is widened outward where that needs more than the tap's 0.36 um. The ring lies on the outermost routing tracks, so the bulk net and the dummies reach it directly.
 
 Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine beside the row and a Metal2 branch from each pin. Twin nets get adjacent spines with an empty track on each side, and every branch runs on to the farther spine, so both nets have equal lengths and via counts. Their branches follow the pattern's A and B exchange. Rows are joined by A*, and a twin's join is the mirror of its partner's about the array axis, which touches no unit. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Dummy capacitors share the top plate and tie their bottom plates to VSS, so every top plate sees the same neighbours.
