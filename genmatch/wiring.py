@@ -353,14 +353,21 @@ def combs(router, access, nets, pairs=None):
 
 def drop_to_ring(router, net):
     """Join every pin of the bulk net to the ring by its own path, never through another pin's,
-    so units of a row do not share a return wire and see the same resistance to the ring."""
-    for group in net.pins:
+    so units of a row do not share a return wire and see the same resistance to the ring.
+
+    Pins closer together than a via block of the net are the strips of one unit; a later one
+    joins the earlier one's path, since their via blocks on the ring would overlap."""
+    drops = []
+    for group in sorted(net.pins):
         if set(group) & net.nodes:
             continue
-        path = router.search(net, set(group), set(net.targets))
+        column = min(group)[1]
+        near = {node for path in drops for node in path if abs(path[0][1] - column) <= net.junction}
+        path = router.search(net, set(group), set(net.targets) | near)
         if path is None:
             return False
         router.commit(net, path)
+        drops.append(path)
     router.pad_out(net)
     return True
 
