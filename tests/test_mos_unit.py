@@ -119,5 +119,5 @@ def test_pmos_implant_fills_the_unit_pitch(units, name):
 @pytest.mark.parametrize("left, right, contact", [(340, 470, 405), (340, 675, 505), (340, 1195, 765)])
 def test_gate_contact_moves_down_to_the_grid(left, right, contact):
     mos = leaves.MosLeaf(db.Box(0, 0, right + 340, 1000), [db.Box(left, -180, right, 1180)],
-                         [db.Box(70, 0, 230, 1000), db.Box(right + 110, 0, right + 270, 1000)], 1000)
+                         [db.Box(70, 0, 230, 1000), db.Box(right + 110, 0, right + 270, 1000)], 1000, [3, 3])
     assert build.gate_contact_xs(mos) == [contact]
