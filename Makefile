@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 GDS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).gds)
 SOURCES := $(wildcard genmatch/*.py)
 
-.PHONY: all cells check test views clean
+.PHONY: all cells check test unbound views clean
 
 all:
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells; \
@@ -29,6 +29,12 @@ test: cells
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory check
 	signoff run signoff/primitives.toml
+	$(MAKE) --no-print-directory unbound
+
+# FIGURES WITH NO LOCKED ROW, PRINTED ON THE EXTRACTED NETLIST
+unbound:
+	@for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/primitives.toml mirror_1to8 --corner $$corner | grep "^mirror_1to8 $$corner:" || exit 1; done
 
 clean:
 	rm -rf build spec

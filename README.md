@@ -51,7 +51,7 @@ A request that is wrong in any field stops with a message naming the field and w
 | `res_pair` | two Rppd resistors, 2 x 1/20 um in parallel each | `D A B B A D`, ptap ring |
 | `caps_1248` | 1:2:4:8 MIM array, 4 x 4 um units with a common top plate | 5 x 3 units in a ring of dummy units, ptap ring |
 
-Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `mirror_n_1to8` has a bench (`mirror_1to8.ratio_err_pct`) but no locked row yet. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks, which `make test` runs on every cell. Planted faults in `signoff/primitives.toml` must trip each of these checks (a unit off the centroid, a dummy left out, a narrowed wire, a cut ring).
+Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `mirror_n_1to8` is signed off on DRC and LVS only, because the lock has no row for it; `make test` prints its ratio error (`mirror_1to8.ratio_err_pct`) on the extracted netlist at the three corners with `signoff sim`, which judges nothing. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks, which `make test` runs on every cell. Planted faults in `signoff/primitives.toml` must trip each of these checks (a unit off the centroid, a dummy left out, a narrowed wire, a cut ring).
 
 `genmatch/router.py` is an A* maze router on a grid of Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal) tracks, 0.44 to 0.5 um apart and aligned to the unit pins. Each pin reaches the grid through a fixed Metal1 stub and Via1. Nets are routed in a fixed order, largest declared current first, and a net that cannot be routed moves to the front for a bounded number of rounds before the build stops naming it. A net gets as many tracks side by side, and as many cuts at each via, as its declared current needs (SG13G2 Process Specification, section 2.15).
 
