@@ -51,7 +51,7 @@ A request that is wrong in any field stops with a message naming the field and w
 | `res_pair` | two Rppd resistors, 2 x 1/20 um in parallel each | `D A B B A D`, ptap ring |
 | `caps_1248` | 1:2:4:8 MIM array, 4 x 4 um units with a common top plate | 5 x 3 units in a ring of dummy units, ptap ring |
 
-Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `mirror_n_1to8` is signed off on DRC and LVS only, because the lock has no row for it; `make test` prints its ratio error (`mirror_1to8.ratio_err_pct`) on the extracted netlist at the three corners with `signoff sim`, which judges nothing. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks, which `make test` runs on every cell. Planted faults in `signoff/primitives.toml` must trip each of these checks (a unit off the centroid, a dummy left out, a narrowed wire, a cut ring).
+Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `mirror_n_1to8` is signed off on DRC and LVS only, because the lock has no row for it; `make test` prints its ratio error (`mirror_1to8.ratio_err_pct`) on the extracted netlist at the three corners with `signoff sim`, which judges nothing. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks, which `make test` runs on every cell. The dummy check compares the rows of the GDS with the request's grid, rows of dummies included, and takes a unit as a dummy only when its terminals are on the dummy nets. The ring check also requires NWell under an ntap ring and over a PMOS cell's hole. `tests/test_coupling.py` holds each twin's coupling to every other net on Magic's extraction within 10 % or 0.05 fF of its partner's, and `tests/test_legal_requests.py` builds the legal requests of a random draw and runs them through the own checks and `signoff`'s DRC and LVS. Planted faults in `signoff/primitives.toml` must trip each of these checks (a unit off the centroid, a dummy left out, a narrowed wire, a cut ring).
 
 `genmatch/router.py` is an A* maze router on a grid of Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal) tracks, 0.44 to 0.5 um apart and aligned to the unit pins. Each pin reaches the grid through a fixed Metal1 stub and Via1. Nets are routed in a fixed order, largest declared current first, and a net that cannot be routed moves to the front for a bounded number of rounds before the build stops naming it. A net gets as many tracks side by side, and as many cuts at each via, as its declared current needs (SG13G2 Process Specification, section 2.15).
 
@@ -61,4 +61,6 @@ Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in 
 
 Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine beside the row and a Metal2 branch from each pin. Twin nets get adjacent spines with a bulk shield on each side, and every branch runs on to the farther spine, so both nets have equal lengths and via counts and each spine has its twin on one side and the bulk on the other. Each shield is tied to the bulk from both of its ends. Their branches follow the pattern's A and B exchange. Rows are joined by A*, and a twin's join is the mirror of its partner's about the array axis, which touches no unit. A join keeps a free column beside other nets' Metal2, so that one twin does not pass closer to a third net than the other.
 
-A net on the same terminal of both twin devices, such as the tail of a pair, gets a fed comb: its spine is cut into one segment for each pair of units that the pattern exchanges, each segment is fed at its middle from a trunk on the next track, and the port label sits at the trunk's middle. Both units of a pair then see the same wire resistance to the port. The pins of the bulk net, such as the sources of a mirror, each drop to the ring on their own path, so no unit's return current passes through another unit's wire. Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's. A pattern that no mirror serves, such as a single row ABBA, stops the build naming `twins`.
+A net on the same terminal of both twin devices, such as the tail of a pair, gets a fed comb: its spine is cut into one segment for each pair of units that the pattern exchanges, each segment is fed at its middle from a trunk on the next track, and the port label sits at the trunk's middle. Both units of a pair then see the same wire resistance to the port. The pins of the bulk net, such as the sources of a mirror, each drop to the ring on their own path, so no unit's return current passes through another unit's wire. Strips of one unit that lie closer together than a via block of the net share one path.
+
+Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's. A pattern that no mirror serves, such as a single row ABBA, stops the build naming `twins`.
