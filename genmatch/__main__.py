@@ -17,6 +17,16 @@ def build_command(args):
     return 0
 
 
+def block_command(args):
+    from genmatch.block import load_block, write_netlist
+
+    block = load_block(args.request)
+    out = Path(args.out)
+    path = write_netlist(block, out / "cells", out, source=f"{args.request} by python3 -m genmatch block")
+    print(f"wrote {path}")
+    return 0
+
+
 def check_command(args):
     from genmatch.checks import CHECKS, run
 
@@ -42,6 +52,9 @@ def main(argv=None):
     build_parser = commands.add_parser("build", help="build the views of one cell request")
     build_parser.add_argument("request")
     build_parser.add_argument("out")
+    block_parser = commands.add_parser("block", help="write the netlist of a block from its request and built cells")
+    block_parser.add_argument("request")
+    block_parser.add_argument("out", help="folder holding the built cells under cells/; the netlist goes here")
     check_parser = commands.add_parser("check", help="run the own checks on one built cell folder")
     check_parser.add_argument("folder")
     check_parser.add_argument("--only", type=check_names, default=None,
@@ -50,7 +63,7 @@ def main(argv=None):
     if args.command == "check":
         return check_command(args)
     try:
-        return build_command(args)
+        return block_command(args) if args.command == "block" else build_command(args)
     except RequestError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
