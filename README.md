@@ -38,6 +38,7 @@ A request that is wrong in any field stops with a message naming the field and w
 | `views/` | the generated SPICE and LEF of the catalog, which `signoff` compares with a fresh build |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review table and notes |
+| `studies/` | sizing studies, each a script run from the root and a short report, such as `filter.py` and `filter.md` for the input filter |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote |
 
 ## Catalog
