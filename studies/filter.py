@@ -203,7 +203,7 @@ def c_disc_loads(option, path):
         return "given by --c-disc-ff", {"both phases": positive_ff(option, "--c-disc-ff")}
     if Path(path).exists():
         return f"read from {path}", read_c_disc(path)
-    return "the default until the integrator measures it", {"both phases": C_DISC_DEFAULT_FF}
+    return "the default until an .ac bench of the discriminator measures it", {"both phases": C_DISC_DEFAULT_FF}
 
 
 # SIZING
