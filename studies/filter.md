@@ -32,7 +32,7 @@ The load on the CSA is given by two figures. Fast edges see C_HPF in series with
 
 ## The paper's filter
 
-The tables in this note were printed by `python3 studies/filter.py` at commit c161fc6, with C_Disc at its default of 60 fF.
+The tables in this note were printed by `python3 studies/filter.py` at commit 33e00e8, with C_Disc at its default of 60 fF.
 
 | figure | recomputed | paper |
 |---|---|---|
@@ -77,7 +77,7 @@ Both documents were read from the kit. Temperature coefficients refer to 300 K, 
 C_Disc is read from `--c-disc-ff`, else from `studies/c_disc.txt` (lines `storage VALUE` and `subtraction VALUE`, in fF), else it is 60 fF. Any other content in the file stops the study with an error. The f_c row is judged at the smallest load and the amplitude row at the largest.
 
 1. C_HPF is one square plate that gives the chosen ratio against the largest C_Disc at tt.
-2. Rppd is 2 um wide, as the Process Specification recommends for precision resistors, so the line width spread moves R by 1.5 % at most. The length is the shortest on a 0.01 um step that holds both rows at ff_cold with the line at its widest (36 nm), which the kit's corners leave out. Longer resistors than 40 um fold into equal segments in series.
+2. Rppd is 2 um wide, as the Process Specification recommends for precision resistors, so the line width spread moves R by 1.5 % at most. The length is the shortest on a 0.01 um step that holds both rows at ff_cold with the line at its widest (36 nm), which the kit's corners leave out. A resistor longer than 40 um is folded into equal segments in series.
 
 The plan leaves two sizings open, a ratio of 0.8 with tau near 1.35 ns or a ratio near 0.9 with a shorter tau. Each candidate below is sized by the same rule.
 
@@ -98,7 +98,7 @@ A ratio near 0.9 shortens the pulse by 0.08 ns but more than doubles C_HPF and t
 | R_HPF (rppd) | one segment, w 2.00 um, l 35.01 um, b = 0 | 4.573 kOhm |
 | Rppd to substrate at FILT | kit model | 4.18 fF |
 
-The plate's bottom plate (Metal5) should face IN, so that its capacitance to the substrate loads the CSA and not FILT.
+The capacitor's bottom plate (Metal5) should face IN, so that its capacitance to the substrate loads the CSA and not FILT.
 
 | corner | C_Disc (fF) | R (kOhm) | C_HPF (fF) | tau (ns) | f_c (MHz) | ratio | amplitude (mV) | width (ns) | C at IN (fF) | charge (fC) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -117,7 +117,7 @@ The width above half amplitude stays between 2.67 and 2.88 ns. That is close to 
 
 ## Agreement with ngspice
 
-The test builds the chosen filter from the kit's `cap_cmim` and `rppd` with an ideal C_Disc of 60 fF, at each corner with the kit's corner libraries and temperature. It holds f_c, tau and the passband ratio of an `.ac` run, and the amplitude and width of a transient with the same pulse, to the study within 5 %. The brief asks for tt, and the test runs all four corners. The figures below are from `python3 -m pytest -s tests/test_filter_study.py` at commit c161fc6.
+The test builds the chosen filter from the kit's `cap_cmim` and `rppd` with an ideal C_Disc of 60 fF, at each corner with the kit's corner libraries and temperature. It holds f_c, tau and the passband ratio of an `.ac` run, and the amplitude and width of a transient with the same pulse, to the study within 5 %, at all four corners. The figures below are from `python3 -m pytest -s tests/test_filter_study.py` at commit 33e00e8.
 
 | corner | f_c ngspice (MHz) | f_c study (MHz) | ratio ngspice | amplitude ngspice (mV) | amplitude study (mV) | width ngspice (ns) | width study (ns) |
 |---|---|---|---|---|---|---|---|
@@ -130,6 +130,6 @@ Every figure agrees within 0.8 %. The remaining difference is the resistance, fo
 
 ## Open points
 
-- C_Disc is 60 fF until the integrator measures it in both phases. Writing `studies/c_disc.txt` and rerunning the study resizes both devices. C_Disc is taken as one value at every corner.
+- C_Disc is 60 fF until an `.ac` bench of the discriminator measures it in both phases. Writing `studies/c_disc.txt` and rerunning the study resizes both devices. C_Disc is taken as one value at every corner.
 - The amplitude row holds at ff_cold with 0.1 mV to spare (0.05 mV in the kit's model). A C_Disc larger than measured, or routing on FILT that the measurement misses, takes it below 9 mV unless the study is rerun.
 - The load on the CSA is reported but not judged. The CSA is outside this block.
