@@ -2,20 +2,34 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 GDS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).gds)
 SOURCES := $(wildcard genmatch/*.py)
+DESIGN := designs/discriminator
+DESIGN_CELLS := $(basename $(notdir $(wildcard $(DESIGN)/cells/*.yaml)))
+DESIGN_GDS := $(foreach cell,$(DESIGN_CELLS),build/$(DESIGN)/cells/$(cell)/$(cell).gds)
+BLOCK := $(if $(wildcard $(DESIGN)/discriminator.yaml),build/$(DESIGN)/discriminator.spice)
 
 .PHONY: all cells check test unbound views clean
 
 all:
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells; \
-	echo "make: built $(words $(CELLS)) cells in $$(( $$(date +%s) - start )) s"
+	echo "make: built $(words $(CELLS) $(DESIGN_CELLS)) cells in $$(( $$(date +%s) - start )) s"
 
-cells: $(GDS)
+cells: $(GDS) $(DESIGN_GDS) $(BLOCK)
 
 define cell_rule
 build/cells/$(1)/$(1).gds: cells/$(1).yaml $(SOURCES)
 	$(PYTHON) -m genmatch build $$< build/cells/$(1)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
+
+# DISCRIMINATOR: ITS CELLS AND THE BLOCK NETLIST
+define design_cell_rule
+build/$(DESIGN)/cells/$(1)/$(1).gds: $(DESIGN)/cells/$(1).yaml $(SOURCES)
+	$(PYTHON) -m genmatch build $$< build/$(DESIGN)/cells/$(1)
+endef
+$(foreach cell,$(DESIGN_CELLS),$(eval $(call design_cell_rule,$(cell))))
+
+build/$(DESIGN)/discriminator.spice: $(DESIGN)/discriminator.yaml $(DESIGN_GDS) $(SOURCES)
+	$(PYTHON) -m genmatch block $< build/$(DESIGN)
 
 # COMMITTED VIEWS
 views: cells
@@ -24,6 +38,7 @@ views: cells
 
 check: cells
 	@for cell in $(CELLS); do $(PYTHON) -m genmatch check build/cells/$$cell || exit 1; done
+	@for cell in $(DESIGN_CELLS); do $(PYTHON) -m genmatch check build/$(DESIGN)/cells/$$cell || exit 1; done
 
 test: cells
 	$(PYTHON) -m pytest -q tests
