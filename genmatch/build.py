@@ -22,6 +22,7 @@ GATE_BAR = (150, 450)       # gate strap GatPoly above the Activ edge
 GATE_OVERLAP = 30           # the strap overlaps gate ends that stop short of GATE_BAR (narrow fingers)
 GATE_CONT = (220, 380)      # its contacts (Cnt.e needs 140)
 GATE_M1 = (200, 400)        # its Metal1 bar
+SIDES = ("bottom", "top", "left", "right")
 
 
 def write_gds(layout, path):
@@ -158,7 +159,7 @@ def cap_geometry(cmim):
     return leaves.UnitGeometry(stack_pad(centre), pins, cmim.bottom_plate.height() + CAP_SPACE)
 
 
-def cap_dummy_metal(layout, top, slot, cmim, inner, grid):
+def cap_dummy_metal(layout, top, slot, cmim, inner, grid, sides=SIDES):
     """The dummy's stack on down to Metal1 and a Metal1 bar to the nearest ring side.
 
     Returns (layer name, box) of the Metal1 to Metal3 it adds or owns.
@@ -173,7 +174,7 @@ def cap_dummy_metal(layout, top, slot, cmim, inner, grid):
             top.shapes(layout.layer(*layer)).insert(cut)
     reach = guard_ring.RING_WIDTH // 2
     half = DUMMY_TIE // 2
-    side = nearest_side(slot, grid)
+    side = nearest_side(slot, grid, sides)
     if side == "bottom":
         bar = db.Box(centre.x - half, inner.bottom - reach, centre.x + half, centre.y)
     elif side == "top":
@@ -187,15 +188,15 @@ def cap_dummy_metal(layout, top, slot, cmim, inner, grid):
     return added
 
 
-def nearest_side(slot, grid):
-    """The array side a dummy is fewest units from, bottom, top, left, right on a tie.
+def nearest_side(slot, grid, sides=SIDES):
+    """The array side of `sides` a dummy is fewest units from, bottom, top, left, right on a tie.
 
     Every unit between a dummy and that side is nearer to it, so it lies in the dummy ring too
     and the tie bar passes over dummies only.
     """
     steps = [(slot.row, "bottom"), (len(grid) - 1 - slot.row, "top"),
              (slot.col, "left"), (len(grid[0]) - 1 - slot.col, "right")]
-    return min(steps, key=lambda step: step[0])[1]
+    return min((step for step in steps if step[1] in sides), key=lambda step: step[0])[1]
 
 
 def top_plate_mesh(layout, top, slots, cmim):
@@ -268,67 +269,150 @@ def flat(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
+@dataclass
+class Band:
+    """The rows of one group: its unit, their geometry and pitches, and where they sit."""
+    group: object
+    unit: db.Cell
+    geometry: leaves.UnitGeometry
+    pitch: int                  # routing column pitch its pins need
+    footprint: int              # unit width with its spacing
+    grid: list
+    dummy_metal: object = None  # slot, x_ring -> Metal1 boxes of a MOS or Rppd dummy
+    cmim: object = None
+    unit_pitch: int = 0
+    row_pitch: int = 0
+    below: int = 0              # tracks beyond the access track below and above its rows
+    above: int = 0
+    x: int = 0                  # offset of its first unit's origin
+    y: int = 0
+    first_row: int = 0
+    slots: list = field(default_factory=list)
+
+    def last_y(self):
+        return self.y + (len(self.grid) - 1) * self.row_pitch
+
+
+def make_band(layout, request, group, leaf_cell):
+    """The unit cell of a group and its geometry. A plain request's unit keeps its old name."""
+    name = f"{request.name}_unit" if group.name is None else f"{request.name}_{group.name}_unit"
+    grid = group.grid(request.device)
+    if request.device in leaves.MOS_PCELLS:
+        mos = leaves.read_mos_leaf(layout, leaf_cell)
+        spacing = mos.strips[1].center().x - mos.strips[0].center().x
+        pitch = wiring.pitch_x(spacing)
+        footprint = mos.activ.width() + UNIT_SPACE
+        unit = make_mos_unit(layout, leaf_cell, mos, name, -(-footprint // pitch) * pitch)
+
+        def dummy_metal(slot, x_ring):
+            return mos_dummy_metal(slot, mos, x_ring)
+        return Band(group, unit, mos_geometry(mos), pitch, footprint, grid, dummy_metal)
+    if request.device == "rppd":
+        rppd = leaves.read_rppd_leaf(layout, leaf_cell)
+
+        def dummy_metal(slot, x_ring):
+            return rppd_dummy_metal(slot, rppd, x_ring)
+        return Band(group, leaf_cell, rppd_geometry(rppd), wiring.PITCH_Y, rppd.body.width() + RES_SPACE, grid,
+                    dummy_metal)
+    cmim = leaves.read_cmim_leaf(layout, leaf_cell)
+    unit = make_cap_unit(layout, leaf_cell, cmim, name)
+    return Band(group, unit, cap_geometry(cmim), wiring.PITCH_Y, cmim.bottom_plate.width() + CAP_SPACE, grid,
+                cmim=cmim)
+
+
+def aligned(value, step, residue):
+    """The least number of at least `value` that leaves `residue` modulo `step`."""
+    return value + (residue - value) % step
+
+
+def stack_bands(bands, pitch, x0, y0):
+    """Pitches of each band, its rows stacked on the band below it, and its centre on the first
+    band's centre, with every pin on the routing grid."""
+    pitch_y = wiring.PITCH_Y
+    for band in bands:
+        geometry = band.geometry
+        band.unit_pitch = -(-band.footprint // pitch) * pitch
+        if band.cmim is not None:
+            band.row_pitch = -(-geometry.min_pitch_y // pitch_y) * pitch_y
+        else:
+            devices = band.group.devices
+            band.below = wiring.tracks_beside(devices, geometry, "bottom")
+            band.above = wiring.tracks_beside(devices, geometry, "top")
+            height = geometry.body.height() + 2 * wiring.ACCESS_GAP + (band.below + band.above) * pitch_y
+            band.row_pitch = -(-height // pitch_y) * pitch_y
+
+    def centre2(band, x):
+        body = band.geometry.body
+        return 2 * x + (len(band.grid[0]) - 1) * band.unit_pitch + body.left + body.right
+
+    first = bands[0]
+    for k, band in enumerate(bands):
+        base = (x0 - band.geometry.pins[0].x) % pitch
+        band.x = base + (centre2(first, 0) - centre2(band, base) + pitch) // (2 * pitch) * pitch
+        if k == 0:
+            continue
+        below = bands[k - 1]
+        band.first_row = below.first_row + len(below.grid)
+        if band.cmim is not None:
+            least = below.last_y() + below.cmim.bottom_plate.top + CAP_SPACE - band.cmim.bottom_plate.bottom
+            band.y = aligned(least, pitch_y, (y0 - band.geometry.pins[0].start) % pitch_y)
+        else:
+            gap = (below.geometry.body.top + 2 * wiring.ACCESS_GAP + (below.above + band.below) * pitch_y
+                   - band.geometry.body.bottom)
+            band.y = below.last_y() + -(-gap // pitch_y) * pitch_y
+
+
+def band_sides(k, count):
+    """Ring sides a capacitor dummy of band k may be tied to without passing over another band."""
+    return tuple(side for side, open_side in (("bottom", k == 0), ("top", k == count - 1),
+                                              ("left", True), ("right", True)) if open_side)
+
+
 def build_units(request, work):
     leaves_gds, leaf_list = leaves.build_leaves(request, work)
     layout = db.Layout()
     layout.dbu = tech.DBU
     layout.read(str(leaves_gds))
-    leaf_cell = layout.cell(leaf_list[0].name)
     top = layout.create_cell(request.name)
-    cmim = None
-    if request.device in leaves.MOS_PCELLS:
-        mos = leaves.read_mos_leaf(layout, leaf_cell)
-        geometry = mos_geometry(mos)
-        spacing = mos.strips[1].center().x - mos.strips[0].center().x
-        pitch = wiring.pitch_x(spacing)
-        footprint = mos.activ.width() + UNIT_SPACE
-        unit = make_mos_unit(layout, leaf_cell, mos, f"{request.name}_unit", -(-footprint // pitch) * pitch)
-
-        def dummy_metal(slot, x_ring):
-            return mos_dummy_metal(slot, mos, x_ring)
-    elif request.device == "rppd":
-        rppd = leaves.read_rppd_leaf(layout, leaf_cell)
-        unit = leaf_cell
-        geometry = rppd_geometry(rppd)
-        pitch = wiring.PITCH_Y
-        footprint = rppd.body.width() + RES_SPACE
-
-        def dummy_metal(slot, x_ring):
-            return rppd_dummy_metal(slot, rppd, x_ring)
-    else:
-        cmim = leaves.read_cmim_leaf(layout, leaf_cell)
-        unit = make_cap_unit(layout, leaf_cell, cmim, f"{request.name}_unit")
-        geometry = cap_geometry(cmim)
-        pitch = wiring.PITCH_Y
-        footprint = cmim.bottom_plate.width() + CAP_SPACE
+    bands = [make_band(layout, request, group, layout.cell(leaves.leaf_of(request, group).name))
+             for group in request.groups]
+    pitch = bands[0].pitch
+    if any(band.pitch != pitch for band in bands):
+        raise wiring.WiringError("groups: the groups' pins need different routing grids")
+    cmim = bands[0].cmim
 
     # PLACEMENT ON THE ROUTING GRID
-    grid = request.grid()
     pitch_y = wiring.PITCH_Y
-    unit_pitch = -(-footprint // pitch) * pitch
-    if cmim is not None:
-        row_pitch = -(-geometry.min_pitch_y // pitch_y) * pitch_y
-    else:
-        tracks = wiring.tracks_beside(request, geometry, "bottom") + wiring.tracks_beside(request, geometry, "top")
-        height = geometry.body.height() + 2 * wiring.ACCESS_GAP + tracks * pitch_y
-        row_pitch = -(-height // pitch_y) * pitch_y
-    slots = place(grid, unit_pitch, row_pitch)
-    for slot in slots:
-        instance = top.insert(db.CellInstArray(unit.cell_index(), db.Trans(slot.x, slot.y)))
-        instance.set_property(tech.DEVICE_PROPERTY, slot.device)
+    x0 = bands[0].geometry.pins[0].x % pitch
+    y0 = (bands[0].geometry.pins[0].start % pitch_y) if cmim is not None else 0
+    stack_bands(bands, pitch, x0, y0)
+    slots = []
+    for band in bands:
+        for slot in place(band.grid, band.unit_pitch, band.row_pitch):
+            band.slots.append(replace(slot, row=band.first_row + slot.row, x=band.x + slot.x, y=band.y + slot.y,
+                                      group=band.group.name))
+        for slot in band.slots:
+            instance = top.insert(db.CellInstArray(band.unit.cell_index(), db.Trans(slot.x, slot.y)))
+            instance.set_property(tech.DEVICE_PROPERTY, slot.device)
+            if slot.group is not None:
+                instance.set_property(tech.GROUP_PROPERTY, slot.group)
+        slots += band.slots
+    grid = request.grid()
 
-    x0 = geometry.pins[0].x % pitch
-    y0 = (geometry.pins[0].start % pitch_y) if cmim is not None else 0
     units = top.bbox()
-    below = wiring.tracks_beside(request, geometry, "bottom")
-    above = wiring.tracks_beside(request, geometry, "top")
-    bottom_access, top_access = wiring.access_rows(geometry, y0)
-    if cmim is not None:
-        below = above = 3
-        bottom_access = (units.bottom - y0) // pitch_y
-        top_access = -(-(units.top - slots[-1].y - y0) // pitch_y)
-    j_low = bottom_access - below
-    j_high = (slots[-1].y - y0) // pitch_y + top_access + above
+    j_low = j_high = None
+    for band in bands:
+        if cmim is not None:
+            box = db.Box()
+            for slot in band.slots:
+                box += band.unit.bbox().moved(slot.x, slot.y)
+            low = (box.bottom - y0) // pitch_y - 3
+            high = (band.last_y() - y0) // pitch_y + -(-(box.top - band.last_y() - y0) // pitch_y) + 3
+        else:
+            low = wiring.access_rows(band.geometry, y0 - band.y)[0] - band.below
+            high = (band.last_y() - y0) // pitch_y + wiring.access_rows(band.geometry, y0)[1] + band.above
+        j_low = low if j_low is None else min(j_low, low)
+        j_high = high if j_high is None else max(j_high, high)
     i_low = (units.left - RING_MARGIN - x0) // pitch - 2
     i_high = -(-(units.right + RING_MARGIN - x0) // pitch) + 2
     route_grid = router.Grid(x0 + i_low * pitch, y0 + j_low * pitch_y, pitch, pitch_y,
@@ -358,7 +442,10 @@ def build_units(request, work):
     targets = {request.bulk: bulk_nodes}
     bridge = []
     if request.guard_ring == "double" and request.guard_net in request.device_nets():
-        side = "top" if request.guard_net in wiring.side_nets(request, geometry)["top"] else "bottom"
+        tops = set()
+        for band in bands:
+            tops |= wiring.side_nets(band.group.devices, band.geometry)["top"]
+        side = "top" if request.guard_net in tops else "bottom"
         node, bridge = guard_bridge(request, route_grid, outer_hole, side)
         targets[request.guard_net] = {node}
 
@@ -366,33 +453,38 @@ def build_units(request, work):
     bulk_metal = {name: db.Region() for name in router.LAYERS}
     bulk_metal["Metal1"] += ring
     m1 = layout.layer(*tech.METAL1)
-    cols = max(slot.col for slot in slots) + 1
-    for slot in slots:
-        if slot.device != DUMMY:
-            continue
-        if cmim is not None:
-            for name, box in cap_dummy_metal(layout, top, slot, cmim, inner, grid):
-                bulk_metal[name].insert(box)
-            continue
-        # no route joins a dummy's metal, which carries nothing, so it stays out of bulk_metal
-        x_ring = corner_low.x if 2 * slot.col < cols - 1 else corner_high.x
-        for box in dummy_metal(slot, x_ring):
-            top.shapes(m1).insert(box)
+    for k, band in enumerate(bands):
+        cols = len(band.grid[0])
+        for slot in band.slots:
+            if slot.device != DUMMY:
+                continue
+            if cmim is not None:
+                local = replace(slot, row=slot.row - band.first_row)
+                for name, box in cap_dummy_metal(layout, top, local, band.cmim, inner, band.grid,
+                                                 band_sides(k, len(bands))):
+                    bulk_metal[name].insert(box)
+                continue
+            # no route joins a dummy's metal, which carries nothing, so it stays out of bulk_metal
+            x_ring = corner_low.x if 2 * slot.col < cols - 1 else corner_high.x
+            for box in band.dummy_metal(slot, x_ring):
+                top.shapes(m1).insert(box)
     net_metal = {}
     if cmim is not None:
-        plates = {terms["p"] for terms in request.devices.values()}
-        if len(plates) != 1:
-            raise wiring.WiringError("devices: the capacitors of one array share one top plate net")
-        plate = plates.pop()
-        mesh = top_plate_mesh(layout, top, slots, cmim)
-        centre = slots[len(slots) // 2]
-        label(layout, top, tech.TOPMETAL1, cmim.top_plate.moved(centre.x, centre.y), plate)
-        built.pins[plate] = ("TopMetal1", mesh)
-        for slot in slots:
-            if slot.device != DUMMY:
-                net = request.devices[slot.device]["n"]
-                pad = stack_pad(cmim.mim.center() + db.Vector(slot.x, slot.y))
-                net_metal.setdefault(net, db.Region()).insert(pad)
+        for band in bands:
+            plates = {terms["p"] for terms in band.group.devices.values()}
+            if len(plates) != 1:
+                raise wiring.WiringError(f"{band.group.field('devices')}: the capacitors of one array share "
+                                         "one top plate net")
+            plate = plates.pop()
+            mesh = top_plate_mesh(layout, top, band.slots, band.cmim)
+            centre = band.slots[len(band.slots) // 2]
+            label(layout, top, tech.TOPMETAL1, band.cmim.top_plate.moved(centre.x, centre.y), plate)
+            built.pins[plate] = ("TopMetal1", mesh)
+            for slot in band.slots:
+                if slot.device != DUMMY:
+                    net = request.devices[slot.device]["n"]
+                    pad = stack_pad(band.cmim.mim.center() + db.Vector(slot.x, slot.y))
+                    net_metal.setdefault(net, db.Region()).insert(pad)
 
     # ROUTING
     blockages = {}
@@ -402,7 +494,8 @@ def build_units(request, work):
             for region in net_metal.values():
                 fixed -= region
         blockages[name] = fixed
-    routed = wiring.route_cell(layout, top, request, grid, slots, geometry, route_grid, targets,
+    geometries = {band.group.name: band.geometry for band in bands}
+    routed = wiring.route_cell(layout, top, request, grid, slots, geometries, route_grid, targets,
                                blockages, bulk_metal, net_metal)
     built.wiring = routed
     for layer, box in bridge:

@@ -181,6 +181,7 @@ class Unit:
     trans: db.ICplxTrans
     letter: str | None = None        # from the nets, DUMMY for a dummy
     problem: str | None = None       # why there is no letter
+    group: str | None = None         # the group property of a row cell's unit
 
     def where(self):
         return f"unit at {self.x} {self.y}"
@@ -202,11 +203,13 @@ def find_units(layout, top, device):
         if index not in areas:
             areas[index] = defining_area(layout, layout.cell(index), device)
         carried = instance.property(tech.DEVICE_PROPERTY)
+        group = instance.property(tech.GROUP_PROPERTY)
         if carried is None and areas[index].is_empty():
             continue
         for trans in instance.cell_inst.each_cplx_trans():
             units.append(Unit(trans.disp.x, trans.disp.y, None if carried is None else str(carried),
-                              areas[index].transformed(trans), layout.cell(index), trans))
+                              areas[index].transformed(trans), layout.cell(index), trans,
+                              group=None if group is None else str(group)))
     return units
 
 
@@ -301,8 +304,8 @@ def dummy_text(dummy, request):
     return ", ".join(f"{' '.join(terminals)} on {net}" for net, terminals in groups.items())
 
 
-def identify(elements, request):
-    dummy = request.dummy_terminals()
+def identify(elements, request, group=None):
+    dummy = request.dummy_terminals(group)
     if all(element[t].names == {dummy[t]} for element in elements for t in dummy):
         return DUMMY
     clusters = {net.cluster for element in elements for net in element.values()}
@@ -371,12 +374,13 @@ def load_cell(folder):
     if not units:
         raise CannotRun(f"{request.name} holds no units")
     nets = Nets(layout, top)
+    groups = {group.name: group for group in request.groups}
     for unit in units:
         if unit.area.is_empty():
             unit.problem = "has no defining area"
             continue
         try:
-            unit.letter = identify(TRACERS[request.device](layout, unit, nets), request)
+            unit.letter = identify(TRACERS[request.device](layout, unit, nets), request, groups.get(unit.group))
         except UnitProblem as error:
             unit.problem = str(error)
 
@@ -409,36 +413,97 @@ def unit_problems(cell):
     return problems
 
 
-def check_centroid(cell):
-    problems = unit_problems(cell)
-    cx2, cy2 = cell.centre2
-    groups = []
+def group_problems(cell):
+    """Units of a row cell whose group property is missing or is not their device's group."""
+    request = cell.request
+    if not request.is_row_cell():
+        return []
+    names = [group.name for group in request.groups]
+    problems = []
+    for unit in sorted(cell.units, key=lambda u: (u.y, u.x)):
+        if unit.group is None:
+            problems.append(f"{unit.where()} carries no group property")
+        elif unit.group not in names:
+            problems.append(f"{unit.where()} carries group {unit.group}, which the request does not have")
+        elif unit.letter not in (None, DUMMY) and request.group_of(unit.letter).name != unit.group:
+            problems.append(f"{unit.where()} carries group {unit.group} but its device {unit.letter} is in "
+                            f"group {request.group_of(unit.letter).name}")
+    return problems
+
+
+def centroids(units, letters, centre2):
+    """Each letter's area-weighted centroid and its offset from the doubled centre `centre2`.
+
+    Returns (letter, off the centre, offset) worst first, the figures by letter, and the letters
+    with no area."""
+    cx2, cy2 = centre2
+    found = []
     figures = {}
-    for letter in cell.request.devices:
+    empty = []
+    for letter in letters:
         a2 = mx6 = my6 = 0
-        for unit in cell.units:
+        for unit in units:
             if unit.letter == letter:
                 moments = region_moments(unit.area)
                 a2, mx6, my6 = a2 + moments[0], mx6 + moments[1], my6 + moments[2]
         if a2 == 0:
-            problems.append(f"{letter} has no area")
+            empty.append(letter)
             continue
         # offsets times 12 A
         x_error = 2 * mx6 - 3 * a2 * cx2
         y_error = 2 * my6 - 3 * a2 * cy2
         offset = (Fraction(x_error, 6 * a2), Fraction(y_error, 6 * a2))
         figures[letter] = {"centroid": (Fraction(mx6, 3 * a2), Fraction(my6, 3 * a2)), "offset": offset}
-        groups.append((letter, x_error != 0 or y_error != 0, offset))
+        found.append((letter, x_error != 0 or y_error != 0, offset))
+    found.sort(key=lambda g: (-(g[2][0] ** 2 + g[2][1] ** 2), g[0]))
+    return found, figures, empty
 
-    groups.sort(key=lambda g: (-(g[2][0] ** 2 + g[2][1] ** 2), g[0]))
-    off = [letter for letter, missed, _ in groups if missed]
-    if off:
-        problems.append(f"off the centre: {', '.join(off)}")
+
+def centroid_text(found, figures, centre2):
     parts = [f"{letter} at {number(figures[letter]['centroid'][0])} {number(figures[letter]['centroid'][1])}"
-             f" dx {number(dx)} dy {number(dy)}" for letter, _, (dx, dy) in groups]
-    text = "; ".join(problems + [", ".join(parts) +
-                                 f" (dbu, array centre {number(Fraction(cx2, 2))} {number(Fraction(cy2, 2))})"])
-    return Result("centroid", not problems, text, figures)
+             f" dx {number(dx)} dy {number(dy)}" for letter, _, (dx, dy) in found]
+    return (", ".join(parts) + f" (dbu, array centre {number(Fraction(centre2[0], 2))} "
+                               f"{number(Fraction(centre2[1], 2))})")
+
+
+def check_centroid(cell):
+    """Every matched device's centroid on its array's centre: the whole array of a plain request,
+    and in a row cell the units of the device's own group, its dummies included."""
+    request = cell.request
+    problems = unit_problems(cell) + group_problems(cell)
+    if not request.is_row_cell():
+        found, figures, empty = centroids(cell.units, request.devices, cell.centre2)
+        problems += [f"{letter} has no area" for letter in empty]
+        off = [letter for letter, missed, _ in found if missed]
+        if off:
+            problems.append(f"off the centre: {', '.join(off)}")
+        text = "; ".join(problems + [centroid_text(found, figures, cell.centre2)])
+        return Result("centroid", not problems, text, figures)
+
+    texts = []
+    figures = {}
+    for group in request.groups:
+        if not group.matched:
+            continue
+        members = [unit for unit in cell.units if unit.group == group.name]
+        if not members:
+            problems.append(f"group {group.name} has no units")
+            continue
+        box = db.Box()
+        for unit in members:
+            box += unit.area.bbox()
+        centre2 = (box.left + box.right, box.bottom + box.top)
+        found, mine, empty = centroids(members, group.devices, centre2)
+        figures.update(mine)
+        problems += [f"{letter} has no area in group {group.name}" for letter in empty]
+        off = [letter for letter, missed, _ in found if missed]
+        if off:
+            problems.append(f"off the centre of group {group.name}: {', '.join(off)}")
+        texts.append(f"group {group.name}: {centroid_text(found, mine, centre2)}")
+    unmatched = [group.name for group in request.groups if not group.matched]
+    if unmatched:
+        texts.append(f"not matched, so held to no centroid: {', '.join(unmatched)}")
+    return Result("centroid", not problems, "; ".join(problems + texts), figures)
 
 
 ORDINALS = ("first", "second", "third", "fourth", "fifth")
@@ -489,14 +554,11 @@ def unit_text(unit):
     return f"is {unit.letter}, not a dummy"
 
 
-def check_dummies(cell):
-    """The rows of units match the request's grid: every row is there, a dummy row holds only
-    dummies, and every other row has as many dummies at each end as the grid."""
-    if cell.request.dummies == 0:
-        return Result("dummies", False, "cannot run: the request asks for no dummies")
-    grid = cell.request.grid()
+def row_problems(units, grid):
+    """The rows of `units` against `grid`: every row is there, a dummy row holds only dummies,
+    and every other row has as many dummies at each end as the grid."""
     found = {}
-    for unit in cell.units:
+    for unit in units:
         found.setdefault(unit.y, []).append(unit)
     for row in found.values():
         row.sort(key=lambda u: u.x)
@@ -529,19 +591,50 @@ def check_dummies(cell):
                 problems.append(f"row at y {y}: {position} unit at x {unit.x} {unit_text(unit)}")
     for y in extra:
         problems.append(f"row at y {y} is not in the request's grid of {len(grid)} rows")
-    if problems:
-        return Result("dummies", False, "; ".join(problems))
+    return problems
 
-    dummies = cell.request.dummies
+
+def rows_text(grid, dummies):
+    if not dummies:
+        return f"{len(grid)} row{'s' if len(grid) > 1 else ''} as in the request, without dummies"
     ends = f"{dummies} dumm{'ies' if dummies > 1 else 'y'} at each end"
     dummy_rows = sum(dummy_only(row) for row in grid)
     if len(grid) == 1:
-        text = f"1 row as in the request, with {ends}"
-    elif dummy_rows:
-        text = f"{len(grid)} rows as in the request, {dummy_rows} of dummies only, the others with {ends}"
-    else:
-        text = f"{len(grid)} rows as in the request, each with {ends}"
-    return Result("dummies", True, text)
+        return f"1 row as in the request, with {ends}"
+    if dummy_rows:
+        return f"{len(grid)} rows as in the request, {dummy_rows} of dummies only, the others with {ends}"
+    return f"{len(grid)} rows as in the request, each with {ends}"
+
+
+def check_dummies(cell):
+    """The rows of units match the request's grid. In a row cell each group's rows are judged
+    apart, and an unmatched group holds no dummy at all."""
+    request = cell.request
+    if not request.is_row_cell():
+        if request.dummies == 0:
+            return Result("dummies", False, "cannot run: the request asks for no dummies")
+        problems = row_problems(cell.units, request.grid())
+        if problems:
+            return Result("dummies", False, "; ".join(problems))
+        return Result("dummies", True, rows_text(request.grid(), request.dummies))
+
+    problems = group_problems(cell)
+    texts = []
+    for group in request.groups:
+        members = [unit for unit in cell.units if unit.group == group.name]
+        if not members:
+            problems.append(f"group {group.name} has no units")
+            continue
+        grid = group.grid(request.device)
+        found = row_problems(members, grid)
+        if not group.matched:
+            found += [f"{unit.where()} is a dummy, where an unmatched group has none"
+                      for unit in sorted(members, key=lambda u: (u.y, u.x)) if unit.letter == DUMMY]
+        problems += [f"group {group.name}: {problem}" for problem in found]
+        texts.append(f"group {group.name}: {rows_text(grid, group.dummies)}")
+    if problems:
+        return Result("dummies", False, "; ".join(problems))
+    return Result("dummies", True, "; ".join(texts))
 
 
 # CURRENT DENSITY

@@ -30,22 +30,31 @@ class Leaf:
     params: dict
 
 
-def leaves_for(request):
-    """The distinct leaves of a request; every unit of one request is the same device."""
+def leaf_of(request, group):
+    """The leaf of one group's units."""
     if request.device in MOS_PCELLS:
-        params = {"w": um(request.w), "l": um(request.l), "ng": str(request.fingers)}
-        tag = f"w{request.w:g}_l{request.l:g}_ng{request.fingers}".replace(".", "p")
-        return [Leaf(f"{request.name}_{MOS_PCELLS[request.device]}_{tag}",
-                     MOS_PCELLS[request.device], params)]
+        params = {"w": um(group.w), "l": um(group.l), "ng": str(group.fingers)}
+        tag = f"w{group.w:g}_l{group.l:g}_ng{group.fingers}".replace(".", "p")
+        return Leaf(f"{request.name}_{MOS_PCELLS[request.device]}_{tag}", MOS_PCELLS[request.device], params)
     if request.device == "cap_cmim":
-        params = {"w": um(request.w), "l": um(request.l)}
-        tag = f"w{request.w:g}_l{request.l:g}".replace(".", "p")
-        return [Leaf(f"{request.name}_cmim_{tag}", "cmim", params)]
+        params = {"w": um(group.w), "l": um(group.l)}
+        tag = f"w{group.w:g}_l{group.l:g}".replace(".", "p")
+        return Leaf(f"{request.name}_cmim_{tag}", "cmim", params)
     if request.device == "rppd":
-        params = {"w": um(request.w), "l": um(request.l), "b": "0", "ps": "0.18u"}
-        tag = f"w{request.w:g}_l{request.l:g}".replace(".", "p")
-        return [Leaf(f"{request.name}_rppd_{tag}", "rppd", params)]
+        params = {"w": um(group.w), "l": um(group.l), "b": "0", "ps": "0.18u"}
+        tag = f"w{group.w:g}_l{group.l:g}".replace(".", "p")
+        return Leaf(f"{request.name}_rppd_{tag}", "rppd", params)
     raise LeafError(f"device: {request.device} leaves are not built yet")
+
+
+def leaves_for(request):
+    """The distinct leaves of a request, one for each size among its groups."""
+    found = []
+    for group in request.groups:
+        leaf = leaf_of(request, group)
+        if leaf not in found:
+            found.append(leaf)
+    return found
 
 
 def klayout_command():

@@ -151,6 +151,7 @@ class Slot:
     device: str          # device letter, or D for a dummy
     x: int               # origin of the unit in database units
     y: int
+    group: str | None = None     # the group of a row cell
 
 
 def place(grid, pitch_x, pitch_y):

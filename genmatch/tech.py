@@ -3,6 +3,7 @@ import math
 DBU = 0.001           # um per database unit
 GRID = 5              # kit grid in database units (SG13G2 Layout Rules, section 3)
 DEVICE_PROPERTY = 1   # GDS property attribute that carries a unit's device letter
+GROUP_PROPERTY = 2    # and the one that carries its group in a row cell
 
 # LAYERS (layer, datatype)
 ACTIV = (1, 0)

@@ -17,25 +17,30 @@ def um(value):
 
 # SPICE
 
+def device_parameters(device, group):
+    if device == "cap_cmim":
+        return f"w={leaves.um(group.w)} l={leaves.um(group.l)}"
+    if device == "rppd":
+        return f"w={leaves.um(group.w)} l={leaves.um(group.l)} b=0"
+    return f"w={leaves.um(group.w)} l={leaves.um(group.l)} ng={group.fingers}"
+
+
 def spice_text(request, slots, source):
     ports = request.nets()
     order = request.terminal_order()
     lines = [f"* {GENERATED.format(source=source)}",
              f".subckt {request.name} {' '.join(ports)}"]
-    if request.device == "cap_cmim":
-        params = f"w={leaves.um(request.w)} l={leaves.um(request.l)}"
-    elif request.device == "rppd":
-        params = f"w={leaves.um(request.w)} l={leaves.um(request.l)} b=0"
-    else:
-        params = f"w={leaves.um(request.w)} l={leaves.um(request.l)} ng={request.fingers}"
+    groups = {group.name: group for group in request.groups}
     for slot in slots:
+        group = groups[slot.group]
         if slot.device == DUMMY:
-            terms = request.dummy_terminals()
+            terms = request.dummy_terminals(group)
         else:
             terms = request.devices[slot.device]
         nodes = [terms[t] for t in order]
         if request.device != "cap_cmim":
             nodes.append(request.bulk)
+        params = device_parameters(request.device, group)
         lines.append(f"X{slot.device}{slot.row}_{slot.col} {' '.join(nodes)} {request.device} {params}")
     lines.append(f".ends {request.name}")
     return "\n".join(lines) + "\n"
@@ -95,6 +100,13 @@ def lef_text(request, layout, top, pins, source):
 
 # PLACEMENT RECORD
 
+def unit_record(slot):
+    unit = {"row": slot.row, "col": slot.col, "device": slot.device, "x": slot.x, "y": slot.y}
+    if slot.group is not None:
+        unit["group"] = slot.group
+    return unit
+
+
 def record(request, built):
     def box(b):
         return [b.left, b.bottom, b.right, b.top]
@@ -113,7 +125,7 @@ def record(request, built):
         "grid": built.grid,
         "routing_grid": {"x0": grid.x0 + shift.x, "y0": grid.y0 + shift.y, "pitch_x": grid.pitch_x,
                          "pitch_y": grid.pitch_y, "columns": grid.columns, "rows": grid.rows},
-        "units": [{"row": s.row, "col": s.col, "device": s.device, "x": s.x, "y": s.y} for s in built.slots],
+        "units": [unit_record(s) for s in built.slots],
         "access": [{"net": a.net, "node": list(a.node), "row": a.row, "col": a.col} for a in routed.access],
         "routes": routes,
         "twins": [{"nets": list(pair), "units": [[r, a, b] for r, (a, b) in pairs]}

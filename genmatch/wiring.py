@@ -6,7 +6,7 @@ import klayout.db as db
 from genmatch import router as grid_router
 from genmatch import tech
 from genmatch.placement import DUMMY, twin_partners
-from genmatch.request import MOS, RequestError, strip_current, twin_letters
+from genmatch.request import MOS, RequestError, strip_current
 
 ACCESS_GAP = 400          # device body to the nearest access track
 STUB_WIDTH = 260          # Metal1 access stub under a Via1
@@ -27,6 +27,7 @@ class Access:
     row: int
     col: int
     side: str                 # "top" or "bottom" of the unit
+    group: str | None = None  # the unit's group in a row cell
 
 
 @dataclass
@@ -71,26 +72,26 @@ def twin_map(request, grid):
 
 def letter_pair(request, net_a, net_b):
     """Devices (X, Y) with net_a on a terminal of X and net_b on the same terminal of Y."""
-    letters = twin_letters(request.devices, net_a, net_b)
+    letters = request.twin_devices(net_a, net_b)
     if letters is None:
         raise WiringError(f"twins: {net_a} and {net_b} are not on the same terminal of two devices")
     return letters
 
 
-def side_nets(request, geometry):
-    """Nets whose pins leave the units downwards and upwards."""
+def side_nets(devices, geometry):
+    """Nets whose pins leave the units of `devices` downwards and upwards."""
     sides = {pin.terminal: pin.side for pin in geometry.pins}
     result = {"bottom": set(), "top": set()}
-    for terms in request.devices.values():
+    for terms in devices.values():
         for terminal, net in terms.items():
             if terminal in sides:
                 result[sides[terminal]].add(net)
     return result
 
 
-def tracks_beside(request, geometry, side):
+def tracks_beside(devices, geometry, side):
     """Tracks a row needs beyond its access track on one side: two per net, spares, twin fences."""
-    return 2 * len(side_nets(request, geometry)[side]) + SPARE_TRACKS
+    return 2 * len(side_nets(devices, geometry)[side]) + SPARE_TRACKS
 
 
 # ACCESS
@@ -136,9 +137,9 @@ def pin_kind(request, terminal):
     return f"{terminal} head"
 
 
-def make_access(request, slots, geometry, grid, layout, cell):
+def make_access(request, slots, geometries, grid, layout, cell):
     """Fixed stubs from every matched unit's pins to its access nodes, each sized for its own
-    share of the net's current.
+    share of the net's current. `geometries` maps each group's name to its unit geometry.
 
     Returns the access nodes and, for each net, its stub metal as (layer name, box).
     """
@@ -148,6 +149,8 @@ def make_access(request, slots, geometry, grid, layout, cell):
         if slot.device == DUMMY:
             continue
         terms = request.devices[slot.device]
+        geometry = geometries[slot.group]
+        fingers = request.group_of(slot.device).fingers
         bottom, top = access_rows(geometry, grid.y0 - slot.y)
         for pin in geometry.pins:
             net = terms[pin.terminal]
@@ -159,9 +162,9 @@ def make_access(request, slots, geometry, grid, layout, cell):
                 j, rest = divmod(slot.y + pin.start - grid.y0, grid.pitch_y)
                 if rest:
                     raise WiringError(f"{request.name}: a {pin.terminal} pin is off the routing grid")
-                found.append(Access(net, (2, i, j), slot.row, slot.col, pin.side))
+                found.append(Access(net, (2, i, j), slot.row, slot.col, pin.side, slot.group))
                 continue
-            current = strip_current(request, slot.device, pin.terminal, pin.bordered, request.fingers)
+            current = strip_current(request, slot.device, pin.terminal, pin.bordered, fingers)
             refuse_strip(request, slot.device, pin, net, current)
             j = bottom if pin.side == "bottom" else top
             y = grid.y0 + j * grid.pitch_y
@@ -177,7 +180,7 @@ def make_access(request, slots, geometry, grid, layout, cell):
             if metal2 is not None:
                 cell.shapes(layout.layer(*tech.METAL2)).insert(metal2)
                 stubs[net].append(("Metal2", metal2))
-            found.append(Access(net, (1, i, j), slot.row, slot.col, pin.side))
+            found.append(Access(net, (1, i, j), slot.row, slot.col, pin.side, slot.group))
     return found, stubs
 
 
@@ -322,21 +325,27 @@ def combs(router, access, nets, pairs=None):
     With `pairs` ({row: [(column, column)]}, one net only), each row gets a fed comb whose
     segments follow the pairs; a row where that cannot be drawn gets a plain comb.
     Returns {row: {net: spine track}} of the rows laid, or None when a row had no room.
+
+    Where a twin pair's pins leave some rows downwards and others upwards, as across the groups
+    of a row cell, the first net's spine is the lower one in every row, so that the twin of a
+    join between rows is its mirror moved by the same one track everywhere.
     """
-    rows = sorted({acc.row for acc in access if acc.net in nets})
     laid = {}
     if any(router.nets[net].tracks != (1, 1, 1) or router.nets[net].junction > 1 for net in nets):
         return laid
-    for row in rows:
+    rows = {}
+    for row in sorted({acc.row for acc in access if acc.net in nets}):
         mine = [acc for acc in access if acc.net in nets and acc.row == row]
-        pins = {net: [acc.node for acc in mine if acc.net == net] for net in nets}
         tracks = {acc.node[2] for acc in mine}
         sides = {acc.side for acc in mine}
         if any(acc.node[0] != 1 for acc in mine) or len(tracks) != 1 or len(sides) != 1:
             continue
         if len(nets) == 1 and len(mine) < 2:
             continue
-        side = sides.pop()
+        rows[row] = (mine, sides.pop())
+    mixed = len({side for _, side in rows.values()}) > 1
+    for row, (mine, side) in rows.items():
+        pins = {net: [acc.node for acc in mine if acc.net == net] for net in nets}
         if pairs is not None and pairs.get(row):
             segments = [[acc.node for acc in mine if acc.col in pair] for pair in pairs[row]]
             if all(segments):
@@ -344,7 +353,8 @@ def combs(router, access, nets, pairs=None):
                 if trunk is not None:
                     laid[row] = {nets[0]: trunk}
                     continue
-        spines = comb(router, nets, pins, side)
+        order = nets[::-1] if mixed and side == "bottom" else nets
+        spines = comb(router, order, pins, side)
         if spines is None:
             return None
         laid[row] = spines
@@ -517,17 +527,19 @@ def straddles(mirror, nodes):
     return len({2 * node[k] > total for node in nodes}) > 1
 
 
-def mirror_twins(router, pair, access):
+def mirror_twins(router, pair, access, frame=None):
     """Route a twin pair of Metal3 pads: the first net by A*, its twin by the mirror of every path
     in a mirror of the array that maps the first net's units onto the twin's, so both nets get
-    equal lengths and vias. Each such mirror is tried in turn."""
+    equal lengths and vias. Each such mirror is tried in turn. The mirrors are those of the array
+    of `frame`, the access nodes of the pair's group, or of all of `access`."""
     a, b = pair
     first, second = router.nets[a], router.nets[b]
     if first.tracks != (1, 1, 1) or second.tracks != (1, 1, 1):
         raise WiringError(f"twins: {a} and {b} need wires of more than one track, which a mirrored twin "
                           "cannot copy")
     pins = {net: {acc.node for acc in access if acc.net == net} for net in pair}
-    found = [mirror for mirror in mirrors(access) if {reflect(mirror, node) for node in pins[a]} == pins[b]]
+    found = [mirror for mirror in mirrors(frame or access)
+             if {reflect(mirror, node) for node in pins[a]} == pins[b]]
     if not found:
         raise WiringError(f"twins: no mirror of the array maps the units of {a} onto those of {b}")
     found = [mirror for mirror in found if not straddles(mirror, pins[a])]
@@ -601,10 +613,11 @@ def join_rows(router, net, spines):
     return True
 
 
-def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, targets, blockages,
+def route_cell(layout, cell, request, grid_layout, slots, geometries, grid, targets, blockages,
                bulk_metal, net_metal):
     """Route every net of a cell.
 
+    `geometries` maps each group's name to the geometry of its units;
     `targets` maps a net to grid nodes it already owns, such as the ring of the bulk net;
     `blockages` maps a layer name to fixed metal no net may touch, `bulk_metal` to the ring and
     what is tied to it, and `net_metal` maps a net to its fixed Metal3 pads.
@@ -616,7 +629,7 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, target
         router.block_region(layer, region, owner=request.bulk)
     for net, region in net_metal.items():
         router.block_region("Metal3", region, owner=net)
-    access, stubs = make_access(request, slots, geometry, grid, layout, cell)
+    access, stubs = make_access(request, slots, geometries, grid, layout, cell)
     # a stub's Metal1 carries only its strip's share, so no routed Metal1 may join it
     for net, boxes in stubs.items():
         for layer in grid_router.LAYERS[:2]:
@@ -647,7 +660,8 @@ def route_cell(layout, cell, request, grid_layout, slots, geometry, grid, target
             return drop_to_ring(router, router.nets[item[0]])
         # capacitor plates are reached at Metal3 pads, which no comb serves
         if len(item) == 2 and any(acc.node[0] == 2 for acc in access if acc.net in item):
-            return mirror_twins(router, item, access)
+            home = request.group_of(letter_pair(request, *item)[0]).name
+            return mirror_twins(router, item, access, [acc for acc in access if acc.group == home])
         shared = shared_pairs(request, grid_layout, item[0]) if len(item) == 1 else None
         spines = combs(router, access, item, shared)
         if spines is None:

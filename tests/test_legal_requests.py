@@ -8,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "request"
+ROW_CELLS = ROOT / "tests" / "cases" / "groups"
 OUT = Path("build") / "legal"
 
 # Legal requests from the random draw of the catalog review (seed 20261222). Each must build,
@@ -33,6 +34,12 @@ LEGAL = [
     "nmos_odd_1to4",
     "nmos_three_05",
     "pmos_odd_mirror",
+    # row cells (tests/cases/groups): several groups of one device type in one ring
+    "rows_nmos",
+    "rows_pmos",
+    "rows_caps",
+    "rows_res",
+    "rows_two_matched",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
@@ -40,6 +47,17 @@ LEGAL = [
 REFUSED = {
     "caps_without_ring": "guard_ring",             # LU.a, LU.b and design review DR-13
     "mirror_twins_unequal_counts": "twins.0",
+    # row cells
+    "rows_no_devices": "groups.tail.devices",
+    "rows_letter_twice": "groups.tail.devices.A",
+    "rows_no_centroid": "groups.pair.pattern",
+    "rows_unmatched_dummies": "groups.tail.dummies",
+    "rows_twins_across": "twins.0",
+    "rows_twins_unmatched": "twins.0",
+    "rows_unknown_key": "groups.tail.spacing",
+    "rows_other_device": "groups.tail.device",
+    "rows_other_length": "groups.tail.l",
+    "rows_caps_shared_plate": "groups.coupling.devices",
 }
 
 # Listed misses: cases that still fail, kept in and reported without failing CI.
@@ -91,9 +109,14 @@ def cases(names):
     return [pytest.param(name, marks=marks(name)) for name in names]
 
 
+def case_path(name):
+    path = CASES / f"{name}.yaml"
+    return path if path.is_file() else ROW_CELLS / f"{name}.yaml"
+
+
 def build(name, out=None):
     out = out or ROOT / OUT / name
-    return subprocess.run([sys.executable, "-m", "genmatch", "build", str(CASES / f"{name}.yaml"), str(out)],
+    return subprocess.run([sys.executable, "-m", "genmatch", "build", str(case_path(name)), str(out)],
                           cwd=ROOT, capture_output=True, text=True, timeout=600)
 
 

@@ -1,0 +1,23 @@
+# refused: a twin pair in an unmatched group
+name: rows_twins_unmatched
+device: sg13_lv_nmos
+guard_ring: ptap
+bulk: VSS
+groups:
+  pair:
+    matched: true
+    w: 12.0
+    l: 0.5
+    fingers: 4
+    devices: {A: {d: OUTN, g: INP, s: TAIL}, B: {d: OUTP, g: INN, s: TAIL}}
+    pattern: ABBA
+    dummies: 1
+  tail:
+    matched: false
+    w: 4.0
+    l: 0.5
+    fingers: 2
+    devices: {T: {d: XA, g: NB, s: VSS}, U: {d: XB, g: NB, s: VSS}}
+    pattern: TU
+twins: [[XA, XB]]
+currents: {TAIL: 60e-6, OUTN: 30e-6, OUTP: 30e-6, INP: 0, INN: 0, VSS: 60e-6}

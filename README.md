@@ -64,3 +64,42 @@ Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine
 A net on the same terminal of both twin devices, such as the tail of a pair, gets a fed comb: its spine is cut into one segment for each pair of units that the pattern exchanges, each segment is fed at its middle from a trunk on the next track, and the port label sits at the trunk's middle. Both units of a pair then see the same wire resistance to the port. The pins of the bulk net, such as the sources of a mirror, each drop to the ring on their own path, so no unit's return current passes through another unit's wire. Strips of one unit that lie closer together than a via block of the net share one path.
 
 Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's. A pattern that no mirror serves, such as a single row ABBA, stops the build naming `twins`.
+
+## Row cells
+
+A row cell holds several groups of one device type in one array inside one ring (and one NWell for PMOS), so that a block keeps its many small devices in few rings. Switches, inverters, an output gate, a bias diode and a single capacitor plate are groups too. A request with `groups` is a row cell.
+
+```yaml
+name: rows_nmos
+device: sg13_lv_nmos
+guard_ring: ptap
+bulk: VSS
+groups:
+  pair:
+    matched: true
+    w: 12.0
+    l: 0.5
+    fingers: 4
+    devices: {A: {d: OUTN, g: INP, s: TAIL}, B: {d: OUTP, g: INN, s: TAIL}}
+    pattern: ABBA
+    dummies: 1
+  tail:
+    matched: false
+    w: 8.0
+    l: 0.5
+    fingers: 4
+    devices: {T: {d: TAIL, g: NB, s: VSS}}
+    pattern: TT
+twins: [[INP, INN], [OUTN, OUTP]]
+currents: {TAIL: 60e-6, OUTN: 30e-6, OUTP: 30e-6, INP: 0, INN: 0, NB: 0, VSS: 60e-6}
+```
+
+Each group has its own size, arrangement and nets (`w`, `l`, `fingers`, `devices`, and one of `pattern`, `rows` or `ratio`), which a row cell does not take at its top level. A matched group is held to the common centroid and has dummies at both ends of its rows (`dummies`, 1 unless given, and at least 1). An unmatched group has neither, and its letters may come in any order. Device letters are unique over the cell, while `twins` and `currents` belong to the whole cell, and a twin pair must be two devices of one matched group. A wrong field is named with its group, such as `groups.tail.dummies: an unmatched group has no dummies`.
+
+The groups of a MOS row cell share one channel length. The length sets the strip spacing and with it the routing grid's column pitch, so a different `l` is refused, naming `groups.NAME.l`. A group may name `device` only as the cell's own device type. Every capacitor group has one top plate net of its own, which no other group shares and no bottom plate joins, because top plates are joined on TopMetal1 only, where the router does not reach.
+
+Each group is placed as its own band of rows, the first group at the bottom and the others stacked above it in the order given. Every band is centred on the first band's axis, with every unit on the 5 nm grid and every pin on the routing grid. Two MOS or Rppd bands are as far apart as the tracks beside both of them need, and two capacitor bands are as far apart as two plates of one array. A matched capacitor group sits in its own ring of dummy units, and the dummies of a band with other bands above and below it are tied to the left or right ring side only, so that no tie passes over another band.
+
+The router joins every net over the whole cell, so nets may span groups. Where a twin pair's pins leave some rows downwards and others upwards, the first net's spine is the lower one in every row, so that the twin of a join between rows stays the mirror of its partner. Capacitor twins are mirrored about their own group's array. A net's current is shared over the units of each group on it, so every group on a net is sized for the whole declared current.
+
+The SPICE view has one `X` line per unit, dummies of matched groups included, each with its group's own `w`, `l` and `ng`. Each unit instance carries its group name in a second GDS property, and the placement record gives each unit's group. The centroid check holds each matched group's devices to the centre of that group's own units, and names the unmatched groups it does not judge. The dummy check compares each group's rows with the group's own grid, and refuses any dummy in an unmatched group. Both checks fail on a unit whose group property is missing or is not its device's group. The ring and current-density checks take the whole cell as before. `tests/cases/groups/` holds good and refused row-cell requests. The good ones are built and signed off on DRC and LVS in `tests/test_legal_requests.py`, and `tests/test_row_cells.py` tests their validation, views and checks.
