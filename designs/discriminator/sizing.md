@@ -1,0 +1,134 @@
+# Discriminator sizing
+
+The discriminator in `draft.spice` is the plan's auto-zeroed comparator drawn with kit devices only. The input filter feeds two storage capacitors through transmission gates. Stage 1 is an NMOS pair with PMOS current-source loads and a CMFB on the load gates, closed in unity feedback during storage. Stage 2 is a five-transistor amplifier that converts to a single output (S2OUT). S2OUT drives the first inverter through a coupling capacitor, and the inverter is shorted input to output during storage. Two more inverters and a NOR with the hold phase drive OUT. A phase generator derives the feedback, input and hold phases from AZ.
+
+All figures below are schematic figures of commit 7fe3698. Layout parasitics will slow the delay and lower the cutoff margin, so the margins here are what the layout may spend.
+
+## Departures from the plan
+
+- The feedback switches are NMOS with a channel length of 0.5 um. At ss_cold a 24 um NMOS of 0.13 um measures 29 kOhm at 0.6 V and 71 kOhm at 0.65 V, so it cannot close the storage loop at the plan's output common mode. A transmission gate or PMOS switch cannot be used either, because at ss_hot a 16 um PMOS drain leaks 0.75 nA into the storage node, where an NMOS drain of the same width leaks about 4 pA. The 0.5 um NMOS has a threshold about 0.2 V lower and measures 1.2 kOhm for 24 um at 0.6 V at ss_cold. The first inverter's short uses the same length for the same reason.
+- The CMFB compares the stage 1 outputs with VCM. With nine load units against one CMFB diode the loop settles about 15 mV above VCM (0.61 to 0.62 V), which keeps the stage 1 tail at 0.16 V or more at ss_cold. The plan's 0.65 V would need a reference the ports do not offer.
+- Stage 1 runs at 2 x 37.5 uA (16 tail units) and stage 2 at 35 uA. With the plan's 2 x 30 uA (12 tail units, 8 loads per side) the delay is 2.41 ns at ss_hot and 2.59 ns at ss_cold, and the gain 42.2 dB at ss_hot. Stage 2 is the simple mirror-loaded pair. A symmetrical amplifier of the same supply current, which we tried first, left the delay at 3.6 ns at ss_hot because its output branch carries only part of the current. The stage 2 pair is small (1 um per unit) because its gate-drain capacitance is multiplied by the stage 2 gain on S1N.
+- The gain and noise benches hold G1P, G1N and INV1 through 100 MOhm, not 1 TOhm. The pair's gate tunnelling current of a few pA puts the held point 230 to 285 mV away from the stored point with 1 TOhm and up to 4.4 mV away with 1 GOhm (ff_cold). With 100 MOhm it is 0.13 to 0.82 mV away, and the hold corner lies near 2.7 kHz, below the 10 kHz noise band. The hold resistors are noiseless (`noisy=0`). INV1 floats on the coupling capacitor in the subtraction phase too, and in an earlier sizing the operating point without its hold fell back to gmin stepping and landed 20 mV off at ss_cold.
+
+## Devices
+
+Lengths are 0.13 um for switches and logic, 0.5 um for the analog devices, 1 um for the bias mirror and 0.3 um for the stage 2 pair. Widths are the unit's total width over its fingers.
+
+| devices | unit | count | reason |
+|---|---|---|---|
+| XCHPF | MIM 18.5 x 18.5 um, 516 fF | 1 | passband ratio near 0.78 against C_Disc of 143 to 172 fF, bottom plate on IN so its substrate capacitance loads the CSA and not FILT |
+| XRHPF | Rppd 1 x 10 um, 2.64 kOhm at tt | 1 | tau near 1.8 ns, corner 118 to 147 MHz, amplitude above 10 mV at ff_cold |
+| XSWFILTN, XSWVTHN, XSWVCMSUBN, XSWVCMSTON | NMOS 16/0.13 um, 8 fingers | 4 | input gates sized at ss_cold, where a 16/32 um gate measures 2.2 kOhm at 0.6 V |
+| XSWFILTP, XSWVTHP, XSWVCMSUBP, XSWVCMSTOP | PMOS 32/0.13 um, 16 fingers | 4 | PMOS half of the same gates, the VCM pair being the replica of the FILT and VTH pair |
+| XCAZP1 to XCAZP8, XCAZN1 to XCAZN8 | MIM 6.5 x 6.5 um, 64.4 fF | 16 | C_az of 515 fF per side, top plates on the switches |
+| XPAIRP1, XPAIRP2, XPAIRN1, XPAIRN2 | NMOS 6/0.5 um, 2 fingers | 4 | gm 0.57 mS per side at 37.5 uA, Vgs 0.39 V, two units per side for an ABBA pair |
+| XLOADN1 to XLOADN9, XLOADP1 to XLOADP9 | PMOS 1/0.5 um | 18 | 37.5 uA per side from the CMFB node, ratio 9 to the CMFB diode |
+| XFBP, XFBN | NMOS 4/0.5 um, 2 fingers | 2 | unity feedback in storage, NMOS only against leakage, 0.5 um so that it conducts at 0.61 V at ss_cold |
+| XCMSENSEP, XCMSENSEN | NMOS 2/0.5 um | 2 | sense the stage 1 outputs |
+| XCMREFP, XCMREFN | NMOS 2/0.5 um | 2 | reference side at VCM, their current sets the load gates |
+| XCMDIODE | PMOS 1/0.5 um | 1 | CMFB node, mirrored 1 to 9 by the loads |
+| XCMSENSEDIODE | PMOS 1/0.5 um | 1 | matches the sense side's drain voltage to the reference side |
+| XPAIR2P1, XPAIR2P2, XPAIR2N1, XPAIR2N2 | NMOS 1/0.3 um | 4 | small gate-drain capacitance on S1N, 0.3 um is 0.23 ns faster at ss_hot than 0.5 um |
+| XMIRDIODE1 to XMIRDIODE4, XMIROUT1 to XMIROUT4 | PMOS 1/0.5 um | 8 | stage 2 mirror, 17.5 uA per side |
+| XBIASDIODE | NMOS 4/1 um, 2 fingers | 1 | takes the 5 uA of IBIAS |
+| XTAIL1_1 to XTAIL1_16 | NMOS 4/1 um, 2 fingers | 16 | stage 1 tail, 75 uA at tt, a fixed mirror output |
+| XTAIL2_1 to XTAIL2_8 | NMOS 4/1 um, 2 fingers | 8 | stage 2 tail, 35 uA at tt |
+| XCMTAILP, XCMTAILN | NMOS 4/1 um, 2 fingers | 2 | CMFB tails, 5 uA each |
+| XSINKIN1 to XSINKIN3 | NMOS 4/1 um, 2 fingers | 3 | 15 uA sink of the input phase delay |
+| XSINKHOLD | NMOS 4/1 um, 2 fingers | 1 | 5 uA sink of the hold delay |
+| XCC | MIM 3.6 x 3.6 um, 20 fF | 1 | couples S2OUT into INV1 with a ratio near 0.8, top plate on INV1 |
+| XINV1N, XINV1P | NMOS 1/0.13 um, PMOS 0.5/0.13 um | 2 | first inverter, switching point 0.49 to 0.60 V so that its short conducts at ss_cold |
+| XSHORT1 | NMOS 1/0.5 um | 1 | stores the inverter's switching point, NMOS only with the input resting below it |
+| XINV2N, XINV2P | NMOS 0.5/0.13 um, PMOS 2/0.13 um | 2 | switching point high, reacts early to the falling INV1OUT |
+| XINV3N, XINV3P | NMOS 2/0.13 um, PMOS 1/0.13 um | 2 | switching point low, reacts early to the rising INV2OUT |
+| XOUTN1, XOUTN2 | NMOS 1/0.13 um | 2 | NOR of INV3OUT and HOLD, pull-down |
+| XOUTP1, XOUTP2 | PMOS 8/0.13 um, 4 fingers | 2 | series pull-up of the NOR, drives 20 fF |
+| XAZBN, XAZBP | NMOS 0.5/0.13 um, PMOS 1/0.13 um | 2 | AZ inverted |
+| XAZFBN, XAZFBP | NMOS 1/0.13 um, PMOS 2/0.13 um | 2 | feedback phase, drives the feedback switches and the short |
+| XINDELAYP, XINDELAYN | PMOS 1/0.13 um, NMOS 0.5/0.13 um | 2 | falling edge delayed by the 15 uA sink |
+| XAZINBN1, XAZINBN2 | NMOS 2/0.13 um | 2 | NOR of AZ and INDELAY, pull-down |
+| XAZINBP1, XAZINBP2 | PMOS 8/0.13 um, 4 fingers | 2 | NOR pull-up, drives about 110 fF of input gates |
+| XAZINN, XAZINP | NMOS 4/0.13 um, 2 fingers, PMOS 8/0.13 um, 4 fingers | 2 | AZIN for the other side of the input gates |
+| XHOLDDELAYP, XHOLDDELAYN | PMOS 1/0.13 um, NMOS 0.5/0.13 um | 2 | falling edge delayed by the 5 uA sink |
+| XCHOLD | MIM 6 x 6 um, 55 fF | 1 | load of the hold delay, release 5.4 to 8.0 ns after AZ falls |
+| XHOLDBN1, XHOLDBN2, XHOLDBP1, XHOLDBP2 | NMOS 0.5/0.13 um, PMOS 2/0.13 um | 4 | NOR of AZ and HOLDDELAY |
+| XHOLDN, XHOLDP | NMOS 0.5/0.13 um, PMOS 1/0.13 um | 2 | HOLD |
+
+The block has 132 devices: 65 NMOS, 47 PMOS, 19 MIM capacitors and one Rppd resistor.
+
+Matched groups are the input gates with their replica, the two C_az, the stage 1 pair, loads and feedback switches, the CMFB pairs and diodes, the stage 2 pair and mirror, and the bias diode with the tails and CMFB tails.
+
+## Operating point at tt
+
+Subtraction phase at the held point, FILT at VCM and VTH at VCM. Currents are per unit.
+
+| device | Id (uA) | Vgs (V) | Vov (mV) | Vds (V) | gm (uS) | gm/Id (1/V) | ro (kOhm) |
+|---|---|---|---|---|---|---|---|
+| stage 1 pair unit | 18.8 | 0.386 | 79 | 0.387 | 283 | 15.1 | 70 |
+| stage 1 load unit | 4.17 | 0.574 | 210 | 0.585 | 35 | 8.5 | 2170 |
+| stage 1 tail unit | 4.69 | 0.317 | 65 | 0.229 | 80 | 17.0 | 277 |
+| CMFB sense device | 2.74 | 0.351 | 34 | 0.328 | 53 | 19.3 | 343 |
+| CMFB reference device | 2.08 | 0.335 | 19 | 0.362 | 43 | 20.8 | 436 |
+| stage 2 pair unit | 8.74 | 0.470 | 122 | 0.475 | 103 | 11.8 | 188 |
+| stage 2 mirror unit | 4.37 | 0.579 | 216 | 0.579 | 36 | 8.3 | 2060 |
+| stage 2 tail unit | 4.37 | 0.317 | 65 | 0.145 | 75 | 17.2 | 224 |
+
+Vov is |Vgs| minus the model's threshold. The stage 1 gates and outputs sit at 0.615 V and the stage 1 tail at 0.229 V. Stage 1 has gm 0.57 mS and 30 kOhm per side (gain 17 from its gates), stage 2 has gm 0.21 mS and 80 kOhm (gain 16.5), and FILT reaches the gates at 0.77. The stage 2 tail has only 10 mV of margin at tt and leaves saturation at ss_cold (0.07 V), where stage 2 runs on about 29 uA and stage 1 on 66 uA.
+
+Supply current at tt is 75 uA in stage 1, 35 uA in stage 2, 9.6 uA in the CMFB and 5 uA in the reference (123.5 uA measured).
+
+## Results
+
+| row | figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| gain | gain.a0_db (dB) | 46.74 | 42.73 | 48.46 | 49.23 | at least 40 |
+| noise | noise.vn_mv (mV rms) | 0.118 | 0.164 | 0.128 | 0.091 | at most 0.6 |
+| current | current.idd_ua (uA, 1.2 V) | 123.5 | 124.1 | 105.6 | 125.1 | at most 150 |
+| delay | delay.td_ns (ns) | 2.050 | 2.292 | 2.458 | 1.945 | at most 3 |
+| cutoff | filter.fc_mhz (MHz) | 139.1 | 118.2 | 127.6 | 147.3 | at most 300 |
+| amplitude (stretch) | filter.amp_mv (mV) | 11.84 | 13.42 | 13.22 | 10.23 | at least 9 |
+
+| unbound figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| filter.c_disc_subtraction_ff (fF) | 162.7 | 153.1 | 142.8 | 171.6 |
+| filter.c_disc_storage_ff (fF) | 27.1 | 28.3 | 27.9 | 26.2 |
+| filter.c_hpf_ff (fF) | 516.3 | 567.9 | 567.5 | 464.9 |
+| filter.passband_ratio | 0.898 | 0.931 | 0.946 | 0.831 |
+| current.idd_vth_at_vcm_ua (uA) | 132.1 | 132.8 | 110.7 | 135.4 |
+| gain.held_off_mv (mV) | 0.40 | 0.29 | 0.13 | 0.82 |
+| current.idd_ua with every tail unit doubled in W (uA) | 181.4 | 168.5 | 147.6 | 198.1 |
+
+C_Disc is the capacitance on FILT apart from C_HPF, taken at 100 MHz as the imaginary part of the current through C_HPF over v(FILT). It includes R_HPF's small body capacitance. The corner is taken 3 dB below the largest |v(FILT)/v(IN)| up to 10 GHz, which lies above the 100 MHz passband because the input gate isolates C_az at GHz frequencies.
+
+The gain step check `gain_step.a0_step_db` gives 46.78 dB at tt against 46.74 dB from `.ac`.
+
+The tail fault doubles the width of every XTAIL1 unit. It fails the current row at three corners. At ss_cold the doubled tail is squeezed into triode by the pair's higher Vgs and the supply stays at 147.6 uA.
+
+Commands, from the project root:
+
+    signoff sim signoff/discriminator.toml gain --schematic
+    signoff sim signoff/discriminator.toml noise --schematic
+    signoff sim signoff/discriminator.toml current --schematic
+    signoff sim signoff/discriminator.toml delay --schematic
+    signoff sim signoff/discriminator.toml filter --schematic
+    signoff sim signoff/discriminator.toml gain_step --corner tt --schematic
+
+The tail fault was run with a copy of the configuration whose schematic is the draft with `w=8u` on the XTAIL1 lines.
+
+## Other checks
+
+These were short bare ngspice runs on the same netlist and are not benches of this step.
+
+| check | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| feedback phase falls after AZ (ns) | 0.13 | 0.18 | 0.17 | 0.10 |
+| input phase falls after AZ (ns) | 0.78 | 0.92 | 1.10 | 0.66 |
+| hold falls after AZ (ns) | 6.13 | 6.62 | 8.02 | 5.43 |
+| input phase rises after AZ (ns) | 0.21 | 0.32 | 0.31 | 0.14 |
+| VTH step of 15.3 mV left after a 10 ns storage (%) | 0.02 | 0.26 | 0.49 | 0.00 |
+| highest OUT in the 50 ns after release, VTH 4 mV above VCM (V) | 0.022 | 0.013 | 0.024 | 0.026 |
+
+The stage 1 output common mode dips by up to 0.17 V as the feedback switches open and settles within 5 ns, before the hold releases OUT. The stored gates' common mode settles through the feedback switches alone, with a time constant near 5 ns at ss_cold, which affects no differential figure.
+
+Eight mismatch samples of the delay bench at ss_cold gave 2.37 to 2.61 ns.
