@@ -306,7 +306,9 @@ def dummy_text(dummy, request):
 
 def identify(elements, request, group=None):
     dummy = request.dummy_terminals(group)
-    if all(element[t].names == {dummy[t]} for element in elements for t in dummy):
+    # an unmatched group has no dummies, so a device of it on the dummy's nets is that device
+    can_be_dummy = group is None or group.matched
+    if can_be_dummy and all(element[t].names == {dummy[t]} for element in elements for t in dummy):
         return DUMMY
     clusters = {net.cluster for element in elements for net in element.values()}
     if len(clusters) == 1:

@@ -89,9 +89,14 @@ def side_nets(devices, geometry):
     return result
 
 
-def tracks_beside(devices, geometry, side):
-    """Tracks a row needs beyond its access track on one side: two per net, spares, twin fences."""
-    return 2 * len(side_nets(devices, geometry)[side]) + SPARE_TRACKS
+def tracks_beside(devices, geometry, side, twins=(), bulk=None):
+    """Tracks a row needs beyond its access track on one side: two per net and spares, or, where
+    more, three for each comb of a single net (a spine with an empty track each side, which the
+    next comb cannot share) and two for each twinned net. The bulk net drops to the ring."""
+    nets = side_nets(devices, geometry)[side]
+    twinned = {net for pair in twins for net in pair} & nets
+    singles = nets - twinned - {bulk}
+    return max(2 * len(nets) + SPARE_TRACKS, 3 * len(singles) + 2 * len(twinned) + 2)
 
 
 # ACCESS
