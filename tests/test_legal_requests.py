@@ -40,6 +40,7 @@ LEGAL = [
     "rows_caps",
     "rows_res",
     "rows_two_matched",
+    "rows_caps_on_bulk",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
