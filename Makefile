@@ -44,6 +44,7 @@ test: cells
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory check
 	signoff run signoff/primitives.toml
+	signoff run signoff/discriminator.toml
 	$(MAKE) --no-print-directory unbound
 
 # FIGURES WITH NO LOCKED ROW, PRINTED ON THE EXTRACTED NETLIST
