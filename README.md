@@ -5,8 +5,8 @@ genmatch generates matched-device layouts on IHP SG13G2 from a YAML cell request
 ## Set-up on a fresh machine
 
 ```
-make          # builds every request in cells/ into build/cells/NAME/
-make test     # pytest, then signoff run signoff/primitives.toml
+make          # builds every request in cells/ and designs/discriminator/cells/, and the block netlist
+make test     # pytest, the own checks, signoff run on signoff/primitives.toml and signoff/discriminator.toml
 ```
 
 `make` prints how long the build took. `.ci/run` installs the Python packages (`python3 -m pip install -e ".[test]"`) and runs the same two commands.
@@ -37,6 +37,7 @@ A request that is wrong in any field stops with a message naming the field and w
 | `benches/` | ngspice benches of the catalog cells, run by `signoff` |
 | `views/` | the generated SPICE and LEF of the catalog, which `signoff` compares with a fresh build |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `designs/discriminator/` | the discriminator's block request, its cell requests, benches and sizing note |
 | `doc/` | the design review table and notes |
 | `studies/` | sizing studies, each a script run from the root and a short report, such as `filter.py` and `filter.md` for the input filter |
 | `tests/` | pytest; `tests/cases/` holds inputs we wrote |
@@ -104,3 +105,33 @@ Each group is placed as its own band of rows, the first group at the bottom and 
 The router joins every net over the whole cell, so nets may span groups. Where a twin pair's pins leave some rows downwards and others upwards, the first net's spine is the lower one in every row, so that the twin of a join between rows stays the mirror of its partner. Capacitor twins are mirrored about their own group's array. A net's current is shared over the units of each group on it, so every group on a net is sized for the whole declared current.
 
 The SPICE view has one `X` line per unit, dummies of matched groups included, each with its group's own `w`, `l` and `ng`. Each unit instance carries its group name in a second GDS property, and the placement record gives each unit's group. The centroid check holds each matched group's devices to the centre of that group's own units, and names the unmatched groups it does not judge. The dummy check compares each group's rows with the group's own grid, and refuses any dummy in an unmatched group. Both checks fail on a unit whose group property is missing or is not its device's group. The ring and current-density checks take the whole cell as before. `tests/cases/groups/` holds good and refused row-cell requests. The good ones are built and signed off on DRC and LVS in `tests/test_legal_requests.py`, and `tests/test_row_cells.py` tests their validation, views and checks.
+
+## The discriminator
+
+The auto-zeroed particle discriminator is the first block built from the library. Its architecture follows Zaki, Du and Nihtianov, "Low-Power High Time Resolution Charge Detection ROIC in 40nm CMOS Technology" (sections II and III), and its limits are those of `signoff/discriminator.limits.toml`.
+
+| port | direction | description |
+|---|---|---|
+| IN | input | CSA output |
+| FILT | inout | filter output, also the test input of the gain and noise benches |
+| VCM | input | 0.6 V reference, filter return and common mode |
+| VTH | input | threshold reference, VCM plus the threshold |
+| AZ | input | high for the storage phase |
+| IBIAS | input | 5 uA sunk by the block |
+| OUT | output | detection, held low while AZ is high, drives 20 fF |
+| VDD, VSS | supply | 1.2 V |
+
+The block request `designs/discriminator/discriminator.yaml` is the single source of the block's netlist. It names the block's ports, the inner nets that benches probe (`labels`), each instance with its cell request under `designs/discriminator/cells/` and its slot, the nets that join instance ports with a declared current each, and the twin pairs. `python3 -m genmatch block REQUEST OUT` writes `OUT/NAME.spice` from it: the generated subcircuits of its cells, then `.subckt NAME` with one `X` line per instance. A block request that is wrong in any field stops with the field named and writes nothing, for example an unknown cell, a port on two nets, a cell port on no net, a block port that reaches nothing or a twin that names no net of the block. No device of the block lies outside a cell.
+
+The block has ten row cells, one for each device type and channel length, listed with their groups in `designs/discriminator/sizing.md`. Every cell is drawn, passes the own checks, and is judged by `signoff run signoff/discriminator.toml` for DRC and for LVS with sizes. The block itself is not laid out yet, so its rows are judged on the block netlist, and each row stays on `signoff/pending` until the layout exists. The benches under `designs/discriminator/benches/` are plain ngspice decks:
+
+| bench | figures | method |
+|---|---|---|
+| `filter.sp` | fc_mhz, amp_mv | `.ac` of IN to FILT with the discriminator attached, and the peak of FILT for the test pulse (29.45 mV, 2.56 ns linear rise, 286.91 ns half-height width); C_Disc in both phases is printed too |
+| `gain.sp` | a0_db | FILT to S2OUT at 100 kHz in the subtraction phase, with G1P, G1N and INV1 held at their storage-phase voltages through 100 MOhm; a held point more than 5 mV off voids the run |
+| `noise.sp` | vn_mv | `.noise` at the same held point, 10 kHz to 10 GHz, divided by the gain at 100 kHz |
+| `current.sp` | idd_ua | supply current in the subtraction phase with VTH 4 mV above VCM, IBIAS fed from the same supply; the current at VTH equal to VCM is printed unbound |
+| `delay.sp` | td_ns | the test pulse on IN, VTH at half the filtered amplitude found by a first run, then FILT crossing VTH to OUT crossing mid-rail; OUT never crossing, or high before the crossing, voids the run |
+| `gain_step.sp` | a0_step_db | 0.2 mV steps on FILT after a storage phase, compared once with the gain bench by `tests/test_discriminator.py` |
+
+The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the pair's gate tunnelling current of a few pA would move the held point by 230 to 285 mV through 1 TOhm (`designs/discriminator/sizing.md`). The planted fault `tail_doubled` doubles the stage 1 tail and must fail the current row. The input filter was sized in `studies/filter.md`.

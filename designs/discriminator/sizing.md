@@ -1,8 +1,8 @@
 # Discriminator sizing
 
-The discriminator in `draft.spice` is the plan's auto-zeroed comparator drawn with kit devices only. The input filter feeds two storage capacitors through transmission gates. Stage 1 is an NMOS pair with PMOS current-source loads and a CMFB on the load gates, closed in unity feedback during storage. Stage 2 is a five-transistor amplifier that converts to a single output (S2OUT). S2OUT drives the first inverter through a coupling capacitor, and the inverter is shorted input to output during storage. Two more inverters and a NOR with the hold phase drive OUT. A phase generator derives the feedback, input and hold phases from AZ.
+The discriminator is the plan's auto-zeroed comparator drawn with kit devices only. The input filter feeds two storage capacitors through transmission gates. Stage 1 is an NMOS pair with PMOS current-source loads and a CMFB on the load gates, closed in unity feedback during storage. Stage 2 is a five-transistor amplifier that converts to a single output (S2OUT). S2OUT drives the first inverter through a coupling capacitor, and the inverter is shorted input to output during storage. Two more inverters and a NOR with the hold phase drive OUT. A phase generator derives the feedback, input and hold phases from AZ.
 
-All figures below are schematic figures of commit 7fe3698. Layout parasitics will slow the delay and lower the cutoff margin, so the margins here are what the layout may spend.
+The circuit is the block request `discriminator.yaml` with its ten cell requests under `cells/`. `make` builds every cell and writes the block netlist with `python3 -m genmatch block`, and that netlist is the schematic that `signoff/discriminator.toml` judges. The sizes were first found on a hand-written netlist of the same devices (commit 7fe3698). Layout parasitics will slow the delay and lower the cutoff margin, so the margins below are what the layout may spend.
 
 ## Departures from the plan
 
@@ -11,9 +11,26 @@ All figures below are schematic figures of commit 7fe3698. Layout parasitics wil
 - Stage 1 runs at 2 x 37.5 uA (16 tail units) and stage 2 at 35 uA. With the plan's 2 x 30 uA (12 tail units, 8 loads per side) the delay is 2.41 ns at ss_hot and 2.59 ns at ss_cold, and the gain 42.2 dB at ss_hot. Stage 2 is the simple mirror-loaded pair. A symmetrical amplifier of the same supply current, which we tried first, left the delay at 3.6 ns at ss_hot because its output branch carries only part of the current. The stage 2 pair is small (1 um per unit) because its gate-drain capacitance is multiplied by the stage 2 gain on S1N.
 - The gain and noise benches hold G1P, G1N and INV1 through 100 MOhm, not 1 TOhm. The pair's gate tunnelling current of a few pA puts the held point 230 to 285 mV away from the stored point with 1 TOhm and up to 4.4 mV away with 1 GOhm (ff_cold). With 100 MOhm it is 0.13 to 0.82 mV away, and the hold corner lies near 2.7 kHz, below the 10 kHz noise band. The hold resistors are noiseless (`noisy=0`). INV1 floats on the coupling capacitor in the subtraction phase too, and in an earlier sizing the operating point without its hold fell back to gmin stepping and landed 20 mV off at ss_cold.
 
+## Cells
+
+Each cell holds devices of one type and one channel length, as groups in one ring (see the README, section Row cells). Matched groups are held to a common centroid with dummies at the ends of their rows.
+
+| cell | groups (matched in bold) |
+|---|---|
+| `disc_caps` | C_HPF, the two C_az of 8 units each, the coupling capacitor, the hold capacitor |
+| `disc_rhpf` | R_HPF |
+| `disc_n013_gates`, `disc_p013_gates` | **input gates with their replica** (`ABCEECBA`) |
+| `disc_n013_logic`, `disc_p013_logic` | inverters, output gate and phase logic, one group for each unit size |
+| `disc_n05` | **stage 1 pair**, **feedback switches**, **CMFB pairs**, the first inverter's short |
+| `disc_p05` | **stage 1 loads** (two rows of ten), **CMFB diodes**, **stage 2 mirror** |
+| `disc_n03` | **stage 2 pair** |
+| `disc_n1` | **bias diode with the stage 1 and stage 2 tails** (ratio 1 : 16 : 8), **CMFB tails**, the delay sinks |
+
+A matched group needs a common centroid, so some devices of the first netlist became more units of the same total width: each input gate is two units (8/0.13 um NMOS and 16/0.13 um PMOS), each feedback switch two units of 2/0.5 um, each CMFB device two units of 1/0.5 um, each CMFB diode two units of 0.5/0.5 um and each CMFB tail two units of 2/1 um. The loads are ten units of 0.9/0.5 um per side instead of nine of 1/0.5 um, since nine units a side have no common centroid in any array. R_HPF is 2 um wide and 20 um long, the same ten squares as the first 1 x 10 um, because a 2 um Rppd line varies less (SG13G2 Process Specification, section 2.8). The C_az groups are not matched yet, because a matched capacitor group shares one top plate and the two C_az have their top plates on PLATEP and PLATEN. The hold capacitor has its top plate on HOLDDELAY.
+
 ## Devices
 
-Lengths are 0.13 um for switches and logic, 0.5 um for the analog devices, 1 um for the bias mirror and 0.3 um for the stage 2 pair. Widths are the unit's total width over its fingers.
+The table gives each device of the first netlist; the cells split some of them into units as above. Lengths are 0.13 um for switches and logic, 0.5 um for the analog devices, 1 um for the bias mirror and 0.3 um for the stage 2 pair. Widths are the unit's total width over its fingers.
 
 | devices | unit | count | reason |
 |---|---|---|---|
@@ -59,7 +76,7 @@ The block has 132 devices: 65 NMOS, 47 PMOS, 19 MIM capacitors and one Rppd resi
 
 Matched groups are the input gates with their replica, the two C_az, the stage 1 pair, loads and feedback switches, the CMFB pairs and diodes, the stage 2 pair and mirror, and the bias diode with the tails and CMFB tails.
 
-## Operating point at tt
+## Operating point at tt (first netlist, commit 7fe3698)
 
 Subtraction phase at the held point, FILT at VCM and VTH at VCM. Currents are per unit.
 
@@ -80,45 +97,36 @@ Supply current at tt is 75 uA in stage 1, 35 uA in stage 2, 9.6 uA in the CMFB a
 
 ## Results
 
+Figures of the block netlist at commit dc462f6, from `signoff sim signoff/discriminator.toml BENCH --corner CORNER --schematic` for each bench and corner, after `make`.
+
 | row | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|---|
-| gain | gain.a0_db (dB) | 46.74 | 42.73 | 48.46 | 49.23 | at least 40 |
-| noise | noise.vn_mv (mV rms) | 0.118 | 0.164 | 0.128 | 0.091 | at most 0.6 |
-| current | current.idd_ua (uA, 1.2 V) | 123.5 | 124.1 | 105.6 | 125.1 | at most 150 |
-| delay | delay.td_ns (ns) | 2.050 | 2.292 | 2.458 | 1.945 | at most 3 |
-| cutoff | filter.fc_mhz (MHz) | 139.1 | 118.2 | 127.6 | 147.3 | at most 300 |
-| amplitude (stretch) | filter.amp_mv (mV) | 11.84 | 13.42 | 13.22 | 10.23 | at least 9 |
+| gain | gain.a0_db (dB) | 46.79 | 42.81 | 48.49 | 49.28 | at least 40 |
+| noise | noise.vn_mv (mV rms) | 0.117 | 0.164 | 0.128 | 0.091 | at most 0.6 |
+| current | current.idd_ua (uA, 1.2 V) | 123.0 | 123.6 | 105.1 | 124.5 | at most 150 |
+| delay | delay.td_ns (ns) | 2.074 | 2.318 | 2.487 | 1.970 | at most 3 |
+| cutoff | filter.fc_mhz (MHz) | 140.2 | 118.8 | 128.4 | 148.3 | at most 300 |
+| amplitude (stretch) | filter.amp_mv (mV) | 11.75 | 13.33 | 13.12 | 10.14 | at least 9 |
 
 | unbound figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| filter.c_disc_subtraction_ff (fF) | 162.7 | 153.1 | 142.8 | 171.6 |
-| filter.c_disc_storage_ff (fF) | 27.1 | 28.3 | 27.9 | 26.2 |
+| filter.c_disc_subtraction_ff (fF) | 168.0 | 158.7 | 148.0 | 176.7 |
+| filter.c_disc_storage_ff (fF) | 30.5 | 31.8 | 31.3 | 29.5 |
 | filter.c_hpf_ff (fF) | 516.3 | 567.9 | 567.5 | 464.9 |
-| filter.passband_ratio | 0.898 | 0.931 | 0.946 | 0.831 |
-| current.idd_vth_at_vcm_ua (uA) | 132.1 | 132.8 | 110.7 | 135.4 |
-| gain.held_off_mv (mV) | 0.40 | 0.29 | 0.13 | 0.82 |
-| current.idd_ua with every tail unit doubled in W (uA) | 181.4 | 168.5 | 147.6 | 198.1 |
+| filter.passband_ratio | 0.893 | 0.926 | 0.941 | 0.826 |
+| current.idd_vth_at_vcm_ua (uA) | 131.6 | 132.3 | 110.4 | 134.7 |
+| gain.held_off_mv (mV) | 0.40 | 0.32 | 0.13 | 0.81 |
+| current.idd_ua with tests/faults/tail_doubled.patch (uA) | 171.2 | 161.9 | 139.8 | 181.4 |
 
 C_Disc is the capacitance on FILT apart from C_HPF, taken at 100 MHz as the imaginary part of the current through C_HPF over v(FILT). It includes R_HPF's small body capacitance. The corner is taken 3 dB below the largest |v(FILT)/v(IN)| up to 10 GHz, which lies above the 100 MHz passband because the input gate isolates C_az at GHz frequencies.
 
-The gain step check `gain_step.a0_step_db` gives 46.78 dB at tt against 46.74 dB from `.ac`.
+The gain step check `gain_step.a0_step_db` gives 46.83 dB at tt against 46.79 dB from `.ac` (`tests/test_discriminator.py` holds them within 1 dB).
 
-The tail fault doubles the width of every XTAIL1 unit. It fails the current row at three corners. At ss_cold the doubled tail is squeezed into triode by the pair's higher Vgs and the supply stays at 147.6 uA.
-
-Commands, from the project root:
-
-    signoff sim signoff/discriminator.toml gain --schematic
-    signoff sim signoff/discriminator.toml noise --schematic
-    signoff sim signoff/discriminator.toml current --schematic
-    signoff sim signoff/discriminator.toml delay --schematic
-    signoff sim signoff/discriminator.toml filter --schematic
-    signoff sim signoff/discriminator.toml gain_step --corner tt --schematic
-
-The tail fault was run with a copy of the configuration whose schematic is the draft with `w=8u` on the XTAIL1 lines.
+The tail fault gives the stage 1 tail 32 units instead of 16. It fails the current row at three corners, which `signoff run signoff/discriminator.toml` checks as the fault tail_doubled. At ss_cold the doubled tail is squeezed into triode by the pair's higher Vgs and the supply stays at 139.8 uA. The faulted figures come from the same command on a copy of commit dc462f6 with the patch applied.
 
 ## Other checks
 
-These were short bare ngspice runs on the same netlist and are not benches of this step.
+These were short bare ngspice runs on the first netlist (commit 7fe3698) and are not benches of this step.
 
 | check | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -131,4 +139,4 @@ These were short bare ngspice runs on the same netlist and are not benches of th
 
 The stage 1 output common mode dips by up to 0.17 V as the feedback switches open and settles within 5 ns, before the hold releases OUT. The stored gates' common mode settles through the feedback switches alone, with a time constant near 5 ns at ss_cold, which affects no differential figure.
 
-Eight mismatch samples of the delay bench at ss_cold gave 2.37 to 2.61 ns.
+Eight mismatch samples of the delay bench at ss_cold gave 2.37 to 2.61 ns on the first netlist.
