@@ -5,9 +5,10 @@ The tables below record the faults found in the plan of the discriminator and
 of the library, the fix made in the plan for each, and the test or run that
 covers it. No limit was eased to close a finding.
 
-The library's five catalog cells are built, routed by the grid router and
+The library's six catalog cells are built, routed by the grid router and
 signed off, with the centroid, dummy, current-density and ring checks. The
-discriminator is not built yet. A finding is open while the part that carries
+discriminator is drawn as a block of ten row cells and judged on its netlist,
+and it is not laid out yet. A finding is open while the part that carries
 it is not built, and the status column names that part by its entry on the
 pending list.
 
@@ -35,8 +36,9 @@ Findings of the first review
        Budgets).
      - The gain row at three corners on the extracted netlist, and a
        schematic gain run at each corner before layout.
-     - Open. The gain bench (``discriminator:spec:gain``) and the stage 1
-       schematic are not built, and neither run exists yet.
+     - Covered on the schematic. The gain row passes at all four corners in
+       ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6), 42.8 dB at ss_hot and 46.8 dB at tt. The row stays open until it is
+       judged after extraction (``discriminator:spec:gain``).
    * - DR-2
      - A common-mode loop acting on the tail pulls a doubled tail back to the
        loads' current (90.45 against 90.56 uA in simulation). The current row
@@ -46,8 +48,9 @@ Findings of the first review
        the PMOS load gates. A doubled tail then adds about 60 uA to the
        120 uA budget and crosses the 150 uA limit (the plan, section Circuit).
      - The tail_doubled fault entry, which must fail spec:current.
-     - Open. The current bench (``discriminator:spec:current``) and the fault
-       (``genmatch:fault:tail_doubled``) are still missing.
+     - Covered on the schematic. The tail is a fixed mirror output and the
+       CMFB drives the load gates. The fault tail_doubled is caught by the
+       faults check of ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6), with 171 uA at tt against the 150 uA limit.
    * - DR-3
      - Mirroring ``D A B B A D`` about its axis maps each A unit onto another
        A unit. A twin found that way lands on INP's own gates, and the router
@@ -92,8 +95,10 @@ Findings of the first review
        Filter).
      - The filter study, with its hand value held to an ``.ac`` run, and the
        amplitude row at three corners.
-     - Open. The filter study (``genmatch:study:filter``) and the filter
-       bench (``discriminator:spec:cutoff``) are still missing.
+     - Covered on the schematic. ``studies/filter.md`` works the filter out by
+       hand and holds it to ngspice, and the filter bench measures the
+       cut-off and the amplitude at all four corners in ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6). The amplitude is
+       10.1 mV at ff_cold against the 9 mV stretch row.
    * - DR-6
      - The stage 1 gates float on C_az in the subtraction phase. The DC point
        settles them at 0.31 V instead of the stored 0.5 V with the tail in
@@ -104,8 +109,12 @@ Findings of the first review
        if the held point is more than 5 mV off (the plan, section Benches).
      - Both benches print the held point, and the gain is compared once with
        a transient step measurement.
-     - Open. The gain and noise benches (``discriminator:spec:gain``,
-       ``discriminator:spec:noise``) are not built.
+     - Covered on the schematic. The gain and noise benches hold G1P, G1N
+       and INV1 at their storage-phase voltages and void the run beyond
+       5 mV, in ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6). The hold resistors are 100 MOhm, not 1 TOhm, because
+       the pair's gate current would move the held point by about 0.25 V
+       through 1 TOhm. ``tests/test_discriminator.py`` holds the gain to a
+       transient step within 1 dB at tt.
    * - DR-7
      - The first inverter's shorting switch is off at Vgs = 0 with 0.5 V
        across it. A transmission gate there leaks up to 3 nA at 125 C (ff)
@@ -153,7 +162,8 @@ Findings of the first review
        section Benches).
      - The current row at three corners, with the supply current at
        VTH = VCM printed as an unbound figure.
-     - Open. The current bench (``discriminator:spec:current``) is not built.
+     - Covered on the schematic. The current bench puts VTH 4 mV above VCM
+       and prints the current at VTH equal to VCM unbound, in ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6).
 
 The same review corrected the sum of the supply current items, which now comes
 to 120 uA. The threshold storage arithmetic, the pattern centroids, the pair
@@ -236,9 +246,14 @@ release. A finding stays open while the part that carries it is not built.
        offset and release rows.
      - The storage, offset and release rows at ss_cold, and the storage
        capacitor study swept over temperature at each process.
-     - Open. The switches, the storage bench and the study
-       (``discriminator:spec:storage``, ``genmatch:study:storage_capacitor``)
-       are not built.
+     - Partly covered. The input gates are sized at ss_cold (16/32 um per
+       gate). The feedback switches are NMOS of 0.5 um, since a 0.13 um NMOS
+       of 24 um measures 29 to 71 kOhm at ss_cold, and the CMFB holds the
+       output common mode near 0.61 V against VCM rather than 0.65 V
+       (``designs/discriminator/sizing.md``, section Departures from the
+       plan). The rows at ss_cold that judge this wait for the storage bench
+       (``discriminator:spec:storage``) and the study
+       (``genmatch:study:storage_capacitor``).
    * - DR-12
      - A capacitor array with a ring of dummy units needs about 3,150 um2 for
        C_az alone, and end dummies on every small device push the block over
@@ -285,5 +300,8 @@ release. A finding stays open while the part that carries it is not built.
        VCM, so both plates carry equal switch load and route as twins.
      - LVS of the block, and the storage plates' extracted capacitances
        within 2 % of each other.
-     - Open. The input switches and the block layout (``discriminator:*``)
-       are not built.
+     - Partly covered. A replica pair of transmission gates switches PLATEN
+       from VCM to VCM, matched with the gates of PLATEP in
+       ``disc_n013_gates`` and ``disc_p013_gates``, and the block request
+       names PLATEP and PLATEN as twins. LVS of the block and the extracted
+       plate capacitances wait for the block layout.
