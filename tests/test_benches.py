@@ -6,27 +6,36 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CATALOG = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+VOID = re.compile(r"^\s*(error\b|fatal\b)|failed!|simulation\(s\) aborted|timestep too small", re.I)
 
 
-def run_bench(tmp_path, bench, stand_in, **params):
-    """The bench deck on a stand-in cell with ideal elements, as signoff would run it at tt."""
+def run_bench(tmp_path, deck, stand_in, **params):
+    """The bench deck on a stand-in cell with ideal elements, as signoff would run it at tt.
+
+    A run that ngspice ends with an error, or with a measure that found nothing, fails. The log is kept
+    beside the deck."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    deck = Path(deck)
+    body = deck.read_text().split("\n", 1)[1]
     values = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, **params}.items())
-    deck = f"* {bench} on {stand_in}\n.param {values}\n.include {CASES / stand_in}\n{body}"
-    path = tmp_path / f"{bench}.sp"
-    path.write_text(deck)
+    path = tmp_path / deck.name
+    path.write_text(f"* {deck.stem} on {stand_in}\n.param {values}\n.include {CASES / stand_in}\n{body}")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=120,
                             cwd=tmp_path)
+    log = result.stdout + result.stderr
+    path.with_suffix(".log").write_text(log)
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    assert result.returncode == 0, result.stdout + result.stderr
+    void = [line for line in log.splitlines() if VOID.search(line)]
+    assert result.returncode == 0 and not void, log
     return figures
 
 
@@ -34,28 +43,28 @@ def run_bench(tmp_path, bench, stand_in, **params):
 @pytest.mark.parametrize("bench, stand_in", [("pair_abba", "fake_pair_n.spice"), ("pair_2d", "fake_pair_p.spice")])
 @pytest.mark.parametrize("vos", ["50u", "-50u", "0"])
 def test_pair_bench_reads_a_known_offset(tmp_path, bench, stand_in, vos):
-    figures = run_bench(tmp_path, bench, stand_in, vos=vos)
+    figures = run_bench(tmp_path, CATALOG / f"{bench}.sp", stand_in, vos=vos)
     expected = {"50u": 50.0, "-50u": -50.0, "0": 0.0}[vos]
     assert figures["vos_uv"] == pytest.approx(expected, abs=0.5)
 
 
 def test_pair_bench_fails_without_its_cell(tmp_path):
     with pytest.raises(AssertionError):
-        figures = run_bench(tmp_path, "pair_abba", "fake_res.spice", ra=1000, rb=1000)
+        figures = run_bench(tmp_path, CATALOG / "pair_abba.sp", "fake_res.spice", ra=1000, rb=1000)
         assert "vos_uv" in figures
 
 
 # MIRROR: 4.02 against 4 is +0.5 %, 3.98 is -0.5 %
 @pytest.mark.parametrize("gain, expected", [(4.02, 0.5), (3.98, -0.5), (4.0, 0.0)])
 def test_mirror_bench_reads_a_known_ratio(tmp_path, gain, expected):
-    figures = run_bench(tmp_path, "mirror", "fake_mirror.spice", gain=gain)
+    figures = run_bench(tmp_path, CATALOG / "mirror.sp", "fake_mirror.spice", gain=gain)
     assert figures["ratio_err_pct"] == pytest.approx(expected, abs=1e-6)
 
 
 # RESISTORS: (RA / RB - 1), both orders
 @pytest.mark.parametrize("ra, rb, expected", [(1002, 1000, 0.2), (1000, 1002, -0.199601)])
 def test_resistor_bench_reads_a_known_ratio(tmp_path, ra, rb, expected):
-    figures = run_bench(tmp_path, "resistors", "fake_res.spice", ra=ra, rb=rb)
+    figures = run_bench(tmp_path, CATALOG / "resistors.sp", "fake_res.spice", ra=ra, rb=rb)
     assert figures["ratio_err_pct"] == pytest.approx(expected, abs=1e-5)
 
 
@@ -67,5 +76,5 @@ def test_resistor_bench_reads_a_known_ratio(tmp_path, ra, rb, expected):
     ("2.004f", "4f", "8.04f", 0.5),        # worst is the 8, positive, beside a smaller one first
 ])
 def test_capacitor_bench_picks_the_worst_ratio(tmp_path, c2, c4, c8, expected):
-    figures = run_bench(tmp_path, "caps", "fake_caps.spice", c1="1f", c2=c2, c4=c4, c8=c8)
+    figures = run_bench(tmp_path, CATALOG / "caps.sp", "fake_caps.spice", c1="1f", c2=c2, c4=c4, c8=c8)
     assert figures["ratio_err_pct"] == pytest.approx(expected, abs=1e-4)
