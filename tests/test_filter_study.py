@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "filter"
@@ -171,8 +172,42 @@ def test_missing_file_gives_the_default():
     assert study.c_disc_loads(None, CASES / "absent.txt")[1] == {"both phases": 60.0}
 
 
+def test_c_disc_file_gives_a_load_per_corner():
+    loads = study.read_c_disc(CASES / "per_corner.txt")
+    assert loads == {"storage": 30.0,
+                     "subtraction": {"tt": 160.0, "ss_hot": 150.0, "ss_cold": 140.0, "ff_cold": 170.0}}
+    rows = study.corner_rows(*study.size(loads), loads)
+    assert [(row["corner"], row["phase"], row["c_disc_ff"]) for row in rows if row["phase"] == "subtraction"] == [
+        ("tt", "subtraction", 160.0), ("ss_hot", "subtraction", 150.0), ("ss_cold", "subtraction", 140.0),
+        ("ff_cold", "subtraction", 170.0)]
+
+
+def test_measured_file_loses_the_drawn_rppd():
+    resistor = study.Resistor(20.0)
+    own = resistor.filt_capacitance_ff()
+    assert 2.44 < own < 2.45
+    source, loads = study.c_disc_loads(None, CASES / "per_corner.txt", resistor)
+    assert loads["storage"] == pytest.approx(30.0 - own, rel=1e-12)
+    assert loads["subtraction"]["ff_cold"] == pytest.approx(170.0 - own, rel=1e-12)
+    assert "per_corner.txt" in source
+    assert study.c_disc_loads(None, CASES / "above_rppd.txt", resistor)[1]["storage"] == pytest.approx(2.45 - own)
+    with pytest.raises(study.StudyError, match="below_rppd.txt"):
+        study.c_disc_loads(None, CASES / "below_rppd.txt", resistor)
+    assert study.c_disc_loads("60", CASES / "per_corner.txt", resistor)[1] == {"both phases": 60.0}
+
+
+@pytest.mark.parametrize("tt_loads", [(30.0, 60.0), (60.0, 30.0)])
+def test_plate_follows_the_largest_load_at_tt(tt_loads):
+    others = {"ss_hot": 100.0, "ss_cold": 100.0, "ff_cold": 100.0}
+    loads = {"storage": {"tt": tt_loads[0], **others}, "subtraction": {"tt": tt_loads[1], **others}}
+    plate, _ = study.size(loads)
+    assert plate == study.Plate.for_capacitance(60.0 * study.DESIGN_RATIO / (1 - study.DESIGN_RATIO))
+
+
 GARBLED = ["word.txt", "unknown_phase.txt", "phase_twice.txt", "negative.txt", "zero.txt", "empty.txt",
-           "unit_written.txt", "not_finite.txt", "bare_number.txt"]
+           "unit_written.txt", "not_finite.txt", "bare_number.txt", "corner_unknown.txt", "corner_missing.txt",
+           "corner_twice.txt", "corner_after_every_corner.txt", "every_corner_after_corner.txt",
+           "corner_word_count.txt"]
 
 
 @pytest.mark.parametrize("name", GARBLED)
@@ -197,8 +232,91 @@ def test_script_prints_every_corner():
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     for corner in study.CORNERS:
-        assert f"| {corner} | both phases | 60 |" in result.stdout
+        assert result.stdout.count(f"| {corner} | both phases | 60 |") == 2
     assert "| paper, recomputed |" in result.stdout
+    assert "### Drawn filter (group filter of disc_caps.yaml and disc_rhpf.yaml)" in result.stdout
+    assert "| drawn |" in result.stdout
+
+
+# DRAWN FILTER
+def test_drawn_filter_is_read_from_the_cell_requests():
+    capacitors = yaml.safe_load(study.CAPACITOR_REQUEST.read_text())["groups"]["filter"]
+    resistors = yaml.safe_load(study.RESISTOR_REQUEST.read_text())["groups"]["filter"]
+    plate, resistor = study.drawn_filter()
+    assert plate == study.Plate(capacitors["w"], capacitors["l"], 1)
+    assert resistor == study.Resistor(resistors["l"], 1, resistors["w"], 1)
+
+
+def test_drawn_filter_follows_other_requests():
+    plate, resistor = study.drawn_filter(CASES / "caps_two_plates.yaml", CASES / "rhpf_two_lines.yaml")
+    assert plate == study.Plate(10.0, 12.0, 2)
+    assert resistor == study.Resistor(30.0, 1, 1.0, 2)
+    assert plate.capacitance("tt") == pytest.approx(2 * (1.5 * 120 + 0.04 * 44), rel=1e-12)
+    assert resistor.resistance("tt") == pytest.approx(study.Resistor(30.0, width_um=1.0).resistance("tt") / 2)
+    assert resistor.filt_capacitance_ff() == pytest.approx(
+        2 * study.Resistor(30.0, width_um=1.0).filt_capacitance_ff())
+
+
+BAD_REQUESTS = [
+    ("caps_garbled.yaml", "disc_rhpf.yaml", "garbled YAML"),
+    ("absent.yaml", "disc_rhpf.yaml", "no such file"),
+    ("caps_without_filter.yaml", "disc_rhpf.yaml", "no group filter"),
+    ("caps_reversed.yaml", "disc_rhpf.yaml", "not on FILT and IN"),
+    ("disc_rhpf.yaml", "disc_rhpf.yaml", "not cap_cmim"),
+    ("disc_caps.yaml", "rhpf_wrong_net.yaml", "not FILT and VCM"),
+    ("disc_caps.yaml", "absent.yaml", "no such file"),
+    ("disc_caps.yaml", "disc_caps.yaml", "not rppd"),
+]
+
+
+def request_path(name):
+    return study.CELLS / name if name.startswith("disc_") else CASES / name
+
+
+@pytest.mark.parametrize("capacitor, resistor, message", BAD_REQUESTS)
+def test_garbled_or_missing_request_fails(capacitor, resistor, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.drawn_filter(request_path(capacitor), request_path(resistor))
+    result = subprocess.run([sys.executable, str(SCRIPT), "--c-disc-ff", "60",
+                             "--capacitor-request", str(request_path(capacitor)),
+                             "--resistor-request", str(request_path(resistor))],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_drawn_filter_past_the_cutoff_fails_the_script():
+    result = subprocess.run([sys.executable, str(SCRIPT), "--c-disc-ff", "60",
+                             "--resistor-request", str(CASES / "rhpf_short.yaml")],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 1, result.stderr
+    assert "| f_c at most 300 MHz, binding | ff_cold | both phases |" in result.stdout
+    assert "FAIL" in result.stdout
+
+
+def test_wiring_margin_takes_the_amplitude_to_its_limit():
+    loads = {"storage": 30.0, "subtraction": {"tt": 160.0, "ss_hot": 150.0, "ss_cold": 140.0, "ff_cold": 170.0}}
+    plate, resistor = study.drawn_filter()
+    margin = study.wiring_margin_ff(plate, resistor, loads)
+    assert margin > 10.0
+    lowest = [min(row["amp_mv"] for row in study.fast_rows(plate, resistor, loads, wiring))
+              for wiring in (margin, margin + 0.02)]
+    assert lowest[0] >= study.AMPLITUDE_MIN_MV > lowest[1]
+
+
+@pytest.mark.parametrize("order", [("storage", "subtraction"), ("subtraction", "storage")])
+def test_wiring_margin_takes_the_largest_load(order):
+    values = {"storage": 30.0, "subtraction": 170.0}
+    loads = {phase: values[phase] for phase in order}
+    plate, resistor = study.drawn_filter()
+    assert study.wiring_margin_ff(plate, resistor, loads) == pytest.approx(
+        study.wiring_margin_ff(plate, resistor, {"subtraction": 170.0}), abs=0.02)
+
+
+def test_filter_short_of_the_amplitude_has_no_wiring_margin():
+    plate, _ = study.drawn_filter()
+    assert study.wiring_margin_ff(plate, study.Resistor(1.0), {"both phases": 60.0}) == 0.0
 
 
 # AGAINST NGSPICE WITH THE KIT'S DEVICES
@@ -226,21 +344,22 @@ def run_ngspice(tmp_path, body, outputs):
     return data
 
 
-def filter_deck(corner, analysis):
-    source, loads = study.c_disc_loads(None, study.C_DISC_FILE)
-    load = max(loads.values())
-    plate, resistor = study.size(loads)
+def filter_deck(corner, analysis, which):
+    drawn = study.drawn_filter()
+    source, loads = study.c_disc_loads(None, study.C_DISC_FILE, drawn[1])
+    load = max(study.load_at(value, corner) for value in loads.values())
+    plate, resistor = study.size(loads) if which == "sized" else drawn
     process, temp_c = study.CORNERS[corner]
     nodes = ["filt"] + [f"r{i}" for i in range(1, resistor.segments)] + ["vcm"]
     segments = "\n".join(f"X2_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w={resistor.width_um}u "
-                         f"l={resistor.length_um}u b=0" for i in range(resistor.segments))
+                         f"l={resistor.length_um}u b=0 m={resistor.parallel}" for i in range(resistor.segments))
     pulse = (f"{study.PULSE_MV}m * (time < {study.RISE_NS}n ? time / {study.RISE_NS}n"
              f" : exp(-(time - {study.RISE_NS}n) / {study.FALL_NS}n))")
     deck = f"""* input filter at {corner}
 .lib cornerRES.lib res_{process}
 .lib cornerCAP.lib cap_{process}
 .temp {temp_c}
-X1 in filt cap_cmim w={plate.side_um}u l={plate.side_um}u
+X1 in filt cap_cmim w={plate.width_um}u l={plate.length_um}u m={plate.units}
 {segments}
 Cdisc filt 0 {load}f
 Vac ac 0 dc 0 ac 1
@@ -254,9 +373,10 @@ Vcm vcm 0 dc 0.6
     return deck, study.filter_figures(plate, resistor, corner, load)
 
 
+@pytest.mark.parametrize("which", ["sized", "drawn"])
 @pytest.mark.parametrize("corner", list(study.CORNERS))
-def test_tau_and_cutoff_match_ac(tmp_path, corner):
-    deck, hand = filter_deck(corner, "ac dec 400 1meg 20g\nlet mag = abs(v(filt))\nwrdata ac.txt mag")
+def test_tau_and_cutoff_match_ac(tmp_path, corner, which):
+    deck, hand = filter_deck(corner, "ac dec 400 1meg 20g\nlet mag = abs(v(filt))\nwrdata ac.txt mag", which)
     points = run_ngspice(tmp_path, deck, ["ac.txt"])["ac.txt"]
     frequencies = [point[0] for point in points]
     magnitudes = [point[-1] for point in points]
@@ -265,23 +385,24 @@ def test_tau_and_cutoff_match_ac(tmp_path, corner):
     fc_mhz = math.exp(crossing([math.log(f) for f in frequencies], logs, math.log(passband / math.sqrt(2)),
                                0, len(logs) - 1, 1)) / 1e6
     tau_ns = 1e3 / (2 * math.pi * fc_mhz)
-    print(f"{corner}: fc {fc_mhz:.2f} MHz against {hand['fc_mhz']:.2f}, tau {tau_ns:.4f} ns against "
+    print(f"{which} {corner}: fc {fc_mhz:.2f} MHz against {hand['fc_mhz']:.2f}, tau {tau_ns:.4f} ns against "
           f"{hand['tau_ns']:.4f}, ratio {passband:.4f} against {hand['ratio']:.4f}")
     assert fc_mhz == pytest.approx(hand["fc_mhz"], rel=0.05)
     assert tau_ns == pytest.approx(hand["tau_ns"], rel=0.05)
     assert passband == pytest.approx(hand["ratio"], rel=0.05)
 
 
+@pytest.mark.parametrize("which", ["sized", "drawn"])
 @pytest.mark.parametrize("corner", list(study.CORNERS))
-def test_amplitude_and_width_match_a_transient(tmp_path, corner):
-    deck, hand = filter_deck(corner, "tran 1p 12n 0 1p\nlet out = v(filt) - 0.6\nwrdata tran.txt out")
+def test_amplitude_and_width_match_a_transient(tmp_path, corner, which):
+    deck, hand = filter_deck(corner, "tran 1p 12n 0 1p\nlet out = v(filt) - 0.6\nwrdata tran.txt out", which)
     points = run_ngspice(tmp_path, deck, ["tran.txt"])["tran.txt"]
     times = [point[0] * 1e9 for point in points]
     values = [point[1] * 1e3 for point in points]
     top = max(range(len(values)), key=lambda i: values[i])
     width = (crossing(times, values, values[top] / 2, len(values) - 2, 0, -1)
              - crossing(times, values, values[top] / 2, 0, len(values) - 1, 1))
-    print(f"{corner}: amplitude {values[top]:.3f} mV against {hand['amp_mv']:.3f}, "
+    print(f"{which} {corner}: amplitude {values[top]:.3f} mV against {hand['amp_mv']:.3f}, "
           f"width {width:.3f} ns against {hand['width_ns']:.3f}")
     assert values[top] == pytest.approx(hand["amp_mv"], rel=0.05)
     assert width == pytest.approx(hand["width_ns"], rel=0.05)
