@@ -615,7 +615,7 @@ def study(units_list, samples, leakage_samples, jobs=2):
     out.append(table(["units", "corner", "kT/C per side at the gate (mV)", "kT/C differential at FILT (mV)",
                       "injected per side, hand (mV)", "injected per side, sim (mV)", "FILT to gate, hand",
                       "FILT to gate, sim", "injection sigma at FILT, hand (mV)", "offset mean (mV)",
-                      "offset sigma (mV)", "|mean| + 3 sigma (mV)"], lines))
+                      "offset sigma (mV)", "abs(mean) + 3 sigma (mV)"], lines))
 
     out.append(f"\n### Droop over {SUBTRACTION_US:g} us, leakage from {leakage_samples} mismatch samples\n")
     lines = [[f"{row['units']}", row["corner"], f"{row['side_pa']:.2f}", f"{row['side_mv']:.3f}",
@@ -625,7 +625,7 @@ def study(units_list, samples, leakage_samples, jobs=2):
     out.append(table(["units", "corner", "leakage per gate (pA)", "per gate over 90 us (mV)",
                       "gate leakage mismatch, sigma (pA)", "INV1 leakage (pA)", "FILT to S2OUT (dB)",
                       "INV1 at FILT (mV)", "droop mean at FILT (mV)", "droop sigma (mV)",
-                      "|mean| + 3 sigma (mV)", "one gate's whole leakage at FILT (mV)"], lines))
+                      "abs(mean) + 3 sigma (mV)", "one gate's whole leakage at FILT (mV)"], lines))
 
     out.append("\n### Area\n")
     lines = []
