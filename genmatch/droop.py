@@ -15,7 +15,7 @@ FACTOR = 5.0
 FLOOR_MV = 0.1          # fivefold of the floor is the droop row's 0.5 mV limit
 CAUGHT = "DROOP MOVED FIVEFOLD"
 STATISTIC = f"largest |offset.droop_mv| of {SAMPLES} fixed mismatch samples at {CORNER}, schematic"
-RANGE = re.compile(r"(?:^|[\s,])droop_mv=([-+0-9.eE]+)\.\.([-+0-9.eE]+)\(sigma ([-+0-9.eE]+)\)(?:,|$)")
+RANGE = re.compile(r"(?:^|[\s,])droop_mv=([-+0-9.eE]+)\.\.([-+0-9.eE]+)\(sigma ([-+0-9.eE]+)\)(?:,|$)", re.M)
 
 
 class DroopError(Exception):
