@@ -1,0 +1,67 @@
+* storage: VTH step left unstored after a 10 ns storage phase, OUT edges while AZ is high and after release
+xdut in filt vcm vth az ibias out vdd 0 discriminator
+vsup vdd 0 {vdd}
+vcm vcm 0 0.6
+vin in 0 0.6
+ibias vdd ibias 5u
+cout out 0 20f
+* long storage up to 2 ns at VCM + 19.3 mV, settled in the operating point, the step to VCM + 4 mV at 6 ns in
+* the subtraction phase, then storage from 12 to 22 ns and the release with FILT at rest behind its filter
+vth vth 0 pwl(0 0.6193 6n 0.6193 6.1n 0.604)
+vaz az 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 12n 0 12.05n {vdd} 22n {vdd} 22.05n 0)
+
+.control
+* OUT edges are read from every time point, so the step is bounded
+tran 10p 72.5n 0 25p
+meas tran supply_v find v(vdd) at=0.5n
+let mid_rail = supply_v/2
+
+* PHASES
+meas tran long_end when v(az)=$&mid_rail fall=1
+meas tran short_start when v(az)=$&mid_rail rise=1
+meas tran short_end when v(az)=$&mid_rail fall=2
+let window_end = short_end + 50n
+
+* STORED VOLTAGE
+* Read as AZ falls. The feedback switches open 0.1 to 0.2 ns later and inject alike in both phases, but the
+* input switches begin to move the plates towards FILT soon after, by an amount that follows VTH.
+let stored = (v(xdut.platep) - v(xdut.g1p)) - (v(xdut.platen) - v(xdut.g1n))
+let gates = v(xdut.g1p) - v(xdut.g1n)
+meas tran stored_long find stored at=$&long_end
+meas tran stored_short find stored at=$&short_end
+meas tran gates_long find gates at=$&long_end
+meas tran gates_short find gates at=$&short_end
+meas tran vth_long find v(vth) at=$&long_end
+meas tran vth_short find v(vth) at=$&short_end
+let step = vth_short - vth_long
+let residual_pct = 100*abs(1 - (stored_short - stored_long)/step)
+let gate_residual_pct = 100*abs((gates_short - gates_long)/step)
+
+* OUT EDGES
+* A majority of three neighbouring points sets OUT's side of mid-rail, so that a lone point on the far side
+* is no edge. With steps of at most 25 ps every excursion of 50 ps or more across mid-rail counts as two edges.
+* An edge is counted at the first point of the new side.
+let last = length(time) - 1
+let above = v(out) gt mid_rail
+let side = (above[0,last-2] + above[1,last-1] + above[2,last]) gt 1.5
+let sides = length(side) - 1
+let flips = abs(side[1,sides] - side[0,sides-1])
+let at = time[2,last-1]
+let az_high = (at le long_end) or ((at gt short_start) and (at le short_end))
+let released = (at gt short_end) and (at le window_end)
+let out_edges = floor(mean(flips*az_high)*length(flips) + 0.5)
+let release_edges = floor(mean(flips*released)*length(flips) + 0.5)
+
+* FIGURES
+* none when the run stops before the release window ends
+let run_end = time[last]
+if run_end < window_end
+  echo the run ended before the release window closed
+  let void_run = run_ended_early
+else
+  print residual_pct gate_residual_pct
+  echo "out_edges = $&out_edges"
+  echo "release_edges = $&release_edges"
+end
+.endc
+.end
