@@ -93,6 +93,12 @@ def test_offset_bench_voids_out_that_chatters(tmp_path, chatter):
     assert "OUT crossed mid-rail more than once in a ramp" in log
 
 
+# an offset past the row's limit and inside the ramps is read as a figure, so that the row fails on its value
+def test_offset_bench_reads_an_offset_beyond_the_row(tmp_path):
+    figures = run_offset(tmp_path, vos_start="3.5m", vos_end="3.5m")
+    assert figures["vos_mv"] == pytest.approx(3.5, abs=0.05)
+
+
 def test_offset_bench_takes_dips_that_stay_above_mid_rail(tmp_path):
     figures = run_offset(tmp_path, chatter=0.48)
     assert figures["vos_mv"] == pytest.approx(1.0, abs=0.05)

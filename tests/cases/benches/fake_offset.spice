@@ -21,10 +21,10 @@ clag lagged vss 1p
 
 * OUT
 * {wrong_level} x VDD at the wrong rail from the release for {wrong_time}, a dip of {chatter} x VDD every 2 ns
-* once fully high, and {glitch_level} x VDD for 1 us from {glitch_time}
+* once fully high, and {glitch_level} x VDD for 1 us from {glitch_time} with 10 ns edges
 bdip dip vss v = {chatter}*0.25*(1 + tanh(5*sin(3.14159*time/1n)))*(1 + tanh((v(lagged) - 0.99)/1m))
 bout out vss v = v(vdd)*v(released)*max({out_level}*v(lagged)*(1 - v(dip)),
-+ max({wrong_level}*(1 - v(settled)), {glitch_level}*(time > {glitch_time})*(time < {glitch_time} + 1u)))
++ max({wrong_level}*(1 - v(settled)), {glitch_level}*0.25*(1 + tanh((time - {glitch_time})/10n))*(1 - tanh((time - {glitch_time} - 1u)/10n))))
 bsupply vdd vss i = 100u
 rbias ibias vss 60k noisy=0
 rfilt filt vcm 10k noisy=0

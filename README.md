@@ -133,5 +133,7 @@ The block has ten row cells, one for each device type and channel length, listed
 | `current.sp` | idd_ua | supply current in the subtraction phase with VTH 4 mV above VCM, IBIAS fed from the same supply; the current at VTH equal to VCM is printed unbound |
 | `delay.sp` | td_ns | the test pulse on IN, VTH at half the filtered amplitude found by a first run, then FILT crossing VTH to OUT crossing mid-rail; OUT never crossing, or high before the crossing, voids the run |
 | `gain_step.sp` | a0_step_db | 0.2 mV steps on FILT after a storage phase, compared once with the gain bench by `tests/test_discriminator.py` |
+| `offset.sp` | vos_mv, droop_mv | storage for 10 ns with VTH 4 mV above VCM and FILT at VCM, then FILT ramped up and down through VTH at 0.05 mV/ns from 20 ns after AZ falls and again after a 90 us hold at VCM; each trip is the mean of the up and down crossings of OUT, vos_mv is the second trip less VTH and droop_mv the second less the first; OUT above a tenth of VDD before a ramp, or more than one crossing each way, voids the run |
+| `storage.sp` | residual_pct, out_edges, release_edges | a 10 ns storage phase after a 15.3 mV step of VTH, the part of the step missing from the stored differential across the two C_az as AZ falls; OUT edges while AZ is high, and in the 50 ns after AZ falls with IN at rest and VTH 4 mV above VCM, each side of mid-rail taken as the majority of three neighbouring points |
 
-The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the pair's gate tunnelling current of a few pA would move the held point by 230 to 285 mV through 1 TOhm (`designs/discriminator/sizing.md`). The planted fault `tail_doubled` doubles the stage 1 tail and must fail the current row. The input filter was sized in `studies/filter.md`.
+The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the pair's gate tunnelling current of a few pA would move the held point by 230 to 285 mV through 1 TOhm (`designs/discriminator/sizing.md`). The planted fault `tail_doubled` doubles the stage 1 tail and must fail the current row. The fault `caz_tenfold` shrinks each C_az tenfold and has two entries. The first must fail the offset row. The second runs `python3 -m genmatch.droop`, which takes the largest droop_mv of five fixed mismatch samples at ss_hot, compares it with the reference recorded in `designs/discriminator/droop_reference.yaml` (written by `python3 -m genmatch.droop --record`), and fails with `DROOP MOVED FIVEFOLD` when the figure moved fivefold either way, each figure raised to a floor of 0.1 mV first. The input filter was sized in `studies/filter.md` and the storage capacitors in `studies/storage_capacitor.md`.
