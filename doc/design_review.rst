@@ -125,10 +125,17 @@ Findings of the first review
        falls to 6 to 68 mV at stage 2's output, under 0.7 mV at the input.
      - The droop row at ss_hot, the storage capacitor study for this node,
        and a crossing run at fast and hot.
-     - Open. The output stage, the offset bench
-       (``discriminator:spec:offset``) and both studies
-       (``genmatch:study:storage_capacitor``, ``genmatch:study:crossings``)
-       are still missing.
+     - Partly covered on the schematic. The droop row runs at ss_hot over 40
+       samples in ``signoff run signoff/discriminator.toml`` on the block netlist at commit c8450e0, and misses its stretch limit: mean -0.21 mV, sigma
+       0.29 mV, -1.09 to 0.67 mV at 3 sigma. The droop comes from the first
+       inverter's input. Over the hold INV1 drifts -11.8 to +136.5 mV, where
+       it rests at 0.06 to 0.35 V, so the off NMOS short sees a gate-source
+       voltage of only -0.06 V in some samples, while the stored differential
+       at the stage 1 gates moves 0.006 to 0.017 mV. The storage capacitor
+       study (``studies/storage_capacitor.md``) worked this node from
+       held-point leakage and found far less, so its droop column does not
+       hold. The crossing run at fast and hot is not built
+       (``genmatch:study:crossings``).
    * - DR-8
      - The first storage formula left the switches out. Minimum switches give
        tau near 7 ns at ss_hot, and 25 % of a step is still missing after
@@ -139,8 +146,15 @@ Findings of the first review
        more (the plan, section Circuit).
      - The storage row at three corners, and the storage capacitor study
        with a hand value of tau against simulation.
-     - Open. The storage bench (``discriminator:spec:storage``) and the
-       storage capacitor study are not built.
+     - Covered on the schematic. The storage row passes at all four corners
+       in ``signoff run signoff/discriminator.toml`` on the block netlist at commit c8450e0, with 0.056, 0.091, 0.057 and 0.028 % left after 10 ns at tt,
+       ss_hot, ss_cold and ff_cold. The storage capacitor study works tau by
+       hand at nine process and temperature points and holds it to the block
+       netlist. At tt the two agree within 7 %
+       (``test_hand_tau_holds_to_the_simulated_tau_at_tt``). At ss the loop
+       rings and the hand value is 15 to 50 % high, which
+       ``test_hand_tau_holds_to_the_simulated_tau_at_ss_cold`` keeps as a
+       listed miss. The row stays open until it is judged after extraction.
    * - DR-9
      - The CI budget had no fault runs in it. Three rebuilds and 160 more
        offset runs take it to about 62 minutes on 2 cores, and one 91 us
@@ -151,8 +165,12 @@ Findings of the first review
        counted again at 42 minutes (the plan, section Time budget of CI).
      - The CI run prints the time of each stage, and the first landing of the
        discriminator records the time of one extracted offset run.
-     - Open. There is no extracted discriminator to time, and the offset bench
-       and the fault runs (``discriminator:faults``) are still missing.
+     - Partly covered. The offset bench lets the step grow to 200 ns while
+       FILT rests, and one schematic run at tt takes about 1,000 time points
+       and 4.5 s of ngspice. The stage times of ``.ci/run`` are printed on
+       every landing, and the closing note of each landing gives them for a
+       run on two cores. There is no extracted discriminator to time yet
+       (``discriminator:*``).
    * - DR-10
      - With VTH at VCM the first inverter rests at its switching point after
        storage. Two inverters then draw about 45 uA at ff_cold and the block
@@ -173,8 +191,7 @@ at ff_cold, the noise and the area were checked and needed no change.
 Cases from the second review
 ----------------------------
 
-These cases were found by reading the plan, not by simulation. None of them was
-simulated here. Where the part is not built, the rule is written into the reason
+These cases were found by reading the plan, not by simulation. Where the part is not built, the rule is written into the reason
 of the pending row that carries it, because the pending list may only narrow the
 rows of the locked list.
 
@@ -196,7 +213,12 @@ rows of the locked list.
        50 ns after AZ falls, over 40 mismatch samples at every corner, with
        FILT driven only through its filter. The lock now holds this as the
        binding row release.
-     - Not built yet.
+     - Covered on the schematic. The storage bench counts OUT edges in the
+       50 ns after AZ falls with IN at rest, no source on FILT and VTH 4 mV
+       above VCM, and none of 40 samples at any of the four corners has an
+       edge in ``signoff run signoff/discriminator.toml`` on the block netlist at commit c8450e0. A run of the same bench at tt with VTH 4 mV below VCM
+       counted one edge. ``test_storage_bench_counts_out_edges`` holds the count
+       on a stand-in that toggles OUT.
    * - centroid check (no longer pending)
      - The centroid check trusts the device property of each unit instance.
        A unit map that swaps the wiring of two units keeps those properties
@@ -215,7 +237,9 @@ rows of the locked list.
        across it, so a leaky switch would pass.
      - The offset bench puts VTH at least 4 mV above VCM, as the current bench
        does, and FILT returns to VCM for the whole hold.
-     - Not built yet.
+     - Covered on the schematic. The offset bench holds VTH 4 mV above VCM
+       and FILT at VCM from 20 ns after AZ falls until the second ramp at
+       90 us, and the offset row passes at all four corners in ``signoff run signoff/discriminator.toml`` on the block netlist at commit c8450e0.
 
 Findings of the review of the block plan
 ----------------------------------------
@@ -251,9 +275,11 @@ release. A finding stays open while the part that carries it is not built.
        of 24 um measures 29 to 71 kOhm at ss_cold, and the CMFB holds the
        output common mode near 0.61 V against VCM rather than 0.65 V
        (``designs/discriminator/sizing.md``, section Departures from the
-       plan). The rows at ss_cold that judge this wait for the storage bench
-       (``discriminator:spec:storage``) and the study
-       (``genmatch:study:storage_capacitor``).
+       plan). The storage, offset and release rows pass at ss_cold on the
+       schematic in ``signoff run signoff/discriminator.toml`` on the block netlist at commit c8450e0: 0.057 % left after 10 ns, offset mean 0.09 mV and
+       sigma 0.04 mV over 40 samples, and no release edge in 40 samples. The
+       storage capacitor study sweeps -40, 27 and 125 C at tt, ss and ff, and
+       the worst residual of the drawn C_az is 0.16 % (ss, 125 C).
    * - DR-12
      - A capacitor array with a ring of dummy units needs about 3,150 um2 for
        C_az alone, and end dummies on every small device push the block over
@@ -289,8 +315,14 @@ release. A finding stays open while the part that carries it is not built.
        falls, the ramps start 20 ns after it, and the bench fails unless OUT
        is low and steady before each ramp.
      - An offset bench test on a stand-in with a late release.
-     - Open. The phase generator and the offset bench
-       (``discriminator:spec:offset``) are not built.
+     - Covered on the schematic. In ngspice runs of the block netlist HOLD
+       releases OUT 6.1, 6.6, 8.0 and 5.5 ns after AZ falls at tt, ss_hot,
+       ss_cold and ff_cold. The offset bench
+       starts its ramps 20 ns after AZ falls and voids a run unless OUT stays
+       below a tenth of VDD before each ramp.
+       ``test_offset_bench_voids_a_late_release`` releases a stand-in 17 ns
+       after AZ falls at the wrong rail and must void. The offset row passes
+       at all four corners in ``signoff run signoff/discriminator.toml`` on the block netlist at commit c8450e0.
    * - DR-15
      - The positive top plate meets two transmission gates while the negative
        one is the VCM port, so the twin router has no partner path for the

@@ -120,8 +120,22 @@ Twelve plates fail the storage row at ss. Four plates reach 1.0 mV of injection 
 
 The caps cell alone is 2652 um2 against the block's 3600 um2 stretch row, because C_HPF (18.5 um) and both C_az sit in one cell with their ring. The plan's site figure gives 1328 um2 for both C_az.
 
+## Droop on the offset bench
+
+The offset bench runs the whole 90 us hold as a transient. In `signoff run signoff/discriminator.toml` at commit c8450e0 the droop row at ss_hot reads a mean of -0.21 mV and a sigma of 0.29 mV over 40 samples (-1.09 to 0.67 mV at 3 sigma), against the 0.015 mV worked above. A copy of the bench that also prints each node's drift over the hold (`signoff sim signoff/discriminator.toml offset --corner ss_hot --schematic --samples 40`, on the same design) shows why.
+
+| node | drift over the hold, 40 samples at ss_hot |
+|---|---|
+| G1P - G1N | 0.006 to 0.017 mV |
+| S2OUT | -0.38 to 0.27 mV |
+| INV1 | -11.8 to +136.5 mV |
+
+The stored differential at the stage 1 gates moves as little as the worked figures say. INV1 rests at 0.06 to 0.35 V after storage, so the off NMOS short sees a gate-source voltage of only -0.06 V in the worst sample, and its subthreshold current at 125 C sets the droop. The held-point estimate put INV1 at 0.8 of stage 2's swing and missed the samples that rest near 0 V. The droop therefore does not scale with C_az. With a tenth of C_az the largest droop of five samples at ss_hot falls from 0.43 to 0.15 mV, and the droop entry of the fault caz_tenfold is not caught.
+
+Two changes were tried on a copy of the design and not kept. A coupling capacitor of 100 fF (8 x 8 um) or 200 fF (11.5 x 11.5 um) in place of 20 fF brings the droop to -0.67 to 0.44 mV and -0.51 to 0.34 mV at 3 sigma, and the delay at ss_cold from 2.49 to 2.43 and 2.42 ns, but the first inverter then ends a 10 ns storage phase that starts from a rail 9.6 and 9.0 mV from its switching point at ss_cold, against 0.4 mV with 20 fF. Two stacked NMOS of 2/0.5 um as the short made the drift larger (up to 169 mV). A short that stays off when INV1 rests near 0 V is the open design task for the droop row.
+
 ## What was not done
 
-- No run of the offset or storage rows, which have no bench yet. The injection offset is taken from the gate voltages, not from a trip point.
-- The droop is worked from held-point leakage, not from a 90 us transient.
+- The injection offset is taken from the gate voltages, not from a trip point. The offset row itself is judged by the offset bench.
+- The droop table is worked from held-point leakage. The transient on the offset bench is in the section above.
 - kT/C of the amplifier's own noise while the switch opens is not included. The figure is that of the capacitance alone.

@@ -140,3 +140,23 @@ These were short bare ngspice runs on the first netlist (commit 7fe3698) and are
 The stage 1 output common mode dips by up to 0.17 V as the feedback switches open and settles within 5 ns, before the hold releases OUT. The stored gates' common mode settles through the feedback switches alone, with a time constant near 5 ns at ss_cold, which affects no differential figure.
 
 Eight mismatch samples of the delay bench at ss_cold gave 2.37 to 2.61 ns on the first netlist.
+
+## Auto-zero rows
+
+Figures of the block netlist at commit c8450e0, from `signoff run signoff/discriminator.toml` (40 fixed-seed mismatch samples at each corner for the offset, droop and release figures, the nominal netlist for the storage and blanking figures). The droop row is judged at ss_hot only, and its figures at the other corners are printed for comparison.
+
+| row | figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| offset | offset.vos_mv, mean (mV) | 0.014 | 0.132 | 0.094 | -0.172 | |
+| offset | offset.vos_mv, sigma (mV) | 0.215 | 0.300 | 0.038 | 0.256 | |
+| offset | offset.vos_mv, mean -3 and +3 sigma (mV) | -0.63, 0.66 | -0.77, 1.03 | -0.02, 0.21 | -0.94, 0.60 | -2 to 2 |
+| droop (stretch) | offset.droop_mv, mean (mV) | -0.265 | -0.206 | -0.025 | -0.502 | |
+| droop (stretch) | offset.droop_mv, sigma (mV) | 0.244 | 0.294 | 0.027 | 0.261 | |
+| droop (stretch) | offset.droop_mv, mean -3 and +3 sigma (mV) | -1.00, 0.47 | -1.09, 0.67 | -0.11, 0.06 | -1.28, 0.28 | -0.5 to 0.5 at ss_hot |
+| storage | storage.residual_pct (%) | 0.056 | 0.091 | 0.057 | 0.028 | at most 1 |
+| blanking | storage.out_edges | 0 | 0 | 0 | 0 | 0 |
+| release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
+
+The residual of the storage figure over the 40 release samples reaches 0.83 % at ss_cold (largest of 40), where the plates' common mode still settles through the feedback switches as AZ falls and mismatched input switches turn it into a differential. The storage row is judged on the nominal netlist. The droop misses its stretch limit because the first inverter's input leaks through its off short (`studies/storage_capacitor.md`, section Droop on the offset bench).
+
+With `tests/faults/caz_tenfold.patch` (C_az a tenth of its size) the offset bench reads a mean of 0.66 mV and a sigma of 0.92 mV at tt (-2.10 to 3.42 mV at 3 sigma), 0.80 and 0.51 mV at ss_hot, 0.36 and 0.42 mV at ss_cold and 0.56 and 1.15 mV at ff_cold, and 5 of the 160 runs trip more than 4 mV above VTH, beyond the ramps, and give no figure. The offset row fails, so the fault is caught.
