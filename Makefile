@@ -40,12 +40,15 @@ check: cells
 	@for cell in $(CELLS); do $(PYTHON) -m genmatch check build/cells/$$cell || exit 1; done
 	@for cell in $(DESIGN_CELLS); do $(PYTHON) -m genmatch check build/$(DESIGN)/cells/$$cell || exit 1; done
 
+# each step prints its time, so that CI shows where its budget goes
+TIMED = t=$$(date +%s); $(1); status=$$?; echo "make: $(2) took $$(( $$(date +%s) - t )) s"; exit $$status
+
 test: cells
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory check
-	signoff run signoff/primitives.toml
-	signoff run signoff/discriminator.toml
-	$(MAKE) --no-print-directory unbound
+	@$(call TIMED,$(PYTHON) -m pytest -q tests,pytest)
+	@$(call TIMED,$(MAKE) --no-print-directory check,own checks)
+	@$(call TIMED,signoff run signoff/primitives.toml,primitives sign-off)
+	@$(call TIMED,signoff run signoff/discriminator.toml,discriminator sign-off)
+	@$(call TIMED,$(MAKE) --no-print-directory unbound,unbound figures)
 
 # FIGURES WITH NO LOCKED ROW, PRINTED ON THE EXTRACTED NETLIST
 unbound:
