@@ -18,6 +18,31 @@ MAX_RIPUPS = 3                              # rip-up and re-route rounds per net
 MIN_RUN = (2, 2, 2)                         # nodes a run needs for M1.d and Mn.d with these pads
 
 
+@dataclass(frozen=True)
+class Stack:
+    """The layers a router works on, lowest first, and what it draws on them."""
+    layers: tuple               # layer names
+    drawing: dict               # layer or cut name -> (layer, datatype)
+    horizontal: tuple
+    cuts: dict                  # (lower, upper) -> cut name
+    track_width: tuple
+    pad: tuple                  # (x, y) of a line end or via pad
+    space: tuple
+    enclosure: tuple            # cut enclosure across a horizontal track of the layer
+    min_run: tuple
+
+
+CELL_STACK = Stack(LAYERS, {**DRAWING, **CUT_DRAWING}, HORIZONTAL, CUTS, TRACK_WIDTH, PAD, SPACE,
+                   (tech.VIA_M1_ENC, tech.VIA_MN_ENC, tech.VIA_MN_ENC), MIN_RUN)
+
+# Metal4 and Metal5, Via3 and Via4 have the rules of Metal3 and Via2 (M4, M5, V3, V4)
+BLOCK_STACK = Stack(("Metal3", "Metal4", "Metal5"),
+                    {"Metal3": tech.METAL3, "Metal4": tech.METAL4, "Metal5": tech.METAL5,
+                     "Via3": tech.VIA3, "Via4": tech.VIA4},
+                    (True, False, True), {(0, 1): "Via3", (1, 2): "Via4"}, (200, 200, 200),
+                    ((290, 200), (200, 290), (290, 200)), (tech.MN_SPACE,) * 3, (tech.VIA_MN_ENC,) * 3, (2, 2, 2))
+
+
 class RoutingError(ValueError):
     pass
 
@@ -51,28 +76,28 @@ class Net:
     junction: int = 1                              # tracks each way a via block needs for its cuts
 
 
-def tracks_for(current, grid):
+def tracks_for(current, grid, stack=CELL_STACK):
     """The smallest whole number of tracks on each layer that carries `current`
     (SG13G2 Process Specification, section 2.15)."""
     result = []
-    for index, layer in enumerate(LAYERS):
-        across = grid.pitch_y if HORIZONTAL[index] else grid.pitch_x
+    for index, layer in enumerate(stack.layers):
+        across = grid.pitch_y if stack.horizontal[index] else grid.pitch_x
         need = tech.wire_width(layer, current)
         count = 1
-        while TRACK_WIDTH[index] + (count - 1) * across < need:
+        while stack.track_width[index] + (count - 1) * across < need:
             count += 1
         result.append(count)
     return tuple(result)
 
 
-def junction_size(current, grid):
+def junction_size(current, grid, stack=CELL_STACK):
     """Tracks each way that a via block needs to hold the cuts of `current`; 1 for a single cut."""
-    need = max(tech.cut_count(name, current) for name in CUTS.values())
+    need = max(tech.cut_count(name, current) for name in stack.cuts.values())
     pitch = tech.VIA_SIZE + tech.VIA_SPACE
     count = 1
     while need > 1:
         count += 1
-        sides = [(count - 1) * across + max(PAD[0]) - 2 * tech.VIA_M1_ENC for across in (grid.pitch_x, grid.pitch_y)]
+        sides = [(count - 1) * across + max(stack.pad[0]) - 2 * stack.enclosure[0] for across in (grid.pitch_x, grid.pitch_y)]
         if ((sides[0] - tech.VIA_SIZE) // pitch + 1) * ((sides[1] - tech.VIA_SIZE) // pitch + 1) >= need:
             break
     return count
@@ -94,19 +119,21 @@ def junction(a, b, net):
     return [(layer, i + di, j + dj) for layer in (a[0], b[0]) for di in range(across_x) for dj in range(across_y)]
 
 
-def footprint(node, count):
+def footprint(node, count, stack=CELL_STACK):
     """The nodes a wire of `count` tracks covers at `node`, side by side above or right of it."""
     layer, i, j = node
-    if HORIZONTAL[layer]:
+    if stack.horizontal[layer]:
         return [(layer, i, j + k) for k in range(count)]
     return [(layer, i + k, j) for k in range(count)]
 
 
 class Router:
-    """A* maze router on Metal1 to Metal3; nets are routed in a fixed order, without chance."""
+    """A* maze router on a stack of three layers, Metal1 to Metal3 unless told; nets are routed in a
+    fixed order, without chance."""
 
-    def __init__(self, grid):
+    def __init__(self, grid, stack=CELL_STACK):
         self.grid = grid
+        self.stack = stack
         self.reserved = {}        # node -> net name, or "#": fixed metal and pins, never ripped up
         self.owner = {}           # node -> net name of a routed wire
         self.keepout = {}         # node -> net name that alone may use it
@@ -118,9 +145,9 @@ class Router:
 
         A node near the metal of two different owners is blocked for all.
         """
-        index = LAYERS.index(layer)
-        pad_x, pad_y = PAD[index]
-        reach = region.sized(SPACE[index])
+        index = self.stack.layers.index(layer)
+        pad_x, pad_y = self.stack.pad[index]
+        reach = region.sized(self.stack.space[index])
         g = self.grid
         for polygon in reach.merged().each():
             box = polygon.bbox()
@@ -146,7 +173,7 @@ class Router:
     def free(self, node, net):
         record = self.nets.get(net)
         count = record.tracks[node[0]] if record is not None else 1
-        for layer, i, j in footprint(node, count):
+        for layer, i, j in footprint(node, count, self.stack):
             if not self.grid.inside(i, j):
                 return False
             covered = (layer, i, j)
@@ -158,7 +185,7 @@ class Router:
 
     def neighbours(self, node):
         layer, i, j = node
-        if HORIZONTAL[layer]:
+        if self.stack.horizontal[layer]:
             yield (layer, i - 1, j), 1
             yield (layer, i + 1, j), 1
         else:
@@ -166,7 +193,7 @@ class Router:
             yield (layer, i, j + 1), 1
         if layer > 0:
             yield (layer - 1, i, j), VIA_COST
-        if layer < len(LAYERS) - 1:
+        if layer < len(self.stack.layers) - 1:
             yield (layer + 1, i, j), VIA_COST
 
     def search(self, net, sources, targets, avoid=None):
@@ -237,7 +264,7 @@ class Router:
                         self.keepout.setdefault((layer, i + di, j + dj), net.name)
         for node in path:
             net.nodes.add(node)
-            for covered in footprint(node, net.tracks[node[0]]):
+            for covered in footprint(node, net.tracks[node[0]], self.stack):
                 self.owner[covered] = net.name
         self.fence(net)
 
@@ -255,18 +282,18 @@ class Router:
         seen = set()
         for node in sorted(net.nodes):
             run = runs[node]
-            if id(run) in seen or len(run) >= MIN_RUN[node[0]]:
+            if id(run) in seen or len(run) >= self.stack.min_run[node[0]]:
                 continue
             seen.add(id(run))
             layer = node[0]
             grown = False
             for end in sorted(run):
-                for step in ((1, 0), (-1, 0)) if HORIZONTAL[layer] else ((0, 1), (0, -1)):
+                for step in ((1, 0), (-1, 0)) if self.stack.horizontal[layer] else ((0, 1), (0, -1)):
                     nxt = (layer, end[1] + step[0], end[2] + step[1])
                     if nxt not in net.nodes and self.free(nxt, net.name):
                         net.nodes.add(nxt)
                         net.edges.add(frozenset((end, nxt)))
-                        for covered in footprint(nxt, net.tracks[layer]):
+                        for covered in footprint(nxt, net.tracks[layer], self.stack):
                             self.owner[covered] = net.name
                         grown = True
                         break
@@ -274,16 +301,17 @@ class Router:
                     break
             if not grown:
                 p = self.grid.point(*node[1:])
-                raise RoutingError(f"{net.name}: a {LAYERS[layer]} run at {p.x} {p.y} is too short "
+                raise RoutingError(f"{net.name}: a {self.stack.layers[layer]} run at {p.x} {p.y} is too short "
                                    "and has no free node to grow onto")
 
     def fence(self, net):
         """Line ends on a horizontal track keep the next node free of other nets."""
         g = self.grid
+        stack = self.stack
         for node in net.nodes:
-            for layer, i, j in footprint(node, net.tracks[node[0]]):
-                pad_x = PAD[layer][0]
-                if not HORIZONTAL[layer] or g.pitch_x - pad_x >= SPACE[layer]:
+            for layer, i, j in footprint(node, net.tracks[node[0]], stack):
+                pad_x = stack.pad[layer][0]
+                if not stack.horizontal[layer] or g.pitch_x - pad_x >= stack.space[layer]:
                     continue
                 for k in (i - 1, i + 1):
                     self.keepout.setdefault((layer, k, j), net.name)
@@ -351,73 +379,76 @@ def route_all(router, items, route_item):
 
 # DRAWING
 
-def node_box(grid, node, count, along):
+def node_box(grid, node, count, along, stack=CELL_STACK):
     """A box over `count` tracks at `node`, reaching `along` / 2 either way along the track."""
     layer = node[0]
     first = grid.point(*node[1:])
-    last = grid.point(*footprint(node, count)[-1][1:])
-    across = TRACK_WIDTH[layer] // 2
-    if HORIZONTAL[layer]:
+    last = grid.point(*footprint(node, count, stack)[-1][1:])
+    across = stack.track_width[layer] // 2
+    if stack.horizontal[layer]:
         return db.Box(first.x - along // 2, first.y - across, first.x + along // 2, last.y + across)
     return db.Box(first.x - across, first.y - along // 2, last.x + across, first.y + along // 2)
 
 
-def block_box(grid, covered):
+def block_box(grid, covered, stack=CELL_STACK):
     box = db.Box()
     for node in covered:
-        box += node_box(grid, node, 1, PAD[node[0]][0] if HORIZONTAL[node[0]] else PAD[node[0]][1])
+        pad = stack.pad[node[0]]
+        box += node_box(grid, node, 1, pad[0] if stack.horizontal[node[0]] else pad[1], stack)
     return box
 
 
 def draw(layout, cell, router, net):
     """Tracks, pads and via cuts of one routed net."""
     g = router.grid
-    shapes = {index: db.Region() for index in range(len(LAYERS))}
+    stack = router.stack
+    pad = stack.pad
+    shapes = {index: db.Region() for index in range(len(stack.layers))}
     cuts = []
     for edge in net.edges:
         a, b = sorted(edge)
         if a[0] != b[0]:
-            cuts.append((CUTS[(a[0], b[0])], a, b))
+            cuts.append((stack.cuts[(a[0], b[0])], a, b))
             continue
         layer = a[0]
         count = net.tracks[layer]
-        shapes[layer].insert(node_box(g, a, count, 0) + node_box(g, b, count, 0))
+        shapes[layer].insert(node_box(g, a, count, 0, stack) + node_box(g, b, count, 0, stack))
     for node in net.nodes:
         layer = node[0]
-        along = PAD[layer][0] if HORIZONTAL[layer] else PAD[layer][1]
-        shapes[layer].insert(node_box(g, node, net.tracks[layer], along))
+        along = pad[layer][0] if stack.horizontal[layer] else pad[layer][1]
+        shapes[layer].insert(node_box(g, node, net.tracks[layer], along, stack))
 
     # one free node between two runs of the net on a track would leave a notch, so it is filled
     for layer, i, j in net.nodes:
-        if not HORIZONTAL[layer] or g.pitch_x - PAD[layer][0] >= SPACE[layer]:
+        if not stack.horizontal[layer] or g.pitch_x - pad[layer][0] >= stack.space[layer]:
             continue
         if (layer, i + 2, j) in net.nodes and (layer, i + 1, j) not in net.nodes:
-            shapes[layer].insert(node_box(g, (layer, i, j), net.tracks[layer], 0)
-                                 + node_box(g, (layer, i + 2, j), net.tracks[layer], 0))
+            shapes[layer].insert(node_box(g, (layer, i, j), net.tracks[layer], 0, stack)
+                                 + node_box(g, (layer, i + 2, j), net.tracks[layer], 0, stack))
     overlaps = []
     for name, lower, upper in cuts:
-        overlap = (node_box(g, lower, net.tracks[lower[0]], PAD[lower[0]][0])
-                   & node_box(g, upper, net.tracks[upper[0]], PAD[upper[0]][1]))
+        overlap = (node_box(g, lower, net.tracks[lower[0]], pad[lower[0]][0], stack)
+                   & node_box(g, upper, net.tracks[upper[0]], pad[upper[0]][1], stack))
         covered = junction(lower, upper, net)
         if covered:
             # wide wires meet in a block of both widths, drawn on both layers
-            overlap = block_box(g, covered)
+            overlap = block_box(g, covered, stack)
             for layer in (lower[0], upper[0]):
                 shapes[layer].insert(overlap)
         overlaps.append(overlap)
 
     # gaps under the spacing between a net's own shapes, such as two via blocks side by side, are filled
     for index, region in shapes.items():
-        reach = (SPACE[index] + 1) // 2
-        cell.shapes(layout.layer(*DRAWING[LAYERS[index]])).insert(region.merged().sized(reach).sized(-reach))
+        reach = (stack.space[index] + 1) // 2
+        cell.shapes(layout.layer(*stack.drawing[stack.layers[index]])).insert(
+            region.merged().sized(reach).sized(-reach))
 
     # CUTS
     for (name, lower, upper), overlap in zip(cuts, overlaps):
-        horizontal = lower[0] if HORIZONTAL[lower[0]] else upper[0]
-        enclosure_y = tech.VIA_M1_ENC if horizontal == 0 else tech.VIA_MN_ENC
+        horizontal = lower[0] if stack.horizontal[lower[0]] else upper[0]
         for cut in cut_array(overlap, tech.cut_count(name, net.current), net.name, name,
-                             tech.VIA_MN_ENC, enclosure_y):
-            cell.shapes(layout.layer(*CUT_DRAWING[name])).insert(cut)
+                             tech.VIA_MN_ENC, stack.enclosure[horizontal]):
+            cell.shapes(layout.layer(*stack.drawing[name])).insert(cut)
     return shapes
 
 

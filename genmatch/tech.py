@@ -72,9 +72,11 @@ LINE_CURRENT = {
     "Metal1": (0.36e-3, 0.36, 1.0e-3),
     "Metal2": (0.6e-3, 0.30, 2.0e-3),
     "Metal3": (0.6e-3, 0.30, 2.0e-3),
+    "Metal4": (0.6e-3, 0.30, 2.0e-3),
+    "Metal5": (0.6e-3, 0.30, 2.0e-3),
 }
-MIN_WIDTH_UM = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20}
-CUT_CURRENT = {"Cont": 0.3e-3, "Via1": 0.4e-3, "Via2": 0.4e-3}
+MIN_WIDTH_UM = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20}
+CUT_CURRENT = {"Cont": 0.3e-3, "Via1": 0.4e-3, "Via2": 0.4e-3, "Via3": 0.4e-3, "Via4": 0.4e-3}
 
 
 def snap_up(value_dbu):
