@@ -5,7 +5,7 @@ SOURCES := $(wildcard genmatch/*.py)
 DESIGN := designs/discriminator
 DESIGN_CELLS := $(basename $(notdir $(wildcard $(DESIGN)/cells/*.yaml)))
 DESIGN_GDS := $(foreach cell,$(DESIGN_CELLS),build/$(DESIGN)/cells/$(cell)/$(cell).gds)
-BLOCK := $(if $(wildcard $(DESIGN)/discriminator.yaml),build/$(DESIGN)/discriminator.spice)
+BLOCK := $(if $(wildcard $(DESIGN)/discriminator.yaml),build/$(DESIGN)/discriminator.gds)
 
 .PHONY: all cells check test unbound views clean
 
@@ -21,15 +21,17 @@ build/cells/$(1)/$(1).gds: cells/$(1).yaml $(SOURCES)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
-# DISCRIMINATOR: ITS CELLS AND THE BLOCK NETLIST
+# DISCRIMINATOR: ITS CELLS, THE BLOCK NETLIST AND LAYOUT
 define design_cell_rule
 build/$(DESIGN)/cells/$(1)/$(1).gds: $(DESIGN)/cells/$(1).yaml $(SOURCES)
 	$(PYTHON) -m genmatch build $$< build/$(DESIGN)/cells/$(1)
 endef
 $(foreach cell,$(DESIGN_CELLS),$(eval $(call design_cell_rule,$(cell))))
 
-build/$(DESIGN)/discriminator.spice: $(DESIGN)/discriminator.yaml $(DESIGN_GDS) $(SOURCES)
+build/$(DESIGN)/discriminator.gds: $(DESIGN)/discriminator.yaml $(DESIGN_GDS) $(SOURCES)
 	$(PYTHON) -m genmatch block $< build/$(DESIGN)
+
+build/$(DESIGN)/discriminator.spice build/$(DESIGN)/discriminator.lef: build/$(DESIGN)/discriminator.gds ;
 
 # COMMITTED VIEWS
 views: cells

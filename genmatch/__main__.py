@@ -18,12 +18,16 @@ def build_command(args):
 
 
 def block_command(args):
-    from genmatch.block import load_block, write_netlist
+    from genmatch.block import load_block, write_layout, write_netlist
 
+    started = time.monotonic()
     block = load_block(args.request)
     out = Path(args.out)
-    path = write_netlist(block, out / "cells", out, source=f"{args.request} by python3 -m genmatch block")
+    source = f"{args.request} by python3 -m genmatch block"
+    path = write_netlist(block, out / "cells", out, source=source)
     print(f"wrote {path}")
+    path = write_layout(block, out / "cells", out, source=source)
+    print(f"wrote {path} and its LEF in {time.monotonic() - started:.1f} s")
     return 0
 
 

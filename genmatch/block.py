@@ -4,8 +4,11 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
 import yaml
 
+from genmatch import router as grid_router
+from genmatch import tech, views
 from genmatch.request import RequestError, RequestLoader, identifier, is_number, load_request
 
 KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins")
@@ -257,3 +260,447 @@ def write_netlist(block, built, out, source):
         Path(handle.name).unlink(missing_ok=True)
         raise
     return out / f"{block.name}.spice"
+
+
+# LAYOUT
+
+PITCH = 500              # block routing pitch both ways, the cells' Metal3 track pitch
+TRACK_Y = 280            # y of every Metal3 track modulo PITCH in the block
+GAP = 3000               # between neighbouring cells and rows: rings, wells and Metal3 channels
+MARGIN = 6000            # routing grid beyond the cells
+SHIFT = 250              # a cell moves at most this far from its place in a centred row, for pin access
+LANDING = 800            # Metal5 landing under a TopVia1
+LANDING_REACH = 3000     # from the left edge of a cell to the centre of its landings
+BAR = 790                # our own Metal2 and Metal3 bars: next pads overlap them, M2.d and M3.d hold
+LEF_LAYER = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
+             "Metal5": tech.METAL5, "TopMetal1": tech.TOPMETAL1}
+
+
+@dataclass
+class Placed:
+    instance: Instance
+    layout: object           # the built cell's own layout
+    width: int
+    height: int
+    track: int               # y of its Metal3 tracks modulo PITCH, in its own frame
+    pins: dict               # port -> (LEF layer, [boxes]) in its own frame
+    x: int = 0
+    y: int = 0
+
+    def box(self, box):
+        return box.moved(self.x, self.y)
+
+
+def lef_pins(text):
+    """Port -> (layer, boxes in database units) of a generated cell LEF."""
+    import re
+    pins = {}
+    for match in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.S | re.M):
+        layers = re.findall(r"LAYER (\S+) ;", match.group(2))
+        if len(set(layers)) != 1:
+            raise RequestError("cells", f"pin {match.group(1)} is on {len(set(layers))} layers")
+        boxes = [db.Box(*(round(float(v) / tech.DBU) for v in rect))
+                 for rect in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", match.group(2))]
+        pins[match.group(1)] = (layers[0], boxes)
+    return pins
+
+
+def read_cell(instance, built):
+    folder = Path(built) / instance.cell
+    gds, lef = folder / f"{instance.cell}.gds", folder / f"{instance.cell}.lef"
+    for path in (gds, lef):
+        if not path.is_file():
+            raise RequestError("cells", f"{instance.cell} is not built: no {path}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(instance.cell)
+    if top is None or top.bbox().left != 0 or top.bbox().bottom != 0:
+        raise RequestError("cells", f"{gds} has no cell {instance.cell} with its corner at the origin")
+    pins = lef_pins(lef.read_text())
+    for port in instance.ports:
+        if port not in pins:
+            raise RequestError("cells", f"{lef} has no pin {port}")
+    centres = {(box.bottom + box.top) // 2 % PITCH for layer, boxes in pins.values() for box in boxes
+               if layer == "Metal3" or (layer == "Metal1" and box.width() > box.height())}
+    if len(centres) != 1:
+        raise RequestError("cells", f"the Metal3 pins of {instance.cell} are not on one track grid")
+    return Placed(instance, layout, top.bbox().width(), top.bbox().height(), centres.pop(), pins)
+
+
+def access_score(placed, x):
+    """Metal3 pins of a cell at `x` that hold a whole pad around some grid node."""
+    half = grid_router.BLOCK_STACK.pad[0][0] // 2
+    count = 0
+    for layer, boxes in placed.pins.values():
+        if layer != "Metal3":
+            continue
+        if any(-(-(x + box.left + half) // PITCH) * PITCH + half <= x + box.right for box in boxes):
+            count += 1
+    return count
+
+
+def place_cells(block, built):
+    """Cells in their slots: rows bottom to top, columns left to right, each row centred on the block's
+    axis, each cell moved by less than a pitch so its tracks and pins meet the block grid."""
+    cells = {name: read_cell(instance, built) for name, instance in sorted(block.instances.items())}
+    rows = {}
+    for name, placed in cells.items():
+        rows.setdefault(placed.instance.slot[0], []).append(placed)
+    rows = [sorted(rows[r], key=lambda p: p.instance.slot[1]) for r in sorted(rows)]
+    widths = [sum(p.width for p in row) + GAP * (len(row) - 1) for row in rows]
+    widest = max(widths)
+    y = 0
+    for row, width in zip(rows, widths):
+        x = (widest - width) // 2 // tech.GRID * tech.GRID
+        top = y
+        for placed in row:
+            shifts = sorted(range(-SHIFT, SHIFT, tech.GRID), key=lambda s: (abs(s), s))
+            best = max(shifts, key=lambda s: (access_score(placed, x + s), -abs(s), -s))
+            placed.x = x + best
+            placed.y = y + (TRACK_Y - y - placed.track) % PITCH
+            top = max(top, placed.y + placed.height)
+            x += placed.width + GAP
+        y = top + GAP
+    return cells
+
+
+# ACCESS SHAPES
+
+@dataclass
+class Access:
+    net: str
+    layer: int               # index in the block stack
+    boxes: list              # metal of the net that a node must overlap
+    extra: list = None       # (layer, datatype, box) drawn for this access
+
+
+def bar(x, y, horizontal, left=None, right=None):
+    if horizontal:
+        left = x - BAR // 2 if left is None else left
+        right = x + BAR // 2 if right is None else right
+        return db.Box(left, y - tech.MN_WIDTH // 2, right, y + tech.MN_WIDTH // 2)
+    return db.Box(x - tech.MN_WIDTH // 2, y - BAR // 2, x + tech.MN_WIDTH // 2, y + BAR // 2)
+
+
+def cut(x, y, size=tech.VIA_SIZE):
+    return db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+
+def clear(region, shape, space):
+    return region.interacting(db.Region(shape.enlarged(space, space))).is_empty()
+
+
+def grid_xs(left, right):
+    """Grid columns from the middle of [left, right] outwards."""
+    first, last = -(-left // PITCH), right // PITCH
+    middle = (first + last) // 2
+    return sorted(range(first, last + 1), key=lambda k: (abs(k - middle), k))
+
+
+def ring_access(placed, net, boxes, metal):
+    """A Via1, Metal2, Via2 and Metal3 stack on the middle of the ring's bottom and top sides, where the
+    cell's own Metal2 and Metal3 leave room."""
+    found = []
+    sides = sorted((b for b in map(placed.box, boxes) if b.width() > b.height()), key=lambda b: b.bottom)
+    for side in (sides[0], sides[-1]):
+        y = side.center().y
+        for k in grid_xs(side.left + 2 * BAR, side.right - 2 * BAR):
+            x = k * PITCH
+            m2, m3 = bar(x, y, False), bar(x, y, True)
+            if clear(metal["Metal2"], m2, tech.MN_SPACE) and clear(metal["Metal3"], m3, tech.MN_SPACE):
+                found.append(Access(net, 0, [m3], [(tech.VIA1, cut(x, y)), (tech.METAL2, m2),
+                                                   (tech.VIA2, cut(x, y)), (tech.METAL3, m3)]))
+                break
+    if not found:
+        raise RequestError("instances", f"{placed.instance.name}: no room for a stack on its {net} ring")
+    return found
+
+
+def metal2_access(placed, net, boxes, metal):
+    """A Via2 on the cell's Metal2 under its pin and a Metal3 bar from it to the nearest grid node."""
+    runs = []
+    for pin in map(placed.box, boxes):
+        under = metal["Metal2"].interacting(db.Region(pin)).decompose_trapezoids_to_region()
+        runs += [t.bbox() for t in under.interacting(db.Region(pin)).each()
+                 if t.bbox().left <= pin.left and t.bbox().right >= pin.right]
+    for box in sorted(runs, key=lambda b: (b.left, b.bottom)):
+        x = box.center().x
+        reach = tech.VIA_SIZE // 2 + tech.VIA_ENDCAP
+        for j in range(-(-(box.bottom + reach - TRACK_Y) // PITCH), (box.top - reach - TRACK_Y) // PITCH + 1):
+            y = TRACK_Y + j * PITCH
+            for k in sorted((x // PITCH, x // PITCH + 1), key=lambda k: (abs(k * PITCH - x), k)):
+                node = k * PITCH
+                m3 = bar(node, y, True, min(node - BAR // 2, x - reach), max(node + BAR // 2, x + reach))
+                if clear(metal["Metal3"], m3, tech.MN_SPACE):
+                    return [Access(net, 0, [m3], [(tech.VIA2, cut(x, y)), (tech.METAL3, m3)])]
+    raise RequestError("instances", f"{placed.instance.name}: no room for a Via2 on its {net} pin")
+
+
+def top_metal_access(placed, net, boxes, tm1, mim):
+    """A TopMetal1 strap from the leftmost plate of the net out of the cell to a TopVia1 on a Metal5
+    landing, which the block router takes as the net's pin."""
+    box = min(map(placed.box, boxes), key=lambda b: (b.left, b.bottom))
+    half = tech.TM1_WIDTH // 2
+    ys = [TRACK_Y + j * PITCH for j in range(-(-(box.bottom + half - TRACK_Y) // PITCH),
+                                               (box.top - half - TRACK_Y) // PITCH + 1)]
+    if not ys:
+        raise RequestError("instances", f"{placed.instance.name}: the {net} plate is narrower than a strap")
+    y = min(ys, key=lambda v: (abs(v - box.center().y), v))
+    x = (placed.x - LANDING_REACH) // PITCH * PITCH
+    end = x - tech.TOPVIA1_SIZE // 2 - tech.TOPVIA1_TM1_ENC
+    strap = db.Box(end, y - half, min(box.right, box.left + tech.TM1_WIDTH), y + half)
+    own = tm1.interacting(db.Region(box))
+    if not clear(tm1 - own, strap, tech.TM1_WIDTH) or not clear(mim.not_interacting(own), strap, tech.MIM_TO_TM1):
+        raise RequestError("instances", f"{placed.instance.name}: no room for a TopMetal1 strap from its {net} plate")
+    landing = db.Box(x - LANDING // 2, y - LANDING // 2, x + LANDING // 2, y + LANDING // 2)
+    return [Access(net, 2, [landing], [(tech.TOPMETAL1, strap), (tech.TOPVIA1, cut(x, y, tech.TOPVIA1_SIZE)),
+                                       (tech.METAL5, landing)])]
+
+
+def cell_metal(placed):
+    top = placed.layout.cell(placed.instance.cell)
+    metal = {}
+    for name, layer in list(LEF_LAYER.items()) + [("MIM", tech.MIM)]:
+        index = placed.layout.find_layer(*layer)
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+        metal[name] = region.merged().moved(placed.x, placed.y)
+    return metal
+
+
+def accesses(block, cells):
+    """Access shapes of every instance pin, and the fixed metal of every cell on the block's layers."""
+    found = {}
+    metals = {}
+    for name, placed in cells.items():
+        metal = cell_metal(placed)
+        metals[name] = metal
+        for port in placed.instance.ports:
+            net = block.net_of(name, port)
+            layer, boxes = placed.pins[port]
+            if layer == "Metal3":
+                shapes = [Access(net, 0, [placed.box(b) for b in boxes])]
+            elif layer == "Metal2":
+                shapes = metal2_access(placed, net, boxes, metal)
+            elif layer == "Metal1":
+                shapes = ring_access(placed, net, boxes, metal)
+            elif layer == "TopMetal1":
+                shapes = top_metal_access(placed, net, boxes, metal["TopMetal1"], metal["MIM"])
+            else:
+                raise RequestError("cells", f"{placed.instance.cell}: pin {port} is on {layer}")
+            found[(name, port)] = shapes
+    return found, metals
+
+
+# ROUTING
+
+def reserve(router, index, region, owner):
+    """Give `owner` the nodes of layer `index` whose pad overlaps `region`, and no net the nodes whose pad
+    comes nearer than the spacing without overlapping it. A node claimed by two owners is for no net."""
+    stack, g = router.stack, router.grid
+    pad_x, pad_y = stack.pad[index]
+    space = stack.space[index]
+    for polygon in region.merged().each():
+        near, over = set(), set()
+        for box in (t.bbox() for t in db.Region(polygon).decompose_trapezoids_to_region().each()):
+            for target, reach in ((near, space), (over, 0)):
+                i0 = max(0, (box.left - reach - pad_x // 2 - g.x0) // g.pitch_x + 1)
+                i1 = min(g.columns - 1, -(-(box.right + reach + pad_x // 2 - g.x0) // g.pitch_x) - 1)
+                j0 = max(0, (box.bottom - reach - pad_y // 2 - g.y0) // g.pitch_y + 1)
+                j1 = min(g.rows - 1, -(-(box.top + reach + pad_y // 2 - g.y0) // g.pitch_y) - 1)
+                target.update((index, i, j) for i in range(i0, i1 + 1) for j in range(j0, j1 + 1))
+        for node in sorted(near):
+            mine = owner if node in over else "#"
+            router.reserved[node] = mine if router.reserved.get(node) in (None, mine) else "#"
+
+
+def order_of(block):
+    """Nets by declared current, largest first, each twin beside its pair, then by name."""
+    twin = {a: b for pair in block.twins for a, b in (pair, pair[::-1])}
+    order = []
+    for net in sorted(block.nets, key=lambda n: (-block.currents[n], n)):
+        if net in order:
+            continue
+        order.append(net)
+        if net in twin:
+            order.append(twin[net])
+    return order
+
+
+def route_block_net(router, net):
+    """Join the net's pin groups into one tree, nearest group first; a group's other nodes join the
+    tree too, since its pin metal joins them."""
+    groups = sorted((set(group) for group in net.pins), key=min)
+    tree = groups.pop(0)
+    while groups:
+        groups.sort(key=lambda group: (min(grid_router.distance(a, b) for a in group for b in tree), min(group)))
+        group = groups.pop(0)
+        if tree & group:
+            continue
+        path = router.search(net, group, tree)
+        if path is None:
+            return False
+        router.commit(net, path)
+        tree |= set(path) | group
+    router.pad_out(net)
+    return True
+
+
+def route_block(block, cells):
+    found, metals = accesses(block, cells)
+    box = db.Box()
+    for placed in cells.values():
+        box += db.Box(placed.x, placed.y, placed.x + placed.width, placed.y + placed.height)
+    for shapes in found.values():
+        for access in shapes:
+            for b in access.boxes:
+                box += b
+    x0 = (box.left - MARGIN) // PITCH * PITCH
+    y0 = TRACK_Y + (box.bottom - MARGIN - TRACK_Y) // PITCH * PITCH
+    grid = grid_router.Grid(x0, y0, PITCH, PITCH, (box.right + MARGIN - x0) // PITCH + 1,
+                            (box.top + MARGIN - y0) // PITCH + 1)
+    stack = grid_router.BLOCK_STACK
+    router = grid_router.Router(grid, stack)
+
+    # FIXED METAL: a cell's metal on the block layers, its pins and our own stacks and landings
+    for name in sorted(cells):
+        placed = cells[name]
+        for index, layer in enumerate(stack.layers):
+            region = metals[name][layer]
+            for port in placed.instance.ports:
+                for access in found[(name, port)]:
+                    if access.layer == index:
+                        pin = db.Region()
+                        for b in access.boxes:
+                            pin.insert(b)
+                        own = region.interacting(pin)
+                        region = region - own
+                        reserve(router, index, own + pin, access.net)
+            reserve(router, index, region, "#")
+    for key in sorted(found):
+        for access in found[key]:
+            for layer, shape in access.extra or ():
+                if layer in (tech.METAL3, tech.METAL5) and shape not in access.boxes:
+                    reserve(router, stack.layers.index("Metal3" if layer == tech.METAL3 else "Metal5"),
+                            db.Region(shape), access.net)
+
+    # NETS
+    for net in order_of(block):
+        groups = []
+        for instance, port in block.nets[net]:
+            nodes = set()
+            for access in found[(instance, port)]:
+                for b in access.boxes:
+                    for i in range(max(0, -(-(b.left - x0) // PITCH)), min(grid.columns, (b.right - x0) // PITCH + 1)):
+                        for j in range(max(0, -(-(b.bottom - y0) // PITCH)), min(grid.rows, (b.top - y0) // PITCH + 1)):
+                            if router.reserved.get((access.layer, i, j)) == net:
+                                nodes.add((access.layer, i, j))
+            if not nodes:
+                raise RequestError(f"nets.{net}", f"{instance}.{port} offers no free grid node")
+            groups.append(sorted(nodes))
+        record = grid_router.Net(net, block.currents[net], groups)
+        record.tracks = grid_router.tracks_for(record.current, grid, stack)
+        record.junction = grid_router.junction_size(record.current, grid, stack)
+        router.add_net(record)
+    grid_router.route_all(router, [(net,) for net in order_of(block)],
+                          lambda r, item: route_block_net(r, r.nets[item[0]]))
+    return router, found
+
+
+# VIEWS
+
+def label_node(router, net):
+    """The middle node of the net's metal, lowest layer first, where its label goes."""
+    nodes = sorted(router.nets[net].nodes)
+    return nodes[len(nodes) // 2]
+
+
+def block_lef(name, top, layout, pins, source):
+    box = top.bbox()
+    lines = [f"# generated by genmatch from {source}; do not edit",
+             "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {name}", "  CLASS BLOCK ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
+             f"  SIZE {views.um(box.width())} BY {views.um(box.height())} ;", "  SYMMETRY X Y ;"]
+    for net, (layer_name, pin) in pins.items():
+        use = {"VDD": "POWER", "VSS": "GROUND"}.get(net, "SIGNAL")
+        lines += [f"  PIN {net}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT", f"      LAYER {layer_name} ;",
+                  f"        RECT {views.um(pin.left)} {views.um(pin.bottom)} {views.um(pin.right)} {views.um(pin.top)} ;",
+                  "    END", f"  END {net}"]
+    lines.append("  OBS")
+    for layer_name, layer in LEF_LAYER.items():
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        metal = db.Region(top.begin_shapes_rec(index))
+        for net, (pin_layer, pin) in pins.items():
+            if pin_layer == layer_name:
+                metal -= db.Region(pin)
+        boxes = views.rectangles(metal)
+        if boxes:
+            lines.append(f"    LAYER {layer_name} ;")
+            lines += [f"      RECT {views.um(b.left)} {views.um(b.bottom)} {views.um(b.right)} {views.um(b.top)} ;"
+                      for b in boxes]
+    lines += ["  END", f"END {name}", "", "END LIBRARY"]
+    return "\n".join(lines) + "\n"
+
+
+def build_layout(block, built):
+    """The block's layout: its cells placed in their slots and its nets routed on Metal3 to Metal5."""
+    cells = place_cells(block, built)
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell(block.name)
+    for name in sorted(cells):
+        placed = cells[name]
+        cell = layout.create_cell(placed.instance.cell) if layout.cell(placed.instance.cell) is None \
+            else layout.cell(placed.instance.cell)
+        if cell.is_empty():
+            cell.copy_tree(placed.layout.cell(placed.instance.cell))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(placed.x, placed.y)))
+    router, found = route_block(block, cells)
+    for key in sorted(found):
+        for access in found[key]:
+            for layer, shape in access.extra or ():
+                top.shapes(layout.layer(*layer)).insert(shape)
+    for net in order_of(block):
+        grid_router.draw(layout, top, router, router.nets[net])
+
+    # PORTS AND PROBED NETS
+    stack = router.stack
+    pins = {}
+    for net in list(block.ports) + list(block.labels):
+        node = label_node(router, net)
+        layer_name = stack.layers[node[0]]
+        pad = stack.pad[node[0]]
+        box = grid_router.node_box(router.grid, node, 1, pad[0] if stack.horizontal[node[0]] else pad[1], stack)
+        pin, text = tech.PIN_LAYERS[stack.drawing[layer_name]]
+        top.shapes(layout.layer(*pin)).insert(box)
+        top.shapes(layout.layer(*text)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
+        pins[net] = (layer_name, box)
+
+    corner = top.bbox()
+    shift = db.Trans(-corner.left, -corner.bottom)
+    top.transform(shift)
+    pins = {net: (layer, box.transformed(shift)) for net, (layer, box) in pins.items()}
+    return layout, top, pins, router
+
+
+def write_layout(block, built, out, source):
+    """Write OUT/NAME.gds and OUT/NAME.lef, all or nothing."""
+    from genmatch.build import write_gds
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    layout, top, pins, _ = build_layout(block, built)
+    gds = tempfile.NamedTemporaryFile(dir=out, delete=False, suffix=".gds")
+    gds.close()
+    lef = Path(gds.name).with_suffix(".lef")
+    try:
+        write_gds(layout, gds.name)
+        lef.write_text(block_lef(block.name, top, layout, pins, source))
+        shutil.move(gds.name, out / f"{block.name}.gds")
+        shutil.move(lef, out / f"{block.name}.lef")
+    except BaseException:
+        Path(gds.name).unlink(missing_ok=True)
+        lef.unlink(missing_ok=True)
+        raise
+    return out / f"{block.name}.gds"

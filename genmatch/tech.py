@@ -24,6 +24,7 @@ METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
 METAL4_TEXT = (50, 25)
 VIA4 = (66, 0)
 TOPVIA1 = (125, 0)
@@ -32,6 +33,7 @@ TOPMETAL1_TEXT = (126, 25)
 NWELL = (31, 0)
 MIM = (36, 0)
 TOPMETAL1 = (126, 0)
+METAL5_PIN = (67, 2)
 METAL5_TEXT = (67, 25)
 METAL5 = (67, 0)
 POLYRES = (128, 0)
@@ -39,8 +41,15 @@ POLYRES = (128, 0)
 PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT),
               METAL2: (METAL2_PIN, METAL2_TEXT),
               METAL3: (METAL3_PIN, METAL3_TEXT),
+              METAL4: (METAL4_PIN, METAL4_TEXT),
+              METAL5: (METAL5_PIN, METAL5_TEXT),
               TOPMETAL1: (TOPMETAL1_PIN, TOPMETAL1_TEXT)}
 TM1_WIDTH = 1640                   # TM1.a, TM1.b
+TOPVIA1_SIZE = 420                 # TV1.a
+TOPVIA1_M5_ENC = 100               # TV1.c
+TOPVIA1_TM1_ENC = 420              # TV1.d
+MIM_TO_TM1 = 600                   # MIM.e
+MIN_AREA = 144000                  # M2.d to M5.d, in square database units
 
 # RULES (database units), SG13G2 Layout Rules, section 5
 ACT_SPACE = 210                    # Act.b
