@@ -1,0 +1,182 @@
+import hashlib
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from genmatch import block as blocks
+from genmatch import router as grid_router
+from genmatch import tech
+from genmatch.request import RequestError
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+DESIGN = ROOT / "designs" / "discriminator" / "discriminator.yaml"
+CELLS = BUILD / "designs" / "discriminator" / "cells"
+GDS = BUILD / "designs" / "discriminator" / "discriminator.gds"
+LEF = BUILD / "designs" / "discriminator" / "discriminator.lef"
+HASHES = ROOT / "tests" / "cases" / "blocks" / "cell_gds_sha256.txt"
+
+
+def built_block():
+    if not GDS.is_file() or not LEF.is_file():
+        pytest.fail("the discriminator layout is not built; run make first")
+    layout = db.Layout()
+    layout.read(str(GDS))
+    return layout, layout.cell("discriminator")
+
+
+# CELLS UNCHANGED BY THE LAYER STACK
+
+def test_every_cell_builds_as_before_the_layer_stack():
+    lines = [line.split() for line in HASHES.read_text().splitlines() if not line.startswith("#")]
+    assert len(lines) == 32
+    for digest, name in lines:
+        path = BUILD / name
+        if not path.is_file():
+            pytest.fail(f"{path} is not built; run make first")
+        assert hashlib.sha256(path.read_bytes()).hexdigest() == digest, name
+
+
+# BLOCK LAYOUT
+
+def test_block_build_is_deterministic(tmp_path):
+    block = blocks.load_block(DESIGN)
+    if not (CELLS / "disc_caps" / "disc_caps.gds").is_file():
+        pytest.fail("the discriminator's cells are not built; run make first")
+    first = blocks.write_layout(block, CELLS, tmp_path / "first", "test")
+    second = blocks.write_layout(block, CELLS, tmp_path / "second", "test")
+    assert first.read_bytes() == second.read_bytes()
+    assert first.read_bytes() == GDS.read_bytes()
+    assert (tmp_path / "first" / "discriminator.lef").read_text() == (tmp_path / "second" / "discriminator.lef").read_text()
+
+
+def test_cells_sit_in_their_slots_on_the_grid_unchanged():
+    layout, top = built_block()
+    block = blocks.load_block(DESIGN)
+    placed = {}
+    for instance in top.each_inst():
+        trans = instance.trans
+        assert trans.rot == 0 and not trans.is_mirror()
+        assert trans.disp.x % tech.GRID == 0 and trans.disp.y % tech.GRID == 0
+        placed[instance.cell.name] = (trans.disp, instance.cell)
+    assert sorted(placed) == sorted(i.cell for i in block.instances.values())
+    for instance in block.instances.values():
+        own = db.Layout()
+        own.read(str(CELLS / instance.cell / f"{instance.cell}.gds"))
+        cell = placed[instance.cell][1]
+        assert cell.bbox() == own.cell(instance.cell).bbox()
+        for layer in (tech.METAL1, tech.METAL3, tech.MIM, tech.TOPMETAL1):
+            mine = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+            theirs = db.Region(own.cell(instance.cell).begin_shapes_rec(own.layer(*layer)))
+            assert (mine ^ theirs).is_empty(), (instance.cell, layer)
+
+    # rows bottom to top, columns left to right, each row centred within the pin shift
+    rows = {}
+    for instance in block.instances.values():
+        disp, cell = placed[instance.cell]
+        rows.setdefault(instance.slot[0], []).append((instance.slot[1], disp, cell.bbox()))
+    axis = None
+    bottoms = []
+    for row in sorted(rows):
+        cells = sorted(rows[row], key=lambda c: c[0])
+        xs = [disp.x for _, disp, _ in cells]
+        assert xs == sorted(xs)
+        left, right = cells[0][1].x, cells[-1][1].x + cells[-1][2].width()
+        axis = axis if axis is not None else (left + right) / 2
+        assert abs((left + right) / 2 - axis) <= 2 * blocks.SHIFT
+        bottoms.append(min(disp.y for _, disp, _ in cells))
+    assert bottoms == sorted(bottoms)
+
+
+def test_lef_has_every_port_and_probed_net_and_the_block_size():
+    layout, top = built_block()
+    text = LEF.read_text()
+    block = blocks.load_block(DESIGN)
+    size = re.search(r"SIZE (\S+) BY (\S+) ;", text).groups()
+    assert [round(float(v) / tech.DBU) for v in size] == [top.bbox().width(), top.bbox().height()]
+    assert top.bbox().left == 0 and top.bbox().bottom == 0
+    pins = re.findall(r"^  PIN (\S+)$", text, re.M)
+    assert pins == list(block.ports) + list(block.labels)
+    labels = set()
+    for layer in (tech.METAL3_TEXT, tech.METAL4_TEXT, tech.METAL5_TEXT):
+        for shape in top.shapes(layout.layer(*layer)).each():
+            labels.add(shape.text.string)
+    assert labels == set(pins)
+
+
+def test_top_plate_straps_leave_the_mim_with_a_topvia1_on_metal5():
+    layout, top = built_block()
+    vias = db.Region(top.shapes(layout.layer(*tech.TOPVIA1)))
+    landings = db.Region(top.shapes(layout.layer(*tech.METAL5)))
+    mim = db.Region(top.begin_shapes_rec(layout.layer(*tech.MIM)))
+    assert vias.count() == 5
+    assert (vias - landings.sized(-tech.TOPVIA1_M5_ENC)).is_empty()
+    assert vias.interacting(mim).is_empty()
+
+
+# ROUTING PIECES
+
+def small_router():
+    grid = grid_router.Grid(0, 0, blocks.PITCH, blocks.PITCH, 10, 10)
+    return grid_router.Router(grid, grid_router.BLOCK_STACK)
+
+
+def test_reserve_gives_overlapping_nodes_to_the_owner_and_near_ones_to_no_net():
+    router = small_router()
+    blocks.reserve(router, 0, db.Region(db.Box(1900, 1900, 3100, 2100)), "A")
+    assert router.reserved[(0, 4, 4)] == "A"
+    assert router.reserved[(0, 6, 4)] == "A"
+    assert (0, 4, 5) not in router.reserved
+
+
+def test_reserve_at_the_spacing_and_just_inside_it():
+    # the pad of node 7 starts at 3355
+    router = small_router()
+    blocks.reserve(router, 0, db.Region(db.Box(1900, 1900, 3145, 2100)), "A")
+    assert (0, 7, 4) not in router.reserved
+    router = small_router()
+    blocks.reserve(router, 0, db.Region(db.Box(1900, 1900, 3150, 2100)), "A")
+    assert router.reserved[(0, 7, 4)] == "#"
+
+
+def test_two_owners_near_one_node_leave_it_to_no_net():
+    for first, second in (("A", "B"), ("B", "A")):
+        router = small_router()
+        blocks.reserve(router, 0, db.Region(db.Box(1900, 1900, 2100, 2100)), first)
+        blocks.reserve(router, 0, db.Region(db.Box(2300, 1900, 2500, 2100)), second)
+        assert router.reserved[(0, 4, 4)] == "#"
+        assert router.reserved[(0, 5, 4)] == second
+
+
+def test_net_order_puts_larger_currents_first_and_twins_together():
+    class Block:
+        nets = {"A": [], "B": [], "C": [], "D": []}
+        twins = [("B", "D")]
+    for high, low in (("A", "C"), ("C", "A")):
+        Block.currents = {high: 2e-3, low: 1e-6, "B": 1e-4, "D": 0.0}
+        assert blocks.order_of(Block) == [high, "B", "D", low]
+
+
+def test_lef_pins_read_layers_and_boxes():
+    text = ("  PIN A\n    PORT\n      LAYER Metal3 ;\n        RECT 0.1 0.2 1.5 0.4 ;\n    END\n  END A\n"
+            "  PIN B\n    PORT\n      LAYER TopMetal1 ;\n        RECT 1 2 3 4 ;\n        RECT 5 6 7 8 ;\n    END\n  END B\n")
+    pins = blocks.lef_pins(text)
+    assert pins["A"] == ("Metal3", [db.Box(100, 200, 1500, 400)])
+    assert pins["B"][0] == "TopMetal1" and len(pins["B"][1]) == 2
+
+
+def test_lef_pin_on_two_layers_fails():
+    text = ("  PIN A\n    PORT\n      LAYER Metal3 ;\n        RECT 0 0 1 1 ;\n      LAYER Metal2 ;\n"
+            "        RECT 0 0 1 1 ;\n    END\n  END A\n")
+    with pytest.raises(RequestError):
+        blocks.lef_pins(text)
+
+
+def test_missing_cell_layout_fails(tmp_path):
+    block = blocks.load_block(DESIGN)
+    with pytest.raises(RequestError) as caught:
+        blocks.write_layout(block, tmp_path, tmp_path / "out", "test")
+    assert "is not built" in str(caught.value)
+    assert not (tmp_path / "out" / "discriminator.gds").exists()
