@@ -270,7 +270,7 @@ GAP = 3000               # between neighbouring cells and rows: rings, wells and
 MARGIN = 6000            # routing grid beyond the cells
 SHIFT = 250              # a cell moves at most this far from its place in a centred row, for pin access
 LANDING = 800            # Metal5 landing under a TopVia1
-LANDING_REACH = 3000     # from the left edge of a cell to the centre of its landings
+LANDING_REACH = GAP // 2  # from the left edge of a cell to the centre of its landings, in the gap
 BAR = 790                # our own Metal2 and Metal3 bars: next pads overlap them, M2.d and M3.d hold
 LEF_LAYER = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
              "Metal5": tech.METAL5, "TopMetal1": tech.TOPMETAL1}
