@@ -5,7 +5,7 @@ genmatch generates matched-device layouts on IHP SG13G2 from a YAML cell request
 ## Set-up on a fresh machine
 
 ```
-make          # builds every request in cells/ and designs/discriminator/cells/, and the block netlist
+make          # builds every request in cells/ and designs/discriminator/cells/, and the block's netlist and layout
 make test     # pytest, the own checks, signoff run on signoff/primitives.toml and signoff/discriminator.toml
 ```
 
@@ -123,7 +123,24 @@ The auto-zeroed particle discriminator is the first block built from the library
 
 The block request `designs/discriminator/discriminator.yaml` is the single source of the block's netlist. It names the block's ports, the inner nets that benches probe (`labels`), each instance with its cell request under `designs/discriminator/cells/` and its slot, the nets that join instance ports with a declared current each, and the twin pairs. `python3 -m genmatch block REQUEST OUT` writes `OUT/NAME.spice` from it: the generated subcircuits of its cells, then `.subckt NAME` with one `X` line per instance. A block request that is wrong in any field stops with the field named and writes nothing, for example an unknown cell, a port on two nets, a cell port on no net, a block port that reaches nothing or a twin that names no net of the block. No device of the block lies outside a cell.
 
-The block has ten row cells, one for each device type and channel length, listed with their groups in `designs/discriminator/sizing.md`. Every cell is drawn, passes the own checks, and is judged by `signoff run signoff/discriminator.toml` for DRC and for LVS with sizes. The block itself is not laid out yet, so its rows are judged on the block netlist, and each row stays on `signoff/pending` until the layout exists. The benches under `designs/discriminator/benches/` are plain ngspice decks:
+The block has ten row cells, one for each device type and channel length, listed with their groups in `designs/discriminator/sizing.md`. Every cell is drawn, passes the own checks, and is judged by `signoff run signoff/discriminator.toml` for DRC and for LVS with sizes.
+
+### Block layout
+
+The same command writes `OUT/NAME.gds` (top cell `NAME`) and `OUT/NAME.lef` from the built cells. Each cell's GDS is placed unchanged by its slot, rows from the bottom and columns from the left, with 3 um between cells and between rows. Every row is centred on the block's vertical axis, and a cell then moves by less than 0.25 um so that its Metal3 tracks lie on the block's 0.5 um grid and each of its Metal3 pins holds a whole pad around a grid node.
+
+Block nets are routed by the cells' A* router on a second layer stack: Metal3 (horizontal), Metal4 (vertical) and Metal5 (horizontal), with Via3 and Via4, whose rules in the kit are those of Metal3 and Via2. Every shape of a cell on these layers is fixed metal. Grid nodes whose pad overlaps a pin of the net being routed are its access nodes, and nodes whose pad comes nearer than the spacing to any other fixed metal are free for no net. Pins on other layers are brought to the stack as follows.
+
+| pin | access |
+|---|---|
+| Metal3 | the pin as drawn |
+| Metal2 | a Via2 on the cell's Metal2 run and a Metal3 bar from it to the nearest grid node |
+| Metal1 ring (VDD, VSS) | a Via1, Metal2, Via2 and Metal3 stack on the middle of the ring's bottom and top sides, where the cell's Metal2 and Metal3 leave room |
+| TopMetal1 plate (FILT, PLATEP, PLATEN, INV1, HOLDDELAY) | a TopMetal1 strap from the net's leftmost plate out of the capacitor cell, and a TopVia1 onto a Metal5 landing in the gap beside it |
+
+Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed as plain nets, one after the other, so their lengths and via counts are not matched. Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
+
+The benches under `designs/discriminator/benches/` are plain ngspice decks:
 
 | bench | figures | method |
 |---|---|---|
