@@ -29,7 +29,7 @@ endef
 $(foreach cell,$(DESIGN_CELLS),$(eval $(call design_cell_rule,$(cell))))
 
 build/$(DESIGN)/discriminator.gds: $(DESIGN)/discriminator.yaml $(DESIGN_GDS) $(SOURCES)
-	$(PYTHON) -m genmatch block $< build/$(DESIGN)
+	$(PYTHON) -m genmatch block --layout $< build/$(DESIGN)
 
 build/$(DESIGN)/discriminator.spice build/$(DESIGN)/discriminator.lef: build/$(DESIGN)/discriminator.gds ;
 

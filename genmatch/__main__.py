@@ -26,8 +26,9 @@ def block_command(args):
     source = f"{args.request} by python3 -m genmatch block"
     path = write_netlist(block, out / "cells", out, source=source)
     print(f"wrote {path}")
-    path = write_layout(block, out / "cells", out, source=source)
-    print(f"wrote {path} and its LEF in {time.monotonic() - started:.1f} s")
+    if args.layout:
+        path = write_layout(block, out / "cells", out, source=source)
+        print(f"wrote {path} and its LEF in {time.monotonic() - started:.1f} s")
     return 0
 
 
@@ -59,6 +60,7 @@ def main(argv=None):
     block_parser = commands.add_parser("block", help="write the netlist of a block from its request and built cells")
     block_parser.add_argument("request")
     block_parser.add_argument("out", help="folder holding the built cells under cells/; the netlist goes here")
+    block_parser.add_argument("--layout", action="store_true", help="write the block's GDS and LEF too")
     check_parser = commands.add_parser("check", help="run the own checks on one built cell folder")
     check_parser.add_argument("folder")
     check_parser.add_argument("--only", type=check_names, default=None,

@@ -180,3 +180,19 @@ def test_missing_cell_layout_fails(tmp_path):
         blocks.write_layout(block, tmp_path, tmp_path / "out", "test")
     assert "is not built" in str(caught.value)
     assert not (tmp_path / "out" / "discriminator.gds").exists()
+
+
+def test_cli_writes_the_layout_when_asked(tmp_path):
+    import shutil
+    import subprocess
+    import sys
+
+    if not (CELLS / "disc_caps" / "disc_caps.gds").is_file():
+        pytest.fail("the discriminator's cells are not built; run make first")
+    out = tmp_path / "out"
+    shutil.copytree(CELLS, out / "cells")
+    result = subprocess.run([sys.executable, "-m", "genmatch", "block", "--layout", str(DESIGN), str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert (out / "discriminator.gds").read_bytes() == GDS.read_bytes()
+    assert (out / "discriminator.lef").is_file()

@@ -127,7 +127,7 @@ The block has ten row cells, one for each device type and channel length, listed
 
 ### Block layout
 
-The same command writes `OUT/NAME.gds` (top cell `NAME`) and `OUT/NAME.lef` from the built cells. Each cell's GDS is placed unchanged by its slot, rows from the bottom and columns from the left, with 3 um between cells and between rows. Every row is centred on the block's vertical axis, and a cell then moves by less than 0.25 um so that its Metal3 tracks lie on the block's 0.5 um grid and each of its Metal3 pins holds a whole pad around a grid node.
+With `--layout` (as `make` runs it) the same command writes `OUT/NAME.gds` (top cell `NAME`) and `OUT/NAME.lef` from the built cells too. Each cell's GDS is placed unchanged by its slot, rows from the bottom and columns from the left, with 3 um between cells and between rows. Every row is centred on the block's vertical axis, and a cell then moves by less than 0.25 um so that its Metal3 tracks lie on the block's 0.5 um grid and each of its Metal3 pins holds a whole pad around a grid node.
 
 Block nets are routed by the cells' A* router on a second layer stack: Metal3 (horizontal), Metal4 (vertical) and Metal5 (horizontal), with Via3 and Via4, whose rules in the kit are those of Metal3 and Via2. Every shape of a cell on these layers is fixed metal. Grid nodes whose pad overlaps a pin of the net being routed are its access nodes, and nodes whose pad comes nearer than the spacing to any other fixed metal are free for no net. Pins on other layers are brought to the stack as follows.
 
