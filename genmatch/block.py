@@ -271,6 +271,8 @@ MARGIN = 6000            # routing grid beyond the cells
 SHIFT = 250              # a cell moves at most this far from its place in a centred row, for pin access
 LANDING = 800            # Metal5 landing under a TopVia1
 LANDING_REACH = GAP // 2  # from the left edge of a cell to the centre of its landings, in the gap
+QUIET_TRACKS = 4         # tracks from a twin net that no other net takes, 2 um apart
+PLATE_MARGIN = 1000      # beside a bottom plate where only its net may pass
 BAR = 790                # our own Metal2 and Metal3 bars: next pads overlap them, M2.d and M3.d hold
 LEF_LAYER = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
              "Metal5": tech.METAL5, "TopMetal1": tech.TOPMETAL1}
@@ -493,12 +495,13 @@ def accesses(block, cells):
 
 # ROUTING
 
-def reserve(router, index, region, owner):
-    """Give `owner` the nodes of layer `index` whose pad overlaps `region`, and no net the nodes whose pad
-    comes nearer than the spacing without overlapping it. A node claimed by two owners is for no net."""
+def reserve(router, index, region, owner, spaced=True):
+    """Give `owner` the nodes of layer `index` whose pad overlaps `region`, and, where `region` is metal
+    of that layer, no net the nodes whose pad comes nearer than the spacing without overlapping it. A
+    node claimed by two owners is for no net."""
     stack, g = router.stack, router.grid
     pad_x, pad_y = stack.pad[index]
-    space = stack.space[index]
+    space = stack.space[index] if spaced else 0
     for polygon in region.merged().each():
         near, over = set(), set()
         for box in (t.bbox() for t in db.Region(polygon).decompose_trapezoids_to_region().each()):
@@ -514,16 +517,38 @@ def reserve(router, index, region, owner):
 
 
 def order_of(block):
-    """Nets by declared current, largest first, each twin beside its pair, then by name."""
+    """Twin pairs first, then the other nets; each by declared current, largest first, then by name."""
     twin = {a: b for pair in block.twins for a, b in (pair, pair[::-1])}
     order = []
-    for net in sorted(block.nets, key=lambda n: (-block.currents[n], n)):
+    for net in sorted(block.nets, key=lambda n: (n not in twin, -block.currents[n], n)):
         if net in order:
             continue
         order.append(net)
         if net in twin:
             order.append(twin[net])
     return order
+
+
+class BlockRouter(grid_router.Router):
+    """The grid router, where a twin net and any net but its twin keep QUIET_TRACKS free tracks between
+    them on every layer, so no aggressor runs along a twin."""
+
+    twin = {}                # net -> its twin
+
+    def free(self, node, net):
+        if not super().free(node, net):
+            return False
+        layer, i, j = node
+        offsets = [k for k in range(-QUIET_TRACKS, QUIET_TRACKS + 1) if k]
+        sides = [(layer, i, j + k) for k in offsets] if self.stack.horizontal[layer] else [
+            (layer, i + k, j) for k in offsets]
+        for side in sides:
+            other = self.owner.get(side)
+            if other is None or other == net or other.startswith("#"):
+                continue
+            if net in self.twin and other != self.twin[net] or other in self.twin and net not in self.twin:
+                return False
+        return True
 
 
 def route_block_net(router, net):
@@ -541,7 +566,10 @@ def route_block_net(router, net):
             return False
         router.commit(net, path)
         tree |= set(path) | group
-    router.pad_out(net)
+    try:
+        router.pad_out(net)
+    except grid_router.RoutingError:
+        return False
     return True
 
 
@@ -559,7 +587,8 @@ def route_block(block, cells):
     grid = grid_router.Grid(x0, y0, PITCH, PITCH, (box.right + MARGIN - x0) // PITCH + 1,
                             (box.top + MARGIN - y0) // PITCH + 1)
     stack = grid_router.BLOCK_STACK
-    router = grid_router.Router(grid, stack)
+    router = BlockRouter(grid, stack)
+    router.twin = {a: b for pair in block.twins for a, b in (pair, pair[::-1])}
 
     # FIXED METAL: a cell's metal on the block layers, its pins and our own stacks and landings
     for name in sorted(cells):
@@ -576,6 +605,16 @@ def route_block(block, cells):
                         region = region - own
                         reserve(router, index, own + pin, access.net)
             reserve(router, index, region, "#")
+
+        # a wire under, between or beside capacitors' Metal5 bottom plates would couple to the plates'
+        # nets, so only the net of the Metal3 pins under a plate may pass there
+        for plate in metals[name]["Metal5"].interacting(metals[name]["MIM"]).each():
+            under = db.Region(plate)
+            nets = {access.net for port in placed.instance.ports for access in found[(name, port)]
+                    if access.layer == 0 and any(not under.interacting(db.Region(b)).is_empty() for b in access.boxes)}
+            owner = nets.pop() if len(nets) == 1 else "#"
+            for index in range(len(stack.layers)):
+                reserve(router, index, under.sized(PLATE_MARGIN), owner, spaced=False)
     for key in sorted(found):
         for access in found[key]:
             for layer, shape in access.extra or ():
@@ -656,6 +695,10 @@ def build_layout(block, built):
         if cell.is_empty():
             cell.copy_tree(placed.layout.cell(placed.instance.cell))
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(placed.x, placed.y)))
+    names = [cell.name for cell in layout.each_cell()]
+    if len(set(names)) != len(names):
+        twice = sorted({name for name in names if names.count(name) > 1})
+        raise RequestError("cells", f"two cells hold a subcell named {twice[0]}")
     router, found = route_block(block, cells)
     for key in sorted(found):
         for access in found[key]:

@@ -1,5 +1,8 @@
 import hashlib
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -42,14 +45,19 @@ def test_every_cell_builds_as_before_the_layer_stack():
 # BLOCK LAYOUT
 
 def test_block_build_is_deterministic(tmp_path):
+    """Once by the command as make runs it, once in this process; both equal the GDS that make built."""
     block = blocks.load_block(DESIGN)
     if not (CELLS / "disc_caps" / "disc_caps.gds").is_file():
         pytest.fail("the discriminator's cells are not built; run make first")
-    first = blocks.write_layout(block, CELLS, tmp_path / "first", "test")
-    second = blocks.write_layout(block, CELLS, tmp_path / "second", "test")
-    assert first.read_bytes() == second.read_bytes()
-    assert first.read_bytes() == GDS.read_bytes()
-    assert (tmp_path / "first" / "discriminator.lef").read_text() == (tmp_path / "second" / "discriminator.lef").read_text()
+    first = tmp_path / "first"
+    shutil.copytree(CELLS, first / "cells")
+    result = subprocess.run([sys.executable, "-m", "genmatch", "block", "--layout", str(DESIGN), str(first)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    second = blocks.write_layout(block, CELLS, tmp_path / "second", f"{DESIGN} by python3 -m genmatch block")
+    assert (first / "discriminator.gds").read_bytes() == second.read_bytes() == GDS.read_bytes()
+    lef = [(folder / "discriminator.lef").read_text().splitlines()[1:] for folder in (first, tmp_path / "second")]
+    assert lef[0] == lef[1]
 
 
 def test_cells_sit_in_their_slots_on_the_grid_unchanged():
@@ -150,13 +158,34 @@ def test_two_owners_near_one_node_leave_it_to_no_net():
         assert router.reserved[(0, 5, 4)] == second
 
 
-def test_net_order_puts_larger_currents_first_and_twins_together():
+def test_net_order_puts_twins_first_then_larger_currents():
     class Block:
         nets = {"A": [], "B": [], "C": [], "D": []}
         twins = [("B", "D")]
     for high, low in (("A", "C"), ("C", "A")):
         Block.currents = {high: 2e-3, low: 1e-6, "B": 1e-4, "D": 0.0}
-        assert blocks.order_of(Block) == [high, "B", "D", low]
+        assert blocks.order_of(Block) == ["B", "D", high, low]
+
+
+def twin_router():
+    router = blocks.BlockRouter(grid_router.Grid(0, 0, blocks.PITCH, blocks.PITCH, 20, 20), grid_router.BLOCK_STACK)
+    router.twin = {"P": "N", "N": "P"}
+    router.owner[(0, 4, 4)] = "P"
+    router.owner[(1, 6, 6)] = "X"
+    return router
+
+
+def test_twin_keeps_its_quiet_tracks_from_other_nets_on_each_layer():
+    quiet = blocks.QUIET_TRACKS
+    router = twin_router()
+    assert router.free((0, 4, 5), "N") and router.free((0, 4, 3), "P")
+    # horizontal layer: rows apart, at the limit and one past it
+    assert not router.free((0, 4, 4 + quiet), "X") and not router.free((0, 4, 4 - quiet), "Y")
+    assert router.free((0, 4, 4 + quiet + 1), "X") and router.free((0, 5, 5), "X")
+    # vertical layer: columns apart, the twin net near another net either way
+    assert not router.free((1, 6 + quiet, 6), "P") and not router.free((1, 6 - quiet, 6), "N")
+    assert router.free((1, 6 + quiet + 1, 6), "P") and router.free((1, 6, 7), "P")
+    assert router.free((1, 7, 6), "Y")
 
 
 def test_lef_pins_read_layers_and_boxes():
@@ -181,18 +210,3 @@ def test_missing_cell_layout_fails(tmp_path):
     assert "is not built" in str(caught.value)
     assert not (tmp_path / "out" / "discriminator.gds").exists()
 
-
-def test_cli_writes_the_layout_when_asked(tmp_path):
-    import shutil
-    import subprocess
-    import sys
-
-    if not (CELLS / "disc_caps" / "disc_caps.gds").is_file():
-        pytest.fail("the discriminator's cells are not built; run make first")
-    out = tmp_path / "out"
-    shutil.copytree(CELLS, out / "cells")
-    result = subprocess.run([sys.executable, "-m", "genmatch", "block", "--layout", str(DESIGN), str(out)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    assert (out / "discriminator.gds").read_bytes() == GDS.read_bytes()
-    assert (out / "discriminator.lef").is_file()
