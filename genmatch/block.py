@@ -438,25 +438,42 @@ def metal2_access(placed, net, boxes, metal):
     raise RequestError("instances", f"{placed.instance.name}: no room for a Via2 on its {net} pin")
 
 
-def top_metal_access(placed, net, boxes, tm1, mim):
-    """A TopMetal1 strap from the leftmost plate of the net out of the cell to a TopVia1 on a Metal5
-    landing, which the block router takes as the net's pin."""
-    box = min(map(placed.box, boxes), key=lambda b: (b.left, b.bottom))
+def top_metal_access(placed, net, boxes, tm1, mim, side):
+    """A TopMetal1 strap from the net's outermost plate on `side` ("left" or "right") out of the cell to
+    a TopVia1 on a Metal5 landing, which the block router takes as the net's pin."""
+    boxes = list(map(placed.box, boxes))
     half = tech.TM1_WIDTH // 2
-    ys = [TRACK_Y + j * PITCH for j in range(-(-(box.bottom + half - TRACK_Y) // PITCH),
-                                               (box.top - half - TRACK_Y) // PITCH + 1)]
-    if not ys:
-        raise RequestError("instances", f"{placed.instance.name}: the {net} plate is narrower than a strap")
-    y = min(ys, key=lambda v: (abs(v - box.center().y), v))
-    x = (placed.x - LANDING_REACH) // PITCH * PITCH
-    end = x - tech.TOPVIA1_SIZE // 2 - tech.TOPVIA1_TM1_ENC
-    strap = db.Box(end, y - half, min(box.right, box.left + tech.TM1_WIDTH), y + half)
+    if side == "left":
+        box = min(boxes, key=lambda b: (b.left, b.bottom))
+        x = (placed.x - LANDING_REACH) // PITCH * PITCH
+        end = x - tech.TOPVIA1_SIZE // 2 - tech.TOPVIA1_TM1_ENC
+        reach = (end, min(box.right, box.left + tech.TM1_WIDTH))
+    else:
+        box = max(boxes, key=lambda b: (b.right, -b.bottom))
+        x = -(-(placed.x + placed.width + LANDING_REACH) // PITCH) * PITCH
+        end = x + tech.TOPVIA1_SIZE // 2 + tech.TOPVIA1_TM1_ENC
+        reach = (max(box.left, box.right - tech.TM1_WIDTH), end)
+    y = box.center().y // tech.GRID * tech.GRID
+    track = TRACK_Y + (y - TRACK_Y + PITCH // 2) // PITCH * PITCH
+    strap = db.Box(reach[0], y - half, reach[1], y + half)
     own = tm1.interacting(db.Region(box))
     if not clear(tm1 - own, strap, tech.TM1_WIDTH) or not clear(mim.not_interacting(own), strap, tech.MIM_TO_TM1):
         raise RequestError("instances", f"{placed.instance.name}: no room for a TopMetal1 strap from its {net} plate")
-    landing = db.Box(x - LANDING // 2, y - LANDING // 2, x + LANDING // 2, y + LANDING // 2)
+
+    # the cut sits on the strap's axis, and the landing reaches from it to the nearest track
+    landing = db.Box(x - LANDING // 2, min(y, track) - LANDING // 2, x + LANDING // 2, max(y, track) + LANDING // 2)
     return [Access(net, 2, [landing], [(tech.TOPMETAL1, strap), (tech.TOPVIA1, cut(x, y, tech.TOPVIA1_SIZE)),
                                        (tech.METAL5, landing)])]
+
+
+def strap_side(block, cells, name, net):
+    """The side of cell `name` nearer, summed over the net's other instances, to their cells' centres."""
+    placed = cells[name]
+    others = [cells[instance] for instance, _ in block.nets[net] if instance != name]
+    left, right = placed.x, placed.x + placed.width
+    cost = {side: sum(abs(edge - (other.x + other.width // 2)) for other in others)
+            for side, edge in (("left", left), ("right", right))}
+    return "left" if cost["left"] <= cost["right"] else "right"
 
 
 def cell_metal(placed):
@@ -486,7 +503,8 @@ def accesses(block, cells):
             elif layer == "Metal1":
                 shapes = ring_access(placed, net, boxes, metal)
             elif layer == "TopMetal1":
-                shapes = top_metal_access(placed, net, boxes, metal["TopMetal1"], metal["MIM"])
+                shapes = top_metal_access(placed, net, boxes, metal["TopMetal1"], metal["MIM"],
+                                          strap_side(block, cells, name, net))
             else:
                 raise RequestError("cells", f"{placed.instance.cell}: pin {port} is on {layer}")
             found[(name, port)] = shapes

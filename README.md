@@ -138,7 +138,7 @@ Block nets are routed by the cells' A* router on a second layer stack: Metal3 (h
 | Metal1 ring (VDD, VSS) | a Via1, Metal2, Via2 and Metal3 stack on the middle of the ring's bottom and top sides, where the cell's Metal2 and Metal3 leave room |
 | TopMetal1 plate (FILT, PLATEP, PLATEN, INV1, HOLDDELAY) | a TopMetal1 strap from the net's leftmost plate out of the capacitor cell, and a TopVia1 onto a Metal5 landing in the gap beside it |
 
-Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed as plain nets, one after the other, so their lengths and via counts are not matched. Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
+Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other, and no other net comes within four tracks (2 um) of a twin net on any layer, while the two nets of a pair may run side by side. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. Both rules keep the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. The pairs' pins in the cells are not symmetric, so their lengths and via counts are not matched (G1P 32 um with 2 vias against G1N 49 um with 2, PLATEP 76 um with 2 against PLATEN 117.5 um with 6, at commit 9e9b77b). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
 
 The benches under `designs/discriminator/benches/` are plain ngspice decks:
 
