@@ -18,12 +18,17 @@ def build_command(args):
 
 
 def block_command(args):
-    from genmatch.block import load_block, write_netlist
+    from genmatch.block import load_block, write_layout, write_netlist
 
+    started = time.monotonic()
     block = load_block(args.request)
     out = Path(args.out)
-    path = write_netlist(block, out / "cells", out, source=f"{args.request} by python3 -m genmatch block")
+    source = f"{args.request} by python3 -m genmatch block"
+    path = write_netlist(block, out / "cells", out, source=source)
     print(f"wrote {path}")
+    if args.layout:
+        path = write_layout(block, out / "cells", out, source=source)
+        print(f"wrote {path} and its LEF in {time.monotonic() - started:.1f} s")
     return 0
 
 
@@ -55,6 +60,7 @@ def main(argv=None):
     block_parser = commands.add_parser("block", help="write the netlist of a block from its request and built cells")
     block_parser.add_argument("request")
     block_parser.add_argument("out", help="folder holding the built cells under cells/; the netlist goes here")
+    block_parser.add_argument("--layout", action="store_true", help="write the block's GDS and LEF too")
     check_parser = commands.add_parser("check", help="run the own checks on one built cell folder")
     check_parser.add_argument("folder")
     check_parser.add_argument("--only", type=check_names, default=None,
