@@ -1,14 +1,14 @@
 PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.yaml)))
 GDS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).gds)
-SOURCES := $(wildcard genmatch/*.py)
+SOURCES := $(filter-out genmatch/area.py,$(wildcard genmatch/*.py))
 DESIGN := designs/discriminator
 DESIGN_CELLS := $(basename $(notdir $(wildcard $(DESIGN)/cells/*.yaml)))
 DESIGN_GDS := $(foreach cell,$(DESIGN_CELLS),build/$(DESIGN)/cells/$(cell)/$(cell).gds)
 BLOCK := $(if $(wildcard $(DESIGN)/discriminator.yaml),build/$(DESIGN)/discriminator.gds)
 COMMA := ,
 
-.PHONY: all cells check test unbound views clean
+.PHONY: all area cells check test unbound views clean
 
 all:
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells; \
@@ -33,6 +33,11 @@ build/$(DESIGN)/discriminator.gds: $(DESIGN)/discriminator.yaml $(DESIGN_GDS) $(
 	$(PYTHON) -m genmatch block --layout $< build/$(DESIGN)
 
 build/$(DESIGN)/discriminator.spice build/$(DESIGN)/discriminator.lef: build/$(DESIGN)/discriminator.gds ;
+
+area: build/$(DESIGN)/area.md
+
+build/$(DESIGN)/area.md: build/$(DESIGN)/discriminator.gds genmatch/area.py
+	$(PYTHON) -m genmatch.area build/$(DESIGN) --out $@
 
 # COMMITTED VIEWS
 views: cells

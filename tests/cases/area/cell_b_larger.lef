@@ -1,0 +1,10 @@
+VERSION 5.8 ;
+
+MACRO cell_b
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  SIZE 3 BY 2 ;
+  SYMMETRY X Y ;
+END cell_b
+
+END LIBRARY

@@ -1,0 +1,10 @@
+VERSION 5.8 ;
+
+MACRO cell_a
+  CLASS BLOCK ;
+  ORIGIN 0 0 ;
+  SIZE nan BY 4 ;
+  SYMMETRY X Y ;
+END cell_a
+
+END LIBRARY
