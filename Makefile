@@ -56,6 +56,7 @@ test: cells
 	@$(call TIMED,$(MAKE) --no-print-directory check,own checks)
 	@$(call TIMED,signoff run signoff/primitives.toml,primitives sign-off)
 	@$(call TIMED,signoff run signoff/discriminator.toml -D block_layout=$(BLOCK) --only drc$(COMMA)lvs$(COMMA)pex,discriminator layout sign-off)
+	@$(call TIMED,$(MAKE) --no-print-directory area && cat build/$(DESIGN)/area.md,area table)
 	@$(call TIMED,signoff run signoff/discriminator.toml,discriminator sign-off)
 	@$(call TIMED,$(MAKE) --no-print-directory unbound,unbound figures)
 
