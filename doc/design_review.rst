@@ -7,9 +7,11 @@ covers it. No limit was eased to close a finding.
 
 The library's six catalog cells are built, routed by the grid router and
 signed off, with the centroid, dummy, current-density and ring checks. The
-discriminator is drawn as a block of ten row cells and judged on its netlist,
-and it is not laid out yet. A finding is open while the part that carries
-it is not built, and the status column names that part by its entry on the
+discriminator is drawn as a block of ten row cells and laid out from its
+block request. The drawn block passes DRC, LVS and extraction, and its rows
+are judged on the block netlist, because the extracted runs do not fit the
+CI budget yet (DR-9). A finding is open while the part that carries it is
+not built, and the status column names that part by its entry on the
 pending list.
 
 Findings of the first review
@@ -169,8 +171,16 @@ Findings of the first review
        FILT rests, and one schematic run at tt takes about 1,000 time points
        and 4.5 s of ngspice. The stage times of ``.ci/run`` are printed on
        every landing, and the closing note of each landing gives them for a
-       run on two cores. There is no extracted discriminator to time yet
-       (``discriminator:*``).
+       run on two cores. On the extracted block netlist (``signoff sim
+       signoff/discriminator.toml offset --corner tt -D
+       block_layout=build/designs/discriminator/discriminator.gds``, commit
+       c13ffa5) one offset run at tt takes 27 s of ngspice with the default
+       method, and 10 of 40 samples stop on a time step too small at a piece
+       of PLATEN. With ``method=gear`` it takes 31 s and with ``method=gear
+       klu`` 15 s, against 4.5 s on the schematic, so the plan's bound of 5 s
+       is missed threefold. The whole run therefore judges the rows on the
+       block netlist and leaves the layout out, and the extracted rows stay
+       open (``discriminator:spec:*``).
    * - DR-10
      - With VTH at VCM the first inverter rests at its switching point after
        storage. Two inverters then draw about 45 uA at ff_cold and the block
@@ -289,8 +299,15 @@ release. A finding stays open while the part that carries it is not built.
        single plates, C_az as one interleaved row with end dummies, and the
        area budgeted from measured footprints.
      - The area row, and a table of each cell's area from the built LEFs.
-     - Open. Row cells with matched and unmatched groups and the block layout
-       (``discriminator:*``) are not built.
+     - Covered, and the stretch row is missed. ``make test`` prints the
+       table of each cell's area from its LEF (``python3 -m genmatch.area``,
+       tested by ``tests/test_area.py``). At commit 7db670b the block outline
+       is 122.56 x 147.79 um, 18,113 um2, five times the 3,600 um2 budget,
+       and the cells alone take 11,854 um2. The largest are the bias cell
+       (3,241 um2, one row of the 1:16:8 mirror, 102.7 um wide) and the
+       capacitor cell (2,652 um2, C_az as two unmatched arrays of eight
+       6.5 um plates, not one interleaved row). The area row is not judged by
+       the whole run while the layout is left out (DR-9).
    * - DR-13
      - A ringless cell fails the kit's latch-up rules (LU.a, LU.b) on its
        own, a PMOS PCell's own NWell floats in LVS, and a cell left out of the
@@ -300,12 +317,16 @@ release. A finding stays open while the part that carries it is not built.
        type inside one ring, and every generated cell is signed off.
      - DRC and LVS of every cell of the block, and ``guard_ring: none``
        refused at validation.
-     - Partly covered. Validation refuses ``guard_ring: none`` with the field
+     - Covered. Validation refuses ``guard_ring: none`` with the field
        named (``test_cell_without_ring_is_refused``, and the review case
        ``caps_without_ring`` in ``test_illegal_request_is_refused_with_its_field``).
        The ring check now also requires NWell under an ntap ring and over a
-       PMOS cell's hole. DRC and LVS of the block's cells wait for the block
-       (``discriminator:*``).
+       PMOS cell's hole. Every cell of the block is signed off for DRC and
+       LVS with sizes in ``signoff run signoff/discriminator.toml``, and the
+       drawn block passes DRC, LVS and extraction in ``signoff run
+       signoff/discriminator.toml -D
+       block_layout=build/designs/discriminator/discriminator.gds --only
+       drc,lvs,pex``, which ``make test`` runs.
    * - DR-14
      - A release at most 7.7 ns after AZ falls at ss_hot lands inside the
        offset bench's first ramp, so the up trip reads about 2 mV high and
