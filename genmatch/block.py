@@ -564,8 +564,16 @@ class BlockRouter(grid_router.Router):
             other = self.owner.get(side)
             if other is None or other == net or other.startswith("#"):
                 continue
-            if net in self.twin and other != self.twin[net] or other in self.twin and net not in self.twin:
+            if net in self.twin and (other != self.twin[net] or self.reserved.get(node) != net) \
+                    or other in self.twin and net not in self.twin:
                 return False
+
+        # a twin off its own pins keeps the same distance from the pins of other nets in the cells
+        if net in self.twin and self.reserved.get(node) != net:
+            for side in sides:
+                pin = self.reserved.get(side)
+                if pin is not None and pin != net and not pin.startswith("#"):
+                    return False
         return True
 
 
@@ -589,6 +597,62 @@ def route_block_net(router, net):
     except grid_router.RoutingError:
         return False
     return True
+
+
+def run_lengths(net):
+    """Pitches of wire of a routed net on each layer, vias left out."""
+    lengths = {}
+    for edge in net.edges:
+        a, b = sorted(edge)
+        if a[0] == b[0]:
+            lengths[a[0]] = lengths.get(a[0], 0) + 1
+    return lengths
+
+
+def stretch(router, net, layer, count):
+    """Add `count` pitches of wire to `net` on `layer` as straight dead ends, each from the end of one of
+    its runs on that layer or from a via off one of its nodes on the next layer. Returns the pitches that
+    found no room."""
+    steps = ((1, 0), (-1, 0)) if router.stack.horizontal[layer] else ((0, 1), (0, -1))
+    while count > 0:
+        best = None
+        for start in sorted(net.nodes):
+            if start[0] == layer:
+                head, prefix = start, [start]
+            elif abs(start[0] - layer) == 1:
+                head = (layer, start[1], start[2])
+                if head in net.nodes or not router.free(head, net.name) or grid_router.junction(start, head, net):
+                    continue
+                prefix = [start, head]
+            else:
+                continue
+            for di, dj in steps:
+                path = list(prefix)
+                while len(path) - len(prefix) < count:
+                    _, i, j = path[-1]
+                    step = (layer, i + di, j + dj)
+                    if step in net.nodes or not router.free(step, net.name):
+                        break
+                    path.append(step)
+                gain = len(path) - len(prefix)
+                key = (-gain, len(prefix), start, (di, dj))
+                if gain and (best is None or key < best[0]):
+                    best = (key, path)
+        if best is None:
+            return count
+        router.commit(net, best[1])
+        count += best[0][0]
+    return 0
+
+
+def balance(router, first, second):
+    """Give the twin with less wire on a layer dead ends there until both have as much, so that
+    the two see the same wiring capacitance although their pins are not mirror images."""
+    for layer in range(len(router.stack.layers)):
+        lengths = [run_lengths(router.nets[net]).get(layer, 0) for net in (first, second)]
+        if lengths[0] != lengths[1]:
+            shorter = (first, second)[lengths[1] < lengths[0]]
+            stretch(router, router.nets[shorter], layer, abs(lengths[0] - lengths[1]))
 
 
 def route_block(block, cells):
@@ -658,8 +722,19 @@ def route_block(block, cells):
         record.tracks = grid_router.tracks_for(record.current, grid, stack)
         record.junction = grid_router.junction_size(record.current, grid, stack)
         router.add_net(record)
-    grid_router.route_all(router, [(net,) for net in order_of(block)],
-                          lambda r, item: route_block_net(r, r.nets[item[0]]))
+    items = []
+    for net in order_of(block):
+        if not any(net in item for item in items):
+            items.append((net, router.twin[net]) if net in router.twin else (net,))
+
+    def route_item(router, item):
+        if not all(route_block_net(router, router.nets[net]) for net in item):
+            return False
+        if len(item) == 2:
+            balance(router, *item)
+        return True
+
+    grid_router.route_all(router, items, route_item)
     return router, found
 
 

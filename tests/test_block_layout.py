@@ -178,7 +178,7 @@ def twin_router():
 def test_twin_keeps_its_quiet_tracks_from_other_nets_on_each_layer():
     quiet = blocks.QUIET_TRACKS
     router = twin_router()
-    assert router.free((0, 4, 5), "N") and router.free((0, 4, 3), "P")
+    assert router.free((0, 4, 3), "P")
     # horizontal layer: rows apart, at the limit and one past it
     assert not router.free((0, 4, 4 + quiet), "X") and not router.free((0, 4, 4 - quiet), "Y")
     assert router.free((0, 4, 4 + quiet + 1), "X") and router.free((0, 5, 5), "X")
@@ -186,6 +186,29 @@ def test_twin_keeps_its_quiet_tracks_from_other_nets_on_each_layer():
     assert not router.free((1, 6 + quiet, 6), "P") and not router.free((1, 6 - quiet, 6), "N")
     assert router.free((1, 6 + quiet + 1, 6), "P") and router.free((1, 6, 7), "P")
     assert router.free((1, 7, 6), "Y")
+
+
+def test_twins_keep_their_quiet_tracks_from_each_other_off_their_pins():
+    quiet = blocks.QUIET_TRACKS
+    router = twin_router()
+    assert not router.free((0, 4, 5), "N") and not router.free((0, 4, 4 - quiet), "N")
+    assert router.free((0, 4, 4 + quiet + 1), "N")
+    router.reserved[(0, 4, 5)] = "N"
+    assert router.free((0, 4, 5), "N")
+
+
+def test_twin_keeps_its_quiet_tracks_from_pins_of_other_nets():
+    quiet = blocks.QUIET_TRACKS
+    router = twin_router()
+    router.reserved[(0, 10, 10)] = "X"
+    router.reserved[(1, 14, 14)] = "#"
+    for net in ("P", "N"):
+        assert not router.free((0, 10, 10 + quiet), net) and not router.free((0, 10, 10 - quiet), net)
+        assert router.free((0, 10, 10 + quiet + 1), net) and router.free((0, 11, 11), net)
+        assert router.free((1, 15, 14), net)
+    assert router.free((0, 10, 11), "Y")
+    router.reserved[(0, 10, 12)] = "P"
+    assert router.free((0, 10, 12), "P") and not router.free((0, 10, 13), "P")
 
 
 def test_lef_pins_read_layers_and_boxes():
