@@ -211,6 +211,38 @@ def test_twin_keeps_its_quiet_tracks_from_pins_of_other_nets():
     assert router.free((0, 10, 12), "P") and not router.free((0, 10, 13), "P")
 
 
+def routed_twins(lengths):
+    """P and N on Metal4 column 5 and 15 from row 2, of the given lengths in pitches."""
+    router = blocks.BlockRouter(grid_router.Grid(0, 0, blocks.PITCH, blocks.PITCH, 20, 20), grid_router.BLOCK_STACK)
+    router.twin = {"P": "N", "N": "P"}
+    for net, column, length in zip(("P", "N"), (5, 15), lengths):
+        record = grid_router.Net(net, 0.0, [[(1, column, 2)]])
+        router.add_net(record)
+        router.commit(record, [(1, column, 2 + k) for k in range(length + 1)])
+    return router
+
+
+def test_balance_gives_the_shorter_twin_as_much_wire_either_way_round():
+    for lengths in ((3, 7), (7, 3)):
+        router = routed_twins(lengths)
+        blocks.balance(router, "P", "N")
+        assert blocks.run_lengths(router.nets["P"]) == blocks.run_lengths(router.nets["N"]) == {1: 7}
+
+
+def test_stretch_reports_the_pitches_it_found_no_room_for():
+    router = routed_twins((3, 3))
+    router.reserved[(1, 5, 10)] = "#"
+    for layer in (0, 2):
+        for column in range(20):
+            router.reserved[(layer, column, 5)] = "#"
+            for row in range(20):
+                router.reserved.setdefault((layer, column, row), "#")
+    # P runs rows 2 to 5 and may grow down to row 0 and up to row 9: six pitches, the seventh has no room
+    assert blocks.stretch(router, router.nets["P"], 1, 6) == 0
+    assert blocks.run_lengths(router.nets["P"]) == {1: 9}
+    assert blocks.stretch(router, router.nets["P"], 1, 1) == 1
+
+
 def test_lef_pins_read_layers_and_boxes():
     text = ("  PIN A\n    PORT\n      LAYER Metal3 ;\n        RECT 0.1 0.2 1.5 0.4 ;\n    END\n  END A\n"
             "  PIN B\n    PORT\n      LAYER TopMetal1 ;\n        RECT 1 2 3 4 ;\n        RECT 5 6 7 8 ;\n    END\n  END B\n")
