@@ -1,0 +1,68 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from genmatch.block import load_block
+from genmatch.extracted import couplings, twin_coupling
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "discriminator" / "discriminator.yaml"
+GDS = ROOT / "build" / "designs" / "discriminator" / "discriminator.gds"
+EXTRACTED = ROOT / "build" / "signoff" / "discriminator" / "netlists" / "discriminator.spice"
+TWINS = load_block(DESIGN).twins
+PARTNERS = {net: twin for pair in TWINS for net, twin in (pair, pair[::-1])}
+STAGE1 = [("G1P", "G1N"), ("S1N", "S1P")]
+
+# Listed misses: stage 1 twins whose coupling to another net is still outside the bound on the
+# extraction of the drawn block, largest difference first (fF, the twin against its partner).
+MISSES = {
+    "G1P": "S2OUT 0.05/1.09 and INV1OUT 0.03/0.93 from block routes beside G1N's Metal4 over the "
+           "stage 1 cell and beside its Metal3 strap in the cell, IN 1.24/0 from the filter capacitor "
+           "beside the storage_p plates in disc_caps, VCM 0.07/0.64, CMTAILN 0.55/0.04, "
+           "INDELAYSINK 0.33/0.09 from block routes, S1N/S1P 1.00/1.15 in disc_n05",
+    "S1N": "AZINB 1.36/0.03, AZIN 0.84/0.02, VDD 11.36/12.63, S2DIODE 0.72/0.19, S2OUT 0.39/0.82, "
+           "CMSENSE 0.13/0.49 and more from block routes and the loads cell",
+}
+
+
+@pytest.fixture(scope="module")
+def found():
+    """Couplings between the nets of the built block on its own extraction, names in upper case."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    if not GDS.is_file():
+        pytest.fail("the discriminator layout is not built; run make first")
+    result = subprocess.run(["signoff", "run", "signoff/discriminator.toml", "-D", f"block_layout={GDS}",
+                             "--only", "pex"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0 and "PASS  pex" in result.stdout, result.stdout + result.stderr
+
+    # Magic names some pieces of a net in lower case
+    folded = {}
+    for pair, farads in couplings(EXTRACTED.read_text()).items():
+        key = tuple(sorted(net.upper() for net in pair))
+        if key[0] != key[1]:
+            folded[key] = folded.get(key, 0.0) + farads
+    return folded
+
+
+def test_stage1_pairs_are_twins_of_the_block():
+    for pair in STAGE1:
+        assert pair in TWINS
+
+
+def stage1_cases():
+    cases = []
+    for first, second in STAGE1:
+        marks = [pytest.mark.xfail(reason=MISSES[first], strict=True)] if first in MISSES else []
+        cases.append(pytest.param(first, second, marks=marks, id=f"{first}-{second}"))
+    return cases
+
+
+@pytest.mark.parametrize("first, second", stage1_cases())
+def test_stage1_twins_couple_alike(found, first, second):
+    """Each stage 1 twin's coupling to every other net within 10 % or 0.05 fF of its partner's
+    coupling to that net, or to the partner net of a twin."""
+    problems = twin_coupling(found, first, second, PARTNERS)
+    assert not problems, [(net, f"{a * 1e15:.3f} fF", f"{b * 1e15:.3f} fF") for net, a, b in problems]
