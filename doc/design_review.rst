@@ -70,7 +70,15 @@ Findings of the first review
        ``test_twin_paths_have_equal_length_and_vias`` run on pair_n_abba and
        pair_p_2d, both pass LVS in ``signoff run``, and
        ``test_twin_capacitances_match_within_two_percent`` holds each twin
-       net's extracted capacitance within 2 % of its partner's.
+       net's extracted capacitance within 2 % of its partner's. In the drawn
+       discriminator, ``tests/test_twin_capacitance.py`` holds the block's
+       twins on the extraction of ``signoff run ... --only pex``, at commit
+       f068b4a G1P and G1N 32.32 and 31.76 fF (1.75 %), S1N and S1P 41.85 and
+       41.59 fF, PLATEP and PLATEN 65.76 and 65.38 fF. Their couplings to
+       other nets do not match yet. ``tests/test_stage1_coupling.py`` keeps
+       G1P/G1N and S1N/S1P as listed misses, with G1N taking 1.09 fF from
+       S2OUT and 0.93 fF from INV1OUT against 0.05 and 0.03 fF for G1P, and
+       the extracted offset at tt reads 2.26 mV (see DR-9).
    * - DR-4
      - GatPoly over Activ is empty for cap_cmim, which has no GatPoly, and for
        rppd, which has no Activ. The centroid check would then divide zero by
@@ -353,8 +361,11 @@ release. A finding stays open while the part that carries it is not built.
        VCM, so both plates carry equal switch load and route as twins.
      - LVS of the block, and the storage plates' extracted capacitances
        within 2 % of each other.
-     - Partly covered. A replica pair of transmission gates switches PLATEN
-       from VCM to VCM, matched with the gates of PLATEP in
-       ``disc_n013_gates`` and ``disc_p013_gates``, and the block request
-       names PLATEP and PLATEN as twins. LVS of the block and the extracted
-       plate capacitances wait for the block layout.
+     - Covered on the drawn block. A replica pair of transmission gates
+       switches PLATEN from VCM to VCM, matched with the gates of PLATEP in
+       ``disc_n013_gates`` and ``disc_p013_gates``, which now route the two
+       plates as twins inside the cells too. The drawn block passes LVS in
+       ``make test``, and ``tests/test_twin_capacitance.py`` holds PLATEP and
+       PLATEN at 65.76 and 65.38 fF (0.58 %, commit f068b4a), where the
+       first layout gave 53.82 and 89.24 fF. The rows that depend on the
+       plates are judged after extraction only outside the whole run (DR-9).
