@@ -9,7 +9,7 @@ import yaml
 
 from genmatch import router as grid_router
 from genmatch import tech, views
-from genmatch.request import RequestError, RequestLoader, identifier, is_number, load_request
+from genmatch.request import RequestError, RequestLoader, identifier, is_number, load_request, twin_list, twin_pair
 
 KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins")
 REQUIRED = ("name", "ports", "instances", "nets")
@@ -158,25 +158,11 @@ def check_nets(data, instances):
 
 
 def check_twins(data, nets):
-    twins = data.get("twins", [])
-    if not isinstance(twins, list):
-        raise RequestError("twins", "must be a list of net pairs")
     pairs = []
     paired = set()
-    for index, pair in enumerate(twins):
-        field = f"twins.{index}"
-        if not isinstance(pair, list) or len(pair) != 2:
-            raise RequestError(field, f"must be a pair of nets, got {pair!r}")
-        for net in pair:
-            identifier(field, net, "net")
-            if net not in nets:
-                raise RequestError(field, f"net {net} is not a net of the block")
-            if net in paired:
-                raise RequestError(field, f"net {net} is already in a pair")
-        if pair[0] == pair[1]:
-            raise RequestError(field, f"net {pair[0]} cannot be its own twin")
+    for index, pair in enumerate(twin_list(data)):
+        pairs.append(twin_pair(f"twins.{index}", pair, nets, "is not a net of the block", paired))
         paired.update(pair)
-        pairs.append(tuple(pair))
     return pairs
 
 

@@ -426,25 +426,34 @@ def twin_letters(devices, net_a, net_b):
     return None
 
 
-def check_twins(data, used, groups, grid):
+def twin_list(data):
     twins = data.get("twins", [])
     if not isinstance(twins, list):
         raise RequestError("twins", "must be a list of net pairs")
+    return twins
 
+
+def twin_pair(field, pair, known, unknown, paired):
+    """One entry of twins as two distinct known nets, neither in an earlier pair; unknown words a missing net."""
+    if not isinstance(pair, list) or len(pair) != 2:
+        raise RequestError(field, f"must be a pair of nets, got {pair!r}")
+    for net in pair:
+        identifier(field, net, "net")
+        if net not in known:
+            raise RequestError(field, f"net {net} {unknown}")
+        if net in paired:
+            raise RequestError(field, f"net {net} is already in a pair")
+    if pair[0] == pair[1]:
+        raise RequestError(field, f"net {pair[0]} cannot be its own twin")
+    return tuple(pair)
+
+
+def check_twins(data, used, groups, grid):
     pairs = []
     paired = set()
-    for index, pair in enumerate(twins):
+    for index, pair in enumerate(twin_list(data)):
         field = f"twins.{index}"
-        if not isinstance(pair, list) or len(pair) != 2:
-            raise RequestError(field, f"must be a pair of nets, got {pair!r}")
-        for net in pair:
-            identifier(field, net, "net")
-            if net not in used:
-                raise RequestError(field, f"net {net} is on no terminal")
-            if net in paired:
-                raise RequestError(field, f"net {net} is already in a pair")
-        if pair[0] == pair[1]:
-            raise RequestError(field, f"net {pair[0]} cannot be its own twin")
+        twin_pair(field, pair, used, "is on no terminal", paired)
         letters = home = None
         for group in matched_first(groups):
             letters = twin_letters(group.devices, pair[0], pair[1])
