@@ -5,11 +5,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
-import yaml
 
 from genmatch import router as grid_router
 from genmatch import tech, views
-from genmatch.request import RequestError, RequestLoader, identifier, is_number, load_request, twin_list, twin_pair
+from genmatch.request import (RequestError, identifier, is_number, load_request, read_yaml, twin_list,
+                              twin_pair)
 
 KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins")
 REQUIRED = ("name", "ports", "instances", "nets")
@@ -46,21 +46,7 @@ class BlockRequest:
 # LOADING
 
 def load_block(path):
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise RequestError("file", f"no such file: {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RequestError("file", f"cannot read {path}: {error}") from None
-    try:
-        data = yaml.load(text, Loader=RequestLoader)
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        where = f" at line {mark.line + 1}" if mark is not None else ""
-        problem = getattr(error, "problem", None) or str(error)
-        raise RequestError("file", f"garbled YAML in {path}{where}: {problem}") from None
-    return parse_block(data, path.parent)
+    return parse_block(read_yaml(path), Path(path).parent)
 
 
 def mapping(field, value, keys=None):

@@ -183,7 +183,8 @@ RequestLoader.add_implicit_resolver(
     list("-+0123456789"))
 
 
-def load_request(path):
+def read_yaml(path):
+    """The YAML data of a request file; a missing, unreadable or garbled file is an error of field file."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -193,13 +194,16 @@ def load_request(path):
         raise RequestError("file", f"cannot read {path}: {error}") from None
 
     try:
-        data = yaml.load(text, Loader=RequestLoader)
+        return yaml.load(text, Loader=RequestLoader)
     except yaml.YAMLError as error:
         mark = getattr(error, "problem_mark", None)
         where = f" at line {mark.line + 1}" if mark is not None else ""
         problem = getattr(error, "problem", None) or str(error)
         raise RequestError("file", f"garbled YAML in {path}{where}: {problem}") from None
-    return parse_request(data)
+
+
+def load_request(path):
+    return parse_request(read_yaml(path))
 
 
 # VALUE CHECKS
