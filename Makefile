@@ -11,7 +11,7 @@ COMMA := ,
 .PHONY: all area cells check test unbound views clean
 
 all:
-	@start=$$(date +%s); $(MAKE) --no-print-directory cells; \
+	@start=$$(date +%s); $(MAKE) --no-print-directory cells && \
 	echo "make: built $(words $(CELLS) $(DESIGN_CELLS)) cells in $$(( $$(date +%s) - start )) s"
 
 cells: $(GDS) $(DESIGN_GDS) $(BLOCK)
