@@ -309,9 +309,9 @@ release. A finding stays open while the part that carries it is not built.
      - The area row, and a table of each cell's area from the built LEFs.
      - Covered, and the stretch row is missed. ``make test`` prints the
        table of each cell's area from its LEF (``python3 -m genmatch.area``,
-       tested by ``tests/test_area.py``). At commit 7db670b the block outline
-       is 122.56 x 147.79 um, 18,113 um2, five times the 3,600 um2 budget,
-       and the cells alone take 11,854 um2. The largest are the bias cell
+       tested by ``tests/test_area.py``). At commit c10412f the block outline
+       is 102.68 x 166.97 um, 17,145 um2, 4.8 times the 3,600 um2 budget,
+       and the cells alone take 11,763 um2. The largest are the bias cell
        (3,241 um2, one row of the 1:16:8 mirror, 102.7 um wide) and the
        capacitor cell (2,652 um2, C_az as two unmatched arrays of eight
        6.5 um plates, not one interleaved row). The area row is not judged by
