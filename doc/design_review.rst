@@ -76,9 +76,10 @@ Findings of the first review
        f068b4a G1P and G1N 32.32 and 31.76 fF (1.75 %), S1N and S1P 41.85 and
        41.59 fF, PLATEP and PLATEN 65.76 and 65.38 fF. Their couplings to
        other nets do not match yet. ``tests/test_stage1_coupling.py`` keeps
-       G1P/G1N and S1N/S1P as listed misses, with G1N taking 1.09 fF from
-       S2OUT and 0.93 fF from INV1OUT against 0.05 and 0.03 fF for G1P, and
-       the extracted offset at tt reads 2.26 mV (see DR-9).
+       G1P/G1N and S1N/S1P as listed misses. At commit c10412f G1N takes
+       0.80 fF from INV1OUT against 0.02 fF for G1P, and G1P takes 1.26 fF
+       from IN against none for G1N, and the extracted offset at tt reads
+       1.06 mV without mismatch (see DR-9).
    * - DR-4
      - GatPoly over Activ is empty for cap_cmim, which has no GatPoly, and for
        rppd, which has no Activ. The centroid check would then divide zero by
