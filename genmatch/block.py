@@ -8,8 +8,8 @@ import klayout.db as db
 
 from genmatch import router as grid_router
 from genmatch import tech, views
-from genmatch.request import (RequestError, identifier, is_number, load_request, read_yaml, twin_list,
-                              twin_pair)
+from genmatch.request import (RequestError, identifier, is_number, known_keys, load_request, read_yaml,
+                              twin_list, twin_pair)
 
 KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins")
 REQUIRED = ("name", "ports", "instances", "nets")
@@ -157,12 +157,7 @@ def parse_block(data, folder):
         raise RequestError("file", "the block request is empty")
     if not isinstance(data, dict):
         raise RequestError("file", f"the top level must be a mapping, got {type(data).__name__}")
-    for key in data:
-        if key not in KEYS:
-            raise RequestError(str(key), "unknown key")
-    for key in REQUIRED:
-        if key not in data:
-            raise RequestError(key, "required field is missing")
+    known_keys(data, KEYS, REQUIRED)
     name = identifier("name", data["name"])
     ports = names("ports", data["ports"], "port")
     labels = names("labels", data.get("labels", []))

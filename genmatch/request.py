@@ -240,13 +240,17 @@ def length(field, value):
 
 # FIELDS
 
-def check_keys(data):
+def known_keys(data, keys, required):
     for key in data:
-        if key not in KEYS:
+        if key not in keys:
             raise RequestError(str(key), "unknown key")
-    for key in REQUIRED:
+    for key in required:
         if key not in data:
             raise RequestError(key, "required field is missing")
+
+
+def check_keys(data):
+    known_keys(data, KEYS, REQUIRED)
     given = [key for key in ARRANGEMENTS if key in data]
     if len(given) != 1:
         found = ", ".join(given) if given else "none"

@@ -13,6 +13,7 @@ from genmatch import checks, tech
 from genmatch.build import build_units
 from genmatch.placement import DUMMY
 from genmatch.request import RequestError, RequestLoader, load_request, parse_request, strip_current
+from test_checks import check
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "groups"
@@ -237,14 +238,6 @@ def test_shared_tail_keeps_its_fed_comb(tmp_path):
 
 
 # OWN CHECKS
-
-def check(folder, *only):
-    command = [sys.executable, "-m", "genmatch", "check", str(folder)]
-    if only:
-        command += ["--only", ",".join(only)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout.splitlines()
-
 
 def edited(folder, tmp_path, edit):
     """A copy of a built row cell with its GDS changed by `edit(units)`, its instances by group."""
