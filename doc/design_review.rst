@@ -76,10 +76,10 @@ Findings of the first review
        f068b4a G1P and G1N 32.32 and 31.76 fF (1.75 %), S1N and S1P 41.85 and
        41.59 fF, PLATEP and PLATEN 65.76 and 65.38 fF. Their couplings to
        other nets do not match yet. ``tests/test_stage1_coupling.py`` keeps
-       G1P/G1N and S1N/S1P as listed misses. At commit c10412f G1N takes
-       0.80 fF from INV1OUT against 0.02 fF for G1P, and G1P takes 1.26 fF
-       from IN against none for G1N, and the extracted offset at tt reads
-       1.06 mV without mismatch (see DR-9).
+       G1P/G1N and S1N/S1P as listed misses. At commit 69a3d8b G1N takes
+       1.09 fF from S2OUT and 0.93 fF from INV1OUT against 0.05 and 0.03 fF
+       for G1P, and G1P takes 1.24 fF from IN against none for G1N, and the
+       extracted offset at tt reads 2.27 mV without mismatch (see DR-9).
    * - DR-4
      - GatPoly over Activ is empty for cap_cmim, which has no GatPoly, and for
        rppd, which has no Activ. The centroid check would then divide zero by
@@ -310,8 +310,8 @@ release. A finding stays open while the part that carries it is not built.
      - The area row, and a table of each cell's area from the built LEFs.
      - Covered, and the stretch row is missed. ``make test`` prints the
        table of each cell's area from its LEF (``python3 -m genmatch.area``,
-       tested by ``tests/test_area.py``). At commit c10412f the block outline
-       is 102.68 x 166.97 um, 17,145 um2, 4.8 times the 3,600 um2 budget,
+       tested by ``tests/test_area.py``). At commit 69a3d8b the block outline
+       is 122.56 x 147.79 um, 18,113 um2, five times the 3,600 um2 budget,
        and the cells alone take 11,763 um2. The largest are the bias cell
        (3,241 um2, one row of the 1:16:8 mirror, 102.7 um wide) and the
        capacitor cell (2,652 um2, C_az as two unmatched arrays of eight

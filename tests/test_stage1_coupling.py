@@ -18,13 +18,12 @@ STAGE1 = [("G1P", "G1N"), ("S1N", "S1P")]
 # Listed misses: stage 1 twins whose coupling to another net is still outside the bound on the
 # extraction of the drawn block, largest difference first (fF, the twin against its partner).
 MISSES = {
-    "G1P": "at commit c10412f, IN 1.26/0 from the filter capacitor beside the storage_p plates in "
-           "disc_caps, INV1OUT 0.02/0.80 beside G1N's own wiring in the stage 1 cell, FILT 0.60/0.26, "
-           "TAIL2 0.07/0.37, S2OUT 0/0.23, PLATEN 0.20/0.41, VCM 0/0.17, S1N/S1P 1.01/1.13 in "
-           "disc_n05, and three more",
-    "S1N": "at commit c10412f, CMFB 1.51/0.72, S2DIODE 0.15/0.56, CMTAILP 0.51/0.17, TAIL1 1.08/1.34, "
-           "TAIL2 0.22/0.40, INV1 0.04/0.21, G1N/G1P 0.44/0.31, and seven more, from the loads cell "
-           "and block routes",
+    "G1P": "at commit 69a3d8b, IN 1.24/0 from the filter capacitor beside the storage_p plates in "
+           "disc_caps, S2OUT 0.05/1.09 and INV1OUT 0.03/0.93 from block routes beside G1N's Metal4 "
+           "and beside its Metal3 strap in the stage 1 cell, VCM 0.07/0.64, CMTAILN 0.55/0.04, "
+           "INDELAYSINK 0.33/0.09 from block routes, S1N/S1P 1.00/1.15 in disc_n05, and five more",
+    "S1N": "at commit 69a3d8b, AZINB 1.36/0.03, VDD 11.36/12.63, AZIN 0.84/0.02, S2DIODE 0.72/0.19, "
+           "S2OUT 0.39/0.82, CMSENSE 0.13/0.49, and sixteen more, from block routes and the loads cell",
 }
 
 

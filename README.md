@@ -138,7 +138,7 @@ Block nets are routed by the cells' A* router on a second layer stack: Metal3 (h
 | Metal1 ring (VDD, VSS) | a Via1, Metal2, Via2 and Metal3 stack on the middle of the ring's bottom and top sides, where the cell's Metal2 and Metal3 leave room |
 | TopMetal1 plate (FILT, PLATEP, PLATEN, INV1, HOLDDELAY) | a TopMetal1 strap from the net's leftmost plate out of the capacitor cell, and a TopVia1 onto a Metal5 landing in the gap beside it |
 
-Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other. No other net comes within four tracks (2 um) of a twin net on any layer, and a twin keeps the same distance from its partner and from other nets' pins except at its own pins. After a pair is routed, the net with less wire on a layer gets dead-end wire there until both have as much, so the pair's capacitances match. The gates cells and the loads cell route PLATEP and PLATEN, and S1N and S1P, as twins inside the cells too. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. These rules keep most of the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. `tests/test_twin_capacitance.py` extracts the built block with `signoff run ... --only pex`, sums each twin net's capacitance with `python3 -m genmatch.twincap` and holds every pair within 2 %. `tests/test_stage1_coupling.py` compares each stage 1 twin's coupling to every other net with its partner's (within 10 % or 0.05 fF), and both pairs are listed misses, because G1N takes 0.80 fF from INV1OUT where G1P takes 0.02 fF, and G1P 1.26 fF from IN where G1N takes none (commit c10412f). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
+Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other. No other net comes within four tracks (2 um) of a twin net on any layer, and a twin keeps the same distance from its partner and from other nets' pins except at its own pins. After a pair is routed, the net with less wire on a layer gets dead-end wire there until both have as much, so the pair's capacitances match. The gates cells and the loads cell route PLATEP and PLATEN, and S1N and S1P, as twins inside the cells too. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. These rules keep most of the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. `tests/test_twin_capacitance.py` extracts the built block with `signoff run ... --only pex`, sums each twin net's capacitance with `python3 -m genmatch.twincap` and holds every pair within 2 %. `tests/test_stage1_coupling.py` compares each stage 1 twin's coupling to every other net with its partner's (within 10 % or 0.05 fF), and both pairs are listed misses, because G1N takes 1.09 fF from S2OUT and 0.93 fF from INV1OUT where G1P takes 0.05 and 0.03 fF, and G1P 1.24 fF from IN where G1N takes none (commit 69a3d8b). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
 
 `make test` signs the drawn block off for DRC, LVS and extraction with `signoff run signoff/discriminator.toml -D block_layout=build/designs/discriminator/discriminator.gds --only drc,lvs,pex`, and `signoff sim` with the same `-D` runs any bench on its extraction (wire resistance included, `parasitics = "rc"`). The whole run leaves `block_layout` empty and judges the rows on the block netlist, because one extracted offset run takes 12 to 26 s on one thread against 3.3 to 4 s on the schematic, and the rows' 320 sampled runs would not fit CI. The rows after extraction are open in `signoff/pending`. The planted fault `cmfb_open` leaves CMFB's wire out of the block layout. Its two entries (LVS and the gain row) are caught only with the drawn block named.
 
@@ -161,28 +161,28 @@ The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the 
 
 ![Layout of the discriminator block](doc/discriminator_layout.png)
 
-*The discriminator block as built at commit c10412f, 102.68 um by 166.97 um, showing wells, diffusion, poly, Metal1 to TopMetal1, MIM and the resistor body in the kit's colours. The rows from the bottom hold the bias cell, then the capacitors, stage 1 and the phase logic, then the filter resistor, stage 2 and the PMOS loads above stage 1, and at the top the PMOS and NMOS switch gates. The picture is generated by `doc/render_layout.py` with `python3 doc/render_layout.py build/designs/discriminator/discriminator.gds doc/discriminator_layout.png --width 600 --height 720` after `make`.*
+*The discriminator block as built at commit 69a3d8b, 122.56 um by 147.79 um, showing wells, diffusion, poly, Metal1 to TopMetal1, MIM and the resistor body in the kit's colours. The rows from the bottom hold the bias cell and stage 2, the NMOS and PMOS switch gates and the PMOS loads, and then the filter resistor, the capacitors, stage 1 and the phase logic. The picture is generated by `doc/render_layout.py` with `python3 doc/render_layout.py build/designs/discriminator/discriminator.gds doc/discriminator_layout.png --width 600 --height 720` after `make`.*
 
 `make area` writes `build/designs/discriminator/area.md` with `python3 -m genmatch.area build/designs/discriminator`. The command takes the block's instances from its netlist and every size from the SIZE line of the cell's LEF and of the block's LEF. A missing LEF, a LEF without a SIZE line or with a garbled one, and cells larger than the block outline stop it with the file named, and no table is written. `tests/test_area.py` runs it on small LEF files in `tests/cases/area/`, with the sum worked out by hand.
 
-The table below is a copy of `area.md`, generated by `make area` on the build of commit c10412f.
+The table below is a copy of `area.md`, generated by `make area` on the build of commit 69a3d8b.
 
 | cell | instances | width (um) | height (um) | area (um2) | share of block |
 |---|---|---:|---:|---:|---:|
-| disc_n1 | bias | 102.68 | 31.56 | 3240.58 | 18.9 % |
-| disc_caps | caps | 37.06 | 71.56 | 2652.01 | 15.5 % |
-| disc_p013_logic | plogic | 20.54 | 63.16 | 1297.31 | 7.6 % |
-| disc_p05 | loads | 25.8 | 38.16 | 984.53 | 5.7 % |
-| disc_n05 | stage1 | 20.8 | 45.56 | 947.65 | 5.5 % |
-| disc_p013_gates | pgates | 56.24 | 15.66 | 880.72 | 5.1 % |
-| disc_n013_logic | nlogic | 14.33 | 60.06 | 860.66 | 5.0 % |
-| disc_n013_gates | ngates | 34.22 | 15.06 | 515.35 | 3.0 % |
-| disc_n03 | stage2 | 16.88 | 12.06 | 203.57 | 1.2 % |
-| disc_rhpf | rhpf | 6.56 | 27.56 | 180.79 | 1.1 % |
-| sum of cells | 10 | | | 11763.17 | 68.6 % |
-| outline less the cells | | | | 5381.82 | 31.4 % |
-| block outline (discriminator) | | 102.68 | 166.975 | 17144.99 | 100.0 % |
+| disc_n1 | bias | 102.68 | 31.56 | 3240.58 | 17.9 % |
+| disc_caps | caps | 37.06 | 71.56 | 2652.01 | 14.6 % |
+| disc_p013_logic | plogic | 20.54 | 63.16 | 1297.31 | 7.2 % |
+| disc_p05 | loads | 25.8 | 38.16 | 984.53 | 5.4 % |
+| disc_n05 | stage1 | 20.8 | 45.56 | 947.65 | 5.2 % |
+| disc_p013_gates | pgates | 56.24 | 15.66 | 880.72 | 4.9 % |
+| disc_n013_logic | nlogic | 14.33 | 60.06 | 860.66 | 4.8 % |
+| disc_n013_gates | ngates | 34.22 | 15.06 | 515.35 | 2.8 % |
+| disc_n03 | stage2 | 16.88 | 12.06 | 203.57 | 1.1 % |
+| disc_rhpf | rhpf | 6.56 | 27.56 | 180.79 | 1.0 % |
+| sum of cells | 10 | | | 11763.17 | 64.9 % |
+| outline less the cells | | | | 6349.97 | 35.1 % |
+| block outline (discriminator) | | 122.56 | 147.79 | 18113.14 | 100.0 % |
 
-Area is that of one instance, and the share counts every instance. The block outline is 4.76 times the budget of 3600 um2 (+13544.99 um2), and the cells alone are 3.27 times it (+8163.17 um2).
+Area is that of one instance, and the share counts every instance. The block outline is 5.03 times the budget of 3600 um2 (+14513.14 um2), and the cells alone are 3.27 times it (+8163.17 um2).
 
-The plan's stretch limit for the block is 3,600 um2, so the drawn block misses it almost fivefold, and the cells alone miss it more than threefold. The capacitor cell alone holds C_az as two arrays of eight 6.5 um units with no dummies and C_HPF as one 18.5 um plate, and it needs 2,652 um2 in its ring. The bias cell is the widest and sets the block's width. The outline is the hull of the cells, because the block nets route over and between them on Metal3 to Metal5, so the share outside the cells is the 3 um gaps between cells and rows and the space that rows of unequal width and cells of unequal height leave empty.
+The plan's stretch limit for the block is 3,600 um2, so the drawn block misses it fivefold, and the cells alone miss it more than threefold. The capacitor cell alone holds C_az as two arrays of eight 6.5 um units with no dummies and C_HPF as one 18.5 um plate, and it needs 2,652 um2 in its ring. The bias cell is the widest and sets the block's width. The outline is the hull of the cells, because the block nets route over and between them on Metal3 to Metal5, so the share outside the cells is the 3 um gaps between cells and rows and the space that rows of unequal width and cells of unequal height leave empty.
