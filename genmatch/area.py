@@ -5,6 +5,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from genmatch.extracted import NetlistError, statements
+
 BUDGET_UM2 = 3600.0     # the plan's stretch limit for the discriminator block
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$")
 
@@ -44,12 +46,10 @@ def instances(path, block):
     path = Path(path)
     if not path.is_file():
         raise AreaError(f"no netlist {path}")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    try:
+        lines = [line for _, line in statements(path.read_text())]
+    except NetlistError as error:
+        raise AreaError(f"{path}: {error}") from None
     start = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", block]]
     if len(start) != 1:
         raise AreaError(f"{path} holds {len(start)} subcircuits named {block}")

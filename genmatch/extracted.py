@@ -30,6 +30,20 @@ def base(node):
     return node.split("__")[0]
 
 
+def statements(text):
+    """Lines of a SPICE deck with continuation lines joined, each with its first line number."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if line.startswith("+"):
+            if not found:
+                raise NetlistError(f"line {number} continues nothing: {line}")
+            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
+        elif line:
+            found.append((number, line))
+    return found
+
+
 def couplings(text):
     """Capacitance in F between each pair of nets of an extracted netlist, keyed by a sorted pair,
     pieces of one net added up. A net's capacitance to itself is left out."""

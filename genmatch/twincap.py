@@ -2,25 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from genmatch.extracted import CAPACITOR, NetlistError, base, value
+from genmatch.extracted import CAPACITOR, NetlistError, base, statements, value
 
 ROOT = Path(__file__).resolve().parents[1]
 REQUEST = ROOT / "designs" / "discriminator" / "discriminator.yaml"
 LIMIT = 2.0              # per cent of the smaller net, design review DR-15
-
-
-def statements(text):
-    """Lines of a SPICE deck with continuation lines joined, each with its first line number."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if line.startswith("+"):
-            if not found:
-                raise NetlistError(f"line {number} continues nothing: {line}")
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
-        elif line:
-            found.append((number, line))
-    return found
 
 
 def totals(text):
