@@ -11,7 +11,7 @@ ibias vdd ibias 5u
 vaz az 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 cout out 0 20f
 .options reltol=1e-5
-* KLU halves the run on the extracted block (12 s against 26 s at tt) and gives the same figures
+* KLU halves the run on the extracted block and gives the same figures
 .options klu
 * FILT rests at VCM, so the first inverter's off switch sees its operating voltage through the hold
 vfilt filt 0 pwl(0 0.6 {start1} 0.6 {start1 + ramp} {0.6 + vth_offset + span} {start1 + 2*ramp} 0.6
@@ -19,8 +19,10 @@ vfilt filt 0 pwl(0 0.6 {start1} 0.6 {start1 + ramp} {0.6 + vth_offset + span} {s
 
 .control
 let stop = start2 + 2*ramp + 20e-9
-* The step grows to 200 ns while FILT rests and shrinks again at the ramps' breakpoints and OUT's edges.
-tran 0.1n $&stop 0 200n
+* The step grows to 2 us while FILT rests through the hold and shrinks again at the ramps' breakpoints and
+* OUT's edges. Against a step of at most 200 ns this gives the same trips to the printed digit and halves the
+* run on the extracted block (study Run time of the discriminator benches).
+tran 0.1n $&stop 0 2u
 let time_points = length(time)
 print time_points
 meas tran supply_v find v(vdd) at=20n

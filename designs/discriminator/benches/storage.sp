@@ -10,6 +10,9 @@ cout out 0 20f
 vth vth 0 pwl(0 0.6193 6n 0.6193 6.1n 0.604)
 vaz az 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 12n 0 12.05n {vdd} 22n {vdd} 22.05n 0)
 
+* KLU halves the run on the extracted block (study Run time of the discriminator benches)
+.options klu
+
 .control
 * OUT edges are read from every time point, so the step is bounded
 tran 10p 72.5n 0 25p
