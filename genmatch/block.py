@@ -11,7 +11,7 @@ from genmatch import tech, views
 from genmatch.request import (RequestError, identifier, is_number, known_keys, load_request, read_yaml,
                               twin_list, twin_pair)
 
-KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins")
+KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins", "quiet")
 REQUIRED = ("name", "ports", "instances", "nets")
 INSTANCE_KEYS = ("cell", "slot")
 NET_KEYS = ("pins", "current")
@@ -35,6 +35,7 @@ class BlockRequest:
     nets: dict               # net -> list of (instance, port)
     currents: dict           # net -> A
     twins: list
+    quiet: tuple = ()        # nets that keep quiet tracks from every other net, as twins do
 
     def net_of(self, instance, port):
         for net, pins in self.nets.items():
@@ -178,7 +179,13 @@ def parse_block(data, folder):
         if label in ports:
             raise RequestError(f"labels.{index}", f"{label} is a port, which is labelled anyway")
     twins = check_twins(data, nets)
-    return BlockRequest(name, ports, labels, cells, instances, nets, currents, twins)
+    quiet = names("quiet", data.get("quiet", []))
+    for index, net in enumerate(quiet):
+        if net not in nets:
+            raise RequestError(f"quiet.{index}", f"net {net} is not a net of the block")
+        if any(net in pair for pair in twins):
+            raise RequestError(f"quiet.{index}", f"net {net} is a twin, which keeps its quiet tracks anyway")
+    return BlockRequest(name, ports, labels, cells, instances, nets, currents, twins, tuple(quiet))
 
 
 # NETLIST
@@ -502,10 +509,11 @@ def reserve(router, index, region, owner, spaced=True):
 
 
 def order_of(block):
-    """Twin pairs first, then the other nets; each by declared current, largest first, then by name."""
+    """Twin pairs first, then the quiet nets, then the other nets; each by declared current, largest
+    first, then by name."""
     twin = {a: b for pair in block.twins for a, b in (pair, pair[::-1])}
     order = []
-    for net in sorted(block.nets, key=lambda n: (n not in twin, -block.currents[n], n)):
+    for net in sorted(block.nets, key=lambda n: (n not in twin, n not in block.quiet, -block.currents[n], n)):
         if net in order:
             continue
         order.append(net)
@@ -515,15 +523,17 @@ def order_of(block):
 
 
 class BlockRouter(grid_router.Router):
-    """The grid router, where a twin net and any net but its twin keep QUIET_TRACKS free tracks between
-    them on every layer, so no aggressor runs along a twin."""
+    """The grid router, where a twin or quiet net and any net but its twin keep QUIET_TRACKS free tracks
+    between them on every layer, so no aggressor runs along a twin or a quiet net."""
 
     twin = {}                # net -> its twin
+    quiet = frozenset()      # nets other than twins that keep the same distance
 
     def free(self, node, net):
         if not super().free(node, net):
             return False
         layer, i, j = node
+        kept = net in self.twin or net in self.quiet
         offsets = [k for k in range(-QUIET_TRACKS, QUIET_TRACKS + 1) if k]
         sides = [(layer, i, j + k) for k in offsets] if self.stack.horizontal[layer] else [
             (layer, i + k, j) for k in offsets]
@@ -531,12 +541,12 @@ class BlockRouter(grid_router.Router):
             other = self.owner.get(side)
             if other is None or other == net or other.startswith("#"):
                 continue
-            if net in self.twin and (other != self.twin[net] or self.reserved.get(node) != net) \
-                    or other in self.twin and net not in self.twin:
+            if kept and (other != self.twin.get(net) or self.reserved.get(node) != net) \
+                    or (other in self.twin or other in self.quiet) and not kept:
                 return False
 
-        # a twin off its own pins keeps the same distance from the pins of other nets in the cells
-        if net in self.twin and self.reserved.get(node) != net:
+        # a twin or quiet net off its own pins keeps the same distance from the pins of other nets in the cells
+        if kept and self.reserved.get(node) != net:
             for side in sides:
                 pin = self.reserved.get(side)
                 if pin is not None and pin != net and not pin.startswith("#"):
@@ -638,6 +648,7 @@ def route_block(block, cells):
     stack = grid_router.BLOCK_STACK
     router = BlockRouter(grid, stack)
     router.twin = {a: b for pair in block.twins for a, b in (pair, pair[::-1])}
+    router.quiet = frozenset(block.quiet)
 
     # FIXED METAL: a cell's metal on the block layers, its pins and our own stacks and landings
     for name in sorted(cells):
