@@ -1,7 +1,8 @@
+import json
 import math
 import shutil
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -35,7 +36,7 @@ class BlockRequest:
     nets: dict               # net -> list of (instance, port)
     currents: dict           # net -> A
     twins: list
-    quiet: tuple = ()        # nets that keep quiet tracks from every other net, as twins do
+    quiet: tuple = ()        # nets kept from other nets over their wiring in the cells and, like twins, on the tracks
 
     def net_of(self, instance, port):
         for net, pins in self.nets.items():
@@ -183,8 +184,6 @@ def parse_block(data, folder):
     for index, net in enumerate(quiet):
         if net not in nets:
             raise RequestError(f"quiet.{index}", f"net {net} is not a net of the block")
-        if any(net in pair for pair in twins):
-            raise RequestError(f"quiet.{index}", f"net {net} is a twin, which keeps its quiet tracks anyway")
     return BlockRequest(name, ports, labels, cells, instances, nets, currents, twins, tuple(quiet))
 
 
@@ -246,6 +245,7 @@ SHIFT = 250              # a cell moves at most this far from its place in a cen
 LANDING = 800            # Metal5 landing under a TopVia1
 LANDING_REACH = GAP // 2  # from the left edge of a cell to the centre of its landings, in the gap
 QUIET_TRACKS = 4         # tracks from a twin net that no other net takes, 2 um apart
+SHIELD_MARGIN = 500      # around a quiet net's wiring inside a cell, kept from other nets' Metal3 and Metal4
 PLATE_MARGIN = 1000      # beside a bottom plate where only its net may pass
 BAR = 790                # our own Metal2 and Metal3 bars: next pads overlap them, M2.d and M3.d hold
 LEF_LAYER = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
@@ -260,6 +260,7 @@ class Placed:
     height: int
     track: int               # y of its Metal3 tracks modulo PITCH, in its own frame
     pins: dict               # port -> (LEF layer, [boxes]) in its own frame
+    wiring: dict = field(default_factory=dict)   # net -> Region of its routes inside the cell, own frame
     x: int = 0
     y: int = 0
 
@@ -300,7 +301,30 @@ def read_cell(instance, built):
                if layer == "Metal3" or (layer == "Metal1" and box.width() > box.height())}
     if len(centres) != 1:
         raise RequestError("cells", f"the Metal3 pins of {instance.cell} are not on one track grid")
-    return Placed(instance, layout, top.bbox().width(), top.bbox().height(), centres.pop(), pins)
+    return Placed(instance, layout, top.bbox().width(), top.bbox().height(), centres.pop(), pins,
+                  cell_wiring(folder / f"{instance.cell}.json"))
+
+
+def cell_wiring(path):
+    """Each net's routes and unit access nodes of a built cell, as boxes around its grid nodes and
+    the runs between them."""
+    if not path.is_file():
+        raise RequestError("cells", f"no route record {path}")
+    record = json.loads(path.read_text())
+    grid = record["routing_grid"]
+
+    def point(node):
+        return grid["x0"] + node[1] * grid["pitch_x"], grid["y0"] + node[2] * grid["pitch_y"]
+
+    half = max(grid_router.TRACK_WIDTH) // 2
+    wiring = {}
+    runs = [(net, edge) for net, route in record["routes"].items() for edge in route["edges"]]
+    runs += [(access["net"], [access["node"], access["node"]]) for access in record["access"]]
+    for net, (a, b) in runs:
+        (xa, ya), (xb, yb) = point(a), point(b)
+        box = db.Box(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+        wiring.setdefault(net, db.Region()).insert(box)
+    return {net: region.merged() for net, region in wiring.items()}
 
 
 def access_score(placed, x):
@@ -508,6 +532,26 @@ def reserve(router, index, region, owner, spaced=True):
             router.reserved[node] = mine if router.reserved.get(node) in (None, mine) else "#"
 
 
+def shield(router, region, net):
+    """Give `net` alone the Metal3 and Metal4 nodes whose pad comes within SHIELD_MARGIN of `region`,
+    other than pins, which keep their owners; a node that two nets claim is for both."""
+    g = router.grid
+    for index in (0, 1):
+        pad_x, pad_y = router.stack.pad[index]
+        for box in region.each():
+            box = box.bbox()
+            i0 = max(0, (box.left - SHIELD_MARGIN - pad_x // 2 - g.x0) // g.pitch_x + 1)
+            i1 = min(g.columns - 1, -(-(box.right + SHIELD_MARGIN + pad_x // 2 - g.x0) // g.pitch_x) - 1)
+            j0 = max(0, (box.bottom - SHIELD_MARGIN - pad_y // 2 - g.y0) // g.pitch_y + 1)
+            j1 = min(g.rows - 1, -(-(box.top + SHIELD_MARGIN + pad_y // 2 - g.y0) // g.pitch_y) - 1)
+            for i in range(i0, i1 + 1):
+                for j in range(j0, j1 + 1):
+                    node = (index, i, j)
+                    if router.reserved.get(node, "#") != "#":
+                        continue
+                    router.shield[node] = router.shield.get(node, frozenset()) | {net}
+
+
 def order_of(block):
     """Twin pairs first, then the quiet nets, then the other nets; each by declared current, largest
     first, then by name."""
@@ -528,9 +572,14 @@ class BlockRouter(grid_router.Router):
 
     twin = {}                # net -> its twin
     quiet = frozenset()      # nets other than twins that keep the same distance
+    shield = {}              # node -> the quiet nets whose wiring in a cell lies under or beside it
 
     def free(self, node, net):
         if not super().free(node, net):
+            return False
+        record = self.nets.get(net)
+        count = record.tracks[node[0]] if record is not None else 1
+        if any(net not in self.shield.get(covered, (net,)) for covered in grid_router.footprint(node, count, self.stack)):
             return False
         layer, i, j = node
         kept = net in self.twin or net in self.quiet
@@ -649,6 +698,7 @@ def route_block(block, cells):
     router = BlockRouter(grid, stack)
     router.twin = {a: b for pair in block.twins for a, b in (pair, pair[::-1])}
     router.quiet = frozenset(block.quiet)
+    router.shield = {}
 
     # FIXED METAL: a cell's metal on the block layers, its pins and our own stacks and landings
     for name in sorted(cells):
@@ -681,6 +731,16 @@ def route_block(block, cells):
                 if layer in (tech.METAL3, tech.METAL5) and shape not in access.boxes:
                     reserve(router, stack.layers.index("Metal3" if layer == tech.METAL3 else "Metal5"),
                             db.Region(shape), access.net)
+
+    # a wire over or beside a quiet net's wiring in a cell would couple to it as much as a neighbour
+    # on the block's own tracks, so Metal3 and Metal4 there are for that net alone
+    for name in sorted(cells):
+        placed = cells[name]
+        for port in placed.instance.ports:
+            net = block.net_of(name, port)
+            if net not in router.quiet or port not in placed.wiring:
+                continue
+            shield(router, placed.wiring[port].moved(placed.x, placed.y), net)
 
     # NETS
     for net in order_of(block):
