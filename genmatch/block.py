@@ -245,7 +245,7 @@ SHIFT = 250              # a cell moves at most this far from its place in a cen
 LANDING = 800            # Metal5 landing under a TopVia1
 LANDING_REACH = GAP // 2  # from the left edge of a cell to the centre of its landings, in the gap
 QUIET_TRACKS = 4         # tracks from a twin net that no other net takes, 2 um apart
-SHIELD_MARGIN = 500      # around a quiet net's wiring inside a cell, kept from other nets' Metal3 and Metal4
+SHIELD_MARGIN = 500      # around a quiet net's wiring inside a cell, kept from other nets' block wires
 PLATE_MARGIN = 1000      # beside a bottom plate where only its net may pass
 BAR = 790                # our own Metal2 and Metal3 bars: next pads overlap them, M2.d and M3.d hold
 LEF_LAYER = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
@@ -533,10 +533,10 @@ def reserve(router, index, region, owner, spaced=True):
 
 
 def shield(router, region, net):
-    """Give `net` alone the Metal3 and Metal4 nodes whose pad comes within SHIELD_MARGIN of `region`,
+    """Give `net` alone the nodes of every block layer whose pad comes within SHIELD_MARGIN of `region`,
     other than pins, which keep their owners; a node that two nets claim is for both."""
     g = router.grid
-    for index in (0, 1):
+    for index in range(len(router.stack.layers)):
         pad_x, pad_y = router.stack.pad[index]
         for box in region.each():
             box = box.bbox()
@@ -733,7 +733,7 @@ def route_block(block, cells):
                             db.Region(shape), access.net)
 
     # a wire over or beside a quiet net's wiring in a cell would couple to it as much as a neighbour
-    # on the block's own tracks, so Metal3 and Metal4 there are for that net alone
+    # on the block's own tracks, so every block layer there is for that net alone
     for name in sorted(cells):
         placed = cells[name]
         for port in placed.instance.ports:
@@ -741,6 +741,13 @@ def route_block(block, cells):
             if net not in router.quiet or port not in placed.wiring:
                 continue
             shield(router, placed.wiring[port].moved(placed.x, placed.y), net)
+
+    # a block wire under a TopMetal1 strap would couple to a capacitor's top plate
+    for key in sorted(found):
+        for access in found[key]:
+            for layer, shape in access.extra or ():
+                if layer == tech.TOPMETAL1:
+                    shield(router, db.Region(shape), access.net)
 
     # NETS
     for net in order_of(block):
