@@ -310,18 +310,22 @@ def cell_wiring(path):
     the runs between them."""
     if not path.is_file():
         raise RequestError("cells", f"no route record {path}")
-    record = json.loads(path.read_text())
-    grid = record["routing_grid"]
+    try:
+        record = json.loads(path.read_text())
+        grid = record["routing_grid"]
+        runs = [(net, edge) for net, route in record["routes"].items() for edge in route["edges"]]
+        runs += [(access["net"], [access["node"], access["node"]]) for access in record["access"]]
 
-    def point(node):
-        return grid["x0"] + node[1] * grid["pitch_x"], grid["y0"] + node[2] * grid["pitch_y"]
+        def point(node):
+            return grid["x0"] + node[1] * grid["pitch_x"], grid["y0"] + node[2] * grid["pitch_y"]
+
+        ends = [(net, point(a), point(b)) for net, (a, b) in runs]
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise RequestError("cells", f"garbled route record {path}: {error!r}")
 
     half = max(grid_router.TRACK_WIDTH) // 2
     wiring = {}
-    runs = [(net, edge) for net, route in record["routes"].items() for edge in route["edges"]]
-    runs += [(access["net"], [access["node"], access["node"]]) for access in record["access"]]
-    for net, (a, b) in runs:
-        (xa, ya), (xb, yb) = point(a), point(b)
+    for net, (xa, ya), (xb, yb) in ends:
         box = db.Box(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
         wiring.setdefault(net, db.Region()).insert(box)
     return {net: region.merged() for net, region in wiring.items()}
@@ -572,7 +576,10 @@ class BlockRouter(grid_router.Router):
 
     twin = {}                # net -> its twin
     quiet = frozenset()      # nets other than twins that keep the same distance
-    shield = {}              # node -> the quiet nets whose wiring in a cell lies under or beside it
+
+    def __init__(self, grid, stack):
+        super().__init__(grid, stack)
+        self.shield = {}     # node -> the quiet nets whose wiring in a cell lies under or beside it
 
     def free(self, node, net):
         if not super().free(node, net):
@@ -698,7 +705,6 @@ def route_block(block, cells):
     router = BlockRouter(grid, stack)
     router.twin = {a: b for pair in block.twins for a, b in (pair, pair[::-1])}
     router.quiet = frozenset(block.quiet)
-    router.shield = {}
 
     # FIXED METAL: a cell's metal on the block layers, its pins and our own stacks and landings
     for name in sorted(cells):

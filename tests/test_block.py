@@ -45,6 +45,13 @@ def test_block_reads_its_cells_ports():
     assert block.net_of("bias", "OUT") == "TAIL"
     assert block.twins == [("INP", "INN"), ("OUTN", "OUTP")]
     assert block.currents["TAIL"] == 20e-6
+    assert block.quiet == ()
+
+
+def test_quiet_nets_may_be_twins():
+    data = amp_data()
+    data["quiet"] = ["TAIL", "INP"]
+    assert parse_block(data, CASES).quiet == ("TAIL", "INP")
 
 
 def test_netlist_has_one_line_per_instance_after_its_cells(built):
@@ -114,6 +121,9 @@ def drop_pin(data, net, pin):
     (lambda d: d["nets"].pop("VDD"), "instances.bias"),
     (lambda d: d.update(labels=["TAIL2"]), "labels.0"),
     (lambda d: d.update(labels=["INP"]), "labels.0"),
+    (lambda d: d.update(quiet=["TAIL2"]), "quiet.0"),
+    (lambda d: d.update(quiet=["TAIL", "TAIL"]), "quiet.1"),
+    (lambda d: d.update(quiet="TAIL"), "quiet"),
     (lambda d: d.update(name="pair_n_abba"), "name"),
     (lambda d: d.update(spacing=2), "spacing"),
     (lambda d: d.pop("nets"), "nets"),

@@ -162,9 +162,19 @@ def test_net_order_puts_twins_first_then_larger_currents():
     class Block:
         nets = {"A": [], "B": [], "C": [], "D": []}
         twins = [("B", "D")]
+        quiet = ()
     for high, low in (("A", "C"), ("C", "A")):
         Block.currents = {high: 2e-3, low: 1e-6, "B": 1e-4, "D": 0.0}
         assert blocks.order_of(Block) == ["B", "D", high, low]
+
+
+def test_net_order_puts_quiet_nets_after_twins_before_larger_currents():
+    class Block:
+        nets = {"A": [], "B": [], "C": [], "D": [], "E": []}
+        twins = [("B", "D")]
+        quiet = ("E",)
+        currents = {"A": 2e-3, "B": 1e-4, "C": 1e-3, "D": 0.0, "E": 1e-6}
+    assert blocks.order_of(Block) == ["B", "D", "E", "A", "C"]
 
 
 def twin_router():
@@ -209,6 +219,67 @@ def test_twin_keeps_its_quiet_tracks_from_pins_of_other_nets():
     assert router.free((0, 10, 11), "Y")
     router.reserved[(0, 10, 12)] = "P"
     assert router.free((0, 10, 12), "P") and not router.free((0, 10, 13), "P")
+
+
+def test_quiet_net_keeps_its_quiet_tracks_from_every_other_net():
+    quiet = blocks.QUIET_TRACKS
+    router = twin_router()
+    router.quiet = frozenset({"Q"})
+    router.owner[(0, 10, 10)] = "Q"
+    for net in ("X", "P"):
+        assert not router.free((0, 10, 10 + quiet), net) and router.free((0, 10, 10 + quiet + 1), net)
+    router.owner[(2, 10, 10)] = "X"
+    assert not router.free((2, 10, 10 - quiet), "Q") and router.free((2, 10, 10 - quiet - 1), "Q")
+    assert router.free((2, 10, 10 - quiet), "Y")
+
+
+def plain_router():
+    return blocks.BlockRouter(grid_router.Grid(0, 0, blocks.PITCH, blocks.PITCH, 20, 20), grid_router.BLOCK_STACK)
+
+
+def test_shield_keeps_other_nets_off_a_quiet_net_wiring_on_every_layer():
+    router = plain_router()
+    router.reserved[(0, 4, 6)] = "X"
+    blocks.shield(router, db.Region(db.Box(1900, 1900, 2100, 3100)), "Q")
+    margin = blocks.SHIELD_MARGIN // blocks.PITCH
+    for layer in range(3):
+        assert not router.free((layer, 4, 5), "Y") and router.free((layer, 4, 5), "Q")
+        assert not router.free((layer, 4 + margin, 4), "Y")
+        assert router.free((layer, 4 + margin + 1, 4), "Y") and router.free((layer, 4, 6 + margin + 1), "Y")
+    # a pin keeps its owner, and a node that two quiet nets claim is for both
+    assert (0, 4, 6) not in router.shield
+    blocks.shield(router, db.Region(db.Box(1900, 1900, 2100, 2100)), "R")
+    assert router.free((1, 4, 4), "Q") and router.free((1, 4, 4), "R") and not router.free((1, 4, 4), "Y")
+
+
+def test_shield_of_a_wide_net_covers_its_whole_footprint():
+    router = plain_router()
+    blocks.shield(router, db.Region(db.Box(1900, 1900, 2100, 2100)), "Q")
+    record = grid_router.Net("Y", 0.0, [])
+    record.tracks = (2, 2, 2)
+    router.add_net(record)
+    assert not router.free((1, 2, 4), "Y") and router.free((1, 1, 4), "Y")
+
+
+def test_cell_wiring_reads_routes_and_access_nodes(tmp_path):
+    record = {"routing_grid": {"x0": 100, "y0": 200, "pitch_x": 440, "pitch_y": 500},
+              "routes": {"G": {"edges": [[[1, 2, 3], [1, 2, 5]]]}},
+              "access": [{"net": "H", "node": [0, 1, 1]}]}
+    path = tmp_path / "cell.json"
+    path.write_text(__import__("json").dumps(record))
+    wiring = blocks.cell_wiring(path)
+    half = max(grid_router.TRACK_WIDTH) // 2
+    assert wiring["G"].bbox() == db.Box(980 - half, 1700 - half, 980 + half, 2700 + half)
+    assert wiring["H"].bbox() == db.Box(540 - half, 700 - half, 540 + half, 700 + half)
+
+
+def test_cell_wiring_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(RequestError, match="no route record"):
+        blocks.cell_wiring(tmp_path / "none.json")
+    path = tmp_path / "cell.json"
+    path.write_text('{"routing_grid": {"x0": 0}}')
+    with pytest.raises(RequestError, match="garbled route record"):
+        blocks.cell_wiring(path)
 
 
 def routed_twins(lengths):
