@@ -18,12 +18,11 @@ STAGE1 = [("G1P", "G1N"), ("S1N", "S1P")]
 # Listed misses: stage 1 twins whose coupling to another net is still outside the bound on the
 # extraction of the drawn block, largest difference first (fF, the twin against its partner).
 MISSES = {
-    "G1P": "at commit 69a3d8b, IN 1.24/0 from the filter capacitor beside the storage_p plates in "
-           "disc_caps, S2OUT 0.05/1.09 and INV1OUT 0.03/0.93 from block routes beside G1N's Metal4 "
-           "and beside its Metal3 strap in the stage 1 cell, VCM 0.07/0.64, CMTAILN 0.55/0.04, "
-           "INDELAYSINK 0.33/0.09 from block routes, S1N/S1P 1.00/1.15 in disc_n05, and five more",
-    "S1N": "at commit 69a3d8b, AZINB 1.36/0.03, VDD 11.36/12.63, AZIN 0.84/0.02, S2DIODE 0.72/0.19, "
-           "S2OUT 0.39/0.82, CMSENSE 0.13/0.49, and sixteen more, from block routes and the loads cell",
+    "G1P": "at commit 5bda396, IN 1.24/0 from the filter capacitor beside the storage_p plates in "
+           "disc_caps, VCM 0.06/0.61, S2OUT 0/0.40, INV1 0/0.31, S1N 1.01/1.26 and S1P 0.31/0.51 in "
+           "disc_n05, PLATEN 0.42/0.18, and four more",
+    "S1N": "at commit 5bda396, S2OUT 0.15/0.85, S2DIODE 0.72/0.23, CMFB 1.25/0.77, CMSENSE 0.11/0.48, "
+           "VCM 0.52/0.22, AZ 0.31/0.05, and twelve more, from block routes and the loads cell",
 }
 
 
