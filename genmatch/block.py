@@ -1,7 +1,8 @@
+import json
 import math
 import shutil
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -11,7 +12,7 @@ from genmatch import tech, views
 from genmatch.request import (RequestError, identifier, is_number, known_keys, load_request, read_yaml,
                               twin_list, twin_pair)
 
-KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins")
+KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins", "quiet")
 REQUIRED = ("name", "ports", "instances", "nets")
 INSTANCE_KEYS = ("cell", "slot")
 NET_KEYS = ("pins", "current")
@@ -35,6 +36,7 @@ class BlockRequest:
     nets: dict               # net -> list of (instance, port)
     currents: dict           # net -> A
     twins: list
+    quiet: tuple = ()        # nets kept from other nets over their wiring in the cells and, like twins, on the tracks
 
     def net_of(self, instance, port):
         for net, pins in self.nets.items():
@@ -178,7 +180,11 @@ def parse_block(data, folder):
         if label in ports:
             raise RequestError(f"labels.{index}", f"{label} is a port, which is labelled anyway")
     twins = check_twins(data, nets)
-    return BlockRequest(name, ports, labels, cells, instances, nets, currents, twins)
+    quiet = names("quiet", data.get("quiet", []))
+    for index, net in enumerate(quiet):
+        if net not in nets:
+            raise RequestError(f"quiet.{index}", f"net {net} is not a net of the block")
+    return BlockRequest(name, ports, labels, cells, instances, nets, currents, twins, tuple(quiet))
 
 
 # NETLIST
@@ -239,6 +245,7 @@ SHIFT = 250              # a cell moves at most this far from its place in a cen
 LANDING = 800            # Metal5 landing under a TopVia1
 LANDING_REACH = GAP // 2  # from the left edge of a cell to the centre of its landings, in the gap
 QUIET_TRACKS = 4         # tracks from a twin net that no other net takes, 2 um apart
+SHIELD_MARGIN = 500      # around a quiet net's wiring inside a cell, kept from other nets' block wires
 PLATE_MARGIN = 1000      # beside a bottom plate where only its net may pass
 BAR = 790                # our own Metal2 and Metal3 bars: next pads overlap them, M2.d and M3.d hold
 LEF_LAYER = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
@@ -253,6 +260,7 @@ class Placed:
     height: int
     track: int               # y of its Metal3 tracks modulo PITCH, in its own frame
     pins: dict               # port -> (LEF layer, [boxes]) in its own frame
+    wiring: dict = field(default_factory=dict)   # net -> Region of its routes inside the cell, own frame
     x: int = 0
     y: int = 0
 
@@ -293,7 +301,34 @@ def read_cell(instance, built):
                if layer == "Metal3" or (layer == "Metal1" and box.width() > box.height())}
     if len(centres) != 1:
         raise RequestError("cells", f"the Metal3 pins of {instance.cell} are not on one track grid")
-    return Placed(instance, layout, top.bbox().width(), top.bbox().height(), centres.pop(), pins)
+    return Placed(instance, layout, top.bbox().width(), top.bbox().height(), centres.pop(), pins,
+                  cell_wiring(folder / f"{instance.cell}.json"))
+
+
+def cell_wiring(path):
+    """Each net's routes and unit access nodes of a built cell, as boxes around its grid nodes and
+    the runs between them."""
+    if not path.is_file():
+        raise RequestError("cells", f"no route record {path}")
+    try:
+        record = json.loads(path.read_text())
+        grid = record["routing_grid"]
+        runs = [(net, edge) for net, route in record["routes"].items() for edge in route["edges"]]
+        runs += [(access["net"], [access["node"], access["node"]]) for access in record["access"]]
+
+        def point(node):
+            return grid["x0"] + node[1] * grid["pitch_x"], grid["y0"] + node[2] * grid["pitch_y"]
+
+        ends = [(net, point(a), point(b)) for net, (a, b) in runs]
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise RequestError("cells", f"garbled route record {path}: {error!r}")
+
+    half = max(grid_router.TRACK_WIDTH) // 2
+    wiring = {}
+    for net, (xa, ya), (xb, yb) in ends:
+        box = db.Box(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+        wiring.setdefault(net, db.Region()).insert(box)
+    return {net: region.merged() for net, region in wiring.items()}
 
 
 def access_score(placed, x):
@@ -501,11 +536,32 @@ def reserve(router, index, region, owner, spaced=True):
             router.reserved[node] = mine if router.reserved.get(node) in (None, mine) else "#"
 
 
+def shield(router, region, net):
+    """Give `net` alone the nodes of every block layer whose pad comes within SHIELD_MARGIN of `region`,
+    other than pins, which keep their owners; a node that two nets claim is for both."""
+    g = router.grid
+    for index in range(len(router.stack.layers)):
+        pad_x, pad_y = router.stack.pad[index]
+        for box in region.each():
+            box = box.bbox()
+            i0 = max(0, (box.left - SHIELD_MARGIN - pad_x // 2 - g.x0) // g.pitch_x + 1)
+            i1 = min(g.columns - 1, -(-(box.right + SHIELD_MARGIN + pad_x // 2 - g.x0) // g.pitch_x) - 1)
+            j0 = max(0, (box.bottom - SHIELD_MARGIN - pad_y // 2 - g.y0) // g.pitch_y + 1)
+            j1 = min(g.rows - 1, -(-(box.top + SHIELD_MARGIN + pad_y // 2 - g.y0) // g.pitch_y) - 1)
+            for i in range(i0, i1 + 1):
+                for j in range(j0, j1 + 1):
+                    node = (index, i, j)
+                    if router.reserved.get(node, "#") != "#":
+                        continue
+                    router.shield[node] = router.shield.get(node, frozenset()) | {net}
+
+
 def order_of(block):
-    """Twin pairs first, then the other nets; each by declared current, largest first, then by name."""
+    """Twin pairs first, then the quiet nets, then the other nets; each by declared current, largest
+    first, then by name."""
     twin = {a: b for pair in block.twins for a, b in (pair, pair[::-1])}
     order = []
-    for net in sorted(block.nets, key=lambda n: (n not in twin, -block.currents[n], n)):
+    for net in sorted(block.nets, key=lambda n: (n not in twin, n not in block.quiet, -block.currents[n], n)):
         if net in order:
             continue
         order.append(net)
@@ -515,15 +571,25 @@ def order_of(block):
 
 
 class BlockRouter(grid_router.Router):
-    """The grid router, where a twin net and any net but its twin keep QUIET_TRACKS free tracks between
-    them on every layer, so no aggressor runs along a twin."""
+    """The grid router, where a twin or quiet net and any net but its twin keep QUIET_TRACKS free tracks
+    between them on every layer, so no aggressor runs along a twin or a quiet net."""
 
     twin = {}                # net -> its twin
+    quiet = frozenset()      # nets other than twins that keep the same distance
+
+    def __init__(self, grid, stack):
+        super().__init__(grid, stack)
+        self.shield = {}     # node -> the quiet nets whose wiring in a cell lies under or beside it
 
     def free(self, node, net):
         if not super().free(node, net):
             return False
+        record = self.nets.get(net)
+        count = record.tracks[node[0]] if record is not None else 1
+        if any(net not in self.shield.get(covered, (net,)) for covered in grid_router.footprint(node, count, self.stack)):
+            return False
         layer, i, j = node
+        kept = net in self.twin or net in self.quiet
         offsets = [k for k in range(-QUIET_TRACKS, QUIET_TRACKS + 1) if k]
         sides = [(layer, i, j + k) for k in offsets] if self.stack.horizontal[layer] else [
             (layer, i + k, j) for k in offsets]
@@ -531,12 +597,12 @@ class BlockRouter(grid_router.Router):
             other = self.owner.get(side)
             if other is None or other == net or other.startswith("#"):
                 continue
-            if net in self.twin and (other != self.twin[net] or self.reserved.get(node) != net) \
-                    or other in self.twin and net not in self.twin:
+            if kept and (other != self.twin.get(net) or self.reserved.get(node) != net) \
+                    or (other in self.twin or other in self.quiet) and not kept:
                 return False
 
-        # a twin off its own pins keeps the same distance from the pins of other nets in the cells
-        if net in self.twin and self.reserved.get(node) != net:
+        # a twin or quiet net off its own pins keeps the same distance from the pins of other nets in the cells
+        if kept and self.reserved.get(node) != net:
             for side in sides:
                 pin = self.reserved.get(side)
                 if pin is not None and pin != net and not pin.startswith("#"):
@@ -638,6 +704,7 @@ def route_block(block, cells):
     stack = grid_router.BLOCK_STACK
     router = BlockRouter(grid, stack)
     router.twin = {a: b for pair in block.twins for a, b in (pair, pair[::-1])}
+    router.quiet = frozenset(block.quiet)
 
     # FIXED METAL: a cell's metal on the block layers, its pins and our own stacks and landings
     for name in sorted(cells):
@@ -670,6 +737,23 @@ def route_block(block, cells):
                 if layer in (tech.METAL3, tech.METAL5) and shape not in access.boxes:
                     reserve(router, stack.layers.index("Metal3" if layer == tech.METAL3 else "Metal5"),
                             db.Region(shape), access.net)
+
+    # a wire over or beside a quiet net's wiring in a cell would couple to it as much as a neighbour
+    # on the block's own tracks, so every block layer there is for that net alone
+    for name in sorted(cells):
+        placed = cells[name]
+        for port in placed.instance.ports:
+            net = block.net_of(name, port)
+            if net not in router.quiet or port not in placed.wiring:
+                continue
+            shield(router, placed.wiring[port].moved(placed.x, placed.y), net)
+
+    # a block wire under a TopMetal1 strap would couple to a capacitor's top plate
+    for key in sorted(found):
+        for access in found[key]:
+            for layer, shape in access.extra or ():
+                if layer == tech.TOPMETAL1:
+                    shield(router, db.Region(shape), access.net)
 
     # NETS
     for net in order_of(block):
