@@ -19,10 +19,11 @@ vfilt filt 0 pwl(0 0.6 {start1} 0.6 {start1 + ramp} {0.6 + vth_offset + span} {s
 
 .control
 let stop = start2 + 2*ramp + 20e-9
-* The step grows to 2 us while FILT rests through the hold and shrinks again at the ramps' breakpoints and
-* OUT's edges. Against a step of at most 200 ns this gives the same trips to the printed digit and halves the
-* run on the extracted block (study Run time of the discriminator benches).
-tran 0.1n $&stop 0 2u
+* The step grows to 1 us while FILT rests through the hold and shrinks again at the ramps' breakpoints and
+* OUT's edges. Against a step of at most 200 ns this gives the same trips to the printed digit in far fewer
+* points (study Run time of the discriminator benches). With 2 us some extracted runs stopped on a time step
+* too small in the second ramp.
+tran 0.1n $&stop 0 1u
 let time_points = length(time)
 print time_points
 meas tran supply_v find v(vdd) at=20n
