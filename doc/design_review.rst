@@ -176,9 +176,9 @@ Findings of the first review
        counted again at 42 minutes (the plan, section Time budget of CI).
      - The CI run prints the time of each stage, and the first landing of the
        discriminator records the time of one extracted offset run.
-     - Partly covered. The offset bench lets the step grow to 2 us while
-       FILT rests through the hold (commit 1df21c3, 200 ns before), and one
-       schematic run at tt takes about 790 time points. The stage times of ``.ci/run`` are printed on
+     - Partly covered. The offset bench lets the step grow to 1 us while
+       FILT rests through the hold (commit 2b5bf68, 200 ns before), and one
+       schematic run at tt takes about 840 time points. The stage times of ``.ci/run`` are printed on
        every landing, and the closing note of each landing gives them for a
        run on two cores. On the extracted block netlist (``signoff sim
        signoff/discriminator.toml offset --corner tt -D
@@ -188,11 +188,11 @@ Findings of the first review
        of PLATEN. With ``method=gear`` it takes 31 s and with ``method=gear
        klu`` 15 s, against 4.5 s on the schematic. With the larger step in
        the hold and KLU in the storage bench (study Run time of the
-       discriminator benches, commit 1df21c3) one extracted offset run takes
-       7.9 to 9.1 s and one storage run 16.2 to 17.4 s at the four corners,
-       with the same figures to 2.5 uV and 0.001 points of a per cent. The
-       plan's bound of 5 s is still missed by a factor of about 1.8, and the
-       sampled runs alone would take about 48 minutes on two cores. The whole
+       discriminator benches, commit 2b5bf68) one extracted offset run takes
+       8.9 to 10.1 s and one storage run 16.8 to 21.0 s at the four corners,
+       with the same figures to 0.1 uV and 0.001 points of a per cent. The
+       plan's bound of 5 s is still missed by a factor of about 1.9, and the
+       sampled runs alone would take about 51 minutes on two cores. The whole
        run therefore judges the rows on the block netlist and leaves the
        layout out, and the extracted rows stay open
        (``discriminator:spec:*``).
