@@ -11,13 +11,13 @@ spec.loader.exec_module(bench_time)
 
 
 def test_figures_are_read_from_a_run_log():
-    found = bench_time.figures(CASES / "run.log")
+    found = bench_time.figures(CASES / "run_log.txt")
     assert found == {"time_points": 720.0, "out_before_start": 2.742484e-03, "vos_mv": 2.2675}
 
 
 def test_a_garbled_figure_fails():
     with pytest.raises(SystemExit, match="unread figure"):
-        bench_time.figures(CASES / "garbled.log")
+        bench_time.figures(CASES / "garbled_log.txt")
 
 
 def test_a_log_without_figures_fails(tmp_path):
@@ -29,7 +29,7 @@ def test_a_log_without_figures_fails(tmp_path):
 
 def test_a_missing_log_fails():
     with pytest.raises(FileNotFoundError):
-        bench_time.figures(CASES / "missing.log")
+        bench_time.figures(CASES / "missing_log.txt")
 
 
 def test_each_bench_is_configured_in_both_versions_without_faults():
