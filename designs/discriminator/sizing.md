@@ -7,7 +7,7 @@ The circuit is the block request `discriminator.yaml` with its ten cell requests
 ## Departures from the plan
 
 - The feedback switches are NMOS with a channel length of 0.5 um. At ss_cold a 24 um NMOS of 0.13 um measures 29 kOhm at 0.6 V and 71 kOhm at 0.65 V, so it cannot close the storage loop at the plan's output common mode. A transmission gate or PMOS switch cannot be used either, because at ss_hot a 16 um PMOS drain leaks 0.75 nA into the storage node, where an NMOS drain of the same width leaks about 4 pA. The 0.5 um NMOS has a threshold about 0.2 V lower and measures 1.2 kOhm for 24 um at 0.6 V at ss_cold. The first inverter's short uses the same length for the same reason.
-- The CMFB compares the stage 1 outputs with VCM. With nine load units against one CMFB diode the loop settles about 15 mV above VCM (0.61 to 0.62 V), which keeps the stage 1 tail at 0.16 V or more at ss_cold. The plan's 0.65 V would need a reference the ports do not offer.
+- The CMFB compares the stage 1 outputs with VCM. With a load width nine times the CMFB diode's (4.5 times since the storage change below) the loop settles about 15 mV above VCM (0.61 to 0.62 V), which keeps the stage 1 tail at 0.16 V or more at ss_cold. The plan's 0.65 V would need a reference the ports do not offer.
 - Stage 1 runs at 2 x 37.5 uA (16 tail units) and stage 2 at 35 uA. With the plan's 2 x 30 uA (12 tail units, 8 loads per side) the delay is 2.41 ns at ss_hot and 2.59 ns at ss_cold, and the gain 42.2 dB at ss_hot. Stage 2 is the simple mirror-loaded pair. A symmetrical amplifier of the same supply current, which we tried first, left the delay at 3.6 ns at ss_hot because its output branch carries only part of the current. The stage 2 pair is small (1 um per unit) because its gate-drain capacitance is multiplied by the stage 2 gain on S1N.
 - The gain and noise benches hold G1P, G1N and INV1 through 100 MOhm, not 1 TOhm. The pair's gate tunnelling current of a few pA puts the held point 230 to 285 mV away from the stored point with 1 TOhm and up to 4.4 mV away with 1 GOhm (ff_cold). With 100 MOhm it is 0.13 to 0.82 mV away, and the hold corner lies near 2.7 kHz, below the 10 kHz noise band. The hold resistors are noiseless (`noisy=0`). INV1 floats on the coupling capacitor in the subtraction phase too, and in an earlier sizing the operating point without its hold fell back to gmin stepping and landed 20 mV off at ss_cold.
 
@@ -22,11 +22,11 @@ Each cell holds devices of one type and one channel length, as groups in one rin
 | `disc_n013_gates`, `disc_p013_gates` | **input gates with their replica** (`ABCEECBA`) |
 | `disc_n013_logic`, `disc_p013_logic` | inverters, output gate and phase logic, one group for each unit size |
 | `disc_n05` | **stage 1 pair**, **feedback switches**, **CMFB pairs**, the first inverter's short |
-| `disc_p05` | **stage 1 loads** (two rows of ten), **CMFB diodes**, **stage 2 mirror** |
+| `disc_p05` | **stage 1 loads** (two fingered units a side in one row), **CMFB diodes**, **stage 2 mirror** |
 | `disc_n03` | **stage 2 pair** |
 | `disc_n1` | **bias diode with the stage 1 and stage 2 tails** (ratio 1 : 16 : 8), **CMFB tails**, the delay sinks |
 
-A matched group needs a common centroid, so some devices of the first netlist became more units of the same total width: each input gate is two units (8/0.13 um NMOS and 16/0.13 um PMOS), each feedback switch two units of 2/0.5 um, each CMFB device two units of 1/0.5 um, each CMFB diode two units of 0.5/0.5 um and each CMFB tail two units of 2/1 um. The loads are ten units of 0.9/0.5 um per side instead of nine of 1/0.5 um, since nine units a side have no common centroid in any array. R_HPF is 2 um wide and 20 um long, the same ten squares as the first 1 x 10 um, because a 2 um Rppd line varies less (SG13G2 Process Specification, section 2.8). The C_az groups are not matched yet, because a matched capacitor group shares one top plate and the two C_az have their top plates on PLATEP and PLATEN. The hold capacitor has its top plate on HOLDDELAY.
+A matched group needs a common centroid, so some devices of the first netlist became more units of the same total width: each input gate is two units (8/0.13 um NMOS and 16/0.13 um PMOS), each feedback switch two units of 2/0.5 um, each CMFB device two units of 1/0.5 um, each CMFB diode two units of 1/0.5 um and each CMFB tail two units of 4/1 um (both twice the first width, see Storage after extraction). The loads are two units of 4.5/0.5 um with two fingers per side (first ten units of 0.9/0.5 um per side, since nine units a side have no common centroid in any array). R_HPF is 2 um wide and 20 um long, the same ten squares as the first 1 x 10 um, because a 2 um Rppd line varies less (SG13G2 Process Specification, section 2.8). The C_az groups are not matched yet, because a matched capacitor group shares one top plate and the two C_az have their top plates on PLATEP and PLATEN. The hold capacitor has its top plate on HOLDDELAY.
 
 ## Devices
 
@@ -40,18 +40,18 @@ The table gives each device of the first netlist; the cells split some of them i
 | XSWFILTP, XSWVTHP, XSWVCMSUBP, XSWVCMSTOP | PMOS 32/0.13 um, 16 fingers | 4 | PMOS half of the same gates, the VCM pair being the replica of the FILT and VTH pair |
 | XCAZP1 to XCAZP8, XCAZN1 to XCAZN8 | MIM 6.5 x 6.5 um, 64.4 fF | 16 | C_az of 515 fF per side, top plates on the switches |
 | XPAIRP1, XPAIRP2, XPAIRN1, XPAIRN2 | NMOS 6/0.5 um, 2 fingers | 4 | gm 0.57 mS per side at 37.5 uA, Vgs 0.39 V, two units per side for an ABBA pair |
-| XLOADN1 to XLOADN9, XLOADP1 to XLOADP9 | PMOS 1/0.5 um | 18 | 37.5 uA per side from the CMFB node, ratio 9 to the CMFB diode |
+| XLOADN1 to XLOADN9, XLOADP1 to XLOADP9 | PMOS 1/0.5 um | 18 | 37.5 uA per side from the CMFB node, ratio 9 to the CMFB diode (drawn as two fingered units of 4.5/0.5 um a side, ratio 4.5) |
 | XFBP, XFBN | NMOS 4/0.5 um, 2 fingers | 2 | unity feedback in storage, NMOS only against leakage, 0.5 um so that it conducts at 0.61 V at ss_cold |
 | XCMSENSEP, XCMSENSEN | NMOS 2/0.5 um | 2 | sense the stage 1 outputs |
 | XCMREFP, XCMREFN | NMOS 2/0.5 um | 2 | reference side at VCM, their current sets the load gates |
-| XCMDIODE | PMOS 1/0.5 um | 1 | CMFB node, mirrored 1 to 9 by the loads |
+| XCMDIODE | PMOS 1/0.5 um | 1 | CMFB node, mirrored 1 to 9 by the loads (drawn 2/0.5 um, 1 to 4.5) |
 | XCMSENSEDIODE | PMOS 1/0.5 um | 1 | matches the sense side's drain voltage to the reference side |
 | XPAIR2P1, XPAIR2P2, XPAIR2N1, XPAIR2N2 | NMOS 1/0.3 um | 4 | small gate-drain capacitance on S1N, 0.3 um is 0.23 ns faster at ss_hot than 0.5 um |
 | XMIRDIODE1 to XMIRDIODE4, XMIROUT1 to XMIROUT4 | PMOS 1/0.5 um | 8 | stage 2 mirror, 17.5 uA per side |
 | XBIASDIODE | NMOS 4/1 um, 2 fingers | 1 | takes the 5 uA of IBIAS |
 | XTAIL1_1 to XTAIL1_16 | NMOS 4/1 um, 2 fingers | 16 | stage 1 tail, 75 uA at tt, a fixed mirror output |
 | XTAIL2_1 to XTAIL2_8 | NMOS 4/1 um, 2 fingers | 8 | stage 2 tail, 35 uA at tt |
-| XCMTAILP, XCMTAILN | NMOS 4/1 um, 2 fingers | 2 | CMFB tails, 5 uA each |
+| XCMTAILP, XCMTAILN | NMOS 4/1 um, 2 fingers | 2 | CMFB tails, 5 uA each (drawn 8/1 um, 10 uA each) |
 | XSINKIN1 to XSINKIN3 | NMOS 4/1 um, 2 fingers | 3 | 15 uA sink of the input phase delay |
 | XSINKHOLD | NMOS 4/1 um, 2 fingers | 1 | 5 uA sink of the hold delay |
 | XCC | MIM 3.6 x 3.6 um, 20 fF | 1 | couples S2OUT into INV1 with a ratio near 0.8, top plate on INV1 |
@@ -93,7 +93,7 @@ Subtraction phase at the held point, FILT at VCM and VTH at VCM. Currents are pe
 
 Vov is |Vgs| minus the model's threshold. The stage 1 gates and outputs sit at 0.615 V and the stage 1 tail at 0.229 V. Stage 1 has gm 0.57 mS and 30 kOhm per side (gain 17 from its gates), stage 2 has gm 0.21 mS and 80 kOhm (gain 16.5), and FILT reaches the gates at 0.77. The stage 2 tail has only 10 mV of margin at tt and leaves saturation at ss_cold (0.07 V), where stage 2 runs on about 29 uA and stage 1 on 66 uA.
 
-Supply current at tt is 75 uA in stage 1, 35 uA in stage 2, 9.6 uA in the CMFB and 5 uA in the reference (123.5 uA measured).
+Supply current at tt is 75 uA in stage 1, 35 uA in stage 2, 9.6 uA in the CMFB and 5 uA in the reference (123.5 uA measured). The drawn block's CMFB takes about 10 uA more (see Storage after extraction).
 
 ## Results
 
