@@ -160,3 +160,35 @@ Figures of the block netlist at commit c8450e0, from `signoff run signoff/discri
 The residual of the storage figure over the 40 release samples reaches 0.83 % at ss_cold (largest of 40), where the plates' common mode still settles through the feedback switches as AZ falls and mismatched input switches turn it into a differential. The storage row is judged on the nominal netlist. The droop misses its stretch limit because the first inverter's input leaks through its off short (`studies/storage_capacitor.md`, section Droop on the offset bench).
 
 With `tests/faults/caz_tenfold.patch` (C_az a tenth of its size) the offset bench reads a mean of 0.66 mV and a sigma of 0.92 mV at tt (-2.10 to 3.42 mV at 3 sigma), 0.80 and 0.51 mV at ss_hot, 0.36 and 0.42 mV at ss_cold and 0.56 and 1.15 mV at ff_cold, and 5 of the 160 runs trip more than 4 mV above VTH, beyond the ramps, and give no figure. The offset row fails, so the fault is caught.
+
+## Rows after extraction
+
+Figures of commit 9cc406e, nominal, from `signoff sim signoff/discriminator.toml BENCH --corner CORNER --samples 0` with `-D block_layout=build/designs/discriminator/discriminator.gds` (extracted, wire resistance and capacitance) and with `--schematic` (the block netlist), after `make`. The sampled figures are from `signoff sim signoff/discriminator.toml BENCH --corner CORNER --samples 40` with the same `-D`. The whole run judges the schematic only (see the pending list), so these figures are not its verdict.
+
+| row | figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| gain | gain.a0_db (dB), extracted | 46.31 | 42.02 | 48.57 | 48.85 | at least 40 |
+| | schematic | 46.56 | 42.38 | 48.16 | 49.10 | |
+| noise | noise.vn_mv (mV rms), extracted | 0.076 | 0.104 | 0.074 | 0.060 | at most 0.6 |
+| | schematic | 0.118 | 0.167 | 0.131 | 0.091 | |
+| current | current.idd_ua (uA), extracted | 136.5 | 137.2 | 120.7 | 138.2 | at most 150 |
+| | schematic | 136.8 | 137.6 | 121.0 | 138.5 | |
+| delay | delay.td_ns (ns), extracted | no OUT edge | no OUT edge | no OUT edge | no OUT edge | at most 3 |
+| | schematic | 2.015 | 2.242 | 2.394 | 1.921 | |
+| cutoff | filter.fc_mhz (MHz), extracted | 140.9 | 115.9 | 127.1 | 164.1 | at most 300 |
+| | schematic | 140.0 | 118.5 | 128.1 | 148.2 | |
+| amplitude (stretch) | filter.amp_mv (mV), extracted | 11.38 | 12.81 | 12.65 | 9.94 | at least 9 |
+| | schematic | 11.75 | 13.32 | 13.12 | 10.14 | |
+| storage | storage.residual_pct (%), extracted | 0.246 | 0.657 | 0.759 | 0.169 | at most 1 |
+| | schematic | 0.050 | 0.055 | 0.248 | 0.024 | |
+| blanking | storage.out_edges, extracted and schematic | 0 | 0 | 0 | 0 | 0 |
+| offset | offset.vos_mv (mV), nominal, extracted | 0.925 | 0.960 | 0.468 | 0.935 | |
+| | schematic | 0.133 | 0.293 | 0.098 | -0.048 | |
+| offset | offset.vos_mv, 3 sigma band of 40 samples (mV), extracted | 0.56 to 1.30 | 0.56 to 1.37 (38 runs) | 0.28 to 0.68 (39 runs) | 0.42 to 1.47 | -2 to 2 |
+| release | storage.release_edges, samples with an edge, extracted | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
+
+Three of the 160 sampled offset runs on the extraction stop with "Timestep too small" on a piece of VSS (two samples at ss_hot, sample 3 among them, and sample 2 at ss_cold) and give no figure, so the offset row is not met on the extraction: a run that gives no figure is never a pass.
+
+### Storage after extraction
+
+On the layout of commit d06f333 (stage 1 loads as ten units a side, CMFB diodes of 0.5/0.5 um and tails of 2/1 um, 5 uA each) the extracted storage residual was 0.56, 1.01, 2.54 and 0.29 % at tt, ss_hot, ss_cold and ff_cold, over the row at ss_hot and ss_cold. At AZ onset the stage 1 output common mode dips by about 27 mV and settles through the CMFB loop, and the stored gates' common mode follows through C_az; the wiring capacitance of S1N, S1P and the CMFB nets slows that loop. With `studies/deck_variants.py` on the ss_cold storage run of that layout, removing the wiring capacitance of S1N, S1P and the CMFB nets gave 0.097 %, of S1N and S1P alone 1.07 %, and doubling the CMFB devices' widths in the extracted netlist 1.90 %. Commit 25d528f draws the loads as two fingered units a side in one row, which shortens S1N and S1P, and commit 9cc406e doubles the CMFB diodes and tails (10 uA a tail), which doubles the loop's transconductance at the load gates. Together they bring the residual to the figures in the table above; the loads alone were not run on this bench. The cost is about 13 uA of supply current.
