@@ -73,13 +73,16 @@ Findings of the first review
        net's extracted capacitance within 2 % of its partner's. In the drawn
        discriminator, ``tests/test_twin_capacitance.py`` holds the block's
        twins on the extraction of ``signoff run ... --only pex``, at commit
-       f068b4a G1P and G1N 32.32 and 31.76 fF (1.75 %), S1N and S1P 41.85 and
-       41.59 fF, PLATEP and PLATEN 65.76 and 65.38 fF. Their couplings to
+       9cc406e G1P and G1N 31.79 and 31.26 fF (1.68 %), S1N and S1P 29.10 and
+       29.02 fF (0.30 %), PLATEP and PLATEN 66.29 and 65.95 fF (0.51 %),
+       measured by ``genmatch.twincap`` on that extraction. Their couplings to
        other nets do not match yet. ``tests/test_stage1_coupling.py`` keeps
        G1P/G1N and S1N/S1P as listed misses. At commit 69a3d8b G1N takes
        1.09 fF from S2OUT and 0.93 fF from INV1OUT against 0.05 and 0.03 fF
        for G1P, and G1P takes 1.24 fF from IN against none for G1N, and the
-       extracted offset at tt reads 2.27 mV without mismatch (see DR-9).
+       extracted offset at tt reads 2.27 mV without mismatch (see DR-9). On
+       the layout of commit 9cc406e, after the quiet nets moved S2OUT and
+       INV1OUT away from G1N, it reads 0.925 mV.
    * - DR-4
      - GatPoly over Activ is empty for cap_cmim, which has no GatPoly, and for
        rppd, which has no Activ. The centroid check would then divide zero by
@@ -165,7 +168,12 @@ Findings of the first review
        (``test_hand_tau_holds_to_the_simulated_tau_at_tt``). At ss the loop
        rings and the hand value is 15 to 50 % high, which
        ``test_hand_tau_holds_to_the_simulated_tau_at_ss_cold`` keeps as a
-       listed miss. The row stays open until it is judged after extraction.
+       listed miss. On the extraction of the layout of commit 9cc406e
+       (``signoff sim`` with ``-D block_layout=...``, nominal) 0.246, 0.657,
+       0.759 and 0.169 % are left, within the row, after the CMFB diodes and
+       tails were doubled (``designs/discriminator/sizing.md``, section Rows
+       after extraction). The row stays open until the whole run judges it
+       after extraction (DR-9).
    * - DR-9
      - The CI budget had no fault runs in it. Three rebuilds and 160 more
        offset runs take it to about 62 minutes on 2 cores, and one 91 us
@@ -316,11 +324,11 @@ release. A finding stays open while the part that carries it is not built.
      - The area row, and a table of each cell's area from the built LEFs.
      - Covered, and the stretch row is missed. ``make test`` prints the
        table of each cell's area from its LEF (``python3 -m genmatch.area``,
-       tested by ``tests/test_area.py``). At commit 69a3d8b the block outline
-       is 122.56 x 147.79 um, 18,113 um2, five times the 3,600 um2 budget,
-       and the cells alone take 11,763 um2. The largest are the bias cell
-       (3,241 um2, one row of the 1:16:8 mirror, 102.7 um wide) and the
-       capacitor cell (2,652 um2, C_az as two unmatched arrays of eight
+       tested by ``tests/test_area.py``). At commit 9cc406e the block outline
+       is 122.56 x 143.29 um, 17,562 um2, 4.9 times the 3,600 um2 budget,
+       and the cells alone take 11,697 um2. The largest are the bias cell
+       (3,446 um2, one row of the 1:16:8 mirror, 102.7 um wide) and the
+       capacitor cell (2,671 um2, C_az as two unmatched arrays of eight
        6.5 um plates, not one interleaved row). The area row is not judged by
        the whole run while the layout is left out (DR-9).
    * - DR-13
@@ -373,6 +381,6 @@ release. A finding stays open while the part that carries it is not built.
        ``disc_n013_gates`` and ``disc_p013_gates``, which now route the two
        plates as twins inside the cells too. The drawn block passes LVS in
        ``make test``, and ``tests/test_twin_capacitance.py`` holds PLATEP and
-       PLATEN at 65.76 and 65.38 fF (0.58 %, commit f068b4a), where the
+       PLATEN at 66.29 and 65.95 fF (0.51 %, commit 9cc406e), where the
        first layout gave 53.82 and 89.24 fF. The rows that depend on the
        plates are judged after extraction only outside the whole run (DR-9).
