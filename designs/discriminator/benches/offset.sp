@@ -11,8 +11,11 @@ ibias vdd ibias 5u
 vaz az 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 cout out 0 20f
 .options reltol=1e-5
-* KLU halves the run on the extracted block and gives the same figures
-.options klu
+* KLU halves the run on the extracted block and gives the same figures. gmin is a tenth of the default,
+* because with 1e-12 the schematic run of sample 27 at ss_cold stopped on a time step too small at TAIL1,
+* 255 ns into the first ramp (commit 9cc406e); with 1e-13 it runs, and the other 40 samples at ff_cold
+* give the same vos_mv and droop_mv to 0.1 uV
+.options klu gmin=1e-13
 * FILT rests at VCM, so the first inverter's off switch sees its operating voltage through the hold
 vfilt filt 0 pwl(0 0.6 {start1} 0.6 {start1 + ramp} {0.6 + vth_offset + span} {start1 + 2*ramp} 0.6
 + {start2} 0.6 {start2 + ramp} {0.6 + vth_offset + span} {start2 + 2*ramp} 0.6)
