@@ -271,7 +271,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 def test_missing_pdk_root_fails(tmp_path, monkeypatch):
     if not shutil.which("ngspice"):
-        pytest.skip("no ngspice")
+        pytest.fail("no ngspice on PATH, so this case cannot run")
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
         deck_variants.main([str(RUN), str(tmp_path / "out")])
@@ -279,7 +279,7 @@ def test_missing_pdk_root_fails(tmp_path, monkeypatch):
 
 def test_a_used_out_folder_fails(tmp_path):
     if not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"):
-        pytest.skip("no ngspice or PDK_ROOT")
+        pytest.fail("no ngspice on PATH or no PDK_ROOT, so this case cannot run")
     (tmp_path / "out").mkdir()
     (tmp_path / "out" / "run.log").write_text("old\n")
     with pytest.raises(SystemExit, match="not an empty folder"):
@@ -288,12 +288,10 @@ def test_a_used_out_folder_fails(tmp_path):
 
 # NGSPICE
 
-MODELS = Path("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
-
-
-@pytest.mark.skipif(not shutil.which("ngspice") or not MODELS.is_file() or not os.environ.get("PDK_ROOT"),
-                    reason="no ngspice or IHP SG13G2 models")
 def test_the_tiny_case_runs_in_ngspice(tmp_path, capsys):
+    models = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not shutil.which("ngspice") or not models.is_file():
+        pytest.fail("no ngspice on PATH or no IHP SG13G2 models under PDK_ROOT, so this case cannot run")
     start = time.monotonic()
     deck_variants.main([str(RUN), str(tmp_path / "base"), "--figures", "out_v,tail_v"])
     base = dict(field.split("=") for field in capsys.readouterr().out.split())

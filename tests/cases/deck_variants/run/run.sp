@@ -1,5 +1,6 @@
 * tiny bench of the deck variant tests
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* the kit's .spiceinit, which the script copies beside the deck, puts the models folder on the source path
+.lib cornerMOSlv.lib mos_tt
 .include cells.spice
 xdut in az out ibias vdd 0 tiny
 vsup vdd 0 1.2
