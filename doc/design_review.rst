@@ -203,7 +203,12 @@ Findings of the first review
        sampled runs alone would take about 51 minutes on two cores. The whole
        run therefore judges the rows on the block netlist and leaves the
        layout out, and the extracted rows stay open
-       (``discriminator:spec:*``).
+       (``discriminator:spec:*``). Since commit 2d679ab the offset bench runs
+       with gmin 1e-13, because with the default a schematic sample at
+       ss_cold stopped on a time step too small; on the extraction two of 40
+       runs at ss_cold still stop that way at OUT's edge, and the offset row
+       is not met there (``designs/discriminator/sizing.md``, section Rows
+       after extraction).
    * - DR-10
      - With VTH at VCM the first inverter rests at its switching point after
        storage. Two inverters then draw about 45 uA at ff_cold and the block

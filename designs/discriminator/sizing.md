@@ -184,10 +184,10 @@ Figures of commit 9cc406e, nominal, from `signoff sim signoff/discriminator.toml
 | blanking | storage.out_edges, extracted and schematic | 0 | 0 | 0 | 0 | 0 |
 | offset | offset.vos_mv (mV), nominal, extracted | 0.925 | 0.960 | 0.468 | 0.935 | |
 | | schematic | 0.133 | 0.293 | 0.098 | -0.048 | |
-| offset | offset.vos_mv, 3 sigma band of 40 samples (mV), extracted | 0.56 to 1.30 | 0.56 to 1.37 (38 runs) | 0.28 to 0.68 (39 runs) | 0.42 to 1.47 | -2 to 2 |
+| offset | offset.vos_mv, 3 sigma band of 40 samples (mV), extracted | 0.56 to 1.30 | 0.56 to 1.37 | 0.28 to 0.68 (38 runs) | 0.42 to 1.47 | -2 to 2 |
 | release | storage.release_edges, samples with an edge, extracted | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
 
-Three of the 160 sampled offset runs on the extraction stop with "Timestep too small" on a piece of VSS (two samples at ss_hot, sample 3 among them, and sample 2 at ss_cold) and give no figure, so the offset row is not met on the extraction: a run that gives no figure is never a pass.
+The sampled offset figures are from the offset bench of commit 2d679ab (gmin 1e-13). At ss_cold two of the 40 runs stop with "Timestep too small" at OUT's edge in the second ramp, on the drain piece of a dummy NMOS whose four terminals lie on VSS pieces, and give no figure; which samples stop changes from one extraction to the next, since Magic numbers the pieces anew each time. The ss_cold band is the mean and 3 sigma of the other 38, taken from their run logs. The offset row is therefore not met on the extraction: a run that gives no figure is never a pass. With the bench of commit 9cc406e (default gmin) three of the 160 runs stopped the same way.
 
 ### Storage after extraction
 
