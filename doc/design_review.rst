@@ -39,7 +39,7 @@ Findings of the first review
      - The gain row at three corners on the extracted netlist, and a
        schematic gain run at each corner before layout.
      - Covered on the schematic. The gain row passes at all four corners in
-       ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6), 42.8 dB at ss_hot and 46.8 dB at tt. The row stays open until it is
+       ``signoff run signoff/discriminator.toml`` on the block netlist (figures in Discriminator sizing, section Results, commit dc462f6), 42.8 dB at ss_hot and 46.8 dB at tt. The row stays open until it is
        judged after extraction (``discriminator:spec:gain``).
    * - DR-2
      - A common-mode loop acting on the tail pulls a doubled tail back to the
@@ -52,7 +52,7 @@ Findings of the first review
      - The tail_doubled fault entry, which must fail spec:current.
      - Covered on the schematic. The tail is a fixed mirror output and the
        CMFB drives the load gates. The fault tail_doubled is caught by the
-       faults check of ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6), with 171 uA at tt against the 150 uA limit.
+       faults check of ``signoff run signoff/discriminator.toml`` on the block netlist (figures in Discriminator sizing, section Results, commit dc462f6), with 171 uA at tt against the 150 uA limit.
    * - DR-3
      - Mirroring ``D A B B A D`` about its axis maps each A unit onto another
        A unit. A twin found that way lands on INP's own gates, and the router
@@ -82,7 +82,8 @@ Findings of the first review
        for G1P, and G1P takes 1.24 fF from IN against none for G1N, and the
        extracted offset at tt reads 2.27 mV without mismatch (see DR-9). On
        the layout of commit 9cc406e, after the quiet nets moved S2OUT and
-       INV1OUT away from G1N, it reads 0.925 mV.
+       INV1OUT away from G1N, it reads 0.925 mV (``signoff sim`` offset at tt with ``-D
+       block_layout=...``, nominal).
    * - DR-4
      - GatPoly over Activ is empty for cap_cmim, which has no GatPoly, and for
        rppd, which has no Activ. The centroid check would then divide zero by
@@ -109,9 +110,9 @@ Findings of the first review
        Filter).
      - The filter study, with its hand value held to an ``.ac`` run, and the
        amplitude row at three corners.
-     - Covered on the schematic. ``studies/filter.md`` works the filter out by
+     - Covered on the schematic. The study Input filter works the filter out by
        hand and holds it to ngspice, and the filter bench measures the
-       cut-off and the amplitude at all four corners in ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6). The amplitude is
+       cut-off and the amplitude at all four corners in ``signoff run signoff/discriminator.toml`` on the block netlist (figures in Discriminator sizing, section Results, commit dc462f6). The amplitude is
        10.1 mV at ff_cold against the 9 mV stretch row.
    * - DR-6
      - The stage 1 gates float on C_az in the subtraction phase. The DC point
@@ -125,7 +126,7 @@ Findings of the first review
        a transient step measurement.
      - Covered on the schematic. The gain and noise benches hold G1P, G1N
        and INV1 at their storage-phase voltages and void the run beyond
-       5 mV, in ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6). The hold resistors are 100 MOhm, not 1 TOhm, because
+       5 mV, in ``signoff run signoff/discriminator.toml`` on the block netlist (figures in Discriminator sizing, section Results, commit dc462f6). The hold resistors are 100 MOhm, not 1 TOhm, because
        the pair's gate current would move the held point by about 0.25 V
        through 1 TOhm. ``tests/test_discriminator.py`` holds the gain to a
        transient step within 1 dB at tt.
@@ -145,8 +146,8 @@ Findings of the first review
        inverter's input. Over the hold INV1 drifts -11.8 to +136.5 mV, where
        it rests at 0.06 to 0.35 V, so the off NMOS short sees a gate-source
        voltage of only -0.06 V in some samples, while the stored differential
-       at the stage 1 gates moves 0.006 to 0.017 mV. The storage capacitor
-       study (``studies/storage_capacitor.md``) worked this node from
+       at the stage 1 gates moves 0.006 to 0.017 mV. The study Storage
+       capacitor worked this node from
        held-point leakage and found far less, so its droop column does not
        hold. The crossing run at fast and hot is not built
        (``genmatch:study:crossings``).
@@ -171,7 +172,7 @@ Findings of the first review
        listed miss. On the extraction of the layout of commit 9cc406e
        (``signoff sim`` with ``-D block_layout=...``, nominal) 0.246, 0.657,
        0.759 and 0.169 % are left, within the row, after the CMFB diodes and
-       tails were doubled (``designs/discriminator/sizing.md``, section Rows
+       tails were doubled (Discriminator sizing, section Rows
        after extraction). The row stays open until the whole run judges it
        after extraction (DR-9).
    * - DR-9
@@ -207,7 +208,7 @@ Findings of the first review
        with gmin 1e-13, because with the default a schematic sample at
        ss_cold stopped on a time step too small; on the extraction two of 40
        runs at ss_cold still stop that way at OUT's edge, and the offset row
-       is not met there (``designs/discriminator/sizing.md``, section Rows
+       is not met there (Discriminator sizing, section Rows
        after extraction).
    * - DR-10
      - With VTH at VCM the first inverter rests at its switching point after
@@ -219,7 +220,7 @@ Findings of the first review
      - The current row at three corners, with the supply current at
        VTH = VCM printed as an unbound figure.
      - Covered on the schematic. The current bench puts VTH 4 mV above VCM
-       and prints the current at VTH equal to VCM unbound, in ``signoff run signoff/discriminator.toml`` on the block netlist (figures in ``designs/discriminator/sizing.md``, section Results, commit dc462f6).
+       and prints the current at VTH equal to VCM unbound, in ``signoff run signoff/discriminator.toml`` on the block netlist (figures in Discriminator sizing, section Results, commit dc462f6).
 
 The same review corrected the sum of the supply current items, which now comes
 to 120 uA. The threshold storage arithmetic, the pattern centroids, the pair
@@ -312,7 +313,7 @@ release. A finding stays open while the part that carries it is not built.
        gate). The feedback switches are NMOS of 0.5 um, since a 0.13 um NMOS
        of 24 um measures 29 to 71 kOhm at ss_cold, and the CMFB holds the
        output common mode near 0.61 V against VCM rather than 0.65 V
-       (``designs/discriminator/sizing.md``, section Departures from the
+       (Discriminator sizing, section Departures from the
        plan). The storage, offset and release rows pass at ss_cold on the
        schematic in ``signoff run signoff/discriminator.toml`` on the block netlist at commit c8450e0: 0.057 % left after 10 ns, offset mean 0.09 mV and
        sigma 0.04 mV over 40 samples, and no release edge in 40 samples. The

@@ -307,3 +307,11 @@ def test_the_tiny_case_runs_in_ngspice(tmp_path, capsys):
     assert "s1n_v =" in (tmp_path / "wide" / "run.log").read_text()
     with pytest.raises(SystemExit, match="missing figure td_ns"):
         deck_variants.main([str(RUN), str(tmp_path / "late"), "--figures", "out_v,td_ns"])
+
+
+# LISTED MISS: a measure printed with its time column ("name = value at= time") stops the script as an unread
+# figure, so the delay study ran such decks with bare ngspice (study Delay of the discriminator after extraction).
+@pytest.mark.xfail(reason="listed miss: figures() does not read a measure line with an at= column", strict=False)
+def test_a_measure_with_its_time_column_is_read():
+    found = deck_variants.figures("s1d_min             =  -1.605048e-02 at=  4.340000e-08\n")
+    assert found == {"s1d_min": pytest.approx(-1.605048e-02)}

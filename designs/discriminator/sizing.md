@@ -157,7 +157,7 @@ Figures of the block netlist at commit c8450e0, from `signoff run signoff/discri
 | blanking | storage.out_edges | 0 | 0 | 0 | 0 | 0 |
 | release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
 
-The residual of the storage figure over the 40 release samples reaches 0.83 % at ss_cold (largest of 40), where the plates' common mode still settles through the feedback switches as AZ falls and mismatched input switches turn it into a differential. The storage row is judged on the nominal netlist. The droop misses its stretch limit because the first inverter's input leaks through its off short (`studies/storage_capacitor.md`, section Droop on the offset bench).
+The residual of the storage figure over the 40 release samples reaches 0.83 % at ss_cold (largest of 40), where the plates' common mode still settles through the feedback switches as AZ falls and mismatched input switches turn it into a differential. The storage row is judged on the nominal netlist. The droop misses its stretch limit because the first inverter's input leaks through its off short (study Storage capacitor, section Droop on the offset bench).
 
 With `tests/faults/caz_tenfold.patch` (C_az a tenth of its size) the offset bench reads a mean of 0.66 mV and a sigma of 0.92 mV at tt (-2.10 to 3.42 mV at 3 sigma), 0.80 and 0.51 mV at ss_hot, 0.36 and 0.42 mV at ss_cold and 0.56 and 1.15 mV at ff_cold, and 5 of the 160 runs trip more than 4 mV above VTH, beyond the ramps, and give no figure. The offset row fails, so the fault is caught.
 
