@@ -9,8 +9,13 @@ ibias vdd ibias 5u
 vaz az 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 cout out 0 20f
 
+* KLU runs the extracted block in half the time of the default solver or less, with the same figures
+* (study Run time of the discriminator benches, section Second round)
+.options klu
+
 .control
-tran 20p 200n 0 100p
+* The supply settles within 150 ns and is averaged over the last 50 ns, so the step may grow to 1 ns
+tran 20p 200n 0 1n
 meas tran supply avg i(vsup) from=150n to=200n
 let idd_ua = -supply*1e6
 print idd_ua
@@ -18,7 +23,7 @@ print idd_ua
 * VTH at VCM puts the first inverter at its switching point
 alterparam vth_offset = 0
 reset
-tran 20p 200n 0 100p
+tran 20p 200n 0 1n
 meas tran supply_at_vcm avg i(vsup) from=150n to=200n
 let idd_vth_at_vcm_ua = -supply_at_vcm*1e6
 print idd_vth_at_vcm_ua

@@ -17,6 +17,10 @@ rhp xdut.g1p holdp 100meg noisy=0
 rhn xdut.g1n holdn 100meg noisy=0
 rhi xdut.inv1 holdi 100meg noisy=0
 
+* KLU runs the extracted block in half the time of the default solver or less, with the same figures
+* (study Run time of the discriminator benches, section Second round)
+.options klu
+
 .control
 * STORAGE PHASE
 op

@@ -41,6 +41,45 @@ ngspice time of one extracted run, one thread (s):
 
 The same extracted offset run at tt took 18.0 s with the old bench and 9.5 s with a 2 us step in an earlier run on one core. Run times on this machine vary by nearly a factor of 2 with load. Magic's resistance extraction also numbers the pieces of a net differently from run to run, so each extracted netlist is a little different, and a run that stops with "Timestep too small" on one extraction may pass on the next.
 
+## Second round: KLU in every bench and a 50 ps storage step
+
+The benches of the working tree after commit fc5c02d (landed with this section) change again:
+
+- `.options klu` in the delay, filter, gain, current and gain step benches. The noise bench stays on ngspice's default solver, because ngspice 45 refuses `.noise` with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), which `tests/test_discriminator_benches.py` showed.
+- Current bench: the largest step is 1 ns instead of 100 ps. The supply current is an average over 150 to 200 ns, after AZ has fallen and the block has settled.
+- Storage bench: the largest step is 50 ps instead of 25 ps. The majority of three neighbouring points still sets OUT's side of mid-rail, so every excursion of 100 ps or more across mid-rail holds two points and counts as two edges (50 ps before); the stand-in of `tests/test_storage_bench.py` counts one of 60 ps and not one of 40 ps.
+
+Figures on the block netlist, old bench and new (`signoff sim signoff/discriminator.toml BENCH --schematic --samples 0`; the old storage bench was run from a copy of the tree with the storage bench of fc5c02d):
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| current.idd_ua (uA), new | 136.84 | 137.55 | 120.97 | 138.45 |
+| current.idd_vth_at_vcm_ua (uA), old and new at tt | 145.42, 145.41 | | | |
+| delay.td_ns (ns), new | 2.0146 | 2.2417 | 2.3941 | 1.9206 |
+| filter.fc_mhz (MHz), new | 140.04 | 118.53 | 128.11 | 148.19 |
+| filter.amp_mv (mV), new | 11.750 | 13.322 | 13.116 | 10.141 |
+| gain.a0_db (dB), new | 46.559 | 42.380 | 48.157 | 49.105 |
+| gain_step.a0_step_db (dB), new | 46.596 | 42.400 | 48.183 | 49.149 |
+| storage.residual_pct (%), old | 0.0499 | 0.0552 | 0.2484 | 0.0235 |
+| storage.residual_pct (%), new | 0.0500 | 0.0548 | 0.2549 | 0.0238 |
+| storage.out_edges, new | 0 | 0 | 0 | 0 |
+| storage.release_edges, new, 40 samples a corner (`--samples 40`) | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 |
+
+The new figures of the current, delay, filter and gain benches are those of commit 9cc406e in Discriminator sizing (section Rows after extraction) to the printed digit. On the extraction at tt (layout of fc5c02d, nominal) the current is 136.534 uA with both steps, the filter's fc_mhz 140.88 and amp_mv 11.383 with and without KLU, and a0_db 46.313 with and without KLU. The storage residual is a difference of stored voltages of about 35 uV and moves with the step: on the extracted tt run it is 0.229 % with steps of at most 10 ps, 0.235 % with 15 ps, 0.246 % with 25 ps and 0.224 % with 50 ps, so 50 ps lies as close to the 10 ps figure as 25 ps does.
+
+ngspice time of one extracted run at tt, one thread on core 2, while a whole sign-off run held cores 0 and 1 (s), each deck taken from a `signoff sim ... --samples 0 -D block_layout=...` run and run again with bare ngspice, old and new:
+
+| bench | old | new |
+|---|---|---|
+| current | 101.7 | 10.9 |
+| delay | 143.6 | 83.2 |
+| filter | 120.0 | 56.8 |
+| gain | 17.6 | 7.2 |
+| gain step | 39.9 | 20.7 |
+| storage | 38.2 | 27.5 |
+
+On the block netlist one storage run at tt takes 8.4 s with the old bench and 6.1 s with the new (same core, same load). These times are about 1.8 times those of the first round: the machine of this session runs the same extracted offset deck in 18.0 s alone on one core, where the first round measured 9.2 s, and the schematic offset deck in 5.3 s against 3.1 s.
+
 ## What it leaves open
 
 The whole run on the extracted block needs 164 offset runs, 164 more for the C_az fault and 164 storage runs. At about 9.5 s and 18 s that is about 6,100 s of ngspice, or about 51 minutes on two cores for these three alone. The other benches, the builds and the tests would then take `.ci/run` past 60 minutes, so the whole run still judges the rows on the block netlist (pending rows `discriminator:spec:*`). The plan's bound of 5 s for one extracted offset run is still missed, by a factor of about 1.9, and a storage run is far from the plan's "short release run".
