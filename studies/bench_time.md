@@ -43,7 +43,7 @@ The same extracted offset run at tt took 18.0 s with the old bench and 9.5 s wit
 
 ## Second round: KLU in every bench and a 50 ps storage step
 
-The benches of the working tree after commit fc5c02d (landed with this section) change again:
+The benches of commit 23715a1 change again:
 
 - `.options klu` in the delay, filter, gain, current and gain step benches. The noise bench stays on ngspice's default solver, because ngspice 45 refuses `.noise` with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), which `tests/test_discriminator_benches.py` showed.
 - Current bench: the largest step is 1 ns instead of 100 ps. The supply current is an average over 150 to 200 ns, after AZ has fallen and the block has settled.

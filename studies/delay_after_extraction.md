@@ -54,6 +54,23 @@ The clamps show a second loss: with the clamp at 0.55 V, S2OUT rests 89 mV below
 
 An earlier run of the same tool on the same layout (pending row, commit bbd8a34) gave 1.797 ns with every wiring capacitor removed, 3.93 ns with every wiring capacitor times 0.4, and no edge with every wiring capacitor times 0.6 or with IBIAS at 6 uA.
 
+## How much wiring the signal path may carry
+
+The six nets of the signal path (S1N, S1P, S2OUT, S2DIODE, INV1 and INV1OUT) were scaled together with `cscalen`, on the extracted tt run of the layout that commit fc5c02d builds (the same cells and routes as 9cc406e), with the delay bench of commit 23715a1 (KLU added, nothing else changed):
+
+    signoff sim signoff/discriminator.toml delay --corner tt --samples 0 -D block_layout=build/designs/discriminator/discriminator.gds
+    python3 studies/deck_variants.py RUN OUT cscalen:S1N,S1P,S2OUT,S2DIODE,INV1,INV1OUT*F
+
+| wiring capacitance of the six nets | td_ns at tt (ns) |
+|---|---|
+| none (`cdrop` of the six) | 1.970 |
+| times 0.1 | 2.385 |
+| times 0.25 | 3.061 |
+| times 0.4 | 4.221 |
+| as extracted | no edge |
+
+The other nets' wiring and all wiring resistance stay as extracted. At tt the row is met only below about a fifth of today's wiring on these nets, that is below about 6 fF on S1N and S1P and 2 to 5 fF on the others, and ss_cold, 19 % slower on the schematic, needs less. No floorplan of the present cells gives nets that short, so the floorplan can only help a faster preamplifier.
+
 ## What it means for the design
 
 No single net, wider device or extra current mends the delay, and removing all wiring of S2OUT, S2DIODE, INV1 and INV1OUT gives 3.0 ns at tt only, where ss_cold is about 19 % slower on the schematic (2.394 against 2.015 ns). A floorplan alone cannot remove that much, and the current row leaves 12 uA at ff_cold (138.2 uA against 150). The preamplifier therefore needs stages that do not rest as deep in saturation after AZ, that is, lower gain per stage with a third stage to keep the 40 dB gain row, with stage 1, its loads, stage 2, the coupling capacitor and the first inverter placed together so that S1N, S1P, S2OUT and INV1 stay short, and the first inverter's short beside the inverter rather than in the stage 1 cell. That is a new design of the preamplifier and is not done in this issue.
