@@ -209,7 +209,22 @@ Findings of the first review
        ss_cold stopped on a time step too small; on the extraction two of 40
        runs at ss_cold still stop that way at OUT's edge, and the offset row
        is not met there (Discriminator sizing, section Rows
-       after extraction).
+       after extraction). Commit 23715a1 puts KLU into every bench but the
+       noise bench (ngspice refuses ``.noise`` with KLU) and lets the current
+       and storage benches take larger steps (study Run time of the
+       discriminator benches, section Second round). The whole run with the
+       drawn block named (``taskset -c 0,1 signoff run
+       signoff/discriminator.toml -D
+       block_layout=build/designs/discriminator/discriminator.gds``, commit
+       23715a1) then judged every row on the extracted netlist, mismatch
+       included, and met all but the delay; its spec group alone took 61
+       minutes on two cores, with a median of 21 s for one extracted offset
+       run and 19 s for one storage run, two at a time (Discriminator sizing,
+       section The whole run with the layout named). On the machine of that
+       run one extracted offset run alone on one core takes 18.0 s (3928
+       Newton iterations over 758 time points, 9.9 s of matrix loading and
+       5.5 s of factoring), and the schematic run 5.3 s. The bound of 5 s is
+       missed by a factor of about 3.6, so CI still leaves the layout out.
    * - DR-10
      - With VTH at VCM the first inverter rests at its switching point after
        storage. Two inverters then draw about 45 uA at ff_cold and the block

@@ -140,7 +140,7 @@ Block nets are routed by the cells' A* router on a second layer stack: Metal3 (h
 
 Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other. No other net comes within four tracks (2 um) of a twin net on any layer, and a twin keeps the same distance from its partner and from other nets' pins except at its own pins. After a pair is routed, the net with less wire on a layer gets dead-end wire there until both have as much, so the pair's capacitances match. The gates cells and the loads cell route PLATEP and PLATEN, and S1N and S1P, as twins inside the cells too. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. The nets in the block's `quiet` list (G1P, G1N and INV1 in the discriminator) are routed after the twins and keep the same four tracks from every other net. No other net's block wire passes over or within 0.5 um of their wiring inside a cell, which the block reads from each cell's route record, nor under or within 0.5 um of a TopMetal1 strap from a capacitor's top plate. These rules keep most of the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. `tests/test_twin_capacitance.py` extracts the built block with `signoff run ... --only pex`, sums each twin net's capacitance with `python3 -m genmatch.twincap` and holds every pair within 2 %. `tests/test_stage1_coupling.py` compares each stage 1 twin's coupling to every other net with its partner's (within 10 % or 0.05 fF), and both pairs are listed misses, because G1N takes 0.40 fF from S2OUT and 0.61 fF from VCM where G1P takes none and 0.06 fF, and G1P 1.24 fF from IN where G1N takes none (commit 5bda396). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
 
-`make test` signs the drawn block off for DRC, LVS and extraction with `signoff run signoff/discriminator.toml -D block_layout=build/designs/discriminator/discriminator.gds --only drc,lvs,pex`, and `signoff sim` with the same `-D` runs any bench on its extraction (wire resistance included, `parasitics = "rc"`). The whole run leaves `block_layout` empty and judges the rows on the block netlist, because one extracted offset run takes 9 to 10 s and one storage run 17 to 21 s on one thread (study Run time of the discriminator benches, benches of commit 2b5bf68, layout of d06f333), and the 164 offset, 164 storage and 164 fault offset runs would take about 51 minutes of the 60 that CI has on two cores. The rows after extraction are open in `signoff/pending`. The planted fault `cmfb_open` leaves CMFB's wire out of the block layout. Its two entries (LVS and the gain row) are caught only with the drawn block named.
+`make test` signs the drawn block off for DRC, LVS and extraction with `signoff run signoff/discriminator.toml -D block_layout=build/designs/discriminator/discriminator.gds --only drc,lvs,pex`, and `signoff sim` with the same `-D` runs any bench on its extraction (wire resistance included, `parasitics = "rc"`). The whole run leaves `block_layout` empty and judges the rows on the block netlist. With the drawn block named it judges every row on the extraction, mismatch included, and met every row but the delay (commit 23715a1; Discriminator sizing, section The whole run with the layout named), but its spec group alone took 61 minutes on two cores, because one extracted offset run took 21 s and one storage run 19 s there (medians, two runs at a time), where CI has 60 minutes for everything (design review DR-9). The rows after extraction are open in `signoff/pending`. The planted fault `cmfb_open` leaves CMFB's wire out of the block layout. Its two entries (LVS and the gain row) are caught only with the drawn block named.
 
 The benches under `designs/discriminator/benches/` are plain ngspice decks:
 

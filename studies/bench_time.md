@@ -82,4 +82,4 @@ On the block netlist one storage run at tt takes 8.4 s with the old bench and 6.
 
 ## What it leaves open
 
-The whole run on the extracted block needs 164 offset runs, 164 more for the C_az fault and 164 storage runs. At about 9.5 s and 18 s that is about 6,100 s of ngspice, or about 51 minutes on two cores for these three alone. The other benches, the builds and the tests would then take `.ci/run` past 60 minutes, so the whole run still judges the rows on the block netlist (pending rows `discriminator:spec:*`). The plan's bound of 5 s for one extracted offset run is still missed, by a factor of about 1.9, and a storage run is far from the plan's "short release run".
+The whole run on the extracted block needs 160 offset runs, 160 more for the C_az fault and 164 storage runs. With the benches of commit 23715a1 the whole run with the drawn block named took 61 minutes for its spec group alone on two cores (Discriminator sizing, section The whole run with the layout named), with medians of 21.2 s for an offset run and 19.0 s for a storage run, two at a time. That is more than the 60 minutes that `.ci/run` has for everything, so the whole run in CI still judges the rows on the block netlist (pending rows `discriminator:spec:*`). The plan's bound of 5 s for one extracted offset run is missed by a factor of about 3.6 on this machine (18.0 s alone on one core). One extracted offset run (the tt sample 1 deck of `signoff sim signoff/discriminator.toml offset --corner tt --samples 8 -D block_layout=...` at commit fc5c02d, run again with bare ngspice and `rusage all`) spends 9.9 s loading the matrix, most of it in the 297 transistors that the extraction lists finger by finger (317 devices in all), and 5.5 s factoring it, over 3928 Newton iterations. The same deck with its `.param` line set to a slope of 0.1 or 0.2 mV/ns instead of 0.05 kept 740 and 708 of its 758 time points and moved vos_mv by 17 and 62 uV, and `reltol=1e-4` halved the points but lost more runs to "Timestep too small" in the first round, so neither was taken.

@@ -189,6 +189,30 @@ Figures of commit 9cc406e, nominal, from `signoff sim signoff/discriminator.toml
 
 The sampled offset figures are from the offset bench of commit 2d679ab (gmin 1e-13). At ss_cold two of the 40 runs stop with "Timestep too small" at OUT's edge in the second ramp, on the drain piece of a dummy NMOS whose four terminals lie on VSS pieces, and give no figure; which samples stop changes from one extraction to the next, since Magic numbers the pieces anew each time. The ss_cold band is the mean and 3 sigma of the other 38, taken from their run logs. The offset row is therefore not met on the extraction: a run that gives no figure is never a pass. With the bench of commit 9cc406e (default gmin) three of the 160 runs stopped the same way.
 
+### The whole run with the layout named
+
+Figures of `taskset -c 0,1 signoff run signoff/discriminator.toml -D block_layout=build/designs/discriminator/discriminator.gds`, run on commit 23715a1 (the benches of that commit; the block as commit 9cc406e draws it) in a copy of the tree after `make`, on two cores. DRC (38 s), LVS (39 s) and extraction (39 s) pass, and every row is judged on the extracted netlist at its corners, the sampled rows on 40 fixed-seed samples at each corner.
+
+| row | figure | tt | ss_hot | ss_cold | ff_cold | limit | verdict |
+|---|---|---|---|---|---|---|---|
+| offset | offset.vos_mv, 3 sigma band of 40 samples (mV) | 0.56 to 1.30 | 0.56 to 1.37 | 0.28 to 0.68 | 0.42 to 1.47 | -2 to 2 | met, every one of the 160 runs gave a figure |
+| droop (stretch) | offset.droop_mv, 3 sigma band of 40 samples (mV) | | -0.20 to 0.15 | | | -0.5 to 0.5 at ss_hot | met |
+| noise | noise.vn_mv (mV rms) | 0.076 | 0.104 | 0.074 | 0.060 | at most 0.6 | met |
+| gain | gain.a0_db (dB) | 46.31 | 42.02 | 48.57 | 48.85 | at least 40 | met |
+| delay | delay.td_ns (ns) | no OUT edge | no OUT edge | no OUT edge | no OUT edge | at most 3 | not measured, fails |
+| current | current.idd_ua (uA, 1.2 V) | 136.5 | 137.2 | 120.7 | 138.2 | at most 150 | met |
+| storage | storage.residual_pct (%) | 0.224 | 0.649 | 0.718 | 0.170 | at most 1 | met |
+| cutoff | filter.fc_mhz (MHz) | 140.9 | 115.9 | 127.1 | 164.1 | at most 300 | met |
+| amplitude (stretch) | filter.amp_mv (mV) | 11.38 | 12.81 | 12.65 | 9.94 | at least 9 | met |
+| blanking | storage.out_edges | 0 | 0 | 0 | 0 | 0 | met |
+| release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 | met |
+
+So every row but the delay holds after extraction at every corner, mismatch included; the delay is the subject of the study Delay of the discriminator after extraction. The storage figures differ from the table above by the storage bench's 50 ps step (study Run time of the discriminator benches, section Second round). No offset run stopped this time, where the extraction of the table above lost two runs at ss_cold to "Timestep too small" at OUT's edge. Which runs stop changes with each extraction, so a later whole run may still lose one.
+
+The run is too long for CI. The spec group alone took 3683 s (61 minutes), more than the 60 minutes that `.ci/run` has for everything: the 160 offset runs took 3439 s of ngspice and the 164 storage runs 3203 s, two at a time (medians 21.2 and 19.0 s a run), the four delay runs 275 s, the filter runs 197 s, the noise runs 112 s, the current runs 48 s and the gain runs 32 s. Part of the time the machine carried other work on its other cores. The C_az fault adds 160 more offset runs. CI therefore still judges the rows on the block netlist (design review DR-9).
+
+The faults group of the same run took 2891 s and the whole run 6576 s (110 minutes). Each fault rebuilt the cells and the block layout from its patched copy. tail_doubled is caught (the current row reads 156.2 to 194.4 uA), caz_tenfold is caught (12 of its 160 offset runs trip beyond the ramps and give no figure) and cmfb_open_lvs is caught (LVS: 41 nets in the layout, 40 in the schematic). cmfb_open_gain is not: under the patch the gain bench voids its run at 2 of 4 corners, because the held point lies more than 5 mV from the stored point, and signoff counts a void as an error of the row, not as a pass turned to a fail. caz_tenfold_droop is not caught either (0.206 mV against the reference of 0.298 mV, see the pending list). With the layout named, the pending rows of the rows met above are reported as rows with nothing failing under them, which the CI run, on the block netlist, still needs.
+
 ### Storage after extraction
 
 On the layout of commit d06f333 (stage 1 loads as ten units a side, CMFB diodes of 0.5/0.5 um and tails of 2/1 um, 5 uA each) the extracted storage residual was 0.56, 1.01, 2.54 and 0.29 % at tt, ss_hot, ss_cold and ff_cold, over the row at ss_hot and ss_cold. At AZ onset the stage 1 output common mode dips by about 27 mV and settles through the CMFB loop, and the stored gates' common mode follows through C_az; the wiring capacitance of S1N, S1P and the CMFB nets slows that loop. With `studies/deck_variants.py` on the ss_cold storage run of that layout, removing the wiring capacitance of S1N, S1P and the CMFB nets gave 0.097 %, of S1N and S1P alone 1.07 %, and doubling the CMFB devices' widths in the extracted netlist 1.90 %. Commit 25d528f draws the loads as two fingered units a side in one row, which shortens S1N and S1P, and commit 9cc406e doubles the CMFB diodes and tails (10 uA a tail), which doubles the loop's transconductance at the load gates. Together they bring the residual to the figures in the table above; the loads alone were not run on this bench. The cost is about 13 uA of supply current.
