@@ -211,8 +211,9 @@ Findings of the first review
        is not met there (Discriminator sizing, section Rows
        after extraction). Commit 23715a1 puts KLU into every bench but the
        noise bench (ngspice refuses ``.noise`` with KLU) and lets the current
-       and storage benches take larger steps (study Run time of the
-       discriminator benches, section Second round). The whole run with the
+       bench take a larger step (study Run time of the discriminator benches,
+       section Second round; its 50 ps storage step was taken back in the
+       next commit, because it made the edge count coarser). The whole run with the
        drawn block named (``taskset -c 0,1 signoff run
        signoff/discriminator.toml -D
        block_layout=build/designs/discriminator/discriminator.gds``, commit

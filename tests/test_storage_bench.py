@@ -86,8 +86,8 @@ def test_storage_bench_prints_counts_as_integers(tmp_path):
     assert re.search(r"(?m)^release_edges = 2$", log)
 
 
-# With steps of at most 50 ps a 40 ps excursion of the stand-in is no edge and one of 60 ps counts as two.
-@pytest.mark.parametrize("out_fall, release_edges", [("40.02n", 0), ("40.04n", 0), ("40.06n", 2)])
+# A 20 ps excursion leaves one point beyond mid-rail at steps of 25 ps and is no edge, one of 40 ps leaves two.
+@pytest.mark.parametrize("out_fall, release_edges", [("40.02n", 0), ("40.04n", 2)])
 def test_storage_bench_takes_a_lone_point_for_no_edge(tmp_path, out_fall, release_edges):
     figures = run_storage(tmp_path, out_rise="40n", out_fall=out_fall)
     assert figures["release_edges"] == release_edges
@@ -111,7 +111,7 @@ def test_storage_bench_voids_a_run_where_az_never_falls_again(tmp_path):
 
 
 def test_storage_bench_voids_a_run_that_stops_before_the_window_ends(tmp_path):
-    deck = edited(tmp_path, "tran 10p 72.5n 0 50p", "tran 10p 60n 0 50p")
+    deck = edited(tmp_path, "tran 10p 72.5n 0 25p", "tran 10p 60n 0 25p")
     with pytest.raises(AssertionError):
         run_storage(tmp_path, deck=deck)
     log = log_of(tmp_path)

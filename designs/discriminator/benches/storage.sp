@@ -14,9 +14,9 @@ vaz az 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 12n 0 12.05n {vdd} 22n {vdd} 22.05n 0)
 .options klu
 
 .control
-* OUT edges are read from every time point, so the step is bounded, to 50 ps (study Run time of the
-* discriminator benches, section Second round)
-tran 10p 72.5n 0 50p
+* OUT edges are read from every time point, so the step is bounded (study Run time of the discriminator
+* benches, section Second round)
+tran 10p 72.5n 0 25p
 meas tran supply_v find v(vdd) at=0.5n
 let mid_rail = supply_v/2
 
@@ -43,8 +43,7 @@ let gate_residual_pct = 100*abs((gates_short - gates_long)/step)
 
 * OUT EDGES
 * A majority of three neighbouring points sets OUT's side of mid-rail, so that a lone point on the far side
-* is no edge. With steps of at most 50 ps every excursion of 100 ps or more across mid-rail holds two points
-* and counts as two edges (the stand-in of tests/test_storage_bench.py counts one of 60 ps, not one of 40 ps).
+* is no edge. With steps of at most 25 ps every excursion of 50 ps or more across mid-rail counts as two edges.
 * An edge is counted at the first point of the new side.
 let last = length(time) - 1
 let above = v(out) gt mid_rail

@@ -41,15 +41,14 @@ ngspice time of one extracted run, one thread (s):
 
 The same extracted offset run at tt took 18.0 s with the old bench and 9.5 s with a 2 us step in an earlier run on one core. Run times on this machine vary by nearly a factor of 2 with load. Magic's resistance extraction also numbers the pieces of a net differently from run to run, so each extracted netlist is a little different, and a run that stops with "Timestep too small" on one extraction may pass on the next.
 
-## Second round: KLU in every bench and a 50 ps storage step
+## Second round: KLU in every bench
 
-The benches of commit 23715a1 change again:
+The benches of commit 23715a1 change again (the storage bench's 50 ps step of that commit was taken back; see the end of this section):
 
 - `.options klu` in the delay, filter, gain, current and gain step benches. The noise bench stays on ngspice's default solver, because ngspice 45 refuses `.noise` with KLU ("Noise simulation is not (yet) supported with 'option KLU'"), which `tests/test_discriminator_benches.py` showed.
 - Current bench: the largest step is 1 ns instead of 100 ps. The supply current is an average over 150 to 200 ns, after AZ has fallen and the block has settled.
-- Storage bench: the largest step is 50 ps instead of 25 ps. The majority of three neighbouring points still sets OUT's side of mid-rail, so every excursion of 100 ps or more across mid-rail holds two points and counts as two edges (50 ps before); the stand-in of `tests/test_storage_bench.py` counts one of 60 ps and not one of 40 ps.
 
-Figures on the block netlist, old bench and new (`signoff sim signoff/discriminator.toml BENCH --schematic --samples 0`; the old storage bench was run from a copy of the tree with the storage bench of fc5c02d):
+Figures on the block netlist, old bench and new (`signoff sim signoff/discriminator.toml BENCH --schematic --samples 0`; the storage bench with its largest step at 25 ps, as at fc5c02d, was run from a copy of the tree):
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -60,10 +59,10 @@ Figures on the block netlist, old bench and new (`signoff sim signoff/discrimina
 | filter.amp_mv (mV), new | 11.750 | 13.322 | 13.116 | 10.141 |
 | gain.a0_db (dB), new | 46.559 | 42.380 | 48.157 | 49.105 |
 | gain_step.a0_step_db (dB), new | 46.596 | 42.400 | 48.183 | 49.149 |
-| storage.residual_pct (%), old | 0.0499 | 0.0552 | 0.2484 | 0.0235 |
-| storage.residual_pct (%), new | 0.0500 | 0.0548 | 0.2549 | 0.0238 |
-| storage.out_edges, new | 0 | 0 | 0 | 0 |
-| storage.release_edges, new, 40 samples a corner (`--samples 40`) | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 |
+| storage.residual_pct (%), 25 ps | 0.0499 | 0.0552 | 0.2484 | 0.0235 |
+| storage.residual_pct (%), 50 ps | 0.0500 | 0.0548 | 0.2549 | 0.0238 |
+| storage.out_edges, 50 ps | 0 | 0 | 0 | 0 |
+| storage.release_edges, 50 ps, 40 samples a corner (`--samples 40`) | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 |
 
 The new figures of the current, delay, filter and gain benches are those of commit 9cc406e in Discriminator sizing (section Rows after extraction) to the printed digit. On the extraction at tt (layout of fc5c02d, nominal) the current is 136.534 uA with both steps, the filter's fc_mhz 140.88 and amp_mv 11.383 with and without KLU, and a0_db 46.313 with and without KLU. The storage residual is a difference of stored voltages of about 35 uV and moves with the step: on the extracted tt run it is 0.229 % with steps of at most 10 ps, 0.235 % with 15 ps, 0.246 % with 25 ps and 0.224 % with 50 ps, so 50 ps lies as close to the 10 ps figure as 25 ps does.
 
@@ -76,9 +75,9 @@ ngspice time of one extracted run at tt, one thread on core 2, while a whole sig
 | filter | 120.0 | 56.8 |
 | gain | 17.6 | 7.2 |
 | gain step | 39.9 | 20.7 |
-| storage | 38.2 | 27.5 |
+| storage, largest step 25 ps and 50 ps | 38.2 | 27.5 |
 
-On the block netlist one storage run at tt takes 8.4 s with the old bench and 6.1 s with the new (same core, same load). These times are about 1.8 times those of the first round: the machine of this session runs the same extracted offset deck in 18.0 s alone on one core, where the first round measured 9.2 s, and the schematic offset deck in 5.3 s against 3.1 s.
+On the block netlist one storage run at tt takes 8.4 s with a largest step of 25 ps and 6.1 s with 50 ps (same core, same load). The 50 ps step went into commit 23715a1 and was taken back in the next commit: the storage bench reads OUT's edges from its time points, and with 50 ps steps an excursion across mid-rail needs 100 ps instead of 50 ps to be sure of counting, so the blanking and release rows would have been judged more coarsely. Those two rows are worth the 2.3 s a run. The whole run with the layout named (section What it leaves open) ran at commit 23715a1, with the 50 ps step. These times are about 1.8 times those of the first round: the machine of this session runs the same extracted offset deck in 18.0 s alone on one core, where the first round measured 9.2 s, and the schematic offset deck in 5.3 s against 3.1 s.
 
 ## What it leaves open
 

@@ -207,7 +207,7 @@ Figures of `taskset -c 0,1 signoff run signoff/discriminator.toml -D block_layou
 | blanking | storage.out_edges | 0 | 0 | 0 | 0 | 0 | met |
 | release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 | met |
 
-So every row but the delay holds after extraction at every corner, mismatch included; the delay is the subject of the study Delay of the discriminator after extraction. The storage figures differ from the table above by the storage bench's 50 ps step (study Run time of the discriminator benches, section Second round). No offset run stopped this time, where the extraction of the table above lost two runs at ss_cold to "Timestep too small" at OUT's edge. Which runs stop changes with each extraction, so a later whole run may still lose one.
+So every row but the delay holds after extraction at every corner, mismatch included; the delay is the subject of the study Delay of the discriminator after extraction. The storage figures differ from the table above by the 50 ps step that the storage bench had at commit 23715a1, taken back in the next commit (study Run time of the discriminator benches, section Second round). No offset run stopped this time, where the extraction of the table above lost two runs at ss_cold to "Timestep too small" at OUT's edge. Which runs stop changes with each extraction, so a later whole run may still lose one.
 
 The run is too long for CI. The spec group alone took 3683 s (61 minutes), more than the 60 minutes that `.ci/run` has for everything: the 160 offset runs took 3439 s of ngspice and the 164 storage runs 3203 s, two at a time (medians 21.2 and 19.0 s a run), the four delay runs 275 s, the filter runs 197 s, the noise runs 112 s, the current runs 48 s and the gain runs 32 s. Part of the time the machine carried other work on its other cores. The C_az fault adds 160 more offset runs. CI therefore still judges the rows on the block netlist (design review DR-9).
 
