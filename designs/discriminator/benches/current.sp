@@ -9,7 +9,7 @@ ibias vdd ibias 5u
 vaz az 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 cout out 0 20f
 
-* KLU runs the extracted block in half the time of the default solver or less, with the same figures
+* KLU runs the extracted block in 40 to 60 % of the default solver's time, with the same figures
 * (study Run time of the discriminator benches, section Second round)
 .options klu
 

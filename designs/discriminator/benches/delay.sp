@@ -10,7 +10,7 @@ cout out 0 20f
 .param t0=40n amp=29.45m trise=2.56n tfall={(286.91n - trise/2)/ln(2)}
 bin in 0 v = 0.6 + (time < t0 ? 0 : (time < t0 + trise ? amp*(time - t0)/trise : amp*exp(-(time - t0 - trise)/tfall)))
 
-* KLU runs the extracted block in half the time of the default solver or less, with the same figures
+* KLU runs the extracted block in 40 to 60 % of the default solver's time, with the same figures
 * (study Run time of the discriminator benches, section Second round)
 .options klu
 

@@ -16,7 +16,7 @@ rhp xdut.g1p holdp 100meg noisy=0
 rhn xdut.g1n holdn 100meg noisy=0
 rhi xdut.inv1 holdi 100meg noisy=0
 
-* KLU runs the extracted block in half the time of the default solver or less, with the same figures
+* KLU runs the extracted block in 40 to 60 % of the default solver's time, with the same figures
 * (study Run time of the discriminator benches, section Second round)
 .options klu
 

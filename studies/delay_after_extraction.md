@@ -69,7 +69,7 @@ The six nets of the signal path (S1N, S1P, S2OUT, S2DIODE, INV1 and INV1OUT) wer
 | times 0.4 | 4.221 |
 | as extracted | no edge |
 
-The other nets' wiring and all wiring resistance stay as extracted. At tt the row is met only below about a fifth of today's wiring on these nets, that is below about 6 fF on S1N and S1P and 2 to 5 fF on the others, and ss_cold, 19 % slower on the schematic, needs less. No floorplan of the present cells gives nets that short, so the floorplan can only help a faster preamplifier.
+The other nets' wiring and all wiring resistance stay as extracted. At tt the row is met only below about a fifth of today's wiring on these nets, that is below about 6 fF on S1N, S1P and S2OUT and 2 to 5 fF on S2DIODE, INV1 and INV1OUT, and ss_cold, 19 % slower on the schematic, needs less. No floorplan of the present cells gives nets that short, so the floorplan can only help a faster preamplifier.
 
 ## What it means for the design
 
