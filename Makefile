@@ -44,9 +44,12 @@ views: cells
 	@for cell in $(CELLS); do \
 	  cp build/cells/$$cell/$$cell.spice build/cells/$$cell/$$cell.lef views/; done
 
+# each cell leaves out the checks its request gives nothing to judge, and says so
 check: cells
-	@for cell in $(CELLS); do $(PYTHON) -m genmatch check build/cells/$$cell || exit 1; done
-	@for cell in $(DESIGN_CELLS); do $(PYTHON) -m genmatch check build/$(DESIGN)/cells/$$cell || exit 1; done
+	@for cell in $(CELLS); do echo "$$cell:"; $(PYTHON) -m genmatch check build/cells/$$cell --applicable || exit 1; done
+	@for cell in $(DESIGN_CELLS); do echo "$$cell:"; \
+	  $(PYTHON) -m genmatch check build/$(DESIGN)/cells/$$cell --applicable || exit 1; done
+	@echo "discriminator block:"; $(PYTHON) -m genmatch check-block $(DESIGN)/discriminator.yaml build/$(DESIGN)
 
 # each step prints its time, so that CI shows where its budget goes
 TIMED = t=$$(date +%s); $(1); status=$$?; echo "make: $(2) took $$(( $$(date +%s) - t )) s"; exit $$status

@@ -33,12 +33,29 @@ def block_command(args):
 
 
 def check_command(args):
-    from genmatch.checks import CHECKS, run
+    from genmatch.checks import CHECKS, applicable, run
 
-    results = run(args.folder, args.only or CHECKS)
+    names = args.only or list(CHECKS)
+    skipped = applicable(args.folder) if args.applicable else {}
+    for name in names:
+        if name in skipped:
+            print(f"LEFT OUT {name}: {skipped[name]}")
+    names = [name for name in names if name not in skipped]
+    if not names:
+        print("FAIL: every check asked for is left out, so nothing is judged")
+        return 1
+    results = run(args.folder, names)
     for result in results:
         print(result.line())
     return 0 if all(result.passed for result in results) else 1
+
+
+def check_block_command(args):
+    from genmatch.checks import check_block
+
+    result = check_block(args.request, args.folder)
+    print(result.line())
+    return 0 if result.passed else 1
 
 
 def check_names(text):
@@ -65,9 +82,16 @@ def main(argv=None):
     check_parser.add_argument("folder")
     check_parser.add_argument("--only", type=check_names, default=None,
                               help="comma-separated checks, such as centroid,dummies")
+    check_parser.add_argument("--applicable", action="store_true",
+                              help="leave out the checks that the cell's request gives nothing to judge, naming each")
+    block_check = commands.add_parser("check-block", help="check the current density of a block's own wiring")
+    block_check.add_argument("request")
+    block_check.add_argument("folder", help="folder holding the block's GDS")
     args = parser.parse_args(argv)
     if args.command == "check":
         return check_command(args)
+    if args.command == "check-block":
+        return check_block_command(args)
     try:
         return block_command(args) if args.command == "block" else build_command(args)
     except RequestError as error:

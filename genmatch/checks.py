@@ -6,13 +6,11 @@ from pathlib import Path
 import klayout.db as db
 
 from genmatch import tech
+from genmatch.block import load_block
 from genmatch.placement import DUMMY
-from genmatch.request import MOS, CellRequest, RequestError, load_request, strip_current
+from genmatch.request import MOS, CellRequest, RequestError, load_request, read_yaml, strip_current
 
 CHECKS = ("centroid", "dummies", "current_density", "ring")
-WIRES = ("Metal1", "Metal2", "Metal3")
-JUNCTION_CUTS = ("Cont", "Via1", "Via2")
-CUT_LANDING = {"Cont": "Metal1", "Via1": "Metal2", "Via2": "Metal3"}   # metal above each cut
 
 METALS = (                   # conductor, drawing, text
     ("Metal1", tech.METAL1, tech.METAL1_TEXT),
@@ -21,6 +19,7 @@ METALS = (                   # conductor, drawing, text
     ("Metal4", tech.METAL4, tech.METAL4_TEXT),
     ("Metal5", tech.METAL5, tech.METAL5_TEXT),
     ("TopMetal1", tech.TOPMETAL1, tech.TOPMETAL1_TEXT),
+    ("TopMetal2", tech.TOPMETAL2, tech.TOPMETAL2_TEXT),
 )
 CUTS = (                     # cut, drawing, conductors it joins
     ("Cont", tech.CONT, ("ndiff", "pdiff", "poly", "Metal1")),
@@ -29,7 +28,9 @@ CUTS = (                     # cut, drawing, conductors it joins
     ("Via3", tech.VIA3, ("Metal3", "Metal4")),
     ("Via4", tech.VIA4, ("Metal4", "Metal5")),
     ("TopVia1", tech.TOPVIA1, ("Metal5", "TopMetal1")),
+    ("TopVia2", tech.TOPVIA2, ("TopMetal1", "TopMetal2")),
 )
+JUNCTION_SPACE = {"TopVia1": tech.TOPVIA1_SPACE}    # cuts nearer than this share a junction, elsewhere VIA_SPACE
 DIFFUSIONS = ("ndiff", "pdiff")
 
 SWAPPABLE = {                # terminals a unit may have exchanged
@@ -119,9 +120,12 @@ class TracedNet:
 
 
 class Nets:
-    """Flat connectivity of the whole cell, with net names from the labels on each metal."""
+    """Flat connectivity of the whole cell, with net names from the labels on each metal.
 
-    def __init__(self, layout, top):
+    With `own_labels` only the top cell's own labels name nets, as in a block, whose cells label
+    their nets by their own port names."""
+
+    def __init__(self, layout, top, own_labels=False):
         self.layout = layout      # the regions below read from it while they live
         self.extractor = db.LayoutToNetlist(top.name, layout.dbu)
         activ = flat_region(layout, top, tech.ACTIV)
@@ -137,9 +141,11 @@ class Nets:
             self.extractor.register(layer, name)
             self.extractor.connect(layer)
         self.cuts = {}
+        self.cut_layers = {}     # the registered regions, which name the cut layers to the extractor
         for name, drawing, joined in CUTS:
             cut = flat_region(layout, top, drawing)
             self.cuts[name] = cut.dup()        # registering hands the region to the extractor
+            self.cut_layers[name] = cut
             self.extractor.register(cut, name)
             self.extractor.connect(cut)
             for conductor in joined:
@@ -148,11 +154,19 @@ class Nets:
 
         # NET NAMES
         self.names = {}
+        self.stray = {}          # label text -> position, for labels on no metal
         for name, _, text_layer in METALS:
-            for text in flat_texts(layout, top, text_layer).each():
+            if own_labels:
+                index = layout.find_layer(*text_layer)
+                texts = db.Texts() if index is None else db.Texts(top.shapes(index))
+            else:
+                texts = flat_texts(layout, top, text_layer)
+            for text in texts.each():
                 net = self.extractor.probe_net(self.layers[name], text.position())
                 if net is not None:
                     self.names.setdefault(net.cluster_id, set()).add(text.string)
+                else:
+                    self.stray.setdefault(text.string, text.position())
 
     def probe(self, layer_names, polygon):
         point = inside_point(polygon)
@@ -347,6 +361,24 @@ class BuiltCell:
     nets: object = None
 
 
+def read_top(folder, name):
+    """The layout of FOLDER/NAME.gds and its top cell NAME."""
+    path = Path(folder) / f"{name}.gds"
+    if not path.is_file():
+        raise CannotRun(f"no {path.name} in {folder}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CannotRun(f"{path.name} does not read as a layout: {str(error).splitlines()[0]}") from None
+    top = layout.cell(name)
+    if top is None:
+        raise CannotRun(f"{path.name} has no cell {name}")
+    if top.parent_cells():
+        raise CannotRun(f"{name} is not a top cell in {path.name}")
+    return layout, top
+
+
 def load_cell(folder):
     folder = Path(folder)
     if not folder.is_dir():
@@ -358,19 +390,7 @@ def load_cell(folder):
     if request.device not in TRACERS:
         raise CannotRun(f"terminal tracing for {request.device} is not written yet")
 
-    path = folder / f"{request.name}.gds"
-    if not path.is_file():
-        raise CannotRun(f"no {path.name} in {folder}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CannotRun(f"{path.name} does not read as a layout: {str(error).splitlines()[0]}") from None
-    top = layout.cell(request.name)
-    if top is None:
-        raise CannotRun(f"{path.name} has no cell {request.name}")
-    if top.parent_cells():
-        raise CannotRun(f"{request.name} is not a top cell in {path.name}")
+    layout, top = read_top(folder, request.name)
 
     units = find_units(layout, top, request.device)
     if not units:
@@ -402,9 +422,9 @@ def number(value):
     return f"{float(value):.6g}"
 
 
-def unit_problems(cell):
+def unit_problems(units):
     problems = []
-    for unit in sorted(cell.units, key=lambda u: (u.y, u.x)):
+    for unit in sorted(units, key=lambda u: (u.y, u.x)):
         if unit.problem is not None:
             problems.append(f"{unit.where()} {unit.problem}")
         elif unit.carried is None:
@@ -472,7 +492,7 @@ def check_centroid(cell):
     """Every matched device's centroid on its array's centre: the whole array of a plain request,
     and in a row cell the units of the device's own group, its dummies included."""
     request = cell.request
-    problems = unit_problems(cell) + group_problems(cell)
+    problems = unit_problems(cell.units) + group_problems(cell)
     if not request.is_row_cell():
         found, figures, empty = centroids(cell.units, request.devices, cell.centre2)
         problems += [f"{letter} has no area" for letter in empty]
@@ -482,6 +502,9 @@ def check_centroid(cell):
         text = "; ".join(problems + [centroid_text(found, figures, cell.centre2)])
         return Result("centroid", not problems, text, figures)
 
+    unmatched = [group.name for group in request.groups if not group.matched]
+    if len(unmatched) == len(request.groups):
+        return Result("centroid", False, f"nothing to judge: no group is matched ({', '.join(unmatched)})")
     texts = []
     figures = {}
     for group in request.groups:
@@ -502,7 +525,6 @@ def check_centroid(cell):
         if off:
             problems.append(f"off the centre of group {group.name}: {', '.join(off)}")
         texts.append(f"group {group.name}: {centroid_text(found, mine, centre2)}")
-    unmatched = [group.name for group in request.groups if not group.matched]
     if unmatched:
         texts.append(f"not matched, so held to no centroid: {', '.join(unmatched)}")
     return Result("centroid", not problems, "; ".join(problems + texts), figures)
@@ -610,7 +632,8 @@ def rows_text(grid, dummies):
 
 def check_dummies(cell):
     """The rows of units match the request's grid. In a row cell each group's rows are judged
-    apart, and an unmatched group holds no dummy at all."""
+    apart, and an unmatched group holds no dummy at all and every unit of it is known by its nets,
+    which the centroid check does not judge there."""
     request = cell.request
     if not request.is_row_cell():
         if request.dummies == 0:
@@ -632,6 +655,7 @@ def check_dummies(cell):
         if not group.matched:
             found += [f"{unit.where()} is a dummy, where an unmatched group has none"
                       for unit in sorted(members, key=lambda u: (u.y, u.x)) if unit.letter == DUMMY]
+            found += unit_problems([unit for unit in members if unit.letter != DUMMY])
         problems += [f"group {group.name}: {problem}" for problem in found]
         texts.append(f"group {group.name}: {rows_text(grid, group.dummies)}")
     if problems:
@@ -692,10 +716,10 @@ def terminal_current(request, letter, choices, names, bordered, fingers):
     return max(shares) if shares else None
 
 
-def clusters(cuts):
-    """Cuts grouped into junctions: cuts closer than the via spacing belong together."""
+def clusters(cuts, space=tech.VIA_SPACE):
+    """Cuts grouped into junctions: cuts closer than `space` belong together."""
     return [cuts.interacting(db.Region(junction))
-            for junction in cuts.sized((tech.VIA_SPACE + 1) // 2 + 1).merged().each()]
+            for junction in cuts.sized((space + 1) // 2 + 1).merged().each()]
 
 
 def strip_pieces(metal1, contacts, via1, terminals, hole):
@@ -734,19 +758,24 @@ def narrowest(region, need):
     return found
 
 
-def current_density(nets, currents, terminals=(), hole=None):
+def current_density(nets, currents, terminals=(), hole=None, own=None, expected=None, wiring="wiring"):
     """Each labelled net's wires at least as wide, and its via junctions with as many cuts, as the
-    current they carry needs (SG13G2 Process Specification, section 2.15).
+    current they carry needs (SG13G2 Process Specification, section 2.15), on every metal and cut
+    layer the net reaches. A layer with no limit in `tech` fails the net.
 
     A strip (a MOS unit's diffusion strip or gate, a Rppd head) and its contacts carry the strip's
     share of the net's declared current (request.strip_current). So does a Metal1 piece inside
     the ring's hole that holds strips and leaves them by one way only, with the Via1 cuts of that
     way, at the sum of its strips' shares. Everything else carries the whole current. Problems
     are reported worst first, by the share of the width or cuts that is missing.
+
+    With `own` (layer name -> region) only the shapes inside it are judged, while the nets are
+    traced through the whole layout. `expected` names the nets that must be found, every net of
+    `currents` unless given.
     """
     circuit = nets.extractor.netlist().top_circuit()
     if circuit is None:
-        return Result("current_density", False, "cannot run: the cell has no nets")
+        return Result("current_density", False, "cannot run: the layout has no nets")
     by_name = {}
     for net in circuit.each_net():
         for name in nets.names.get(net.cluster_id, ()):
@@ -754,8 +783,14 @@ def current_density(nets, currents, terminals=(), hole=None):
     problems = []
     for name in sorted(set(by_name) - set(currents)):
         problems.append((2.0, f"{name} has no declared current"))
-    for name in sorted(set(currents) - set(by_name)):
-        problems.append((2.0, f"{name} has a declared current but no label"))
+    for name in sorted(set(currents if expected is None else expected) - set(by_name)):
+        if name in nets.stray:
+            point = nets.stray[name]
+            problems.append((2.0, f"{name} has its label at {point.x} {point.y} on no metal"))
+        elif expected is None:
+            problems.append((2.0, f"{name} has a declared current but no label"))
+        else:
+            problems.append((2.0, f"{name} has no label"))
 
     def width(region, layer, current, where=""):
         need = tech.wire_width(layer, current)
@@ -773,49 +808,87 @@ def current_density(nets, currents, terminals=(), hole=None):
             problems.append(((need - count) / need, f"{name} has {count} {layer} cuts at {centre.x} {centre.y} "
                                                     f"where {where}{current * 1e3:.4g} mA needs {need}"))
 
-    checked = 0
+    def shapes(net, layer, region):
+        found = nets.extractor.shapes_of_net(net, region, True)
+        return found if own is None else found & own.get(layer, db.Region())
+
+    judged = []
+    layers = set()
     for name in sorted(set(currents) & set(by_name)):
         current = currents[name]
+        unlimited = set()
+        count = 0
         for net in by_name[name]:
-            metal = {layer: nets.extractor.shapes_of_net(net, nets.layers[layer], True).merged() for layer in WIRES}
-            found = {layer: nets.cuts[layer] & nets.extractor.shapes_of_net(net, nets.layers[CUT_LANDING[layer]], True)
-                     for layer in JUNCTION_CUTS}
+            metal = {layer: shapes(net, layer, nets.layers[layer]).merged() for layer, _, _ in METALS}
+            found = {layer: shapes(net, layer, nets.cut_layers[layer]).merged() for layer, _, _ in CUTS}
+            unlimited |= {layer for layer, region in metal.items()
+                          if not region.is_empty() and layer not in tech.LINE_CURRENT}
+            unlimited |= {layer for layer, region in found.items()
+                          if not region.is_empty() and layer not in tech.CUT_CURRENT}
             mine = [terminal for terminal in terminals if not terminal.contacts.interacting(found["Cont"]).is_empty()]
             pieces = strip_pieces(metal["Metal1"], found["Cont"], found["Via1"], mine, hole)
 
             # WIRES
-            for layer in WIRES:
+            for layer, _, _ in METALS:
                 wires = metal[layer]
+                if wires.is_empty() or layer in unlimited:
+                    continue
                 if layer == "Metal1":
                     for piece, carried, _ in pieces:
                         width(piece, layer, min(current, carried), "the strips' share of ")
                         wires -= piece
                 width(wires, layer, current)
-                checked += metal[layer].count()
+                count += metal[layer].count()
+                layers.add(layer)
 
             # CUTS
-            shared = db.Region()
-            for terminal in mine:
-                if terminal.current is not None:
-                    cuts(terminal.contacts, "Cont", min(current, terminal.current), f"the {terminal.kind}'s share of ")
-                    shared += terminal.contacts
-            for junction in clusters(found["Cont"].not_interacting(shared)):
-                cuts(junction, "Cont", current)
-            for junction in clusters(found["Via1"]):
-                carried = [min(current, share) for piece, share, cut in pieces if not cut.interacting(junction).is_empty()]
-                if carried:
-                    cuts(junction, "Via1", carried[0], "the strips' share of ")
-                else:
-                    cuts(junction, "Via1", current)
-            for junction in clusters(found["Via2"]):
-                cuts(junction, "Via2", current)
+            for layer, _, _ in CUTS:
+                if found[layer].is_empty() or layer in unlimited:
+                    continue
+                count += found[layer].count()
+                layers.add(layer)
+                rest = found[layer]
+                if layer == "Cont":
+                    for terminal in mine:
+                        if terminal.current is not None:
+                            cuts(terminal.contacts, "Cont", min(current, terminal.current),
+                                 f"the {terminal.kind}'s share of ")
+                            rest = rest.not_interacting(terminal.contacts)
+                for junction in clusters(rest, JUNCTION_SPACE.get(layer, tech.VIA_SPACE)):
+                    carried = [min(current, share) for piece, share, cut in pieces
+                               if layer == "Via1" and not cut.interacting(junction).is_empty()]
+                    if carried:
+                        cuts(junction, layer, carried[0], "the strips' share of ")
+                    else:
+                        cuts(junction, layer, current)
+        problems += [(2.0, f"cannot judge {name} on {layer}") for layer in sorted(unlimited)]
+        if count:
+            judged.append(name)
+        elif not unlimited:
+            problems.append((2.0, f"{name} has no {wiring} to judge"))
+
+    figures = {"nets": judged, "layers": [layer for layer, _, _ in METALS + CUTS if layer in layers]}
     if problems:
         problems.sort(key=lambda problem: (-problem[0], problem[1]))
-        return Result("current_density", False, "; ".join(text for _, text in problems))
-    if not checked:
-        return Result("current_density", False, "no labelled net has any wire")
-    return Result("current_density", True, f"{len(currents)} nets wide enough for their declared currents, "
-                                           "strips for their shares")
+        return Result("current_density", False, "; ".join(text for _, text in problems), figures)
+    if not judged:
+        return Result("current_density", False, "no labelled net has any wire", figures)
+    return Result("current_density", True, f"{len(judged)} nets wide enough for their declared currents, "
+                                           f"strips for their shares, on {layer_list(figures['layers'])}", figures)
+
+
+def layer_list(layers):
+    """Judged layers as runs in stack order, such as `Metal1 to Metal3, Cont to Via2`."""
+    parts = []
+    for stack in ([name for name, _, _ in METALS], [name for name, _, _ in CUTS]):
+        run = []
+        for name in stack + [None]:
+            if name in layers:
+                run.append(name)
+            elif run:
+                parts.append(run[0] if len(run) == 1 else f"{run[0]} to {run[-1]}")
+                run = []
+    return ", ".join(parts)
 
 
 def ring_hole(layout, top):
@@ -838,6 +911,110 @@ def check_current_density(cell):
     for unit in cell.units:
         terminals += unit_terminals(cell.layout, unit, cell.nets, cell.request)
     return current_density(cell.nets, cell.request.currents, terminals, ring_hole(cell.layout, cell.top))
+
+
+# BLOCK
+
+def name_from_cells(nets, layout, top, block, routed):
+    """Name the `routed` block nets that carry no label of the top cell by the port labels of the
+    cells they join, through the request's map of instance ports to block nets. A cell placed more
+    than once cannot tell its instances apart, so its ports name nothing. Returns the cells that
+    name nothing for that reason."""
+    instances = {}
+    for name, instance in block.instances.items():
+        instances.setdefault(instance.cell, []).append(name)
+    shared = set()
+    for placed in top.each_inst():
+        cell = placed.cell
+        owners = instances.get(cell.name, [])
+        if len(owners) != 1:
+            shared.add(cell.name)
+            continue
+        for layer, _, text_layer in METALS:
+            index = layout.find_layer(*text_layer)
+            if index is None:
+                continue
+            for text in db.Texts(cell.shapes(index)).transformed(placed.cplx_trans).each():
+                try:
+                    net_name = block.net_of(owners[0], text.string)
+                except KeyError:
+                    continue
+                if net_name not in routed:
+                    continue
+                net = nets.extractor.probe_net(nets.layers[layer], text.position())
+                if net is not None:
+                    nets.names.setdefault(net.cluster_id, set()).add(net_name)
+    return sorted(shared)
+
+
+def check_block(request_path, folder):
+    """The block's own wiring of every net it routes, at the block net's declared current.
+
+    The nets are traced through the whole flattened layout and named by the top cell's labels and
+    by the port labels of the cells they join. A net that joins two or more instances must have
+    block wiring, a port or probed net must have its label, and only the top cell's own shapes are
+    judged, because each cell's wiring is judged by the cell's own check at the cell's currents.
+    """
+    try:
+        block = load_block(request_path)
+    except RequestError as error:
+        return Result("current_density", False, f"cannot run: {request_path}: {error}")
+    try:
+        layout, top = read_top(folder, block.name)
+    except CannotRun as error:
+        return Result("current_density", False, f"cannot run: {error}")
+    labelled = list(block.ports) + list(block.labels)
+    routed = {net for net, pins in block.nets.items() if len({instance for instance, _ in pins}) > 1}
+    nets = Nets(layout, top, own_labels=True)
+    shared = name_from_cells(nets, layout, top, block, set(block.nets) - set(labelled))
+    own = {}
+    for name, drawing, _ in METALS + CUTS:
+        index = layout.find_layer(*drawing)
+        own[name] = db.Region() if index is None else db.Region(top.shapes(index))
+
+    # NETS INSIDE ONE CELL
+    # Such a net may still carry a pin's access bar of block wiring, which is judged; without one it
+    # is left out by name.
+    inside = []
+    circuit = nets.extractor.netlist().top_circuit()
+    for net_name in sorted(set(block.currents) - routed - set(labelled)):
+        clusters = [net for net in (circuit.each_net() if circuit else ()) if net_name in
+                    nets.names.get(net.cluster_id, ())]
+        if not any(not (nets.extractor.shapes_of_net(net, nets.layers[layer], True) & own[layer]).is_empty()
+                   for net in clusters for layer, _, _ in METALS):
+            inside.append(net_name)
+            for net in clusters:
+                nets.names[net.cluster_id].discard(net_name)
+    currents = {net: current for net, current in block.currents.items() if net not in inside}
+    result = current_density(nets, currents, own=own, expected=labelled, wiring="block wiring")
+    missing = sorted(routed - set(labelled) - set(result.figures.get("nets", [])))
+    if result.passed and missing:
+        result = Result("current_density", False, "no block wiring found for nets that join two or more "
+                        f"cells: {', '.join(missing)}", result.figures)
+    if not result.passed:
+        return result
+
+    # NOT JUDGED
+    unnamed = set()
+    for name, _, _ in METALS:
+        for polygon in own[name].merged().each():
+            traced = nets.probe((name,), polygon)
+            if traced is not None and not traced.names:
+                unnamed.add(traced.cluster)
+    entries = read_yaml(request_path)["nets"]
+    implied = sorted(name for name in result.figures["nets"] if "current" not in entries[name])
+    text = (f"{block.name}: {len(result.figures['nets'])} nets of block wiring wide enough for their "
+            f"declared currents, on {layer_list(result.figures['layers'])}")
+    if implied:
+        text += f"; judged at 0 A, since the request gives them no current: {', '.join(implied)}"
+    if inside:
+        text += f"; inside one cell with no block wiring: {', '.join(inside)}"
+    if shared:
+        text += f"; placed more than once, so their ports name no net: {', '.join(shared)}"
+    if unnamed:
+        return Result("current_density", False, f"{len(unnamed)} pieces of block wiring belong to no net of the "
+                                                f"request, so they are not judged; {text}", result.figures)
+    return Result("current_density", True, text, result.figures)
 
 
 # RING
@@ -996,3 +1173,20 @@ def run(folder, names=CHECKS):
     except CannotRun as error:
         return [Result(name, False, f"cannot run: {error}") for name in names]
     return [RUNNERS[name](cell) for name in names]
+
+
+def left_out(request):
+    """Checks that have nothing to judge in a cell of `request`, each with the reason."""
+    if not any(group.matched for group in request.groups):
+        return {"centroid": f"{request.name} holds no matched group"}
+    return {}
+
+
+def applicable(folder):
+    """The checks left out for the request in `folder`, none where it does not read, so that every
+    check then runs and fails on it."""
+    try:
+        request = load_request(Path(folder) / "request.yaml")
+    except RequestError:
+        return {}
+    return left_out(request)

@@ -15,11 +15,11 @@ def value(text):
     if match is None:
         raise NetlistError(f"{text!r} is not a capacitance")
     number, suffix = float(match.group(1)), match.group(2).lower()
-    if suffix.startswith("meg"):
+    if suffix.startswith("meg") or suffix.startswith("mil"):
         raise NetlistError(f"{text!r} is not a capacitance of wiring")
     if not suffix:
         return number
-    if suffix[0] in SCALE:
+    if suffix[0] in SCALE and suffix[1:] in ("", "f"):
         return number * SCALE[suffix[0]]
     raise NetlistError(f"{text!r} has an unknown unit")
 
@@ -31,10 +31,15 @@ def base(node):
 
 
 def statements(text):
-    """Lines of a SPICE deck with continuation lines joined, each with its first line number."""
+    """Lines of a SPICE deck with continuation lines joined, each with its first line number.
+
+    Comment lines are left out, so that a continuation line after a comment continues the statement
+    before the comment, as ngspice reads it."""
     found = []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
+        if line.startswith("*"):
+            continue
         if line.startswith("+"):
             if not found:
                 raise NetlistError(f"line {number} continues nothing: {line}")
@@ -48,20 +53,23 @@ def couplings(text):
     """Capacitance in F between each pair of nets of an extracted netlist, keyed by a sorted pair,
     pieces of one net added up. A net's capacitance to itself is left out."""
     found = {}
-    lines = [line.strip() for line in text.splitlines()]
-    if not any(line.lower().startswith(".subckt") for line in lines):
+    lines = statements(text)
+    if not any(line.lower().startswith(".subckt") for _, line in lines):
         raise NetlistError("no .subckt in the netlist")
-    for number, line in enumerate(lines, 1):
-        if not line or line[0] not in "Cc":
+    for number, line in lines:
+        if line[0] not in "Cc":
             continue
         match = CAPACITOR.match(line)
-        if match is None:
+        if match is None or len(line.split()) != 4:
             raise NetlistError(f"line {number} does not read as a capacitor: {line}")
+        farads = value(match.group(3))
+        if farads < 0:
+            raise NetlistError(f"line {number} has a negative capacitance: {line}")
         a, b = base(match.group(1)), base(match.group(2))
         if a == b:
             continue
         key = tuple(sorted((a, b)))
-        found[key] = found.get(key, 0.0) + value(match.group(3))
+        found[key] = found.get(key, 0.0) + farads
     return found
 
 

@@ -30,6 +30,9 @@ VIA4 = (66, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1_PIN = (126, 2)
 TOPMETAL1_TEXT = (126, 25)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_TEXT = (134, 25)
 NWELL = (31, 0)
 MIM = (36, 0)
 TOPMETAL1 = (126, 0)
@@ -46,6 +49,7 @@ PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT),
               TOPMETAL1: (TOPMETAL1_PIN, TOPMETAL1_TEXT)}
 TM1_WIDTH = 1640                   # TM1.a, TM1.b
 TOPVIA1_SIZE = 420                 # TV1.a
+TOPVIA1_SPACE = 420                # TV1.b
 TOPVIA1_M5_ENC = 100               # TV1.c
 TOPVIA1_TM1_ENC = 420              # TV1.d
 MIM_TO_TM1 = 600                   # MIM.e
@@ -83,9 +87,12 @@ LINE_CURRENT = {
     "Metal3": (0.6e-3, 0.30, 2.0e-3),
     "Metal4": (0.6e-3, 0.30, 2.0e-3),
     "Metal5": (0.6e-3, 0.30, 2.0e-3),
+    "TopMetal1": (0.0, 0.0, 15.0e-3),      # JMAXM6, no narrow-line figure
 }
-MIN_WIDTH_UM = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20}
-CUT_CURRENT = {"Cont": 0.3e-3, "Via1": 0.4e-3, "Via2": 0.4e-3, "Via3": 0.4e-3, "Via4": 0.4e-3}
+MIN_WIDTH_UM = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Metal5": 0.20,
+                "TopMetal1": 1.64}       # TM1.a
+CUT_CURRENT = {"Cont": 0.3e-3, "Via1": 0.4e-3, "Via2": 0.4e-3, "Via3": 0.4e-3, "Via4": 0.4e-3,
+               "TopVia1": 1.4e-3}         # JMAXTVIA1
 
 
 def snap_up(value_dbu):

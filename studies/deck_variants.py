@@ -266,10 +266,12 @@ def figures(output):
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
-            value = spice_value(match.group(2).lower())
+            text = match.group(2).lower()
+            sign = -1.0 if text.startswith("-") else 1.0
+            value = spice_value(text[1:] if text[:1] in "+-" else text)
             if value is None:
                 fail(f"unread figure: {line}")
-            found[match.group(1)] = value
+            found[match.group(1)] = sign * value
     return found
 
 

@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 from genmatch.request import RequestError, load_request
 
 C_DISC_FILE = ROOT / "studies" / "c_disc.txt"
-C_DISC_DEFAULT_FF = 60.0
 PHASES = ("storage", "subtraction")
 
 # TEST PULSE
@@ -234,8 +233,15 @@ def drawn_filter(capacitor_path=CAPACITOR_REQUEST, resistor_path=RESISTOR_REQUES
 # C_DISC
 def read_c_disc(path):
     """Lines of PHASE VALUE for every corner, or PHASE CORNER VALUE for each corner."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise StudyError(f"{path}: no such file (measure C_Disc with the filter bench, "
+                         "or give it with --c-disc-ff)") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise StudyError(f"{path}: cannot be read ({error})") from None
     loads = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         where = f"{path}:{number}"
         words = line.split("#", 1)[0].split()
         if not words:
@@ -287,14 +293,12 @@ def positive_ff(text, where):
 
 
 def c_disc_loads(option, path, drawn_resistor=None):
-    """The option wins over the file, and the file over the default.
+    """The option wins over the file. Without the option the file must be there.
 
     The file holds what the filter bench measures, which includes the drawn R_HPF's own capacitance
     at FILT. Given that resistor, it is taken off, so that every filter adds its own Rppd again."""
     if option is not None:
         return "given by --c-disc-ff", {"both phases": positive_ff(option, "--c-disc-ff")}
-    if not Path(path).exists():
-        return "the default, no measurement given", {"both phases": C_DISC_DEFAULT_FF}
     loads = read_c_disc(path)
     if drawn_resistor is None:
         return f"read from {shown(path)}", loads
@@ -503,7 +507,7 @@ def report(source, loads, drawn):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="studies/filter.py")
     parser.add_argument("--c-disc-ff", help="discriminator load on FILT in fF without R_HPF, "
-                                              "over the file and the default")
+                                              "instead of the file")
     parser.add_argument("--c-disc-file", default=str(C_DISC_FILE),
                         help="lines of PHASE VALUE or PHASE CORNER VALUE, VALUE in fF as the filter bench "
                              "measures it with the drawn R_HPF")

@@ -39,11 +39,22 @@ def run_bench(tmp_path, deck, stand_in, **params):
     return figures
 
 
-# PAIRS: the printed offset has the sign of a source in series with INP
-@pytest.mark.parametrize("bench, stand_in", [("pair_abba", "fake_pair_n.spice"), ("pair_2d", "fake_pair_p.spice")])
+# PAIRS
+# Device A of a stand-in has INP and OUTN, device B has INN and OUTP, and the bulk is VSS or VDD.
+A_LARGER = {"cgb_a": "10f", "cgb_b": "7f", "cgs_a": "3f", "cgs_b": "2f", "cgd_a": "1.2f", "cgd_b": "0.8f",
+            "cdb_a": "20f", "cdb_b": "16f", "cds_a": "4f", "cds_b": "2.5f",
+            "cgates": "0.5f", "cdrains": "0.3f", "ctail": "100f"}
+B_LARGER = {"cgb_a": "7f", "cgb_b": "10f", "cgs_a": "2f", "cgs_b": "3f", "cgd_a": "0.8f", "cgd_b": "1.2f",
+            "cdb_a": "16f", "cdb_b": "20f", "cds_a": "2.5f", "cds_b": "4f",
+            "cgates": "0.5f", "cdrains": "0.3f", "ctail": "100f"}
+PAIRS = [("pair_abba", "fake_pair_n.spice"), ("pair_2d", "fake_pair_p.spice")]
+
+
+# the printed offset has the sign of a source in series with INP
+@pytest.mark.parametrize("bench, stand_in", PAIRS)
 @pytest.mark.parametrize("vos", ["50u", "-50u", "0"])
 def test_pair_bench_reads_a_known_offset(tmp_path, bench, stand_in, vos):
-    figures = run_bench(tmp_path, CATALOG / f"{bench}.sp", stand_in, vos=vos)
+    figures = run_bench(tmp_path, CATALOG / f"{bench}.sp", stand_in, vos=vos, **A_LARGER)
     expected = {"50u": 50.0, "-50u": -50.0, "0": 0.0}[vos]
     assert figures["vos_uv"] == pytest.approx(expected, abs=0.5)
 
@@ -54,11 +65,56 @@ def test_pair_bench_fails_without_its_cell(tmp_path):
         assert "vos_uv" in figures
 
 
+# Only the driven source carries AC, so every other port sits at AC ground: the other twin nets through
+# their own sources, the bulk as a DC source and TAIL through the bench's 1 F. A capacitor between two
+# twin nets (CGATES, CDRAINS, CGD) therefore counts whole in the figures of both nets, one to TAIL or to
+# the bulk counts in its own net's figure only, and CTAIL from TAIL to the bulk counts in none:
+#   cinp  = cgb_a + cgs_a + cgd_a + cgates
+#   cinn  = cgb_b + cgs_b + cgd_b + cgates
+#   coutn = cdb_a + cds_a + cgd_a + cdrains
+#   coutp = cdb_b + cds_b + cgd_b + cdrains
+# A figure read from its twin's source in the same run shows only their coupling (0.5 or 0.3 fF), twins
+# swapped at the ports or in the print are 4.4 or 5.9 fF off, and a figure without the 2 pi is 6.3 times too large.
+@pytest.mark.parametrize("bench, stand_in", PAIRS)
+@pytest.mark.parametrize("capacitors, expected", [
+    (A_LARGER, {"cinp_ff": 14.7,     # 10 + 3 + 1.2 + 0.5
+                "cinn_ff": 10.3,     # 7 + 2 + 0.8 + 0.5
+                "coutn_ff": 25.5,    # 20 + 4 + 1.2 + 0.3
+                "coutp_ff": 19.6}),  # 16 + 2.5 + 0.8 + 0.3
+    (B_LARGER, {"cinp_ff": 10.3, "cinn_ff": 14.7, "coutn_ff": 19.6, "coutp_ff": 25.5}),
+], ids=["a_larger", "b_larger"])
+def test_pair_bench_reads_known_capacitances(tmp_path, bench, stand_in, capacitors, expected):
+    figures = run_bench(tmp_path, CATALOG / f"{bench}.sp", stand_in, vos="50u", **capacitors)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-3), name
+
+
+def test_pair_bench_fails_without_a_capacitor_value(tmp_path):
+    capacitors = {name: value for name, value in A_LARGER.items() if name != "cgd_b"}
+    with pytest.raises(AssertionError):
+        figures = run_bench(tmp_path, CATALOG / "pair_abba.sp", "fake_pair_n.spice", vos="0", **capacitors)
+        assert "coutp_ff" in figures
+
+
 # MIRROR: 4.02 against 4 is +0.5 %, 3.98 is -0.5 %
 @pytest.mark.parametrize("gain, expected", [(4.02, 0.5), (3.98, -0.5), (4.0, 0.0)])
 def test_mirror_bench_reads_a_known_ratio(tmp_path, gain, expected):
     figures = run_bench(tmp_path, CATALOG / "mirror.sp", "fake_mirror.spice", gain=gain)
     assert figures["ratio_err_pct"] == pytest.approx(expected, abs=1e-6)
+
+
+# MIRROR 1:8: 8.04 against 8 is +0.5 %, 7.96 is -0.5 %, and the 5 kOhm diode holds 0.5 V at 100 uA
+@pytest.mark.parametrize("gain, expected", [(8.04, 0.5), (7.96, -0.5), (8.0, 0.0)])
+def test_mirror_1to8_bench_reads_a_known_ratio(tmp_path, gain, expected):
+    figures = run_bench(tmp_path, CATALOG / "mirror_1to8.sp", "fake_mirror_1to8.spice", gain=gain)
+    assert figures["ratio_err_pct"] == pytest.approx(expected, abs=1e-6)
+    assert figures["vgs"] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_mirror_1to8_bench_fails_on_the_1to4_cell(tmp_path):
+    with pytest.raises(AssertionError):
+        figures = run_bench(tmp_path, CATALOG / "mirror_1to8.sp", "fake_mirror.spice", gain=8.0)
+        assert "ratio_err_pct" in figures
 
 
 # RESISTORS: (RA / RB - 1), both orders

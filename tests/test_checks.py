@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from genmatch import checks, guard_ring, tech
+from genmatch.request import load_request
 
 ROOT = Path(__file__).resolve().parents[1]
 NAME = "pair_n_abba"
@@ -24,10 +25,12 @@ def pair(tmp_path_factory):
     return out
 
 
-def check(folder, *only):
+def check(folder, *only, applicable=False):
     command = [sys.executable, "-m", "genmatch", "check", str(folder)]
     if only:
         command += ["--only", ",".join(only)]
+    if applicable:
+        command.append("--applicable")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
     return result.returncode, result.stdout.splitlines()
 
@@ -329,6 +332,70 @@ def edited_copy(folder, tmp_path, name, edit):
     edit(layout, layout.cell(name))
     layout.write(str(copy / f"{name}.gds"))
     return copy
+
+
+# CHECKS LEFT OUT BY THE REQUEST
+
+@pytest.fixture(scope="module")
+def unmatched(tmp_path_factory):
+    return built(tmp_path_factory, "rows_res", "tests/cases/groups/rows_res.yaml")
+
+
+def test_cell_without_a_matched_group_has_nothing_to_judge(unmatched):
+    code, lines = check(unmatched, "centroid")
+    assert code == 1
+    assert lines == ["FAIL centroid: nothing to judge: no group is matched (filter)"]
+
+
+@pytest.mark.parametrize("path, expected", [
+    ("cells/pair_n_abba.yaml", {}),
+    ("tests/cases/groups/rows_nmos.yaml", {}),
+    ("tests/cases/groups/rows_res.yaml", {"centroid": "rows_res holds no matched group"}),
+    ("tests/cases/groups/rows_caps_on_bulk.yaml", {"centroid": "rows_caps_on_bulk holds no matched group"}),
+])
+def test_request_tells_what_to_leave_out(path, expected):
+    assert checks.left_out(load_request(ROOT / path)) == expected
+
+
+def test_applicable_checks_leave_the_centroid_out_and_say_so(unmatched):
+    code, lines = check(unmatched, applicable=True)
+    assert code == 0, lines
+    assert lines[0] == "LEFT OUT centroid: rows_res holds no matched group"
+    assert [line.split(":")[0] for line in lines[1:]] == ["PASS dummies", "PASS current_density", "PASS ring"]
+
+
+def test_applicable_checks_of_a_matched_cell_are_all_four(pair):
+    code, lines = check(pair, applicable=True)
+    assert code == 0, lines
+    assert [line.split(":")[0] for line in lines] == [f"PASS {name}" for name in checks.CHECKS]
+
+
+def test_nothing_left_to_run_fails(unmatched):
+    code, lines = check(unmatched, "centroid", applicable=True)
+    assert code == 1
+    assert lines == ["LEFT OUT centroid: rows_res holds no matched group",
+                     "FAIL: every check asked for is left out, so nothing is judged"]
+
+
+def test_applicable_checks_without_a_request_all_fail(unmatched, tmp_path):
+    folder = tmp_path / "rows_res"
+    shutil.copytree(unmatched, folder)
+    (folder / "request.yaml").unlink()
+    code, lines = check(folder, applicable=True)
+    assert code == 1
+    assert [line.split(":")[0] for line in lines] == [f"FAIL {name}" for name in checks.CHECKS]
+
+
+def test_unmatched_unit_with_a_wrong_property_fails_the_dummy_check(unmatched, tmp_path):
+    # the centroid check, which names such a unit, is left out for this cell
+    def edit(layout, top):
+        next(top.each_inst()).set_property(tech.DEVICE_PROPERTY, "Q")
+
+    folder = edited_copy(unmatched, tmp_path, "rows_res", edit)
+    code, lines = check(folder, applicable=True)
+    assert code == 1
+    expected = r"FAIL dummies: group filter: unit at -?\d+ -?\d+ carries Q but its nets make it R"
+    assert re.fullmatch(expected, lines[1]), lines
 
 
 # DUMMIES

@@ -8,7 +8,8 @@ from genmatch.extracted import NetlistError, couplings, twin_coupling, value
 from genmatch.request import load_request
 
 ROOT = Path(__file__).resolve().parents[1]
-PAIR = (ROOT / "tests" / "cases" / "extracted" / "twin_pair.spice").read_text()
+CASES = ROOT / "tests" / "cases" / "extracted"
+PAIR = (CASES / "twin_pair.spice").read_text()
 PARTNERS = {"INP": "INN", "INN": "INP", "OUTN": "OUTP", "OUTP": "OUTN"}
 
 # Listed misses: twin pairs whose coupling to another net is still outside the bound.
@@ -32,7 +33,7 @@ def test_values(text, expected):
     assert value(text) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("text", ["1.2x", "fast", "2meg"])
+@pytest.mark.parametrize("text", ["1.2x", "fast", "2meg", "2fish", "1mil", "3pq"])
 def test_garbled_value_fails(text):
     with pytest.raises(NetlistError):
         value(text)
@@ -41,6 +42,33 @@ def test_garbled_value_fails(text):
 def test_garbled_capacitor_line_fails():
     with pytest.raises(NetlistError):
         couplings(PAIR.replace("C3 INP TAIL 1.00f", "C3 INP TAIL"))
+
+
+def test_capacitor_split_over_continuation_lines_is_joined():
+    found = couplings((CASES / "continued.spice").read_text())
+    assert found == {("A", "B"): pytest.approx(0.5e-15), ("A", "VSS"): pytest.approx(1e-15)}
+
+
+@pytest.mark.parametrize("name, line", [("extra_field.spice", 4), ("continued_extra_field.spice", 4)])
+def test_capacitor_with_an_extra_field_fails_naming_its_line(name, line):
+    with pytest.raises(NetlistError, match=f"line {line} does not read as a capacitor: C1 A B 50f m=2"):
+        couplings((CASES / name).read_text())
+
+
+def test_continuation_after_a_comment_continues_the_statement_before_it():
+    text = (CASES / "continued_extra_field.spice").read_text().replace("+ m=2", "* a comment\n+ m=2")
+    with pytest.raises(NetlistError, match="line 4 does not read as a capacitor: C1 A B 50f m=2"):
+        couplings(text)
+
+
+def test_negative_coupling_fails():
+    with pytest.raises(NetlistError, match="negative capacitance"):
+        couplings(PAIR.replace("C3 INP TAIL 1.00f", "C3 INP TAIL -1.00f"))
+
+
+def test_continuation_of_nothing_fails():
+    with pytest.raises(NetlistError, match="line 1 continues nothing"):
+        couplings((CASES / "continues_nothing.spice").read_text())
 
 
 def test_text_without_a_subcircuit_fails():
@@ -93,7 +121,7 @@ def twin_cases():
     for name in ("pair_n_abba", "pair_p_2d", "res_pair"):
         for first, second in load_request(ROOT / "cells" / f"{name}.yaml").twins:
             reason = MISSES.get((name, first))
-            marks = [pytest.mark.xfail(reason=reason, strict=False)] if reason else []
+            marks = [pytest.mark.xfail(reason=reason, raises=AssertionError, strict=True)] if reason else []
             cases.append(pytest.param(name, first, second, marks=marks, id=f"{name}-{first}-{second}"))
     return cases
 
@@ -108,7 +136,8 @@ def test_twins_couple_alike_on_the_extraction(name, first, second):
         pytest.fail(f"{name} is not built; run make first")
     result = subprocess.run(["signoff", "extract", "signoff/primitives.toml", name],
                             cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
+    if result.returncode != 0:
+        pytest.fail(f"signoff extract of {name} failed: {result.stdout}{result.stderr}")
     request = load_request(ROOT / "cells" / f"{name}.yaml")
     partners = {net: twin for pair in request.twins for net, twin in (pair, pair[::-1])}
     found = couplings((ROOT / "build" / "extracted" / f"{name}.spice").read_text())

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 import yaml
 
+from genmatch import block as blocks
 from genmatch import checks, guard_ring, router, tech, wiring
 from genmatch.leaves import MosLeaf
 from genmatch.placement import DUMMY
@@ -22,7 +23,7 @@ def layout_with(wires, cuts=()):
     layout = db.Layout()
     layout.dbu = tech.DBU
     top = layout.create_cell("cd")
-    texts = {tech.METAL1: tech.METAL1_TEXT, tech.METAL2: tech.METAL2_TEXT, tech.METAL3: tech.METAL3_TEXT}
+    texts = {drawing: text for _, drawing, text in checks.METALS}
     for net, layer, box in wires:
         top.shapes(layout.layer(*layer)).insert(box)
         if net:
@@ -101,6 +102,124 @@ def test_narrowest_width_is_reported_in_both_orders():
     for boxes in (narrow, narrow[::-1]):
         result = judged(boxes, {"X": 0.8e-3})
         assert not result.passed and "X has Metal1 250 wide where" in result.text
+
+
+# METAL4 TO TOPMETAL1
+
+def test_metal4_leg_with_one_via3_at_0_8_mA_fails():
+    # a Metal3 run wide enough, a 0.2 um Metal4 leg off it and one Via3 cut between them
+    wires = [("X", tech.METAL3, db.Box(0, 0, 20000, 400)), (None, tech.METAL4, db.Box(0, 0, 200, 20000))]
+    result = judged(wires, {"X": 0.8e-3}, [(tech.VIA3, db.Box(5, 105, 195, 295))])
+    assert not result.passed
+    assert result.text.split("; ") == ["X has 1 Via3 cuts at 100 200 where 0.8 mA needs 2",
+                                       "X has Metal4 200 wide where 0.8 mA needs 400"]
+
+
+@pytest.mark.parametrize("layer, name, current, need", [
+    (tech.METAL4, "Metal4", 0.8e-3, 400),
+    (tech.METAL5, "Metal5", 0.8e-3, 400),
+    (tech.TOPMETAL1, "TopMetal1", 30e-3, 2000),
+])
+@pytest.mark.parametrize("narrower", [0, 5])
+def test_wire_at_its_width_and_one_step_narrower(layer, name, current, need, narrower):
+    width = need - narrower
+    result = judged([("X", layer, db.Box(0, 0, 40000, width))], {"X": current})
+    assert result.passed is (narrower == 0), result.text
+    if narrower:
+        assert result.text == f"X has {name} {width} wide where {current * 1e3:.4g} mA needs {need}"
+    else:
+        assert name in result.text
+
+
+def test_topmetal1_takes_its_minimum_width_up_to_24_6_mA():
+    # 1.64 um at 15 mA/um (TM1.a, JMAXM6)
+    assert tech.wire_width("TopMetal1", 0.0) == tech.wire_width("TopMetal1", 24.6e-3) == 1640
+    assert tech.wire_width("TopMetal1", 24.6e-3 + 1e-6) == 1645
+    assert judged([("X", tech.TOPMETAL1, db.Box(0, 0, 40000, 1640))], {"X": 24.6e-3}).passed
+    result = judged([("X", tech.TOPMETAL1, db.Box(0, 0, 40000, 1635))], {"X": 1e-6})
+    assert result.text == "X has TopMetal1 1635 wide where 0.001 mA needs 1640"
+
+
+def junction(lower, upper, cut, size, space, count):
+    """Two wide plates joined by `count` cuts in a row, `space` apart."""
+    wires = [("X", lower, db.Box(0, 0, 8000, 8000)), (None, upper, db.Box(0, 0, 8000, 8000))]
+    cuts = [(cut, db.Box(1000 + k * (size + space), 1000, 1000 + k * (size + space) + size, 1000 + size))
+            for k in range(count)]
+    return wires, cuts
+
+
+@pytest.mark.parametrize("lower, upper, cut, name, size, space, current", [
+    (tech.METAL3, tech.METAL4, tech.VIA3, "Via3", 190, 220, 0.8e-3),
+    (tech.METAL4, tech.METAL5, tech.VIA4, "Via4", 190, 220, 0.8e-3),
+    (tech.METAL5, tech.TOPMETAL1, tech.TOPVIA1, "TopVia1", 420, 420, 2.8e-3),
+])
+@pytest.mark.parametrize("count", [2, 1])
+def test_junction_with_just_enough_cuts_and_one_fewer(lower, upper, cut, name, size, space, current, count):
+    wires, cuts = junction(lower, upper, cut, size, space, count)
+    result = judged(wires, {"X": current}, cuts)
+    assert result.passed is (count == 2), result.text
+    if count == 1:
+        centre = 1000 + size // 2
+        assert result.text == f"X has 1 {name} cuts at {centre} {centre} where {current * 1e3:.4g} mA needs 2"
+
+
+def test_topvia1_cuts_farther_apart_than_tv1_b_are_two_junctions():
+    # 1.4 mA a cut: each lone cut carries 1.4 mA, so 1.5 mA fails at both
+    wires, cuts = junction(tech.METAL5, tech.TOPMETAL1, tech.TOPVIA1, 420, 425, 2)
+    assert judged(wires, {"X": 1.4e-3}, cuts).passed
+    result = judged(wires, {"X": 1.5e-3}, cuts)
+    assert result.text.count("X has 1 TopVia1 cuts") == 2
+
+
+@pytest.mark.parametrize("table, name", [
+    ("LINE_CURRENT", "Metal4"), ("LINE_CURRENT", "Metal5"), ("LINE_CURRENT", "TopMetal1"),
+    ("CUT_CURRENT", "Via3"), ("CUT_CURRENT", "Via4"), ("CUT_CURRENT", "TopVia1"),
+])
+def test_layer_without_a_limit_cannot_be_judged(monkeypatch, table, name):
+    stack = [(tech.METAL3, tech.METAL4, tech.VIA3), (tech.METAL4, tech.METAL5, tech.VIA4),
+             (tech.METAL5, tech.TOPMETAL1, tech.TOPVIA1)]
+    wires, cuts = [], []
+    for k, (lower, upper, cut) in enumerate(stack):
+        plates, joined = junction(lower, upper, cut, 420 if cut == tech.TOPVIA1 else 190, 420, 1)
+        wires += plates if k == 0 else plates[1:]
+        cuts += joined
+    assert judged(wires, {"X": 1e-6}, cuts).passed
+    monkeypatch.delitem(getattr(tech, table), name)
+    result = judged(wires, {"X": 1e-6}, cuts)
+    assert not result.passed and result.text == f"cannot judge X on {name}"
+
+
+def test_topmetal2_has_no_limit_and_cannot_be_judged():
+    result = judged([("X", tech.TOPMETAL2, db.Box(0, 0, 40000, 4000))], {"X": 1e-6})
+    assert not result.passed and result.text == "cannot judge X on TopMetal2"
+
+
+@pytest.mark.parametrize("via_cuts, metal4, first", [(1, 360, "Via3"), (3, 300, "Metal4")])
+def test_worse_layer_first_in_both_orders(via_cuts, metal4, first):
+    # at 1.6 mA Metal4 needs 800 and Via3 4 cuts: one cut misses 75 %, three 25 %;
+    # 360 nm misses 55 %, 300 nm 62.5 %
+    wires = [("X", tech.METAL3, db.Box(0, 0, 20000, 1200)), (None, tech.METAL4, db.Box(0, 0, metal4, 20000))]
+    cuts = [(tech.VIA3, db.Box(0, 100 + k * 410, 190, 290 + k * 410)) for k in range(via_cuts)]
+    result = judged(wires, {"X": 1.6e-3}, cuts)
+    assert not result.passed
+    assert result.text.startswith(f"X has {via_cuts} Via3" if first == "Via3" else f"X has Metal4 {metal4}")
+
+
+def test_pass_names_the_judged_layers():
+    wires, cuts = junction(tech.METAL3, tech.METAL4, tech.VIA3, 190, 220, 2)
+    result = judged(wires, {"X": 0.8e-3}, cuts)
+    assert result.text == "1 nets wide enough for their declared currents, strips for their shares, " \
+                          "on Metal3 to Metal4, Via3"
+
+
+def test_label_on_no_metal_fails():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    top = layout.create_cell("cd")
+    top.shapes(layout.layer(*tech.METAL4)).insert(db.Box(0, 0, 20000, 400))
+    top.shapes(layout.layer(*tech.METAL4_TEXT)).insert(db.Text("X", db.Trans(100, 5000)))
+    result = checks.current_density(checks.Nets(layout, top), {"X": 0.1e-3})
+    assert not result.passed and result.text == "X has its label at 100 5000 on no metal"
 
 
 # SHARES BY HAND
@@ -394,3 +513,259 @@ def test_missing_or_garbled_current_fails_the_check(under, tmp_path, currents, t
     (folder / "request.yaml").write_text(request.replace(line, f"currents: {currents}"))
     result = run("check", folder, "--only", "current_density")
     assert result.returncode == 1 and result.stdout.startswith(text), result.stdout
+
+
+# BLOCK WIRING
+
+LOAD = ROOT / "tests" / "cases" / "current_density" / "load.yaml"
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    """The small block `load`, laid out from freshly built cells."""
+    folder = tmp_path_factory.mktemp("block")
+    for cell in ("pair_n_abba", "res_pair"):
+        result = run("build", ROOT / "cells" / f"{cell}.yaml", folder / "cells" / cell)
+        assert result.returncode == 0, result.stderr
+    result = run("block", "--layout", LOAD, folder)
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+def block_copy(block, tmp_path, edit):
+    """A copy of the block folder with its GDS changed by `edit(layout, top, nets)`."""
+    folder = tmp_path / "load"
+    shutil.copytree(block, folder)
+    layout = db.Layout()
+    layout.read(str(folder / "load.gds"))
+    top = layout.cell("load")
+    edit(layout, top, checks.Nets(layout, top, own_labels=True))
+    layout.write(str(folder / "load.gds"))
+    return folder
+
+
+def check_block(folder, request=LOAD):
+    result = run("check-block", request, folder)
+    return result.returncode, result.stdout.strip()
+
+
+def own_shape(layout, top, nets, layer, name, net):
+    """The top cell's own shape on `layer` of the net labelled `net`."""
+    found = [shape for shape in top.shapes(layout.layer(*layer)).each()
+             if net in nets.probe((name,), shape.polygon).names]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_block_wiring_passes(block):
+    code, line = check_block(block)
+    assert code == 0, line
+    assert line.startswith("PASS current_density: load: 7 nets of block wiring wide enough for their "
+                           "declared currents, on ")
+    assert "Metal4" in line and "Via3" in line
+    assert line.endswith("; judged at 0 A, since the request gives them no current: INN, INP")
+
+
+# INNER NETS, NAMED BY THE CELLS' PORTS
+
+INNER = ROOT / "tests" / "cases" / "current_density" / "load_inner.yaml"
+
+
+@pytest.fixture(scope="module")
+def inner(block, tmp_path_factory):
+    """The block `load_inner`, whose OUTN carries no label of the top cell."""
+    folder = tmp_path_factory.mktemp("inner")
+    shutil.copytree(block / "cells", folder / "cells")
+    result = run("block", "--layout", INNER, folder)
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+def test_inner_net_is_named_by_its_cells_and_judged(inner):
+    code, line = check_block(inner, INNER)
+    assert code == 0, line
+    # TAIL joins one cell only, but its pin's access bar is block wiring, so it is judged too
+    assert line.startswith("PASS current_density: load_inner: 7 nets of block wiring wide enough for their "
+                           "declared currents, on ")
+    assert line.endswith("; judged at 0 A, since the request gives them no current: INN, INP")
+
+
+def inner_copy(inner, tmp_path, edit):
+    """A copy of the block folder of `load_inner` with its GDS changed by `edit(layout, top, nets)`, the nets
+    named by the cells' ports."""
+    folder = tmp_path / "load_inner"
+    shutil.copytree(inner, folder)
+    layout = db.Layout()
+    layout.read(str(folder / "load_inner.gds"))
+    top = layout.cell("load_inner")
+    nets = checks.Nets(layout, top, own_labels=True)
+    checks.name_from_cells(nets, layout, top, blocks.load_block(INNER), {"OUTN", "TAIL"})
+    edit(layout, top, nets)
+    layout.write(str(folder / "load_inner.gds"))
+    return folder
+
+
+def test_inner_net_wire_narrowed_fails(inner, tmp_path):
+    def edit(layout, top, nets):
+        shape = own_shape(layout, top, nets, tech.METAL4, "Metal4", "OUTN")
+        box = shape.bbox()
+        shape.box = db.Box(box.left, box.bottom, box.right - 5, box.top)
+
+    code, line = check_block(inner_copy(inner, tmp_path, edit), INNER)
+    assert code == 1 and line == "FAIL current_density: OUTN has Metal4 195 wide where 0.03 mA needs 200"
+
+
+def test_net_inside_one_cell_without_block_wiring_is_named(inner, tmp_path):
+    def edit(layout, top, nets):
+        for layer, name in ((tech.METAL3, "Metal3"), (tech.VIA2, None)):
+            for shape in list(top.shapes(layout.layer(*layer)).each()):
+                probed = nets.probe((name or "Metal3",), shape.polygon) if name else None
+                if probed is not None and "TAIL" in probed.names:
+                    shape.delete()
+
+    code, line = check_block(inner_copy(inner, tmp_path, edit), INNER)
+    assert code == 0 and line.endswith("; inside one cell with no block wiring: TAIL"), line
+
+
+def test_routed_inner_net_without_block_wiring_fails(inner, tmp_path):
+    def edit(layout, top, nets):
+        circuit = nets.extractor.netlist().top_circuit()
+        outn = [net for net in circuit.each_net() if "OUTN" in nets.names.get(net.cluster_id, ())]
+        for name, drawing, _ in checks.METALS + checks.CUTS:
+            region = nets.layers[name] if name in nets.layers else nets.cut_layers[name]
+            traced = db.Region()
+            for net in outn:
+                traced += nets.extractor.shapes_of_net(net, region, True)
+            for shape in list(top.shapes(layout.layer(*drawing)).each()):
+                if not traced.interacting(db.Region(shape.polygon)).is_empty():
+                    shape.delete()
+
+    code, line = check_block(inner_copy(inner, tmp_path, edit), INNER)
+    assert code == 1 and line == "FAIL current_density: OUTN has no block wiring to judge"
+
+
+def test_unnamed_block_wiring_fails(block, tmp_path):
+    def edit(layout, top, nets):
+        top.shapes(layout.layer(*tech.METAL4)).insert(db.Box(-20000, -20000, -19000, -15000))
+
+    code, line = check_block(block_copy(block, tmp_path, edit))
+    assert code == 1 and line.startswith("FAIL current_density: 1 pieces of block wiring belong to no net of the "
+                                         "request, so they are not judged; load: 7 nets"), line
+
+
+def test_cells_do_not_name_block_nets(block):
+    # the resistor cell labels its RC, which the block joins to VDD
+    layout = db.Layout()
+    layout.read(str(block / "load.gds"))
+    top = layout.cell("load")
+    assert "RC" in set().union(*checks.Nets(layout, top).names.values())
+    assert "RC" not in set().union(*checks.Nets(layout, top, own_labels=True).names.values())
+
+
+@pytest.mark.parametrize("narrower", [0, 5])
+def test_block_wire_at_its_width_and_narrowed(block, tmp_path, narrower):
+    def edit(layout, top, nets):
+        shape = own_shape(layout, top, nets, tech.METAL4, "Metal4", "OUTN")
+        box = shape.bbox()
+        shape.box = db.Box(box.left, box.bottom, box.right - narrower, box.top)
+
+    code, line = check_block(block_copy(block, tmp_path, edit))
+    if narrower:
+        assert code == 1 and line == "FAIL current_density: OUTN has Metal4 195 wide where 0.03 mA needs 200"
+    else:
+        assert code == 0, line
+
+
+def test_block_wire_is_judged_at_the_block_current(block, tmp_path):
+    # the same layout judged with OUTN declared at 0.8 mA, where its 0.2 um Metal3 and Metal4 and single Via3 cuts fail
+    data = yaml.safe_load(LOAD.read_text())
+    data["cells"] = str(ROOT / "cells")
+    data["nets"]["OUTN"]["current"] = 0.8e-3
+    request = tmp_path / "load.yaml"
+    request.write_text(yaml.safe_dump(data))
+    code, line = check_block(block, request)
+    assert code == 1
+    problems = line.removeprefix("FAIL current_density: ").split("; ")
+    assert len(problems) == 4 and all(problem.startswith("OUTN has ") for problem in problems), problems
+    assert problems[-1] == "OUTN has Metal4 200 wide where 0.8 mA needs 400"
+    assert sum(re.fullmatch(r"OUTN has 1 Via3 cuts at \d+ \d+ where 0.8 mA needs 2", p) is not None
+               for p in problems) == 2
+
+
+def test_labelled_net_without_block_wiring_fails(block, tmp_path):
+    # TAIL's label stays on the cell's pin once the block's pad under it is gone
+    def edit(layout, top, nets):
+        own_shape(layout, top, nets, tech.METAL3, "Metal3", "TAIL").delete()
+
+    code, line = check_block(block_copy(block, tmp_path, edit))
+    assert code == 1 and line == "FAIL current_density: TAIL has no block wiring to judge"
+
+
+def test_label_of_an_undeclared_net_fails(block, tmp_path):
+    def edit(layout, top, nets):
+        box = own_shape(layout, top, nets, tech.METAL4, "Metal4", "VSS").bbox()
+        top.shapes(layout.layer(*tech.METAL4_TEXT)).insert(db.Text("STRAY", db.Trans(box.center().x, box.center().y)))
+
+    code, line = check_block(block_copy(block, tmp_path, edit))
+    assert code == 1 and line == "FAIL current_density: STRAY has no declared current"
+
+
+def texts(layout, top, name):
+    return [shape for shape in top.shapes(layout.layer(*tech.METAL3_TEXT)).each() if shape.text.string == name]
+
+
+def test_port_without_label_fails(block, tmp_path):
+    def edit(layout, top, nets):
+        texts(layout, top, "INN")[0].delete()
+
+    code, line = check_block(block_copy(block, tmp_path, edit))
+    assert code == 1 and line == "FAIL current_density: INN has no label"
+
+
+def test_label_on_no_block_metal_fails(block, tmp_path):
+    def edit(layout, top, nets):
+        texts(layout, top, "INN")[0].text = db.Text("INN", db.Trans(-5000, -5000))
+
+    code, line = check_block(block_copy(block, tmp_path, edit))
+    assert code == 1 and line == "FAIL current_density: INN has its label at -5000 -5000 on no metal"
+
+
+def test_missing_block_gds_fails(block, tmp_path):
+    folder = tmp_path / "load"
+    shutil.copytree(block, folder)
+    (folder / "load.gds").unlink()
+    code, line = check_block(folder)
+    assert code == 1 and line == f"FAIL current_density: cannot run: no load.gds in {folder}"
+
+
+def test_garbled_block_gds_fails(block, tmp_path):
+    folder = tmp_path / "load"
+    shutil.copytree(block, folder)
+    (folder / "load.gds").write_bytes((block / "load.gds").read_bytes()[:300])
+    code, line = check_block(folder)
+    assert code == 1 and line.startswith("FAIL current_density: cannot run: load.gds does not read as a layout")
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("name: load\nports: [A\n", "file: "), ("", "file: the block request is empty"), (None, "file: no such file"),
+])
+def test_missing_or_garbled_block_request_fails(block, tmp_path, text, problem):
+    request = tmp_path / "load.yaml"
+    if text is not None:
+        request.write_text(text)
+    code, line = check_block(block, request)
+    assert code == 1 and line.startswith(f"FAIL current_density: cannot run: {request}: {problem}"), line
+
+
+def test_routed_inner_net_that_no_cell_names_fails(inner, tmp_path):
+    def edit(layout, top, nets):
+        for cell, port in (("pair_n_abba", "OUTN"), ("res_pair", "RA")):
+            for _, _, text_layer in checks.METALS:
+                index = layout.find_layer(*text_layer)
+                if index is not None:
+                    for shape in list(layout.cell(cell).shapes(index).each()):
+                        if shape.is_text() and shape.text.string == port:
+                            shape.delete()
+
+    code, line = check_block(inner_copy(inner, tmp_path, edit), INNER)
+    assert code == 1 and line == "FAIL current_density: no block wiring found for nets that join two or more cells: OUTN"

@@ -1,7 +1,7 @@
 import importlib.util
 import os
+import re
 import shutil
-import time
 from pathlib import Path
 
 import pytest
@@ -14,6 +14,8 @@ DECK = (RUN / "run.sp").read_text()
 spec = importlib.util.spec_from_file_location("deck_variants", ROOT / "studies" / "deck_variants.py")
 deck_variants = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(deck_variants)
+ROWS = re.compile(r"^No\. of Data Rows : (\d+)\s*$", re.MULTILINE)
+ANALYSES = ("op", "tran", "ac", "dc", "noise", "tf", "sens", "pz", "disto", "sp", "pss")
 
 
 def elements(text, prefix):
@@ -29,6 +31,24 @@ def elements(text, prefix):
 def device(text, name):
     line = next(line for line in text.splitlines() if line.startswith(name + " "))
     return dict(field.split("=", 1) for field in line.split()[6:])
+
+
+def points_allowed(deck):
+    """Data rows each analysis of a deck may write. Only an operating point has a fixed count (one), so a
+    deck with any other analysis fails."""
+    found = [words[0].lower().lstrip(".") for words in map(str.split, deck.splitlines())
+             if words and words[0].lower().lstrip(".") in ANALYSES]
+    if not found or any(analysis != "op" for analysis in found):
+        pytest.fail(f"the deck's analyses {found} have no fixed count of points")
+    return [1] * len(found)
+
+
+def data_rows(log):
+    """Rows written by each analysis of an ngspice run, in order."""
+    rows = [int(count) for count in ROWS.findall(log)]
+    if not rows:
+        pytest.fail("the ngspice log gives no count of data rows")
+    return rows
 
 
 # NETLIST TRANSFORMS
@@ -230,6 +250,25 @@ def test_a_garbled_figure_fails():
         deck_variants.figures("amp_mv = 1.2.3\n")
 
 
+def test_data_rows_are_read_for_every_analysis():
+    assert data_rows((CASES / "ngspice_out.txt").read_text()) == [5512, 5521]
+    with pytest.raises(pytest.fail.Exception, match="no count of data rows"):
+        data_rows("Note: Simulation executed from .control section\n")
+
+
+@pytest.mark.parametrize("analyses, allowed", [
+    ("op", [1]), ("op\nop", [1, 1]), ("", None), ("tran 1n 10n", None), (".tran 1n 10n", None),
+    ("op\ntran 1n 10n", None),
+])
+def test_points_are_allowed_for_operating_points_only(analyses, allowed):
+    deck = DECK.replace("\nop\n", f"\n{analyses}\n")
+    if allowed:
+        assert points_allowed(deck) == allowed
+    else:
+        with pytest.raises(pytest.fail.Exception, match="no fixed count of points"):
+            points_allowed(deck)
+
+
 def test_a_run_that_errors_is_caught():
     assert deck_variants.run_errors("Error: circuit not parsed.\n", 1) == \
         ["ngspice exited with 1", "Error: circuit not parsed."]
@@ -292,13 +331,13 @@ def test_the_tiny_case_runs_in_ngspice(tmp_path, capsys):
     models = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     if not shutil.which("ngspice") or not models.is_file():
         pytest.fail("no ngspice on PATH or no IHP SG13G2 models under PDK_ROOT, so this case cannot run")
-    start = time.monotonic()
     deck_variants.main([str(RUN), str(tmp_path / "base"), "--figures", "out_v,tail_v"])
     base = dict(field.split("=") for field in capsys.readouterr().out.split())
     deck_variants.main([str(RUN), str(tmp_path / "wide"), "wscale:TAIL1,G1P*4", "rshortall",
                         "--probe", str(CASES / "probe.txt"), "--figures", "out_v,tail_v,s1n_v"])
     wide = dict(field.split("=") for field in capsys.readouterr().out.split())
-    assert time.monotonic() - start < 10
+    for run in ("base", "wide"):
+        assert data_rows((tmp_path / run / "run.log").read_text()) == points_allowed(DECK)
     assert 0 < float(base["out_v"]) < 1.2
     assert float(wide["tail_v"]) != pytest.approx(float(base["tail_v"]), rel=1e-3)
     assert "s1n_v" in wide
@@ -309,9 +348,14 @@ def test_the_tiny_case_runs_in_ngspice(tmp_path, capsys):
         deck_variants.main([str(RUN), str(tmp_path / "late"), "--figures", "out_v,td_ns"])
 
 
-# LISTED MISS: a measure printed with its time column ("name = value at= time") stops the script as an unread
-# figure, so the delay study ran such decks with bare ngspice (study Delay of the discriminator after extraction).
-@pytest.mark.xfail(reason="listed miss: figures() does not read a measure line with an at= column", strict=False)
-def test_a_measure_with_its_time_column_is_read():
-    found = deck_variants.figures("s1d_min             =  -1.605048e-02 at=  4.340000e-08\n")
-    assert found == {"s1d_min": pytest.approx(-1.605048e-02)}
+# A FIGURE WITH A SIGN, WITH OR WITHOUT ITS TIME COLUMN
+@pytest.mark.parametrize("line", ["s1d_min             =  -1.605048e-02 at=  4.340000e-08",
+                                  "s1d_min             =  -1.605048e-02"], ids=["with_time", "bare"])
+def test_a_measure_with_a_sign_is_read(line):
+    assert deck_variants.figures(line + "\n") == {"s1d_min": pytest.approx(-1.605048e-02)}
+
+
+@pytest.mark.parametrize("line", ["s1d_min = --1.6e-02", "s1d_min = -", "s1d_min = +-1.6e-02"])
+def test_a_garbled_sign_fails(line):
+    with pytest.raises(SystemExit, match="unread figure"):
+        deck_variants.figures(line + "\n")

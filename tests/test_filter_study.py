@@ -168,8 +168,14 @@ def test_option_wins_over_the_file():
     assert study.c_disc_loads("45", CASES / "two_phases.txt")[1] == {"both phases": 45.0}
 
 
-def test_missing_file_gives_the_default():
-    assert study.c_disc_loads(None, CASES / "absent.txt")[1] == {"both phases": 60.0}
+def test_option_runs_without_the_file(tmp_path):
+    absent = tmp_path / "c_disc.txt"
+    assert study.c_disc_loads("60", absent) == ("given by --c-disc-ff", {"both phases": 60.0})
+    result = subprocess.run([sys.executable, str(SCRIPT), "--c-disc-ff", "60", "--c-disc-file", str(absent)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert "(given by --c-disc-ff)." in result.stdout
+    assert "| tt | both phases | 60 |" in result.stdout
 
 
 def test_c_disc_file_gives_a_load_per_corner():
@@ -207,7 +213,7 @@ def test_plate_follows_the_largest_load_at_tt(tt_loads):
 GARBLED = ["word.txt", "unknown_phase.txt", "phase_twice.txt", "negative.txt", "zero.txt", "empty.txt",
            "unit_written.txt", "not_finite.txt", "bare_number.txt", "corner_unknown.txt", "corner_missing.txt",
            "corner_twice.txt", "corner_after_every_corner.txt", "every_corner_after_corner.txt",
-           "corner_word_count.txt"]
+           "corner_word_count.txt", "not_text.txt"]
 
 
 @pytest.mark.parametrize("name", GARBLED)
@@ -218,6 +224,18 @@ def test_garbled_c_disc_file_fails(name):
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 2
     assert name in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("kind, problem", [("missing", "no such file"), ("folder", "cannot be read")])
+def test_missing_or_unreadable_file_stops_naming_it(tmp_path, kind, problem):
+    path = tmp_path / "c_disc.txt" if kind == "missing" else tmp_path
+    with pytest.raises(study.StudyError, match=problem):
+        study.c_disc_loads(None, path)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--c-disc-file", str(path)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 2
+    assert f"{path}: {problem}" in result.stderr
     assert result.stdout == ""
 
 

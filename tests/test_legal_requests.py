@@ -61,7 +61,8 @@ REFUSED = {
     "rows_caps_shared_plate": "groups.coupling.devices",
 }
 
-# Listed misses: cases that still fail, kept in and reported without failing CI.
+# Listed misses: cases that still fail, kept in and marked as expected failures, so a mended one fails CI
+# until its mark is taken off.
 MISSES = {}
 
 CONFIG = """kind = "analog"
@@ -102,7 +103,7 @@ stretch = true
 
 def marks(name):
     if name in MISSES:
-        return [pytest.mark.xfail(reason=MISSES[name], strict=False)]
+        return [pytest.mark.xfail(reason=MISSES[name], raises=AssertionError, strict=True)]
     return []
 
 
@@ -123,7 +124,7 @@ def build(name, out=None):
 
 @pytest.fixture(scope="module")
 def built():
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         results = dict(zip(LEGAL, pool.map(build, LEGAL)))
     return results
 
@@ -162,7 +163,7 @@ def test_legal_request_builds(built, name):
 @pytest.mark.parametrize("name", cases(LEGAL))
 def test_legal_request_passes_own_checks(built, name):
     assert built[name].returncode == 0, built[name].stderr[-2000:]
-    result = subprocess.run([sys.executable, "-m", "genmatch", "check", str(OUT / name)],
+    result = subprocess.run([sys.executable, "-m", "genmatch", "check", str(OUT / name), "--applicable"],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout
 

@@ -272,7 +272,6 @@ def test_passive_limits(device, w, l, field):
 
 # CLI
 
-@pytest.mark.skipif(not (ROOT / "genmatch" / "__main__.py").exists(), reason="genmatch/__main__.py is not written yet")
 @pytest.mark.parametrize("path, field", BAD_PATHS, ids=[path.stem for path, _ in BAD_PATHS])
 def test_cli_refuses_bad_request(path, field, tmp_path):
     out = tmp_path / "out"

@@ -61,6 +61,21 @@ def test_broken_ring_fails(case, problem):
     assert problem in problems
 
 
+# CONTACT REACH
+
+@pytest.mark.parametrize("case, expected", [
+    ("reach_6000", []),
+    ("reach_6005", [f"the ptap ring at 9500 0 is over {checks.TIE_REACH} from a contact"]),
+])
+def test_tap_reach_from_a_contact(case, expected):
+    # the bottom row's contacts end at x 3500 and start again 12.000 or 12.010 um further on
+    assert checks.TIE_REACH == 6000
+    problems, notes = drawn(case)
+    assert problems == expected
+    if not expected:
+        assert notes == ["ptap ring on VSS: closed, 161 contacts on 4 sides"]
+
+
 # WELLS
 
 @pytest.mark.parametrize("case, notes", [

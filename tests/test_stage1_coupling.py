@@ -18,11 +18,11 @@ STAGE1 = [("G1P", "G1N"), ("S1N", "S1P")]
 # Listed misses: stage 1 twins whose coupling to another net is still outside the bound on the
 # extraction of the drawn block, largest difference first (fF, the twin against its partner).
 MISSES = {
-    "G1P": "at commit 5bda396, IN 1.24/0 from the filter capacitor beside the storage_p plates in "
-           "disc_caps, VCM 0.06/0.61, S2OUT 0/0.40, INV1 0/0.31, S1N 1.01/1.26 and S1P 0.31/0.51 in "
-           "disc_n05, PLATEN 0.42/0.18, and four more",
-    "S1N": "at commit 5bda396, S2OUT 0.15/0.85, S2DIODE 0.72/0.23, CMFB 1.25/0.77, CMSENSE 0.11/0.48, "
-           "VCM 0.52/0.22, AZ 0.31/0.05, and twelve more, from block routes and the loads cell",
+    "G1P": "on the layout of commit 9cc406e, IN 1.24/0 from the filter capacitor beside the storage_p plates "
+           "in disc_caps, S2OUT 0/0.40, PLATEN 0.29/0.54, INV1 0/0.24, S1N 1.01/1.24, CMTAILP 0.28/0.06, "
+           "and more",
+    "S1N": "on the layout of commit 9cc406e, VCM 0.35/1.07, S2DIODE 0.71/0.15, CMTAILP 0.56/0.17, HOLDDELAY "
+           "0.13/0.44, CMSENSE 0.14/0.44, TAIL1 1.08/1.36, and more, from block routes and the loads cell",
 }
 
 
@@ -35,7 +35,8 @@ def found():
         pytest.fail("the discriminator layout is not built; run make first")
     result = subprocess.run(["signoff", "run", "signoff/discriminator.toml", "-D", f"block_layout={GDS}",
                              "--only", "pex"], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0 and "PASS  pex" in result.stdout, result.stdout + result.stderr
+    if result.returncode != 0 or "PASS  pex" not in result.stdout:
+        pytest.fail(f"signoff pex of the block failed: {result.stdout}{result.stderr}")
 
     # Magic names some pieces of a net in lower case
     folded = {}
@@ -54,7 +55,8 @@ def test_stage1_pairs_are_twins_of_the_block():
 def stage1_cases():
     cases = []
     for first, second in STAGE1:
-        marks = [pytest.mark.xfail(reason=MISSES[first], strict=True)] if first in MISSES else []
+        reason = MISSES.get(first)
+        marks = [pytest.mark.xfail(reason=reason, raises=AssertionError, strict=True)] if reason else []
         cases.append(pytest.param(first, second, marks=marks, id=f"{first}-{second}"))
     return cases
 

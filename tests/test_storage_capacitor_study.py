@@ -148,9 +148,12 @@ def test_hand_tau_holds_to_the_simulated_tau_at_tt():
     assert row["residual_sim"] < study.RESIDUAL_MAX
 
 
-@pytest.mark.xfail(strict=True, reason="at ss, -40 C the hand tau (3.02 ns) is 44 % above the simulated "
-                                       "1.69 ns; the storage loop is not single-pole there")
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="at ss, -40 C the hand tau (3.51 ns) is 83 % above the simulated 1.91 ns on the block "
+                          "netlist of commit 9cc406e; the storage loop is not single-pole there")
 def test_hand_tau_holds_to_the_simulated_tau_at_ss_cold():
+    if not study.BLOCK_NETLIST.is_file():
+        pytest.fail(f"{study.BLOCK_NETLIST} is missing, run make cells first")
     text = study.BLOCK_NETLIST.read_text()
     row = study.storage_point(8, study.netlist_for(8, text), study.parse_netlist(text), "ss", -40.0)
     assert row["tau_sim"] == pytest.approx(row["tau_hand"], rel=TAU_TOLERANCE)

@@ -53,11 +53,13 @@ A request that is wrong in any field stops with a message naming the field and w
 | `res_pair` | two Rppd resistors, 2 x 1/20 um in parallel each | `D A B B A D`, ptap ring |
 | `caps_1248` | 1:2:4:8 MIM array, 4 x 4 um units with a common top plate | 5 x 3 units in a ring of dummy units, ptap ring |
 
-Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `mirror_n_1to8` is signed off on DRC and LVS only, because the lock has no row for it; `make test` prints its ratio error (`mirror_1to8.ratio_err_pct`) on the extracted netlist at the three corners with `signoff sim`, which judges nothing. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks, which `make test` runs on every cell. The dummy check compares the rows of the GDS with the request's grid, rows of dummies included, and takes a unit as a dummy only when its terminals are on the dummy nets. The ring check also requires NWell under an ntap ring and over a PMOS cell's hole. `tests/test_coupling.py` holds each twin's coupling to every other net on Magic's extraction within 10 % or 0.05 fF of its partner's, and `tests/test_legal_requests.py` builds the legal requests of a random draw and runs them through the own checks and `signoff`'s DRC and LVS. Planted faults in `signoff/primitives.toml` must trip each of these checks (a unit off the centroid, a dummy left out, a narrowed wire, a cut ring).
+Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `mirror_n_1to8` is signed off on DRC and LVS only, because the lock has no row for it; `make test` prints its ratio error (`mirror_1to8.ratio_err_pct`) on the extracted netlist at the three corners with `signoff sim`, which judges nothing. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks. `make test` runs them on every cell through `make check`, which passes `--applicable`, so that a check the cell's request gives nothing to judge is left out with a `LEFT OUT` line naming it, and then checks the current density of the drawn block's own wiring. The dummy check compares the rows of the GDS with the request's grid, rows of dummies included, and takes a unit as a dummy only when its terminals are on the dummy nets. The ring check also requires NWell under an ntap ring and over a PMOS cell's hole, and no tap more than 6 um beyond a contact (the kit's latch-up rules LU.c1 and LU.d). `tests/test_coupling.py` holds each twin's coupling to every other net on Magic's extraction within 10 % or 0.05 fF of its partner's, and `tests/test_legal_requests.py` builds the legal requests of a random draw and runs them through the own checks and `signoff`'s DRC and LVS. Planted faults in `signoff/primitives.toml` must trip each of these checks (a unit off the centroid, a dummy left out, a narrowed wire, a cut ring).
 
 `genmatch/router.py` is an A* maze router on a grid of Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal) tracks, 0.44 to 0.5 um apart and aligned to the unit pins. Each pin reaches the grid through a fixed Metal1 stub and Via1. Nets are routed in a fixed order, largest declared current first, and a net that cannot be routed moves to the front for a bounded number of rounds before the build stops naming it. A net gets as many tracks side by side, and as many cuts at each via, as its declared current needs (SG13G2 Process Specification, section 2.15).
 
-A net's declared current is shared evenly over the matched units whose terminal is on it, and a MOS unit's share divides over its diffusion strips by the gates each strip borders (`request.strip_current`). Each access stub and its Via1 cuts are sized for its strip's share, and no routed Metal1 joins a stub. A request whose share exceeds what the PCell's own strip carries (its 0.16 um Metal1 and its contacts) is refused, naming `currents.NET`. The current-density check judges the strips, their contacts and their stubs by the same shares and every other shape of the net by the whole current.
+A net's declared current is shared evenly over the matched units whose terminal is on it, and a MOS unit's share divides over its diffusion strips by the gates each strip borders (`request.strip_current`). Each access stub and its Via1 cuts are sized for its strip's share, and no routed Metal1 joins a stub. A request whose share exceeds what the PCell's own strip carries (its 0.16 um Metal1 and its contacts) is refused, naming `currents.NET`. The current-density check judges the strips, their contacts and their stubs by the same shares and every other shape of the net by the whole current, on every metal and cut layer from Metal1 and Cont up to TopMetal1 and TopVia1. TopMetal1 carries 15 mA per um of width and is at least 1.64 um wide, and a TopVia1 cut carries 1.4 mA. A layer that carries a judged net but has no limit in `genmatch/tech.py`, such as TopMetal2, fails the check with `cannot judge NET on LAYER`.
+
+`python3 -m genmatch check-block designs/discriminator/discriminator.yaml build/designs/discriminator` runs the same check on the drawn block. Nets are traced through the whole layout and named by the top cell's own labels (the ports and `labels`) and by the port labels of the cells they join, through the request's map of instance ports to block nets. Only the top cell's own shapes are judged, at the block net's declared current, because each cell's wiring is judged by the cell's own check at the cell's currents. A net that declares no current is judged at 0 A and named in the result. A label of a net that the request does not declare, a port or label that has no label in the layout, a named net with no block wiring, a net joining two or more cells that no label names, and block wiring that belongs to no net of the request all fail the check. A net inside one cell without any block wiring is named in the result. In the discriminator all 40 block nets are judged.
 
 Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in the substrate, ntap in NWell, or a ptap ring inside an ntap ring with its own NWell (`guard_ring: double` with `guard_net`). Contacts run along all four sides, Metal1 covers the ring, and a label ties it to the bulk net. The ring's Metal1 carries the declared current of its net and is widened outward where that needs more than the tap's 0.36 um. The ring lies on the outermost routing tracks, so the bulk net and the dummies reach it directly. A guard net that the devices use too reaches the outer ring through a Metal2 strap across the inner ring, which the router takes as that net's target. A request without a ring (`guard_ring: none`) is refused at validation, because a cell without its own ties fails the kit's latch-up rules LU.a and LU.b and leaves a PMOS well untied in LVS.
 
@@ -104,7 +106,7 @@ Each group is placed as its own band of rows, the first group at the bottom and 
 
 The router joins every net over the whole cell, so nets may span groups. Where a twin pair's pins leave some rows downwards and others upwards, the first net's spine is the lower one in every row, so that the twin of a join between rows stays the mirror of its partner. Capacitor twins are mirrored about their own group's array. A net's current is shared over the units of each group on it, so every group on a net is sized for the whole declared current.
 
-The SPICE view has one `X` line per unit, dummies of matched groups included, each with its group's own `w`, `l` and `ng`. Each unit instance carries its group name in a second GDS property, and the placement record gives each unit's group. The centroid check holds each matched group's devices to the centre of that group's own units, and names the unmatched groups it does not judge. The dummy check compares each group's rows with the group's own grid, and refuses any dummy in an unmatched group. Both checks fail on a unit whose group property is missing or is not its device's group. The ring and current-density checks take the whole cell as before. `tests/cases/groups/` holds good and refused row-cell requests. The good ones are built and signed off on DRC and LVS in `tests/test_legal_requests.py`, and `tests/test_row_cells.py` tests their validation, views and checks.
+The SPICE view has one `X` line per unit, dummies of matched groups included, each with its group's own `w`, `l` and `ng`. Each unit instance carries its group name in a second GDS property, and the placement record gives each unit's group. The centroid check holds each matched group's devices to the centre of that group's own units, and names the unmatched groups it does not judge. A cell without a matched group leaves it nothing to judge, which fails, so `make check` leaves the centroid check out for such a cell as `--applicable` reads it from the request, and the dummy check then requires each unit of an unmatched group to be the device that its nets make it. The dummy check compares each group's rows with the group's own grid, and refuses any dummy in an unmatched group. Both checks fail on a unit whose group property is missing or is not its device's group. The ring and current-density checks take the whole cell as before. `tests/cases/groups/` holds good and refused row-cell requests. The good ones are built and signed off on DRC and LVS in `tests/test_legal_requests.py`, and `tests/test_row_cells.py` tests their validation, views and checks.
 
 ## The discriminator
 
@@ -138,7 +140,7 @@ Block nets are routed by the cells' A* router on a second layer stack: Metal3 (h
 | Metal1 ring (VDD, VSS) | a Via1, Metal2, Via2 and Metal3 stack on the middle of the ring's bottom and top sides, where the cell's Metal2 and Metal3 leave room |
 | TopMetal1 plate (FILT, PLATEP, PLATEN, INV1, HOLDDELAY) | a TopMetal1 strap from the net's leftmost plate out of the capacitor cell, and a TopVia1 onto a Metal5 landing in the gap beside it |
 
-Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other. No other net comes within four tracks (2 um) of a twin net on any layer, and a twin keeps the same distance from its partner and from other nets' pins except at its own pins. After a pair is routed, the net with less wire on a layer gets dead-end wire there until both have as much, so the pair's capacitances match. The gates cells and the loads cell route PLATEP and PLATEN, and S1N and S1P, as twins inside the cells too. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. The nets in the block's `quiet` list (G1P, G1N and INV1 in the discriminator) are routed after the twins and keep the same four tracks from every other net. No other net's block wire passes over or within 0.5 um of their wiring inside a cell, which the block reads from each cell's route record, nor under or within 0.5 um of a TopMetal1 strap from a capacitor's top plate. These rules keep most of the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. `tests/test_twin_capacitance.py` extracts the built block with `signoff run ... --only pex`, sums each twin net's capacitance with `python3 -m genmatch.twincap` and holds every pair within 2 %. `tests/test_stage1_coupling.py` compares each stage 1 twin's coupling to every other net with its partner's (within 10 % or 0.05 fF), and both pairs are listed misses, because G1N takes 0.40 fF from S2OUT and 0.61 fF from VCM where G1P takes none and 0.06 fF, and G1P 1.24 fF from IN where G1N takes none (commit 5bda396). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
+Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other. No other net comes within four tracks (2 um) of a twin net on any layer, and a twin keeps the same distance from its partner and from other nets' pins except at its own pins. After a pair is routed, the net with less wire on a layer gets dead-end wire there until both have as much, so the pair's capacitances match. The gates cells and the loads cell route PLATEP and PLATEN, and S1N and S1P, as twins inside the cells too. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. The nets in the block's `quiet` list (G1P, G1N and INV1 in the discriminator) are routed after the twins and keep the same four tracks from every other net. No other net's block wire passes over or within 0.5 um of their wiring inside a cell, which the block reads from each cell's route record, nor under or within 0.5 um of a TopMetal1 strap from a capacitor's top plate. These rules keep most of the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. `tests/test_twin_capacitance.py` extracts the built block with `signoff run ... --only pex`, sums each twin net's capacitance with `python3 -m genmatch.twincap` and holds every pair within 2 %. `tests/test_stage1_coupling.py` compares each stage 1 twin's coupling to every other net with its partner's (within 10 % or 0.05 fF), and both pairs are listed misses, because G1P takes 1.24 fF from IN where G1N takes none, G1N takes 0.40 fF from S2OUT where G1P takes none, and S1P takes 1.07 fF from VCM where S1N takes 0.35 fF (layout of commit 9cc406e). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
 
 `make test` signs the drawn block off for DRC, LVS and extraction with `signoff run signoff/discriminator.toml -D block_layout=build/designs/discriminator/discriminator.gds --only drc,lvs,pex`, and `signoff sim` with the same `-D` runs any bench on its extraction (wire resistance included, `parasitics = "rc"`). The whole run leaves `block_layout` empty and judges the rows on the block netlist. With the drawn block named it judges every row on the extraction, mismatch included, and met every row but the delay (commit 23715a1; Discriminator sizing, section The whole run with the layout named), but its spec group alone took 61 minutes on two cores, because one extracted offset run took 21 s and one storage run 19 s there (medians, two runs at a time), where CI has 60 minutes for everything (design review DR-9). The rows after extraction are open in `signoff/pending`. The planted fault `cmfb_open` leaves CMFB's wire out of the block layout. Its two entries (LVS and the gain row) are caught only with the drawn block named.
 

@@ -8,7 +8,7 @@ All runs are at tt on the layout that commit 9cc406e builds.
 
 1. `signoff sim signoff/discriminator.toml delay --corner tt --samples 0 -D block_layout=build/designs/discriminator/discriminator.gds` and the same with `--schematic` instead of `-D ...`, after `make`. Each run folder (`build/signoff/discriminator.sim.delay/spec/delay/tt`) was copied away, since the next call empties it.
 2. `python3 studies/deck_variants.py RUN OUT TRANSFORMS --probe studies/delay_probe/extracted_levels.txt` for each variant below (`schematic_levels.txt` on the schematic run). The probe files add measurements of S2OUT, INV1 and INV1OUT before and after the test pulse. The node names in the `extracted_*` files are the extracted pieces of this one extraction (Magic numbers them anew on each extraction), so they hold for these run folders only.
-3. The stage 1 figures come from `studies/delay_probe/extracted_stage1.txt` and `schematic_stage1.txt`, inserted by the same script; `deck_variants.py` stops on their `at=` columns, which it does not read, so these variant decks were run again with bare ngspice (one thread, `PDK=ihp-sg13g2`, the kit's `.spiceinit`) and the figures taken from its output.
+3. The stage 1 figures come from `studies/delay_probe/extracted_stage1.txt` and `schematic_stage1.txt`, inserted by the same script; `deck_variants.py` then stopped on their negative figures, which it did not read at the time, so these variant decks were run again with bare ngspice (one thread, `PDK=ihp-sg13g2`, the kit's `.spiceinit`) and the figures taken from its output.
 4. C_c doubled means the coupling capacitor's instance in the extracted netlist redrawn from 3.6 x 3.6 um to 5.09 x 5.09 um by hand, before the transforms.
 
 The stored level is the value at 9.9 ns, while AZ is high and the first inverter is shorted (its input then sits at its own switching point). The rest level is at 39 ns, after AZ has fallen and before the pulse, with VTH 5.7 mV above FILT. The pulse then takes FILT 5.7 mV above VTH for a few ns.
@@ -70,6 +70,18 @@ The six nets of the signal path (S1N, S1P, S2OUT, S2DIODE, INV1 and INV1OUT) wer
 | as extracted | no edge |
 
 The other nets' wiring and all wiring resistance stay as extracted. At tt the row is met only below about a fifth of today's wiring on these nets, that is below about 6 fF on S1N, S1P and S2OUT and 2 to 5 fF on S2DIODE, INV1 and INV1OUT, and ss_cold, 19 % slower on the schematic, needs less. No floorplan of the present cells gives nets that short, so the floorplan can only help a faster preamplifier.
+
+## Attempts on the drawn block
+
+These changes to the drawn block came before this study. After each of them the delay bench on the extraction (`signoff sim signoff/discriminator.toml delay --samples 0 -D block_layout=build/designs/discriminator/discriminator.gds`) gave no OUT edge, as the pending list of commit 8c37cb6 records.
+
+| attempt | commit | landed |
+|---|---|---|
+| shorter block routes, with the loads on stage 1 and beside stage 2 and the coupling capacitor and inverters beside stage 1 | 8ac12a6 | no, taken back in 69a3d8b because the tail_doubled copy could not route S2OUT |
+| stage 1 loads as two fingered units a side in one row (S1N and S1P from 41.85 and 41.59 fF to 29.2 and 29.25 fF) | 25d528f | yes |
+| a stage 1 tail of 20 units instead of 16, on top of the fingered loads | none on main | no, tried on a branch that was not merged |
+
+On the layout of d06f333 an `.ac` run of the extracted block put the stage 1 pole at 67 MHz (119 MHz on the schematic), the S2OUT pole at 22 MHz (69 MHz) and the unity-gain frequency at 0.74 GHz (2.2 GHz).
 
 ## What it means for the design
 

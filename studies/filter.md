@@ -86,7 +86,7 @@ signoff sim signoff/discriminator.toml filter --corner tt,ss_hot,ss_cold,ff_cold
 | storage (fF) | 30.536 | 31.848 | 31.339 | 29.487 |
 | subtraction (fF) | 167.96 | 158.68 | 147.96 | 176.67 |
 
-The file gives one line for each phase and corner (`subtraction ff_cold 176.67`). A line `PHASE VALUE` still sets a phase at every corner. Each row is therefore judged with the load of its own corner, and the study does not need to pick one value per phase. A phase must cover all four corners or none, and any other content stops the study with an error.
+The file gives one line for each phase and corner (`subtraction ff_cold 176.67`). A line `PHASE VALUE` still sets a phase at every corner. Each row is therefore judged with the load of its own corner, and the study does not need to pick one value per phase. A phase must cover all four corners or none, and any other content stops the study with an error. A missing or unreadable file stops the study too, naming the file, unless `--c-disc-ff` gives the load.
 
 The bench's figure includes everything on FILT apart from C_HPF, and so also the drawn Rppd's own capacitance at its FILT end (2.45 fF in the kit's model). The study takes that off when it reads the file and adds the Rppd of each filter back, so the drawn filter sees exactly the measured load and a candidate sees its own resistor's. `--c-disc-ff` gives the discriminator's load without any Rppd.
 

@@ -211,7 +211,7 @@ So every row but the delay holds after extraction at every corner, mismatch incl
 
 The run is too long for CI. The spec group alone took 3683 s (61 minutes), more than the 60 minutes that `.ci/run` has for everything: the 160 offset runs took 3439 s of ngspice and the 164 storage runs 3203 s, two at a time (medians 21.2 and 19.0 s a run), the four delay runs 275 s, the filter runs 197 s, the noise runs 112 s, the current runs 48 s and the gain runs 32 s. Part of the time the machine carried other work on its other cores. The C_az fault adds 160 more offset runs. CI therefore still judges the rows on the block netlist (design review DR-9).
 
-The faults group of the same run took 2891 s and the whole run 6576 s (110 minutes). Each fault rebuilt the cells and the block layout from its patched copy. tail_doubled is caught (the current row reads 156.2 to 194.4 uA), caz_tenfold is caught (12 of its 160 offset runs trip beyond the ramps and give no figure) and cmfb_open_lvs is caught (LVS: 41 nets in the layout, 40 in the schematic). cmfb_open_gain is not: under the patch the gain bench voids its run at 2 of 4 corners, because the held point lies more than 5 mV from the stored point, and signoff counts a void as an error of the row, not as a pass turned to a fail. caz_tenfold_droop is not caught either (0.206 mV against the reference of 0.298 mV, see the pending list). With the layout named, the pending rows of the rows met above are reported as rows with nothing failing under them, which the CI run, on the block netlist, still needs.
+The faults group of the same run took 2891 s and the whole run 6576 s (110 minutes). Each fault rebuilt the cells and the block layout from its patched copy. tail_doubled is caught (the current row reads 156.2 to 194.4 uA), caz_tenfold is caught (12 of its 160 offset runs trip beyond the ramps and give no figure) and cmfb_open_lvs is caught (LVS: 41 nets in the layout, 40 in the schematic). cmfb_open_gain is not: under the patch the gain bench voids its run at 2 of 4 corners, because the held point lies more than 5 mV from the stored point, and signoff counts a void as an error of the row, not as a pass turned to a fail. The bench voids such a run because a gain read that far from the stored point is not the preamplifier's gain at its operating point. caz_tenfold_droop is not caught either (0.206 mV against the reference of 0.298 mV, see the pending list). With the layout named, the pending rows of the rows met above are reported as rows with nothing failing under them, which the CI run, on the block netlist, still needs.
 
 ### Storage after extraction
 
