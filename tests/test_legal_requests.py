@@ -41,6 +41,22 @@ LEGAL = [
     "rows_res",
     "rows_two_matched",
     "rows_caps_on_bulk",
+    # second draw of the catalog review: capacitor arrays of small or oblong units
+    "caps_1to2_oblong_units",
+    "caps_1to2to4_small_units",
+    "caps_abba_small_units_double_ring",
+    # second draw: MOS row cells whose groups mix fingers under 0.3 um with wider ones
+    "rows_nmos_013_double_ring_mixed_fingers",
+    "rows_nmos_013_narrow_and_wide_fingers",
+    "rows_nmos_03_narrow_and_wide_fingers",
+    "rows_nmos_03_narrow_fingers_four_groups",
+    "rows_nmos_05_narrow_and_wide_fingers",
+    "rows_nmos_091_narrow_and_wide_fingers",
+    "rows_pmos_015_narrow_fingers_four_groups",
+    # second draw: capacitor twins that no mirror of the array maps onto each other
+    "rows_caps_cross_quad_twins",
+    "rows_caps_cross_quad_twins_large_plate",
+    "rows_caps_single_row_twins",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
@@ -61,9 +77,23 @@ REFUSED = {
     "rows_caps_shared_plate": "groups.coupling.devices",
 }
 
-# Listed misses: cases that still fail, kept in and marked as expected failures, so a mended one fails CI
-# until its mark is taken off.
-MISSES = {}
+# Listed misses: cases that still fail, by the stage that fails (build, checks or drc_lvs), kept in and
+# marked as expected failures, so that a mended one fails CI until its mark is taken off. A case that does
+# not build cannot be checked or signed off, so all three of its stages carry the build's reason.
+NO_MIRROR = "the build stops with a twins error: no mirror of the array maps the units of GP onto those of GN"
+MIXED_GRIDS = "the build stops: the groups' pins need different routing grids"
+TM1_WIDTH = "the top-plate mesh fails TM1.a (TopMetal1 at least 1.64 um wide)"
+MISSES = {
+    **{name: {"drc_lvs": TM1_WIDTH} for name in
+       ("caps_1to2_oblong_units", "caps_1to2to4_small_units", "caps_abba_small_units_double_ring")},
+    **{name: dict.fromkeys(("build", "checks", "drc_lvs"), MIXED_GRIDS) for name in
+       ("rows_nmos_013_double_ring_mixed_fingers", "rows_nmos_013_narrow_and_wide_fingers",
+        "rows_nmos_03_narrow_and_wide_fingers", "rows_nmos_03_narrow_fingers_four_groups",
+        "rows_nmos_05_narrow_and_wide_fingers", "rows_nmos_091_narrow_and_wide_fingers",
+        "rows_pmos_015_narrow_fingers_four_groups")},
+    **{name: dict.fromkeys(("build", "checks", "drc_lvs"), NO_MIRROR) for name in
+       ("rows_caps_cross_quad_twins", "rows_caps_cross_quad_twins_large_plate", "rows_caps_single_row_twins")},
+}
 
 CONFIG = """kind = "analog"
 kit = "ihp-sg13g2"
@@ -101,14 +131,15 @@ stretch = true
 """
 
 
-def marks(name):
-    if name in MISSES:
-        return [pytest.mark.xfail(reason=MISSES[name], raises=AssertionError, strict=True)]
+def marks(name, stage):
+    reason = MISSES.get(name, {}).get(stage)
+    if reason:
+        return [pytest.mark.xfail(reason=f"listed miss: {reason}", raises=AssertionError, strict=True)]
     return []
 
 
-def cases(names):
-    return [pytest.param(name, marks=marks(name)) for name in names]
+def cases(names, stage):
+    return [pytest.param(name, marks=marks(name, stage)) for name in names]
 
 
 def case_path(name):
@@ -154,13 +185,13 @@ def signed(built):
     return items
 
 
-@pytest.mark.parametrize("name", cases(LEGAL))
+@pytest.mark.parametrize("name", cases(LEGAL, "build"))
 def test_legal_request_builds(built, name):
     result = built[name]
     assert result.returncode == 0, result.stderr[-2000:]
 
 
-@pytest.mark.parametrize("name", cases(LEGAL))
+@pytest.mark.parametrize("name", cases(LEGAL, "checks"))
 def test_legal_request_passes_own_checks(built, name):
     assert built[name].returncode == 0, built[name].stderr[-2000:]
     result = subprocess.run([sys.executable, "-m", "genmatch", "check", str(OUT / name), "--applicable"],
@@ -168,7 +199,7 @@ def test_legal_request_passes_own_checks(built, name):
     assert result.returncode == 0, result.stdout
 
 
-@pytest.mark.parametrize("name", cases(LEGAL))
+@pytest.mark.parametrize("name", cases(LEGAL, "drc_lvs"))
 def test_legal_request_is_drc_and_lvs_clean(built, signed, name):
     assert built[name].returncode == 0, built[name].stderr[-2000:]
     found = signed.get(name, [])
@@ -185,3 +216,11 @@ def test_illegal_request_is_refused_with_its_field(tmp_path, name, field):
     assert result.stderr.startswith(f"error: {field}:"), result.stderr
     assert not out.exists()
     assert list(tmp_path.iterdir()) == []
+
+
+def test_every_listed_miss_names_a_legal_case_and_stage():
+    for name, stages in MISSES.items():
+        assert name in LEGAL, name
+        assert set(stages) <= {"build", "checks", "drc_lvs"}, (name, stages)
+        if "build" in stages:
+            assert stages.keys() == {"build", "checks", "drc_lvs"}, name
