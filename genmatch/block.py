@@ -459,7 +459,7 @@ def top_metal_access(placed, net, boxes, tm1, mim, side):
     track = TRACK_Y + (y - TRACK_Y + PITCH // 2) // PITCH * PITCH
     strap = db.Box(reach[0], y - half, reach[1], y + half)
     own = tm1.interacting(db.Region(box))
-    if not clear(tm1 - own, strap, tech.TM1_WIDTH) or not clear(mim.not_interacting(own), strap, tech.MIM_TO_TM1):
+    if not clear(tm1 - own, strap, tech.TM1_SPACE) or not clear(mim.not_interacting(own), strap, tech.MIM_TO_TM1):
         raise RequestError("instances", f"{placed.instance.name}: no room for a TopMetal1 strap from its {net} plate")
 
     # the cut sits on the strap's axis, and the landing reaches from it to the nearest track

@@ -13,7 +13,7 @@ RES_SPACE = 1000            # PolyRes to PolyRes between resistor units, above S
 STUB_OVERLAP = 100          # a diffusion stub reaches this far into its strip
 GATE_STUB_START = 300       # a gate stub starts inside the gate strap
 DUMMY_BAR = (400, 700)      # dummy Metal1 bar below the Activ edge
-CAP_SPACE = 800             # Metal5 plate to plate, so the TopMetal1 holes stay above TM1.b
+CAP_SPACE = 800             # Metal5 plate to plate
 STACK_PAD = 1000            # via stack pads at the centre of a capacitor unit
 STACK_CUTS = 205            # cut centres of a 2 x 2 via array, V.b apart
 DUMMY_TIE = 500             # Metal1 from a capacitor dummy to the ring
@@ -156,7 +156,13 @@ def make_cap_unit(layout, leaf_cell, cmim, name):
 def cap_geometry(cmim):
     centre = cmim.mim.center()
     pins = [leaves.Pin("n", centre.x, "bottom", centre.y, "Metal3")]
-    return leaves.UnitGeometry(stack_pad(centre), pins, cmim.bottom_plate.height() + CAP_SPACE)
+    least = max(cmim.bottom_plate.height() + CAP_SPACE, mesh_plate(cmim.top_plate).height() + tech.TM1_SPACE)
+    return leaves.UnitGeometry(stack_pad(centre), pins, least)
+
+
+def cap_footprint(cmim):
+    """Unit width with its spacing: Metal5 plates CAP_SPACE apart and mesh plates TM1.b apart."""
+    return max(cmim.bottom_plate.width() + CAP_SPACE, mesh_plate(cmim.top_plate).width() + tech.TM1_SPACE)
 
 
 def cap_dummy_metal(layout, top, slot, cmim, inner, grid, sides=SIDES):
@@ -199,9 +205,22 @@ def nearest_side(slot, grid, sides=SIDES):
     return min((step for step in steps if step[1] in sides), key=lambda step: step[0])[1]
 
 
+def mesh_plate(plate):
+    """The PCell's TopMetal1 plate, grown about its centre to TM1.a wherever it is narrower.
+
+    The PCell covers its Vmim cuts by TV1.d only, so a MIM side under 2.4 um, which holds one row
+    of cuts, gets a plate 1.26 um wide. Wider plates are kept as they are.
+    """
+    grow_x = max(0, tech.TM1_WIDTH - plate.width())
+    grow_y = max(0, tech.TM1_WIDTH - plate.height())
+    left = grow_x // (2 * tech.GRID) * tech.GRID
+    bottom = grow_y // (2 * tech.GRID) * tech.GRID
+    return db.Box(plate.left - left, plate.bottom - bottom, plate.right + grow_x - left, plate.top + grow_y - bottom)
+
+
 def top_plate_mesh(layout, top, slots, cmim):
     """TopMetal1 straps between the top plates of all neighbouring units, dummies included."""
-    plate = cmim.top_plate
+    plate = mesh_plate(cmim.top_plate)
     at = {(slot.row, slot.col): slot for slot in slots}
     half = tech.TM1_WIDTH // 2
     mesh = db.Region()
@@ -316,8 +335,7 @@ def make_band(layout, request, group, leaf_cell):
                     dummy_metal)
     cmim = leaves.read_cmim_leaf(layout, leaf_cell)
     unit = make_cap_unit(layout, leaf_cell, cmim, name)
-    return Band(group, unit, cap_geometry(cmim), wiring.PITCH_Y, cmim.bottom_plate.width() + CAP_SPACE, grid,
-                cmim=cmim)
+    return Band(group, unit, cap_geometry(cmim), wiring.PITCH_Y, cap_footprint(cmim), grid, cmim=cmim)
 
 
 def aligned(value, step, residue):
@@ -354,7 +372,9 @@ def stack_bands(bands, pitch, x0, y0, twins=(), bulk=None):
         below = bands[k - 1]
         band.first_row = below.first_row + len(below.grid)
         if band.cmim is not None:
-            least = below.last_y() + below.cmim.bottom_plate.top + CAP_SPACE - band.cmim.bottom_plate.bottom
+            least = below.last_y() + max(
+                below.cmim.bottom_plate.top + CAP_SPACE - band.cmim.bottom_plate.bottom,
+                mesh_plate(below.cmim.top_plate).top + tech.TM1_SPACE - mesh_plate(band.cmim.top_plate).bottom)
             band.y = aligned(least, pitch_y, (y0 - band.geometry.pins[0].start) % pitch_y)
         else:
             gap = (below.geometry.body.top + 2 * wiring.ACCESS_GAP + (below.above + band.below) * pitch_y

@@ -25,6 +25,7 @@ FORBIDDEN_RING = {"sg13_lv_nmos": ("ntap",), "sg13_lv_pmos": ("ptap", "double")}
 MIN_FINGER_WIDTH = 0.15
 MIN_LENGTH = {"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13, "cap_cmim": 1.14, "rppd": 0.5}
 MIN_WIDTH = {"cap_cmim": 1.14, "rppd": 0.5}
+MIM_AREA = (1.3, 5625.0)  # um2 a device, MIM.f and MIM.g
 CONTACT_FINGER = 0.3     # narrower fingers need a 10 nm multiple
 CONTACT_STEP = 0.01
 
@@ -299,6 +300,20 @@ def check_length(data, device, prefix=""):
     return l
 
 
+def check_mim_area(w, l, device, prefix=""):
+    """A MIM unit of 1.14 um by 1.14 um meets MIM.a on both sides and still misses MIM.f."""
+    if device != "cap_cmim":
+        return
+    area = w * l
+    low, high = MIM_AREA
+    if area < low - TOLERANCE:
+        raise RequestError(f"{prefix}l", f"{w} um by {l} um gives {area:.6g} um2 of MIM, below the kit minimum "
+                                         f"of {low} um2 a device (MIM.f)")
+    if area > high + TOLERANCE:
+        raise RequestError(f"{prefix}l", f"{w} um by {l} um gives {area:.6g} um2 of MIM, above the kit maximum "
+                                         f"of {high} um2 a device (MIM.g)")
+
+
 def check_devices(data, device, prefix=""):
     entries = data["devices"]
     if not isinstance(entries, dict) or not entries:
@@ -524,6 +539,7 @@ def parse_request(data):
     fingers = check_fingers(data, device)
     w = check_width(data, device, fingers)
     l = check_length(data, device)
+    check_mim_area(w, l, device)
     devices = check_devices(data, device)
     dummies = check_dummies(data)
 
@@ -592,6 +608,7 @@ def check_group(name, data, device, taken):
     fingers = check_fingers(data, device, prefix)
     w = check_width(data, device, fingers, prefix)
     l = check_length(data, device, prefix)
+    check_mim_area(w, l, device, prefix)
     devices = check_devices(data, device, prefix)
     for letter in devices:
         if letter in taken:

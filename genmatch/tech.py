@@ -47,7 +47,8 @@ PIN_LAYERS = {METAL1: (METAL1_PIN, METAL1_TEXT),
               METAL4: (METAL4_PIN, METAL4_TEXT),
               METAL5: (METAL5_PIN, METAL5_TEXT),
               TOPMETAL1: (TOPMETAL1_PIN, TOPMETAL1_TEXT)}
-TM1_WIDTH = 1640                   # TM1.a, TM1.b
+TM1_WIDTH = 1640                   # TM1.a
+TM1_SPACE = 1640                   # TM1.b
 TOPVIA1_SIZE = 420                 # TV1.a
 TOPVIA1_SPACE = 420                # TV1.b
 TOPVIA1_M5_ENC = 100               # TV1.c

@@ -254,9 +254,12 @@ def test_length_limit(l, good):
 
 
 @pytest.mark.parametrize("device, w, l, field", [
-    ("cap_cmim", 1.14, 1.14, None),
-    ("cap_cmim", 1.135, 1.14, "w"),
-    ("cap_cmim", 1.14, 1.135, "l"),
+    ("cap_cmim", 1.14, 1.145, None),
+    ("cap_cmim", 1.135, 1.145, "w"),
+    ("cap_cmim", 1.145, 1.135, "l"),
+    ("cap_cmim", 1.14, 1.14, "l"),          # 1.2996 um2, under MIM.f
+    ("cap_cmim", 75.0, 75.0, None),
+    ("cap_cmim", 75.0, 75.005, "l"),        # over MIM.g
     ("rppd", 0.5, 0.5, None),
     ("rppd", 0.495, 0.5, "w"),
     ("rppd", 0.5, 0.495, "l"),

@@ -9,9 +9,9 @@ import klayout.db as db
 import pytest
 import yaml
 
-from genmatch import checks, tech
-from genmatch.build import build_units
-from genmatch.placement import DUMMY
+from genmatch import checks, leaves, tech, wiring
+from genmatch.build import build_units, cap_footprint, cap_geometry, mesh_plate, top_plate_mesh
+from genmatch.placement import DUMMY, place
 from genmatch.request import RequestError, RequestLoader, load_request, parse_request, strip_current
 from test_checks import check
 
@@ -158,6 +158,7 @@ def test_same_device_type_named_in_a_group_is_taken():
     (put({"C": {"p": "TOP", "n": "FILT"}}, "groups", "coupling", "devices"), "groups.coupling.devices"),
     (put(2, "groups", "coupling", "fingers"), "groups.coupling.fingers"),
     (put(1.135, "groups", "coupling", "w"), "groups.coupling.w"),
+    (lambda data: data["groups"]["coupling"].update(w=1.14, l=1.14), "groups.coupling.l"),
 ])
 def test_bad_capacitor_group(edit, field):
     assert refused(edit, CAPS) == field
@@ -235,6 +236,35 @@ def test_shared_tail_keeps_its_fed_comb(tmp_path):
     # TAIL is on the sources of both twins and on the drains of the tail group's units
     built = build_units(load_request(NMOS), tmp_path)
     assert built.wiring.router.nets["TAIL"].port is not None
+
+
+# TOP-PLATE MESH
+
+def unit_of(width, height):
+    """A MIM unit whose TopMetal1 plate is `width` by `height`."""
+    plate = db.Box(0, 0, width, height)
+    mim = plate.enlarged(430, 430)
+    return leaves.CmimLeaf(mim, mim.enlarged(600, 600), plate)
+
+
+# plates at TM1.a, and 5 nm under it either way
+@pytest.mark.parametrize("width, height", [(1640, 1640), (1635, 1640), (1640, 1635)])
+def test_mesh_is_tm1a_wide_and_tm1b_apart(width, height):
+    cmim = unit_of(width, height)
+    plate = mesh_plate(cmim.top_plate)
+    assert (plate.width(), plate.height()) == (tech.TM1_WIDTH, tech.TM1_WIDTH)
+    assert (plate & cmim.top_plate) == cmim.top_plate
+    if width == height == tech.TM1_WIDTH:
+        assert plate == cmim.top_plate
+
+    step = wiring.PITCH_Y
+    pitch_x = -(-cap_footprint(cmim) // step) * step
+    pitch_y = -(-cap_geometry(cmim).min_pitch_y // step) * step
+    layout = db.Layout()
+    mesh = top_plate_mesh(layout, layout.create_cell("mesh"), place(["DDD", "DAD", "DDD"], pitch_x, pitch_y), cmim)
+    assert mesh.count() == 1
+    assert mesh.width_check(tech.TM1_WIDTH).is_empty()
+    assert mesh.space_check(tech.TM1_SPACE).is_empty()
 
 
 # OWN CHECKS
