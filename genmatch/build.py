@@ -38,19 +38,70 @@ def gate_contact_xs(mos):
     return [(gate.left + gate.right) // (2 * tech.GRID) * tech.GRID for gate in mos.gates]
 
 
-def gate_pin_x(mos):
+def gate_pin_x(mos, pitch=None, column=None):
     """The routing column nearest the Activ centre, the left one of two equally near.
 
-    Columns run through the strip centres at the pitch of wiring.pitch_x, so with an odd finger
-    count the middle gate may lie between two of them.
+    Columns run `pitch` apart through `column`, by default through the strip centres at the pitch
+    of wiring.pitch_x, so with an odd finger count the middle gate may lie between two of them.
     """
-    first = mos.strips[0].center().x
-    pitch = wiring.pitch_x(mos.strips[1].center().x - first)
+    first = mos.strips[0].center().x if column is None else column
+    if pitch is None:
+        pitch = wiring.pitch_x(mos.strips[1].center().x - mos.strips[0].center().x)
     return first + (mos.activ.left + mos.activ.right - 2 * first) // (2 * pitch) * pitch
 
 
-def gate_strap(mos):
-    """The GatPoly bar over the gate ends, its contacts and the Metal1 bar out to the gate pin."""
+def strip_offsets(mos, pitch):
+    """Each strip's centre less its routing column on a grid of `pitch`.
+
+    Strips a whole number of pitches apart sit on their columns. Strips that are not, such as the
+    dog-bone fingers under 0.3 um on the grid of wider ones, drift off by the same step at each
+    strip, so the columns are placed to share that drift between both ends of the unit.
+    """
+    xs = [strip.center().x for strip in mos.strips]
+    step = max(1, (2 * (xs[1] - xs[0]) + pitch) // (2 * pitch)) * pitch
+    drift = xs[-1] - xs[0] - (len(xs) - 1) * step
+    first = xs[0] + drift // (2 * tech.GRID) * tech.GRID
+    return [x - first - k * step for k, x in enumerate(xs)]
+
+
+def jogs_fit(mos, pitch):
+    """Whether the strips' stubs, each jogged to its column along the access track, keep M1.b
+    from each other and from those of the next unit or dummy in the row."""
+    offsets = strip_offsets(mos, pitch)
+    half = max(wiring.STUB_WIDTH, *(min(strip.width(), strip.height()) for strip in mos.strips)) // 2
+    xs = [strip.center().x for strip in mos.strips]
+    spans = [(min(x, x - offset) - half, max(x, x - offset) + half) for x, offset in zip(xs, offsets)]
+    gaps = [right[0] - left[1] for left, right in zip(spans, spans[1:])]
+    unit_pitch = -(-(mos.activ.width() + UNIT_SPACE) // pitch) * pitch
+    gaps.append(unit_pitch + min(spans[0][0], xs[0] - half) - max(spans[-1][1], xs[-1] + half))
+    return min(gaps) >= tech.M1_SPACE
+
+
+def routing_pitch(request, layout, cells):
+    """The column pitch of a cell's routing grid, for the leaf of each group in `cells`.
+
+    MOS groups whose strip spacings need different pitches (wiring.pitch_x) share the narrowest
+    of those pitches at which every group's jogs fit, which leaves the most columns.
+    """
+    if request.device not in leaves.MOS_PCELLS:
+        return wiring.PITCH_Y
+    moses = [leaves.read_mos_leaf(layout, cell) for cell in cells]
+    pitches = sorted({wiring.pitch_x(mos.strips[1].center().x - mos.strips[0].center().x) for mos in moses})
+    if len(pitches) == 1:
+        return pitches[0]
+    for pitch in pitches:
+        if all(jogs_fit(mos, pitch) for mos in moses):
+            return pitch
+    pitch = pitches[0]
+    group = next(group for group, mos in zip(request.groups, moses) if not jogs_fit(mos, pitch))
+    raise wiring.WiringError(f"{group.field('fingers')}: the Metal1 jogs from its strips to the columns of a "
+                             f"{pitch * tech.DBU:g} um routing grid, which other groups need, would break M1.b, "
+                             "and no other pitch of the groups serves all of them; fewer fingers would fit")
+
+
+def gate_strap(mos, pin=None):
+    """The GatPoly bar over the gate ends, its contacts and the Metal1 bar out to the gate pin at
+    `pin`, by default gate_pin_x."""
     top = mos.activ.top
     half = tech.CONT_SIZE // 2
     contacts = [db.Box(x - half, top + GATE_CONT[0], x + half, top + GATE_CONT[1]) for x in gate_contact_xs(mos)]
@@ -61,18 +112,20 @@ def gate_strap(mos):
     poly = db.Box(min(mos.gates[0].left, contacts[0].left - enclosure), bottom,
                   max(mos.gates[-1].right, contacts[-1].right + enclosure), top + GATE_BAR[1])
 
-    pin = gate_pin_x(mos)
+    if pin is None:
+        pin = gate_pin_x(mos)
     reach = wiring.STUB_WIDTH // 2
     metal = db.Box(min(contacts[0].left - tech.M1_ENDCAP, pin - reach), top + GATE_M1[0],
                    max(contacts[-1].right + tech.M1_ENDCAP, pin + reach), top + GATE_M1[1])
     return poly, contacts, metal
 
 
-def make_mos_unit(layout, leaf_cell, geometry, name, pitch):
-    """The PCell leaf plus our own gate strap: a GatPoly bar over the gates, contacts and Metal1."""
+def make_mos_unit(layout, leaf_cell, geometry, name, pitch, gate=None):
+    """The PCell leaf plus our own gate strap: a GatPoly bar over the gates, contacts and Metal1
+    out to the gate pin at `gate`, by default gate_pin_x."""
     unit = layout.create_cell(name)
     unit.insert(db.CellInstArray(leaf_cell.cell_index(), db.Trans()))
-    poly, contacts, metal = gate_strap(geometry)
+    poly, contacts, metal = gate_strap(geometry, gate)
     unit.shapes(layout.layer(*tech.GATPOLY)).insert(poly)
     for contact in contacts:
         unit.shapes(layout.layer(*tech.CONT)).insert(contact)
@@ -87,27 +140,32 @@ def make_mos_unit(layout, leaf_cell, geometry, name, pitch):
     return unit
 
 
-def mos_geometry(geometry):
-    pins = [leaves.Pin(geometry.terminal_of_strip(i), strip.center().x, "bottom",
+def mos_geometry(geometry, offsets=None, gate=None):
+    """Pins of a MOS unit: each strip's on its column, `offsets` (strip_offsets) off the strip, and
+    the gate's at `gate`. By default every strip lies on its column and the gate pin at gate_pin_x."""
+    offsets = offsets or [0] * len(geometry.strips)
+    pins = [leaves.Pin(geometry.terminal_of_strip(i), strip.center().x - offset, "bottom",
                        geometry.activ.bottom + STUB_OVERLAP, bordered=geometry.bordered(i),
-                       metal=min(strip.width(), strip.height()), contacts=geometry.contacts[i])
-            for i, strip in enumerate(geometry.strips)]
-    pins.append(leaves.Pin("g", gate_pin_x(geometry), "top", geometry.activ.top + GATE_STUB_START,
-                           bordered=0, metal=GATE_M1[1] - GATE_M1[0], contacts=len(geometry.gates)))
+                       metal=min(strip.width(), strip.height()), contacts=geometry.contacts[i], jog=offset)
+            for i, (strip, offset) in enumerate(zip(geometry.strips, offsets))]
+    gate = gate_pin_x(geometry) if gate is None else gate
+    pins.append(leaves.Pin("g", gate, "top", geometry.activ.top + GATE_STUB_START, bordered=0,
+                           metal=GATE_M1[1] - GATE_M1[0], contacts=len(geometry.gates)))
     return leaves.UnitGeometry(geometry.activ, pins)
 
 
-def mos_dummy_metal(slot, geometry, x_ring):
-    """Metal1 that ties a MOS dummy's diffusions and gate strap to the ring at x_ring."""
+def mos_dummy_metal(slot, geometry, x_ring, gate=None):
+    """Metal1 that ties a MOS dummy's diffusions and gate strap to the ring at x_ring. The strap
+    reaches its pin at `gate`, by default gate_pin_x."""
     half = wiring.STUB_WIDTH // 2
     xs = [slot.x + s.center().x for s in geometry.strips]
     bottom = slot.y + geometry.activ.bottom
     boxes = [db.Box(x - half, bottom - DUMMY_BAR[1], x + half, bottom + STUB_OVERLAP) for x in xs]
     boxes.append(db.Box(min(x_ring, xs[0] - half), bottom - DUMMY_BAR[1],
                         max(x_ring, xs[-1] + half), bottom - DUMMY_BAR[0]))
-    pin = slot.x + gate_pin_x(geometry)
-    gate = slot.y + geometry.activ.top
-    boxes.append(db.Box(min(x_ring, pin), gate + GATE_M1[0], max(x_ring, pin), gate + GATE_M1[1]))
+    pin = slot.x + (gate_pin_x(geometry) if gate is None else gate)
+    top = slot.y + geometry.activ.top
+    boxes.append(db.Box(min(x_ring, pin), top + GATE_M1[0], max(x_ring, pin), top + GATE_M1[1]))
     return boxes
 
 
@@ -275,7 +333,7 @@ class Band:
     group: object
     unit: db.Cell
     geometry: leaves.UnitGeometry
-    pitch: int                  # routing column pitch its pins need
+    pitch: int                  # the routing grid's column pitch
     footprint: int              # unit width with its spacing
     grid: list
     dummy_metal: object = None  # slot, x_ring -> Metal1 boxes of a MOS or Rppd dummy
@@ -293,20 +351,21 @@ class Band:
         return self.y + (len(self.grid) - 1) * self.row_pitch
 
 
-def make_band(layout, request, group, leaf_cell):
-    """The unit cell of a group and its geometry. A plain request's unit keeps its old name."""
+def make_band(layout, request, group, leaf_cell, pitch):
+    """The unit cell of a group and its geometry, for a routing grid of column `pitch`. A plain
+    request's unit keeps its old name."""
     name = f"{request.name}_unit" if group.name is None else f"{request.name}_{group.name}_unit"
     grid = group.grid(request.device)
     if request.device in leaves.MOS_PCELLS:
         mos = leaves.read_mos_leaf(layout, leaf_cell)
-        spacing = mos.strips[1].center().x - mos.strips[0].center().x
-        pitch = wiring.pitch_x(spacing)
+        offsets = strip_offsets(mos, pitch)
+        gate = gate_pin_x(mos, pitch, mos.strips[0].center().x - offsets[0])
         footprint = mos.activ.width() + UNIT_SPACE
-        unit = make_mos_unit(layout, leaf_cell, mos, name, -(-footprint // pitch) * pitch)
+        unit = make_mos_unit(layout, leaf_cell, mos, name, -(-footprint // pitch) * pitch, gate)
 
         def dummy_metal(slot, x_ring):
-            return mos_dummy_metal(slot, mos, x_ring)
-        return Band(group, unit, mos_geometry(mos), pitch, footprint, grid, dummy_metal)
+            return mos_dummy_metal(slot, mos, x_ring, gate)
+        return Band(group, unit, mos_geometry(mos, offsets, gate), pitch, footprint, grid, dummy_metal)
     if request.device == "rppd":
         rppd = leaves.read_rppd_leaf(layout, leaf_cell)
 
@@ -374,11 +433,9 @@ def build_units(request, work):
     layout.dbu = tech.DBU
     layout.read(str(leaves_gds))
     top = layout.create_cell(request.name)
-    bands = [make_band(layout, request, group, layout.cell(leaves.leaf_of(request, group).name))
-             for group in request.groups]
-    pitch = bands[0].pitch
-    if any(band.pitch != pitch for band in bands):
-        raise wiring.WiringError("groups: the groups' pins need different routing grids")
+    cells = [layout.cell(leaves.leaf_of(request, group).name) for group in request.groups]
+    pitch = routing_pitch(request, layout, cells)
+    bands = [make_band(layout, request, group, cell, pitch) for group, cell in zip(request.groups, cells)]
     cmim = bands[0].cmim
 
     # PLACEMENT ON THE ROUTING GRID

@@ -100,13 +100,14 @@ def build_leaves(request, folder):
 @dataclass(frozen=True)
 class Pin:
     terminal: str
-    x: int               # stub centre in unit coordinates
+    x: int               # stub centre on its routing column, in unit coordinates
     side: str            # "top" or "bottom": where the stub leaves the unit
     start: int           # y where the stub starts, inside the terminal's metal
     layer: str = "Metal1"  # Metal1 pins get an access stub; Metal3 pins sit on the grid
     bordered: int = 1    # gates beside the strip, for its share of the unit's current
     metal: int = 0       # narrowest width of the terminal's own Metal1
     contacts: int = 0    # contacts under it
+    jog: int = 0         # the terminal's metal less x, where it lies off its column
 
 
 @dataclass

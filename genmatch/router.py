@@ -299,7 +299,9 @@ class Router:
                         break
                 if grown:
                     break
-            if not grown:
+            # a run that ends on the net's own fixed metal, such as a drop onto the ring between
+            # two other drops, is as long as that metal
+            if not grown and not run & net.targets:
                 p = self.grid.point(*node[1:])
                 raise RoutingError(f"{net.name}: a {self.stack.layers[layer]} run at {p.x} {p.y} is too short "
                                    "and has no free node to grow onto")

@@ -136,6 +136,18 @@ def stub(x, y, start, current, whole=0.0):
     return metal1, cuts, metal2
 
 
+def jog(metal1, cuts, offset):
+    """The Metal1 of a stub whose strip lies `offset` off its column: the stub moved onto the
+    strip, and a bar along the access track from the column over to it, covering the Via1 cuts."""
+    x = metal1.center().x
+    y = cuts[0].center().y
+    reach = grid_router.PAD[1][1] // 2
+    half = metal1.width() // 2
+    bar = db.Box(min(x, x + offset) - half, min([y - reach] + [cut.bottom - tech.VIA_ENDCAP for cut in cuts]),
+                 max(x, x + offset) + half, max([y + reach] + [cut.top + tech.VIA_ENDCAP for cut in cuts]))
+    return [bar, metal1.moved(offset, 0)]
+
+
 def pin_kind(request, terminal):
     if request.device in MOS:
         return {"d": "drain strip", "s": "source strip", "g": "gate strap"}[terminal]
@@ -178,8 +190,9 @@ def make_access(request, slots, geometries, grid, layout, cell):
                 raise WiringError(f"currents.{net}: the Via1 cuts that {current * 1e3:.3g} mA needs "
                                   f"do not fit on the access stub of a {pin_kind(request, pin.terminal)}")
             metal1, cuts, metal2 = drawn
-            cell.shapes(layout.layer(*tech.METAL1)).insert(metal1)
-            stubs.setdefault(net, []).append(("Metal1", metal1))
+            for box in jog(metal1, cuts, pin.jog) if pin.jog else [metal1]:
+                cell.shapes(layout.layer(*tech.METAL1)).insert(box)
+                stubs.setdefault(net, []).append(("Metal1", box))
             for box in cuts:
                 cell.shapes(layout.layer(*tech.VIA1)).insert(box)
             if metal2 is not None:

@@ -65,6 +65,22 @@ def test_other_nets_keep_off_a_line_end():
     assert grid.free((0, 4, 2), "B")
 
 
+@pytest.mark.parametrize("on_ring", [True, False])
+def test_a_drop_between_two_others_needs_the_ring_to_be_long_enough(on_ring):
+    # three drops land on neighbouring nodes of the top track, so the middle one cannot grow
+    grid = small_router()
+    ring = {(0, i, 5) for i in range(8)} if on_ring else set()
+    record = router.Net("VSS", 0.0, [[(1, i, 1)] for i in (2, 3, 4)], ring)
+    grid.add_net(record)
+    for i in (2, 3, 4):
+        grid.commit(record, [(1, i, j) for j in range(1, 6)] + [(0, i, 5)])
+    if on_ring:
+        grid.pad_out(record)
+    else:
+        with pytest.raises(router.RoutingError, match="VSS: a Metal1 run at 1500 2500 is too short"):
+            grid.pad_out(record)
+
+
 def test_a_failed_route_leaves_no_cell(tmp_path, monkeypatch):
     from genmatch import wiring
     from genmatch.build import build

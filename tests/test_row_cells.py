@@ -10,7 +10,8 @@ import pytest
 import yaml
 
 from genmatch import checks, tech
-from genmatch.build import build_units
+from genmatch.build import build_units, jogs_fit, strip_offsets
+from genmatch.leaves import MosLeaf
 from genmatch.placement import DUMMY
 from genmatch.request import RequestError, RequestLoader, load_request, parse_request, strip_current
 from test_checks import check
@@ -235,6 +236,85 @@ def test_shared_tail_keeps_its_fed_comb(tmp_path):
     # TAIL is on the sources of both twins and on the drains of the tail group's units
     built = build_units(load_request(NMOS), tmp_path)
     assert built.wiring.router.nets["TAIL"].port is not None
+
+
+# FINGERS UNDER 0.3 UM BESIDE WIDER ONES
+
+MIXED = CASES / "rows_nmos_013_narrow_and_wide_fingers.yaml"
+
+
+def leaf_by_hand(spacing, strips):
+    """A MOS leaf of `strips` strips `spacing` apart, drawn like the kit's 0.15 um fingers."""
+    xs = [150 + k * spacing for k in range(strips)]
+    gates = [db.Box(a + 220, -105, b - 220, 405) for a, b in zip(xs, xs[1:])]
+    return MosLeaf(db.Box(0, 0, xs[-1] + 150, 300), gates, [db.Box(x - 80, 20, x + 80, 280) for x in xs], 300,
+                   [1] * strips)
+
+
+@pytest.mark.parametrize("spacing, pitch, offsets", [
+    (510, 510, [0, 0, 0]),
+    (570, 510, [-60, 0, 60]),
+    (510, 570, [60, 0, -60]),
+    (590, 530, [-120, -60, 0, 60, 120]),
+    (1290, 450, [30, -30]),              # three columns to a strip
+])
+def test_strip_offsets_share_the_drift_between_both_ends(spacing, pitch, offsets):
+    assert strip_offsets(leaf_by_hand(spacing, len(offsets)), pitch) == offsets
+
+
+def test_four_dog_bone_fingers_fit_on_the_grid_of_wider_ones():
+    # with five, the first strip's stub jogs 150 nm towards the second and comes within 160 nm of it
+    assert jogs_fit(leaf_by_hand(570, 5), 510)
+    assert not jogs_fit(leaf_by_hand(570, 6), 510)
+
+
+def mixed(tmp_path, order, edit):
+    """MIXED with its groups in `order` and changed by `edit(data)`, built into tmp_path."""
+    data = data_of(MIXED)
+    data["groups"] = {name: data["groups"][name] for name in order}
+    edit(data)
+    path = tmp_path / MIXED.name
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    out = tmp_path / MIXED.stem
+    return build(path, out), out
+
+
+@pytest.mark.parametrize("order", [("switch", "pair", "mirror"), ("pair", "mirror", "switch")],
+                         ids=["narrow_first", "wide_first"])
+def test_narrow_and_wide_fingers_share_one_grid_in_either_order(tmp_path, order):
+    # the switch's 0.15 um fingers have their strips 570 nm apart and the others 510 nm; ZF on the
+    # jogged source strips needs more Metal1 than a stub has, so the check must judge the stubs by share
+    def edit(data):
+        data["groups"]["switch"]["devices"]["F"]["s"] = "ZF"
+        data["currents"]["ZF"] = 0.38e-3
+
+    result, out = mixed(tmp_path, order, edit)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((out / f"{out.name}.json").read_text())
+    grid = record["routing_grid"]
+    assert grid["pitch_x"] == 510
+    assert min(record["units"], key=lambda unit: unit["y"])["group"] == order[0]
+
+    # the kit draws the source strips at 150 and 1290 nm, so both stubs jog 60 nm inwards
+    units = {(unit["row"], unit["col"]): unit["x"] for unit in record["units"]}
+    columns = {grid["x0"] + access["node"][1] * grid["pitch_x"] - units[(access["row"], access["col"])]
+               for access in record["access"] if access["net"] == "ZF"}
+    assert columns == {210, 1230}
+    code, lines = check(out, applicable=True)
+    assert code == 0, lines
+
+
+def test_fingers_whose_jogs_fit_no_grid_stop_the_build(tmp_path):
+    # six fingers of the switch on the 510 nm grid of the others, and six of the mirror on the switch's 570 nm
+    def edit(data):
+        data["groups"]["switch"].update(w=0.9, fingers=6)
+        data["groups"]["mirror"].update(w=4.8, fingers=6)
+
+    result, out = mixed(tmp_path, ("pair", "mirror", "switch"), edit)
+    assert result.returncode == 1
+    assert result.stderr.startswith("error: groups.switch.fingers: the Metal1 jogs from its strips to the columns "
+                                    "of a 0.51 um routing grid"), result.stderr
+    assert not out.exists()
 
 
 # OWN CHECKS

@@ -100,7 +100,11 @@ currents: {TAIL: 60e-6, OUTN: 30e-6, OUTP: 30e-6, INP: 0, INN: 0, NB: 0, VSS: 60
 
 Each group has its own size, arrangement and nets (`w`, `l`, `fingers`, `devices`, and one of `pattern`, `rows` or `ratio`), which a row cell does not take at its top level. A matched group is held to the common centroid and has dummies at both ends of its rows (`dummies`, 1 unless given, and at least 1). An unmatched group has neither, and its letters may come in any order. Device letters are unique over the cell, while `twins` and `currents` belong to the whole cell, and a twin pair must be two devices of one matched group. A wrong field is named with its group, such as `groups.tail.dummies: an unmatched group has no dummies`.
 
-The groups of a MOS row cell share one channel length. The length sets the strip spacing and with it the routing grid's column pitch, so a different `l` is refused, naming `groups.NAME.l`. A group may name `device` only as the cell's own device type. Every capacitor group has one top plate net of its own, which no other group shares and no bottom plate joins, because top plates are joined on TopMetal1 only, where the router does not reach.
+The groups of a MOS row cell share one channel length. The length sets the strip spacing and with it the routing grid's column pitch, so a different `l` is refused, naming `groups.NAME.l`.
+
+Fingers under 0.3 um wide get a dog-bone diffusion from the kit's PCell, which spreads their strips 60 nm further apart (570 nm against 510 nm at l = 0.13 um), so groups that mix them with wider fingers need different pitches. Such a cell takes the narrowest of these pitches at which every group's stubs fit. A strip off its column reaches it by a Metal1 jog along its access track, and the columns of each unit are placed so that the jogs grow evenly towards both ends of the unit. The jog is part of the strip's stub, which is sized for the strip's share and judged by it. Where at every one of these pitches the jogs of some group would come closer to the next stub than M1.b (SG13G2 Layout Rules) allows, the build stops naming `groups.NAME.fingers`. At l = 0.13 um a cell can mix both kinds of finger as long as all its narrow groups or all its wide groups have at most four fingers.
+
+A group may name `device` only as the cell's own device type. Every capacitor group has one top plate net of its own, which no other group shares and no bottom plate joins, because top plates are joined on TopMetal1 only, where the router does not reach.
 
 Each group is placed as its own band of rows, the first group at the bottom and the others stacked above it in the order given. Every band is centred on the first band's axis, with every unit on the 5 nm grid and every pin on the routing grid. Two MOS or Rppd bands are as far apart as the tracks beside both of them need, and two capacitor bands are as far apart as two plates of one array. A matched capacitor group sits in its own ring of dummy units, and the dummies of a band with other bands above and below it are tied to the left or right ring side only, so that no tie passes over another band.
 
