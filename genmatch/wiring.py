@@ -208,12 +208,15 @@ def comb(router, nets, pins, side):
     branch that runs on to the farthest spine, so twin nets get equal lengths and equal vias.
     An empty track is kept on both sides of the spines.
 
-    `pins` maps each net to its access nodes in the row, all on one track. Returns the spine
-    track of each net, or None when no free set of tracks exists.
+    `pins` maps each net to its access nodes in the row, all on one track. A pin on Metal3, the
+    pad of a capacitor unit, drops to its branch by a Via2. Returns the spine track of each net,
+    or None when no free set of tracks exists.
     """
     g = router.grid
     nodes = [node for net in nets for node in pins[net]]
     j_access = nodes[0][2]
+    drops = {net: {frozenset((node, (1, node[1], node[2]))) for node in pins[net] if node[0] == 2}
+             for net in nets}
     low = min(node[1] for node in nodes)
     high = max(node[1] for node in nodes)
     step = -1 if side == "bottom" else 1
@@ -226,15 +229,17 @@ def comb(router, nets, pins, side):
         span = range(min(j_access, far), max(j_access, far) + 1)
         plan = {net: {(2, i, spine) for i in range(low, high + 1)} for net, spine in zip(nets, spines)}
         for net in nets:
-            plan[net] |= {(1, i, k) for _, i, _ in pins[net] for k in span}
+            plan[net] |= {(1, i, k) for _, i, _ in pins[net] for k in span} | set(pins[net])
         fenced = {(2, i, fence) for fence in fences for i in range(low - 1, high + 2)}
         fenced = {node for node in fenced if g.inside(node[1], node[2])}
+        # the empty tracks become shields on the bulk, so none may cross a pin's pad
         if all(router.free(node, net) for net in nets for node in plan[net]) and all(
-                router.reserved.get(node) in (None, *nets) and router.owner.get(node) is None
+                router.reserved.get(node) is None and router.owner.get(node) is None
                 and node not in router.keepout for node in fenced):
             for net, spine in zip(nets, spines):
                 record = router.nets[net]
                 record.nodes |= plan[net]
+                record.edges |= drops[net]
                 for i in range(low, high):
                     record.edges.add(frozenset(((2, i, spine), (2, i + 1, spine))))
                 for _, i, _ in pins[net]:
@@ -324,8 +329,9 @@ def shared_pairs(request, grid_layout, net):
     return None
 
 
-def combs(router, access, nets, pairs=None):
-    """Lay combs for `nets` in every row where all their pins leave on one Metal2 track.
+def combs(router, access, nets, pairs=None, pads=False):
+    """Lay combs for `nets` in every row where all their pins leave on one Metal2 track, or with
+    `pads`, where all their pins are Metal3 pads on one track.
 
     With `pairs` ({row: [(column, column)]}, one net only), each row gets a fed comb whose
     segments follow the pairs; a row where that cannot be drawn gets a plain comb.
@@ -343,7 +349,7 @@ def combs(router, access, nets, pairs=None):
         mine = [acc for acc in access if acc.net in nets and acc.row == row]
         tracks = {acc.node[2] for acc in mine}
         sides = {acc.side for acc in mine}
-        if any(acc.node[0] != 1 for acc in mine) or len(tracks) != 1 or len(sides) != 1:
+        if any(acc.node[0] != (2 if pads else 1) for acc in mine) or len(tracks) != 1 or len(sides) != 1:
             continue
         if len(nets) == 1 and len(mine) < 2:
             continue
@@ -532,6 +538,17 @@ def straddles(mirror, nodes):
     return len({2 * node[k] > total for node in nodes}) > 1
 
 
+def twin_mirrors(pair, access, frame=None):
+    """The mirrors of the array of `frame`, or of all of `access`, that map the units of the pair's
+    first net onto its twin's, and those of them that can be drawn, with units of the first net
+    on one side of the axis only."""
+    a, b = pair
+    pins = {net: {acc.node for acc in access if acc.net == net} for net in pair}
+    found = [mirror for mirror in mirrors(frame or access)
+             if {reflect(mirror, node) for node in pins[a]} == pins[b]]
+    return found, [mirror for mirror in found if not straddles(mirror, pins[a])]
+
+
 def mirror_twins(router, pair, access, frame=None):
     """Route a twin pair of Metal3 pads: the first net by A*, its twin by the mirror of every path
     in a mirror of the array that maps the first net's units onto the twin's, so both nets get
@@ -542,21 +559,32 @@ def mirror_twins(router, pair, access, frame=None):
     if first.tracks != (1, 1, 1) or second.tracks != (1, 1, 1):
         raise WiringError(f"twins: {a} and {b} need wires of more than one track, which a mirrored twin "
                           "cannot copy")
-    pins = {net: {acc.node for acc in access if acc.net == net} for net in pair}
-    found = [mirror for mirror in mirrors(frame or access)
-             if {reflect(mirror, node) for node in pins[a]} == pins[b]]
+    found, drawable = twin_mirrors(pair, access, frame)
     if not found:
         raise WiringError(f"twins: no mirror of the array maps the units of {a} onto those of {b}")
-    found = [mirror for mirror in found if not straddles(mirror, pins[a])]
-    if not found:
+    if not drawable:
         raise WiringError(f"twins: every mirror that maps the units of {a} onto those of {b} has units "
                           f"of {a} on both sides of its axis")
-    for mirror in found:
+    for mirror in drawable:
         if mirrored_tree(router, first, second, mirror):
             return True
         router.unroute(first)
         router.unroute(second)
     return False
+
+
+def exchanged_twins(router, pair, access):
+    """Route a twin pair of Metal3 pads that no mirror of the array can draw, such as one row ABBA
+    or the cross-quad AB over BA, as MOS twins are routed: twin combs in each row, whose branches
+    follow the pattern's A and B exchange, and joins between rows mirrored about the array axis."""
+    a, b = pair
+    if router.nets[a].tracks != (1, 1, 1) or router.nets[b].tracks != (1, 1, 1):
+        raise WiringError(f"twins: {a} and {b} need wires of more than one track, which twin combs "
+                          "cannot draw")
+    spines = combs(router, access, pair, pads=True)
+    if spines is None or sorted(spines) != sorted({acc.row for acc in access if acc.net in pair}):
+        return False
+    return join_twins(router, pair, spines)
 
 
 def mirrored_tree(router, first, second, mirror):
@@ -663,10 +691,13 @@ def route_cell(layout, cell, request, grid_layout, slots, geometries, grid, targ
     def route_item(router, item):
         if item[0] == request.bulk:
             return drop_to_ring(router, router.nets[item[0]])
-        # capacitor plates are reached at Metal3 pads, which no comb serves
+        # capacitor twins at Metal3 pads
         if len(item) == 2 and any(acc.node[0] == 2 for acc in access if acc.net in item):
             home = request.group_of(letter_pair(request, *item)[0]).name
-            return mirror_twins(router, item, access, [acc for acc in access if acc.group == home])
+            frame = [acc for acc in access if acc.group == home]
+            if not twin_mirrors(item, access, frame)[1]:
+                return exchanged_twins(router, item, access)
+            return mirror_twins(router, item, access, frame)
         shared = shared_pairs(request, grid_layout, item[0]) if len(item) == 1 else None
         spines = combs(router, access, item, shared)
         if spines is None:

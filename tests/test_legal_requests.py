@@ -53,7 +53,7 @@ LEGAL = [
     "rows_nmos_05_narrow_and_wide_fingers",
     "rows_nmos_091_narrow_and_wide_fingers",
     "rows_pmos_015_narrow_fingers_four_groups",
-    # second draw: capacitor twins that no mirror of the array maps onto each other
+    # second draw: capacitor twins that no mirror of the array can draw, routed by the exchange
     "rows_caps_cross_quad_twins",
     "rows_caps_cross_quad_twins_large_plate",
     "rows_caps_single_row_twins",
@@ -80,19 +80,20 @@ REFUSED = {
 # Listed misses: cases that still fail, by the stage that fails (build, checks or drc_lvs), kept in and
 # marked as expected failures, so that a mended one fails CI until its mark is taken off. A case that does
 # not build cannot be checked or signed off, so all three of its stages carry the build's reason.
-NO_MIRROR = "the build stops with a twins error: no mirror of the array maps the units of GP onto those of GN"
 MIXED_GRIDS = "the build stops: the groups' pins need different routing grids"
-TM1_WIDTH = "the top-plate mesh fails TM1.a (TopMetal1 at least 1.64 um wide)"
+TM1_WIDTH = ("the top-plate mesh fails TM1.a (TopMetal1 at least 1.64 um wide), which the current-density "
+             "check finds too")
+SINGLE_PLATE = ("the single group's top plate is 1.26 um of TopMetal1, under TM1.a's 1.64 um, so the "
+                "current-density check and DRC fail")
 MISSES = {
-    **{name: {"drc_lvs": TM1_WIDTH} for name in
+    **{name: dict.fromkeys(("checks", "drc_lvs"), TM1_WIDTH) for name in
        ("caps_1to2_oblong_units", "caps_1to2to4_small_units", "caps_abba_small_units_double_ring")},
     **{name: dict.fromkeys(("build", "checks", "drc_lvs"), MIXED_GRIDS) for name in
        ("rows_nmos_013_double_ring_mixed_fingers", "rows_nmos_013_narrow_and_wide_fingers",
         "rows_nmos_03_narrow_and_wide_fingers", "rows_nmos_03_narrow_fingers_four_groups",
         "rows_nmos_05_narrow_and_wide_fingers", "rows_nmos_091_narrow_and_wide_fingers",
         "rows_pmos_015_narrow_fingers_four_groups")},
-    **{name: dict.fromkeys(("build", "checks", "drc_lvs"), NO_MIRROR) for name in
-       ("rows_caps_cross_quad_twins", "rows_caps_cross_quad_twins_large_plate", "rows_caps_single_row_twins")},
+    "rows_caps_cross_quad_twins": dict.fromkeys(("checks", "drc_lvs"), SINGLE_PLATE),
 }
 
 CONFIG = """kind = "analog"

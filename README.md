@@ -67,7 +67,9 @@ Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine
 
 A net on the same terminal of both twin devices, such as the tail of a pair, gets a fed comb: its spine is cut into one segment for each pair of units that the pattern exchanges, each segment is fed at its middle from a trunk on the next track, and the port label sits at the trunk's middle. Both units of a pair then see the same wire resistance to the port. The pins of the bulk net, such as the sources of a mirror, each drop to the ring on their own path, so no unit's return current passes through another unit's wire. Strips of one unit that lie closer together than a via block of the net share one path.
 
-Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's. A pattern that no mirror serves, such as a single row ABBA, stops the build naming `twins`.
+Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors where a mirror serves: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's and has the first net's units on one side of it only. Where no mirror serves, as in a single row ABBA or the cross-quad of rows AB and BA, the twins follow the pattern's A and B exchange as MOS twins do. Each row gets twin combs below its pads, under the row's own plates, and each pad drops by a Via2 to its Metal2 branch. The spines have a bulk shield on each side, the inner one clear of the pads, and the rows are joined as the combs above are, so both nets have equal lengths and via counts.
+
+`tests/test_exchanged_twins.py` builds the three requests of the second draw that need the exchange, extracts them with `signoff extract` and holds each pair's wiring capacitance within 2 % and each twin's coupling to every other net within 10 % or 0.05 fF of its partner's. The cross-quads match to 0.10 % and 0.06 % and couple alike. The single row ABBA is a listed miss at 4.4 % (GP 16.99 fF, GN 16.28 fF), because its outer A plates face dummy plates where the B plates face each other, so GP takes 0.7 fF more from VSS. The router does not make that up, and a matched capacitor pair is best drawn as a cross-quad.
 
 ## Row cells
 
@@ -104,7 +106,7 @@ The groups of a MOS row cell share one channel length. The length sets the strip
 
 Each group is placed as its own band of rows, the first group at the bottom and the others stacked above it in the order given. Every band is centred on the first band's axis, with every unit on the 5 nm grid and every pin on the routing grid. Two MOS or Rppd bands are as far apart as the tracks beside both of them need, and two capacitor bands are as far apart as two plates of one array. A matched capacitor group sits in its own ring of dummy units, and the dummies of a band with other bands above and below it are tied to the left or right ring side only, so that no tie passes over another band.
 
-The router joins every net over the whole cell, so nets may span groups. Where a twin pair's pins leave some rows downwards and others upwards, the first net's spine is the lower one in every row, so that the twin of a join between rows stays the mirror of its partner. Capacitor twins are mirrored about their own group's array. A net's current is shared over the units of each group on it, so every group on a net is sized for the whole declared current.
+The router joins every net over the whole cell, so nets may span groups. Where a twin pair's pins leave some rows downwards and others upwards, the first net's spine is the lower one in every row, so that the twin of a join between rows stays the mirror of its partner. Capacitor twins are mirrored about their own group's array, or follow the exchange where no mirror of it serves. A net's current is shared over the units of each group on it, so every group on a net is sized for the whole declared current.
 
 The SPICE view has one `X` line per unit, dummies of matched groups included, each with its group's own `w`, `l` and `ng`. Each unit instance carries its group name in a second GDS property, and the placement record gives each unit's group. The centroid check holds each matched group's devices to the centre of that group's own units, and names the unmatched groups it does not judge. A cell without a matched group leaves it nothing to judge, which fails, so `make check` leaves the centroid check out for such a cell as `--applicable` reads it from the request, and the dummy check then requires each unit of an unmatched group to be the device that its nets make it. The dummy check compares each group's rows with the group's own grid, and refuses any dummy in an unmatched group. Both checks fail on a unit whose group property is missing or is not its device's group. The ring and current-density checks take the whole cell as before. `tests/cases/groups/` holds good and refused row-cell requests. The good ones are built and signed off on DRC and LVS in `tests/test_legal_requests.py`, and `tests/test_row_cells.py` tests their validation, views and checks.
 
