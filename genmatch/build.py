@@ -193,6 +193,13 @@ def via_array(centre):
             for dx in (-STACK_CUTS, STACK_CUTS) for dy in (-STACK_CUTS, STACK_CUTS)]
 
 
+def stack_centre(cmim):
+    """The MIM's centre, down to the grid: a side that is an odd multiple of 5 nm puts the centre half a
+    grid step off it, and the stack, its pin and the routing grid would follow."""
+    centre = cmim.mim.center()
+    return db.Point(centre.x // tech.GRID * tech.GRID, centre.y // tech.GRID * tech.GRID)
+
+
 def stack_pad(centre):
     half = STACK_PAD // 2
     return db.Box(centre.x - half, centre.y - half, centre.x + half, centre.y + half)
@@ -202,7 +209,7 @@ def make_cap_unit(layout, leaf_cell, cmim, name):
     """The MIM leaf plus a fixed via stack from its bottom plate down to a Metal3 pad."""
     unit = layout.create_cell(name)
     unit.insert(db.CellInstArray(leaf_cell.cell_index(), db.Trans()))
-    centre = cmim.mim.center()
+    centre = stack_centre(cmim)
     for layer in (tech.METAL4, tech.METAL3):
         unit.shapes(layout.layer(*layer)).insert(stack_pad(centre))
     for layer in (tech.VIA4, tech.VIA3):
@@ -212,7 +219,7 @@ def make_cap_unit(layout, leaf_cell, cmim, name):
 
 
 def cap_geometry(cmim):
-    centre = cmim.mim.center()
+    centre = stack_centre(cmim)
     pins = [leaves.Pin("n", centre.x, "bottom", centre.y, "Metal3")]
     least = max(cmim.bottom_plate.height() + CAP_SPACE, mesh_plate(cmim.top_plate).height() + tech.TM1_SPACE)
     return leaves.UnitGeometry(stack_pad(centre), pins, least)
@@ -228,7 +235,7 @@ def cap_dummy_metal(layout, top, slot, cmim, inner, grid, sides=SIDES):
 
     Returns (layer name, box) of the Metal1 to Metal3 it adds or owns.
     """
-    centre = cmim.mim.center() + db.Vector(slot.x, slot.y)
+    centre = stack_centre(cmim) + db.Vector(slot.x, slot.y)
     added = [("Metal3", stack_pad(centre))]
     for name, layer in (("Metal2", tech.METAL2), ("Metal1", tech.METAL1)):
         top.shapes(layout.layer(*layer)).insert(stack_pad(centre))
@@ -560,7 +567,7 @@ def build_units(request, work):
             for slot in band.slots:
                 if slot.device != DUMMY:
                     net = request.devices[slot.device]["n"]
-                    pad = stack_pad(band.cmim.mim.center() + db.Vector(slot.x, slot.y))
+                    pad = stack_pad(stack_centre(band.cmim) + db.Vector(slot.x, slot.y))
                     net_metal.setdefault(net, db.Region()).insert(pad)
 
     # ROUTING

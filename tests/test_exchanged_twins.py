@@ -9,6 +9,7 @@ import pytest
 from genmatch import twincap
 from genmatch.extracted import couplings, twin_coupling
 from genmatch.request import load_request
+from test_legal_requests import CONFIG
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "groups"
@@ -23,29 +24,6 @@ MISSES = {
                                              "plates face dummy plates where the B plates face each other, so "
                                              "GP takes 9.77 fF from VSS and GN 9.06 fF",
 }
-
-CONFIG = """kind = "analog"
-kit = "ihp-sg13g2"
-
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.2
-temp = 27
-
-[library]
-cells = [{cells}]
-layout = "{out}/{{cell}}/{{cell}}.gds"
-schematic = "{out}/{{cell}}/{{cell}}.spice"
-
-# an analog configuration needs a row; only the extraction is run here
-[[spec]]
-name = "area"
-figure = "{first}.area_um2"
-unit = "um2"
-max = 1e6
-stretch = true
-"""
 
 
 def twin_cases(judgement):

@@ -57,6 +57,8 @@ LEGAL = [
     "rows_caps_cross_quad_twins",
     "rows_caps_cross_quad_twins_large_plate",
     "rows_caps_single_row_twins",
+    # written with the off-grid repair: MIM sides that are odd multiples of 5 nm
+    "caps_odd_grid_sides",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
@@ -80,11 +82,7 @@ REFUSED = {
 # Listed misses: cases that still fail, by the stage that fails (build, checks or drc_lvs), kept in and
 # marked as expected failures, so that a mended one fails CI until its mark is taken off. A case that does
 # not build cannot be checked or signed off, so all three of its stages carry the build's reason.
-SINGLE_PLATE = ("the single group's top plate is 1.26 um of TopMetal1, under TM1.a's 1.64 um, so the "
-                "current-density check and DRC fail")
-MISSES = {
-    "rows_caps_cross_quad_twins": dict.fromkeys(("checks", "drc_lvs"), SINGLE_PLATE),
-}
+MISSES = {}
 
 CONFIG = """kind = "analog"
 kit = "ihp-sg13g2"
@@ -112,7 +110,7 @@ cells = [{cells}]
 layout = "{out}/{{cell}}/{{cell}}.gds"
 schematic = "{out}/{{cell}}/{{cell}}.spice"
 
-# an analog configuration needs a row; only drc and lvs are run here
+# an analog configuration needs a row; the tests run some checks only
 [[spec]]
 name = "area"
 figure = "{first}.area_um2"

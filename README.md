@@ -67,7 +67,7 @@ Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine
 
 A net on the same terminal of both twin devices, such as the tail of a pair, gets a fed comb: its spine is cut into one segment for each pair of units that the pattern exchanges, each segment is fed at its middle from a trunk on the next track, and the port label sits at the trunk's middle. Both units of a pair then see the same wire resistance to the port. The pins of the bulk net, such as the sources of a mirror, each drop to the ring on their own path, so no unit's return current passes through another unit's wire. Strips of one unit that lie closer together than a via block of the net share one path.
 
-Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. The mesh draws every top plate at least 1.64 um wide both ways, as rule TM1.a of the kit's SG13G2 Layout Rules requires, and joins each pair of neighbouring plates, dummies included, by a strap of that width, so the plates of one array are one piece of TopMetal1. The PCell's plate only covers its Vmim cuts, so a MIM side under 2.4 um, which holds one row of cuts, gets a plate 1.26 um wide, which the mesh widens about its centre. Units are placed with their Metal5 plates at least 0.8 um apart and the mesh's plates as far apart as TM1.b requires. A unit holds 1.3 to 5625 um2 of MIM (MIM.f and MIM.g), so a request outside these areas, such as 1.14 by 1.14 um units, is refused, naming `l`.
+Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 pad, and their top plates are joined by a TopMetal1 mesh. The mesh draws every top plate at least 1.64 um wide both ways, as rule TM1.a of the kit's SG13G2 Layout Rules requires, and joins each pair of neighbouring plates, dummies included, by a strap of that width, so the plates of one array are one piece of TopMetal1. The PCell's plate only covers its Vmim cuts, so a MIM side under 2.4 um, which holds one row of cuts, gets a plate 1.26 um wide, which the mesh widens about its centre. Units are placed with their Metal5 plates at least 0.8 um apart and the mesh's plates as far apart as TM1.b requires. The via stack and its pin sit at the MIM's centre taken down to the 5 nm grid, so a side that is an odd multiple of 5 nm (`tests/cases/request/caps_odd_grid_sides.yaml`) still builds on the grid. A unit holds 1.3 to 5625 um2 of MIM (MIM.f and MIM.g), so a request outside these areas, such as 1.14 by 1.14 um units, is refused, naming `l`.
 
 Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors where a mirror serves: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's and has the first net's units on one side of it only. Where no mirror serves, as in a single row ABBA or the cross-quad of rows AB and BA, the twins follow the pattern's A and B exchange as MOS twins do. Each row gets twin combs below its pads, under the row's own plates, and each pad drops by a Via2 to its Metal2 branch. The spines have a bulk shield on each side, the inner one clear of the pads, and the rows are joined as the combs above are, so both nets have equal lengths and via counts.
 
