@@ -41,6 +41,24 @@ LEGAL = [
     "rows_res",
     "rows_two_matched",
     "rows_caps_on_bulk",
+    # second draw of the catalog review: capacitor arrays of small or oblong units
+    "caps_1to2_oblong_units",
+    "caps_1to2to4_small_units",
+    "caps_abba_small_units_double_ring",
+    # second draw: MOS row cells whose groups mix fingers under 0.3 um with wider ones
+    "rows_nmos_013_double_ring_mixed_fingers",
+    "rows_nmos_013_narrow_and_wide_fingers",
+    "rows_nmos_03_narrow_and_wide_fingers",
+    "rows_nmos_03_narrow_fingers_four_groups",
+    "rows_nmos_05_narrow_and_wide_fingers",
+    "rows_nmos_091_narrow_and_wide_fingers",
+    "rows_pmos_015_narrow_fingers_four_groups",
+    # second draw: capacitor twins that no mirror of the array can draw, routed by the exchange
+    "rows_caps_cross_quad_twins",
+    "rows_caps_cross_quad_twins_large_plate",
+    "rows_caps_single_row_twins",
+    # written with the off-grid repair: MIM sides that are odd multiples of 5 nm
+    "caps_odd_grid_sides",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
@@ -61,8 +79,9 @@ REFUSED = {
     "rows_caps_shared_plate": "groups.coupling.devices",
 }
 
-# Listed misses: cases that still fail, kept in and marked as expected failures, so a mended one fails CI
-# until its mark is taken off.
+# Listed misses: cases that still fail, by the stage that fails (build, checks or drc_lvs), kept in and
+# marked as expected failures, so that a mended one fails CI until its mark is taken off. A case that does
+# not build cannot be checked or signed off, so all three of its stages carry the build's reason.
 MISSES = {}
 
 CONFIG = """kind = "analog"
@@ -91,7 +110,7 @@ cells = [{cells}]
 layout = "{out}/{{cell}}/{{cell}}.gds"
 schematic = "{out}/{{cell}}/{{cell}}.spice"
 
-# an analog configuration needs a row; only drc and lvs are run here
+# an analog configuration needs a row; the tests run some checks only
 [[spec]]
 name = "area"
 figure = "{first}.area_um2"
@@ -101,14 +120,15 @@ stretch = true
 """
 
 
-def marks(name):
-    if name in MISSES:
-        return [pytest.mark.xfail(reason=MISSES[name], raises=AssertionError, strict=True)]
+def marks(name, stage):
+    reason = MISSES.get(name, {}).get(stage)
+    if reason:
+        return [pytest.mark.xfail(reason=f"listed miss: {reason}", raises=AssertionError, strict=True)]
     return []
 
 
-def cases(names):
-    return [pytest.param(name, marks=marks(name)) for name in names]
+def cases(names, stage):
+    return [pytest.param(name, marks=marks(name, stage)) for name in names]
 
 
 def case_path(name):
@@ -154,13 +174,13 @@ def signed(built):
     return items
 
 
-@pytest.mark.parametrize("name", cases(LEGAL))
+@pytest.mark.parametrize("name", cases(LEGAL, "build"))
 def test_legal_request_builds(built, name):
     result = built[name]
     assert result.returncode == 0, result.stderr[-2000:]
 
 
-@pytest.mark.parametrize("name", cases(LEGAL))
+@pytest.mark.parametrize("name", cases(LEGAL, "checks"))
 def test_legal_request_passes_own_checks(built, name):
     assert built[name].returncode == 0, built[name].stderr[-2000:]
     result = subprocess.run([sys.executable, "-m", "genmatch", "check", str(OUT / name), "--applicable"],
@@ -168,7 +188,7 @@ def test_legal_request_passes_own_checks(built, name):
     assert result.returncode == 0, result.stdout
 
 
-@pytest.mark.parametrize("name", cases(LEGAL))
+@pytest.mark.parametrize("name", cases(LEGAL, "drc_lvs"))
 def test_legal_request_is_drc_and_lvs_clean(built, signed, name):
     assert built[name].returncode == 0, built[name].stderr[-2000:]
     found = signed.get(name, [])
@@ -185,3 +205,11 @@ def test_illegal_request_is_refused_with_its_field(tmp_path, name, field):
     assert result.stderr.startswith(f"error: {field}:"), result.stderr
     assert not out.exists()
     assert list(tmp_path.iterdir()) == []
+
+
+def test_every_listed_miss_names_a_legal_case_and_stage():
+    for name, stages in MISSES.items():
+        assert name in LEGAL, name
+        assert set(stages) <= {"build", "checks", "drc_lvs"}, (name, stages)
+        if "build" in stages:
+            assert stages.keys() == {"build", "checks", "drc_lvs"}, name
