@@ -6,7 +6,6 @@ DESIGN := designs/discriminator
 DESIGN_CELLS := $(basename $(notdir $(wildcard $(DESIGN)/cells/*.yaml)))
 DESIGN_GDS := $(foreach cell,$(DESIGN_CELLS),build/$(DESIGN)/cells/$(cell)/$(cell).gds)
 BLOCK := $(if $(wildcard $(DESIGN)/discriminator.yaml),build/$(DESIGN)/discriminator.gds)
-COMMA := ,
 
 .PHONY: all area cells check test unbound views clean
 
@@ -58,7 +57,6 @@ test: cells
 	@$(call TIMED,$(PYTHON) -m pytest -q tests,pytest)
 	@$(call TIMED,$(MAKE) --no-print-directory check,own checks)
 	@$(call TIMED,signoff run signoff/primitives.toml,primitives sign-off)
-	@$(call TIMED,signoff run signoff/discriminator.toml -D block_layout=$(BLOCK) --only drc$(COMMA)lvs$(COMMA)pex,discriminator layout sign-off)
 	@$(call TIMED,$(MAKE) --no-print-directory area && cat build/$(DESIGN)/area.md,area table)
 	@$(call TIMED,signoff run signoff/discriminator.toml,discriminator sign-off)
 	@$(call TIMED,$(MAKE) --no-print-directory unbound,unbound figures)

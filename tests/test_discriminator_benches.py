@@ -85,6 +85,20 @@ def test_gain_bench_voids_a_held_point_off(tmp_path, shifts):
     assert not printed(log, "a0_db")
 
 
+# Off the held point a gain below 0 dB is reported, since it fails the row at any point, and one just above
+# it voids the run.
+@pytest.mark.parametrize("gain_db, reported", [(-0.1, True), (0.1, False), (-40, True)])
+def test_gain_bench_reports_a_gain_below_unity_off_the_held_point(tmp_path, gain_db, reported):
+    if reported:
+        figures = run_discriminator(tmp_path, "gain", gain=decibels(gain_db), g1p_shift="10m")
+        assert figures["a0_db"] == pytest.approx(gain_db, abs=0.05)
+        assert figures["held_off_mv"] == pytest.approx(10, abs=1e-3)
+    else:
+        log = voided(tmp_path, "gain", gain=decibels(gain_db), g1p_shift="10m")
+        assert "held point more than 5 mV from the stored point" in log
+        assert not printed(log, "a0_db")
+
+
 @pytest.mark.parametrize("shifts, held_off_mv", [
     ({"g1p_shift": "4m"}, 4.0),
     ({"tail1_shift": "-4m"}, 4.0),

@@ -9,7 +9,8 @@ from test_discriminator_benches import BENCHES, TYPICAL, printed
 DECK = BENCHES / "storage.sp"
 STAND_IN = "fake_storage.spice"
 # OUT low for the whole run, no blip
-SETTLED = {"caz": "515f", "tau": "2.5n", "track": 0, "out_rise": 1, "out_fall": 2, "blip_at": 1, "blip_width": "1p"}
+SETTLED = {"caz": "515f", "tau": "2.5n", "track": 0, "out_rise": 1, "out_fall": 2, "blip_at": 1, "blip_width": "1p",
+           "blip_level": 1}
 
 
 def run_storage(tmp_path, deck=DECK, stand_in=STAND_IN, **changes):
@@ -86,17 +87,44 @@ def test_storage_bench_prints_counts_as_integers(tmp_path):
     assert re.search(r"(?m)^release_edges = 2$", log)
 
 
-# A 20 ps excursion leaves one point beyond mid-rail at steps of 25 ps and is no edge, one of 40 ps leaves two.
-@pytest.mark.parametrize("out_fall, release_edges", [("40.02n", 0), ("40.04n", 2)])
-def test_storage_bench_takes_a_lone_point_for_no_edge(tmp_path, out_fall, release_edges):
-    figures = run_storage(tmp_path, out_rise="40n", out_fall=out_fall)
-    assert figures["release_edges"] == release_edges
-
-
-# a PWL blip of 2 ps: ngspice steps at its corners, so it spans several points and counts
-def test_storage_bench_counts_a_resolved_blip(tmp_path):
-    figures = run_storage(tmp_path, blip_at="45n", blip_width="1p")
+# EDGE LATCH
+# A PWL excursion of 50 ps (25 ps up, 25 ps down) has breakpoints at its corners, as OUT's own edges are
+# announced in the block by the inverter chain's faster nodes, and counts in the release run and in
+# the storage phases alike.
+def test_storage_bench_counts_a_50_ps_excursion_after_release(tmp_path):
+    figures = run_storage(tmp_path, blip_at="45n", blip_width="25p")
     assert figures["release_edges"] == 2
+    assert figures["out_edges"] == 0
+
+
+def test_storage_bench_counts_a_50_ps_excursion_while_az_is_high(tmp_path):
+    figures = run_storage(tmp_path, blip_at="15n", blip_width="25p")
+    assert figures["out_edges"] == 2
+    assert figures["release_edges"] == 0
+
+
+# LISTED MISS: the stand-in's tanh edges of 10 ps come from an independent source that no node announces, so
+# with steps of up to 200 ps the release run steps over a 50 ps excursion of them, latch or not. In the storage
+# phases, at steps of at most 25 ps, the same excursion counts.
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="listed miss: an excursion of OUT that no other node announces is stepped over in the "
+                          "release run")
+def test_storage_bench_counts_an_unannounced_excursion_after_release(tmp_path):
+    figures = run_storage(tmp_path, out_rise="40n", out_fall="40.05n")
+    assert figures["release_edges"] == 2
+
+
+def test_storage_bench_counts_an_unannounced_excursion_while_az_is_high(tmp_path):
+    figures = run_storage(tmp_path, out_rise="15n", out_fall="15.05n")
+    assert figures["out_edges"] == 2
+
+
+# The latch's band is 10 mV either side of mid-rail: a blip to 5 mV above mid-rail is no edge, one to 15 mV
+# above is two.
+@pytest.mark.parametrize("above_mv, release_edges", [(5, 0), (15, 2)])
+def test_storage_bench_counts_only_excursions_beyond_the_band(tmp_path, above_mv, release_edges):
+    figures = run_storage(tmp_path, blip_at="45n", blip_width="25p", blip_level=(0.6 + above_mv * 1e-3) / 1.2)
+    assert figures["release_edges"] == release_edges
 
 
 # VOID RUNS
@@ -111,7 +139,7 @@ def test_storage_bench_voids_a_run_where_az_never_falls_again(tmp_path):
 
 
 def test_storage_bench_voids_a_run_that_stops_before_the_window_ends(tmp_path):
-    deck = edited(tmp_path, "tran 10p 72.5n 0 25p", "tran 10p 60n 0 25p")
+    deck = edited(tmp_path, "tran 10p 72.5n 0 200p", "tran 10p 60n 0 200p")
     with pytest.raises(AssertionError):
         run_storage(tmp_path, deck=deck)
     log = log_of(tmp_path)

@@ -52,12 +52,23 @@ let offsets[1] = abs(g1n_held_v - $g1n_stored)
 let offsets[2] = abs(tail1_held_v - $tail1_stored)
 let held_off_mv = 1000*vecmax(offsets)
 print held_off_mv
-if held_off_mv > 5
+set held_off = "$&held_off_mv"
+
+* GAIN
+* A gain read more than 5 mV from the stored point is not the preamplifier's gain at its operating point, so
+* such a run is void, unless the preamplifier no longer amplifies at all there (below 0 dB), which fails the
+* row whatever the point.
+ac dec 20 1e4 1e9
+meas ac gain_db find vdb(xdut.s2out) at=100e3
+if $held_off > 5
   echo held point more than 5 mV from the stored point
-  let void_run = held_point_off
+  if gain_db < 0
+    echo "a0_db = $&gain_db"
+  else
+    let void_run = held_point_off
+  end
 else
-  ac dec 20 1e4 1e9
-  meas ac a0_db find vdb(xdut.s2out) at=100e3
+  echo "a0_db = $&gain_db"
 end
 .endc
 .end

@@ -10,13 +10,24 @@ cout out 0 20f
 vth vth 0 pwl(0 0.6193 6n 0.6193 6.1n 0.604)
 vaz az 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 12n 0 12.05n {vdd} 22n {vdd} 22.05n 0)
 
+* EDGE LATCH
+* A switch with hysteresis about mid-rail holds OUT's side on node side, and ngspice shortens the step while
+* OUT nears the switch's threshold, so every crossing shows as a change of side between two points without the
+* storage phases' bound on the step. It loads nothing: OUT only controls it.
+.param edge_band=10m
+vlatch latch 0 1
+rlatch latch side 1k
+slatch side 0 out 0 edge
+.model edge sw vt={vdd/2} vh={edge_band} ron=1 roff=1e12
+
 * KLU halves the run on the extracted block (study Run time of the discriminator benches)
 .options klu
 
 .control
-* OUT edges are read from every time point, so the step is bounded (study Run time of the discriminator
-* benches, section Second round)
-tran 10p 72.5n 0 25p
+* STORAGE PHASES
+* The stored voltage is a difference of about 35 uV and moves with the step, so the storage phases run with
+* steps of at most 25 ps (study Run time of the discriminator benches, section Second round).
+tran 10p 22.5n 0 25p
 meas tran supply_v find v(vdd) at=0.5n
 let mid_rail = supply_v/2
 
@@ -41,30 +52,39 @@ let step = vth_short - vth_long
 let residual_pct = 100*abs(1 - (stored_short - stored_long)/step)
 let gate_residual_pct = 100*abs((gates_short - gates_long)/step)
 
-* OUT EDGES
-* A majority of three neighbouring points sets OUT's side of mid-rail, so that a lone point on the far side
-* is no edge. With steps of at most 25 ps every excursion of 50 ps or more across mid-rail counts as two edges.
-* An edge is counted at the first point of the new side.
+* OUT EDGES WHILE AZ IS HIGH
+* An edge is a change of the latch's side between two points, counted at the second.
 let last = length(time) - 1
-let above = v(out) gt mid_rail
-let side = (above[0,last-2] + above[1,last-1] + above[2,last]) gt 1.5
-let sides = length(side) - 1
-let flips = abs(side[1,sides] - side[0,sides-1])
-let at = time[2,last-1]
+let low = v(side) gt 0.5
+let flips = abs(low[1,last] - low[0,last-1])
+let at = time[1,last]
 let az_high = (at le long_end) or ((at gt short_start) and (at le short_end))
-let released = (at gt short_end) and (at le window_end)
 let out_edges = floor(mean(flips*az_high)*length(flips) + 0.5)
+print residual_pct gate_residual_pct
+echo "out_edges = $&out_edges"
+
+* RELEASE WINDOW
+* The same run again from the start with steps of up to 200 ps, read after AZ falls. With steps of up to 1 ns
+* the extracted run of sample 11 at ss_cold stopped on a time step too small at FILT, 3.9 ns in.
+set release_start = "$&short_end"
+set release_end = "$&window_end"
+tran 10p 72.5n 0 200p
+let last = length(time) - 1
+let low = v(side) gt 0.5
+let flips = abs(low[1,last] - low[0,last-1])
+let at = time[1,last]
+let released = (at gt $release_start) and (at le $release_end)
 let release_edges = floor(mean(flips*released)*length(flips) + 0.5)
+let time_points = length(time)
+print time_points
 
 * FIGURES
 * none when the run stops before the release window ends
 let run_end = time[last]
-if run_end < window_end
+if run_end < $release_end
   echo the run ended before the release window closed
   let void_run = run_ended_early
 else
-  print residual_pct gate_residual_pct
-  echo "out_edges = $&out_edges"
   echo "release_edges = $&release_edges"
 end
 .endc

@@ -1,4 +1,4 @@
-* stand-in discriminator for the storage bench: C_az of {caz} settling with {tau} to {track} of VTH - VCM, OUT high from {out_rise} to {out_fall} and from {blip_at} for {blip_width}
+* stand-in discriminator for the storage bench: C_az of {caz} settling with {tau} to {track} of VTH - VCM, OUT high from {out_rise} to {out_fall} and at {blip_level} of VDD from {blip_at} for {blip_width}
 .subckt discriminator in filt vcm vth az ibias out vdd vss
 * PHASES
 * feedback is 1 while AZ is high and 0 once it falls, and the plates change over as AZ nears VSS
@@ -22,7 +22,7 @@ bfeedbackn g1n vss i = v(feedback)*(v(g1n) - 0.6)*{caz/tau}
 
 * OUT
 bout out vss v = v(vdd)*(0.5*(tanh((time - {out_rise})/10p) - tanh((time - {out_fall})/10p)) + v(blip))
-vblip blip vss pwl(0 0 {blip_at} 0 {blip_at + blip_width} 1 {blip_at + 2*blip_width} 0)
+vblip blip vss pwl(0 0 {blip_at} 0 {blip_at + blip_width} {blip_level} {blip_at + 2*blip_width} 0)
 
 * SUPPLY
 rbias ibias vss 240k

@@ -150,20 +150,20 @@ Block nets are routed by the cells' A* router on a second layer stack: Metal3 (h
 
 Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other. No other net comes within four tracks (2 um) of a twin net on any layer, and a twin keeps the same distance from its partner and from other nets' pins except at its own pins. After a pair is routed, the net with less wire on a layer gets dead-end wire there until both have as much, so the pair's capacitances match. The gates cells and the loads cell route PLATEP and PLATEN, and S1N and S1P, as twins inside the cells too. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. The nets in the block's `quiet` list (G1P, G1N and INV1 in the discriminator) are routed after the twins and keep the same four tracks from every other net. No other net's block wire passes over or within 0.5 um of their wiring inside a cell, which the block reads from each cell's route record, nor under or within 0.5 um of a TopMetal1 strap from a capacitor's top plate. These rules keep most of the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. `tests/test_twin_capacitance.py` extracts the built block with `signoff run ... --only pex`, sums each twin net's capacitance with `python3 -m genmatch.twincap` and holds every pair within 2 %. `tests/test_stage1_coupling.py` compares each stage 1 twin's coupling to every other net with its partner's (within 10 % or 0.05 fF), and both pairs are listed misses, because G1P takes 1.24 fF from IN where G1N takes none, G1N takes 0.40 fF from S2OUT where G1P takes none, and S1P takes 1.07 fF from VCM where S1N takes 0.35 fF (layout of commit 9cc406e). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
 
-`make test` signs the drawn block off for DRC, LVS and extraction with `signoff run signoff/discriminator.toml -D block_layout=build/designs/discriminator/discriminator.gds --only drc,lvs,pex`, and `signoff sim` with the same `-D` runs any bench on its extraction (wire resistance included, `parasitics = "rc"`). The whole run leaves `block_layout` empty and judges the rows on the block netlist. With the drawn block named it judges every row on the extraction, mismatch included, and met every row but the delay (commit 23715a1; Discriminator sizing, section The whole run with the layout named), but its spec group alone took 61 minutes on two cores, because one extracted offset run took 21 s and one storage run 19 s there (medians, two runs at a time), where CI has 60 minutes for everything (design review DR-9). The rows after extraction are open in `signoff/pending`. The planted fault `cmfb_open` leaves CMFB's wire out of the block layout. Its two entries (LVS and the gain row) are caught only with the drawn block named.
+`signoff/discriminator.toml` names the drawn block (`build/designs/discriminator/discriminator.gds`) as the discriminator's layout, so the whole run in `make test` signs it off for DRC, LVS and extraction and judges every row on its extracted netlist, mismatch included. The extraction leaves out wire resistance (`parasitics = "c"`), which halves the time of an extracted run; Discriminator sizing, section Extraction without wire resistance, compares every row in both modes. `signoff sim signoff/discriminator.toml BENCH` runs a bench on the same extraction, and with `--schematic` on the block netlist. The rows that still miss are open in `signoff/pending`. The planted fault `cmfb_open` leaves CMFB's wire out of the block layout and has two entries: LVS must fail, and so must the gain row.
 
 The benches under `designs/discriminator/benches/` are plain ngspice decks:
 
 | bench | figures | method |
 |---|---|---|
 | `filter.sp` | fc_mhz, amp_mv | `.ac` of IN to FILT with the discriminator attached, and the peak of FILT for the test pulse (29.45 mV, 2.56 ns linear rise, 286.91 ns half-height width); C_Disc in both phases is printed too |
-| `gain.sp` | a0_db | FILT to S2OUT at 100 kHz in the subtraction phase, with G1P, G1N and INV1 held at their storage-phase voltages through 100 MOhm; a held point more than 5 mV off voids the run |
+| `gain.sp` | a0_db | FILT to S2OUT at 100 kHz in the subtraction phase, with G1P, G1N and INV1 held at their storage-phase voltages through 100 MOhm; a held point more than 5 mV off voids the run, unless the gain there is below 0 dB, which is reported since it fails the row at any point |
 | `noise.sp` | vn_mv | `.noise` at the same held point, 10 kHz to 10 GHz, divided by the gain at 100 kHz |
 | `current.sp` | idd_ua | supply current in the subtraction phase with VTH 4 mV above VCM, IBIAS fed from the same supply; the current at VTH equal to VCM is printed unbound |
 | `delay.sp` | td_ns | the test pulse on IN, VTH at half the filtered amplitude found by a first run, then FILT crossing VTH to OUT crossing mid-rail; OUT never crossing, or high before the crossing, voids the run |
 | `gain_step.sp` | a0_step_db | 0.2 mV steps on FILT after a storage phase, compared once with the gain bench by `tests/test_discriminator.py` |
 | `offset.sp` | vos_mv, droop_mv | storage for 10 ns with VTH 4 mV above VCM and FILT at VCM, then FILT ramped up and down through VTH at 0.05 mV/ns from 20 ns after AZ falls and again after a 90 us hold at VCM; each trip is the mean of the up and down crossings of OUT, vos_mv is the second trip less VTH and droop_mv the second less the first; OUT above a tenth of VDD before a ramp, or more than one crossing each way, voids the run |
-| `storage.sp` | residual_pct, out_edges, release_edges | a 10 ns storage phase after a 15.3 mV step of VTH, the part of the step missing from the stored differential across the two C_az as AZ falls; OUT edges while AZ is high, and in the 50 ns after AZ falls with IN at rest and VTH 4 mV above VCM, each side of mid-rail taken as the majority of three neighbouring points |
+| `storage.sp` | residual_pct, out_edges, release_edges | a 10 ns storage phase after a 15.3 mV step of VTH, the part of the step missing from the stored differential across the two C_az as AZ falls; OUT edges while AZ is high, and in the 50 ns after AZ falls with IN at rest and VTH 4 mV above VCM, each read from a switch with 10 mV of hysteresis about mid-rail that latches OUT's side. The storage phases run with steps of at most 25 ps, and the release window in a second run of the same deck without that bound, which the switch lets ngspice resolve |
 
 The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the pair's gate tunnelling current of a few pA would move the held point by 230 to 285 mV through 1 TOhm (`designs/discriminator/sizing.md`). The planted fault `tail_doubled` doubles the stage 1 tail and must fail the current row. The fault `caz_tenfold` shrinks each C_az tenfold and has two entries. The first must fail the offset row. The second runs `python3 -m genmatch.droop`, which takes the largest droop_mv of five fixed mismatch samples at ss_hot, compares it with the reference recorded in `designs/discriminator/droop_reference.yaml` (written by `python3 -m genmatch.droop --record`), and fails with `DROOP MOVED FIVEFOLD` when the figure moved fivefold either way, each figure raised to a floor of 0.1 mV first. The input filter was sized in `studies/filter.md` and the storage capacitors in `studies/storage_capacitor.md`.
 
