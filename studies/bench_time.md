@@ -79,6 +79,37 @@ ngspice time of one extracted run at tt, one thread on core 2, while a whole sig
 
 On the block netlist one storage run at tt takes 8.4 s with a largest step of 25 ps and 6.1 s with 50 ps (same core, same load). The 50 ps step went into commit 23715a1 and was taken back in the next commit: the storage bench reads OUT's edges from its time points, and with 50 ps steps an excursion across mid-rail needs 100 ps instead of 50 ps to be sure of counting, so the blanking and release rows would have been judged more coarsely. Those two rows are worth the 2.3 s a run. The whole run with the layout named (section What it leaves open) ran at commit 23715a1, with the 50 ps step. These times are about 1.8 times those of the first round: the machine of this session runs the same extracted offset deck in 18.0 s alone on one core, where the first round measured 9.2 s, and the schematic offset deck in 5.3 s against 3.1 s.
 
+## Third round: the whole run on the extraction
+
+The whole run now judges every row on the extraction of the drawn block (commit 1e26621), so the cost of an extracted run sets the time of CI. Three changes come with it.
+
+- The extraction leaves out wire resistance (`parasitics = "c"` in `signoff/discriminator.toml`).
+- The storage bench runs twice from the start in one deck. The first run covers the two storage phases with steps of at most 25 ps and gives the residual and the OUT edges while AZ is high, as before. The second run covers the release window with steps of at most 200 ps. OUT's edges in both are read from a switch with 10 mV of hysteresis about mid-rail, which latches OUT's side, and ngspice shortens its step while OUT nears the switch's threshold.
+- The gain bench reports its gain when the held point lies more than 5 mV from the stored point and the gain there is below 0 dB, which fails the row at any point. Such a run was void before.
+
+### Extraction with and without wire resistance
+
+One extracted run at tt, its deck taken from `signoff sim signoff/discriminator.toml BENCH --corner tt --samples 0` with `parasitics` set to `"c"` and to `"rc"`, run again with bare ngspice on one core with one thread, two rounds in turn, while other work held the other cores (s):
+
+| bench | with wire resistance | without |
+|---|---|---|
+| offset | 13.1, 15.8 | 7.3, 9.1 |
+| storage, bench of commit 8c37cb6 | 32.5, 34.5 | 12.6, 21.7 |
+
+Without wire resistance a run takes about half the time, so the configuration takes `"c"`. Discriminator sizing, section Extraction without wire resistance, holds every row at tt and ss_cold in both modes side by side. The 3 sigma bands of the offset differ by up to 0.04 mV between the two modes, and the filter's corner lies 7 to 12 MHz higher without the wiring resistance.
+
+### The storage bench
+
+The old bench spent 2933 time points at tt on the extraction, 2000 of them in the release window at 25 ps. The new one spends 933 in its first run and 432 in its second. With steps of up to 1 ns in the second run, the extracted run of sample 11 at ss_cold stopped on a time step too small at FILT 3.9 ns in, and the same deck ran with steps of up to 0.5, 0.3, 0.2 and 0.1 ns (233, 315, 426 and 769 points), so the bench takes 200 ps.
+
+`taskset -c 6,7 python3 studies/bench_time.py --old 8c37cb6 storage` (benches of commit 1e26621, without wire resistance) gives the same residual_pct, gate_residual_pct, out_edges and release_edges to the printed digit in all 8 schematic samples at each corner and in the nominal extracted run at each corner. All 160 extracted release runs of `signoff sim signoff/discriminator.toml storage --corner tt,ss_hot,ss_cold,ff_cold --samples 40` gave a figure, 0 in each. One extracted storage run at tt takes 6.3 and 7.0 s with the new bench against 12.3 and 15.4 s with the old one (bare ngspice on one core, two rounds in turn).
+
+The switch does not make ngspice see an excursion that nothing before it announces. `tests/test_storage_bench.py` counts a 50 ps PWL excursion of a stand-in OUT in both runs, and keeps as a listed miss a 50 ps excursion of smooth tanh edges from an independent source, which the release run steps over. In the block OUT only moves after the faster nodes of the inverter chain, whose edges set the step.
+
+### The gain bench
+
+`taskset -c 6,7 python3 studies/bench_time.py --old 8c37cb6 --samples 2 gain` gives the same a0_db and held_off_mv at every corner, in the 2 schematic samples and the nominal extracted run, since no run of the clean design lies more than 5 mV off its held point (at most 0.87 mV). The bench now also prints gain_db, the gain it read before judging the point. Under `tests/faults/cmfb_open.patch` the extracted block gives -40.5, -13.3, -68.0 and -59.9 dB at tt, ss_hot, ss_cold and ff_cold, where the old bench voided the runs at tt and ss_hot.
+
 ## What it leaves open
 
 The whole run on the extracted block needs 160 offset runs, 160 more for the C_az fault and 164 storage runs. With the benches of commit 23715a1 the whole run with the drawn block named took 61 minutes for its spec group alone on two cores (Discriminator sizing, section The whole run with the layout named), with medians of 21.2 s for an offset run and 19.0 s for a storage run, two at a time. That is more than the 60 minutes that `.ci/run` has for everything, so the whole run in CI still judges the rows on the block netlist (pending rows `discriminator:spec:*`). The plan's bound of 5 s for one extracted offset run is missed by a factor of about 3.6 on this machine (18.0 s alone on one core). One extracted offset run (the tt sample 1 deck of `signoff sim signoff/discriminator.toml offset --corner tt --samples 8 -D block_layout=...` at commit fc5c02d, run again with bare ngspice and `rusage all`) spends 9.9 s loading the matrix, most of it in the 297 transistors that the extraction lists finger by finger (317 devices in all), and 5.5 s factoring it, over 3928 Newton iterations. The same deck with its `.param` line set to a slope of 0.1 or 0.2 mV/ns instead of 0.05 kept 740 and 708 of its 758 time points and moved vos_mv by 17 and 62 uV, and `reltol=1e-4` halved the points but lost more runs to "Timestep too small" in the first round, so neither was taken.

@@ -163,7 +163,7 @@ With `tests/faults/caz_tenfold.patch` (C_az a tenth of its size) the offset benc
 
 ## Rows after extraction
 
-Figures of commit 9cc406e, nominal, from `signoff sim signoff/discriminator.toml BENCH --corner CORNER --samples 0` with `-D block_layout=build/designs/discriminator/discriminator.gds` (extracted, wire resistance and capacitance) and with `--schematic` (the block netlist), after `make`. The sampled figures are from `signoff sim signoff/discriminator.toml BENCH --corner CORNER --samples 40` with the same `-D`. The whole run judges the schematic only (see the pending list), so these figures are not its verdict.
+Figures of commit 9cc406e, nominal, from `signoff sim signoff/discriminator.toml BENCH --corner CORNER --samples 0` with `-D block_layout=build/designs/discriminator/discriminator.gds` (extracted, wire resistance and capacitance) and with `--schematic` (the block netlist), after `make`. The sampled figures are from `signoff sim signoff/discriminator.toml BENCH --corner CORNER --samples 40` with the same `-D`. The whole run then judged the block netlist only, so these figures were not its verdict.
 
 | row | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -209,10 +209,30 @@ Figures of `taskset -c 0,1 signoff run signoff/discriminator.toml -D block_layou
 
 So every row but the delay holds after extraction at every corner, mismatch included; the delay is the subject of the study Delay of the discriminator after extraction. The storage figures differ from the table above by the 50 ps step that the storage bench had at commit 23715a1, taken back in the next commit (study Run time of the discriminator benches, section Second round). No offset run stopped this time, where the extraction of the table above lost two runs at ss_cold to "Timestep too small" at OUT's edge. Which runs stop changes with each extraction, so a later whole run may still lose one.
 
-The run is too long for CI. The spec group alone took 3683 s (61 minutes), more than the 60 minutes that `.ci/run` has for everything: the 160 offset runs took 3439 s of ngspice and the 164 storage runs 3203 s, two at a time (medians 21.2 and 19.0 s a run), the four delay runs 275 s, the filter runs 197 s, the noise runs 112 s, the current runs 48 s and the gain runs 32 s. Part of the time the machine carried other work on its other cores. The C_az fault adds 160 more offset runs. CI therefore still judges the rows on the block netlist (design review DR-9).
+The run is too long for CI. The spec group alone took 3683 s (61 minutes), more than the 60 minutes that `.ci/run` has for everything: the 160 offset runs took 3439 s of ngspice and the 164 storage runs 3203 s, two at a time (medians 21.2 and 19.0 s a run), the four delay runs 275 s, the filter runs 197 s, the noise runs 112 s, the current runs 48 s and the gain runs 32 s. Part of the time the machine carried other work on its other cores. The C_az fault adds 160 more offset runs. CI therefore judged the rows on the block netlist until the extraction without wire resistance and the shorter storage bench brought the whole run within its limit (section The whole run in CI).
 
 The faults group of the same run took 2891 s and the whole run 6576 s (110 minutes). Each fault rebuilt the cells and the block layout from its patched copy. tail_doubled is caught (the current row reads 156.2 to 194.4 uA), caz_tenfold is caught (12 of its 160 offset runs trip beyond the ramps and give no figure) and cmfb_open_lvs is caught (LVS: 41 nets in the layout, 40 in the schematic). cmfb_open_gain is not: under the patch the gain bench voids its run at 2 of 4 corners, because the held point lies more than 5 mV from the stored point, and signoff counts a void as an error of the row, not as a pass turned to a fail. The bench voids such a run because a gain read that far from the stored point is not the preamplifier's gain at its operating point. caz_tenfold_droop is not caught either (0.206 mV against the reference of 0.298 mV, see the pending list). With the layout named, the pending rows of the rows met above are reported as rows with nothing failing under them, which the CI run, on the block netlist, still needs.
 
 ### Storage after extraction
 
 On the layout of commit d06f333 (stage 1 loads as ten units a side, CMFB diodes of 0.5/0.5 um and tails of 2/1 um, 5 uA each) the extracted storage residual was 0.56, 1.01, 2.54 and 0.29 % at tt, ss_hot, ss_cold and ff_cold, over the row at ss_hot and ss_cold. At AZ onset the stage 1 output common mode dips by about 27 mV and settles through the CMFB loop, and the stored gates' common mode follows through C_az; the wiring capacitance of S1N, S1P and the CMFB nets slows that loop. With `studies/deck_variants.py` on the ss_cold storage run of that layout, removing the wiring capacitance of S1N, S1P and the CMFB nets gave 0.097 %, of S1N and S1P alone 1.07 %, and doubling the CMFB devices' widths in the extracted netlist 1.90 %. Commit 25d528f draws the loads as two fingered units a side in one row, which shortens S1N and S1P, and commit 9cc406e doubles the CMFB diodes and tails (10 uA a tail), which doubles the loop's transconductance at the load gates. Together they bring the residual to the figures in the table above; the loads alone were not run on this bench. The cost is about 13 uA of supply current.
+
+### Extraction without wire resistance
+
+The whole run extracts the block without wire resistance (`parasitics = "c"`), because an extracted run then takes about half the time (study Run time of the discriminator benches, section Third round). Every row at tt and ss_cold in both modes, from `signoff sim signoff/discriminator.toml BENCH --corner tt,ss_cold` on the layout of commit 9cc406e with the benches of commit 1e26621, and the same with a copy of the configuration set to `"rc"` (nominal runs with `--samples 0`, the offset, droop and release figures with `--samples 40`):
+
+| row | figure | tt, without | tt, with | ss_cold, without | ss_cold, with | limit |
+|---|---|---|---|---|---|---|
+| offset | offset.vos_mv, 3 sigma band of 40 samples (mV) | 0.54 to 1.26 | 0.57 to 1.30 | 0.29 to 0.68 | 0.28 to 0.68 (39 runs) | -2 to 2 |
+| droop (stretch, judged at ss_hot) | offset.droop_mv, 3 sigma band of 40 samples (mV) | -0.20 to -0.01 | -0.21 to -0.01 | -0.025 to -0.008 | -0.027 to -0.005 | -0.5 to 0.5 |
+| noise | noise.vn_mv (mV rms) | 0.0737 | 0.0756 | 0.0727 | 0.0737 | at most 0.6 |
+| gain | gain.a0_db (dB) | 46.43 | 46.31 | 48.63 | 48.57 | at least 40 |
+| delay | delay.td_ns (ns) | no OUT edge | no OUT edge | no OUT edge | no OUT edge | at most 3 |
+| current | current.idd_ua (uA) | 136.94 | 136.53 | 121.14 | 120.68 | at most 150 |
+| storage | storage.residual_pct (%) | 0.118 | 0.246 | 0.688 | 0.759 | at most 1 |
+| cutoff | filter.fc_mhz (MHz) | 152.77 | 140.88 | 134.30 | 127.06 | at most 300 |
+| amplitude (stretch) | filter.amp_mv (mV) | 11.27 | 11.38 | 12.54 | 12.65 | at least 9 |
+| blanking | storage.out_edges | 0 | 0 | 0 | 0 | 0 |
+| release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
+
+Every row keeps its verdict. The wiring resistance slows the storage loop and the filter a little, so the storage residual is lower and the cutoff higher without it, and both stay within their rows with it. The figure without resistance is the lower storage residual and the higher cutoff, so the storage row is judged slightly easier and the cutoff row slightly harder than with the resistance; the storage margin with it is still 24 % at ss_cold. With the resistance, sample 9 at ss_cold of the offset bench stopped on a time step too small 134 ns in, and the band at ss_cold is that of the other 39 runs.
