@@ -8,11 +8,10 @@ covers it. No limit was eased to close a finding.
 The library's six catalog cells are built, routed by the grid router and
 signed off, with the centroid, dummy, current-density and ring checks. The
 discriminator is drawn as a block of ten row cells and laid out from its
-block request. The drawn block passes DRC, LVS and extraction, and its rows
-are judged on the block netlist, because the extracted runs do not fit the
-CI budget yet (DR-9). A finding is open while the part that carries it is
-not built, and the status column names that part by its entry on the
-pending list.
+block request. The drawn block passes DRC, LVS and extraction, and the
+whole run in CI judges its rows on the extraction (DR-9). A finding is open
+while the part that carries it is not built, and the status column names
+that part by its entry on the pending list.
 
 Findings of the first review
 ----------------------------
@@ -173,8 +172,9 @@ Findings of the first review
        (``signoff sim`` with ``-D block_layout=...``, nominal) 0.246, 0.657,
        0.759 and 0.169 % are left, within the row, after the CMFB diodes and
        tails were doubled (Discriminator sizing, section Rows
-       after extraction). The row stays open until the whole run judges it
-       after extraction (DR-9).
+       after extraction). The whole run in CI judges the row on the
+       extraction and meets it, with 0.688 % at ss_cold (``.ci/run`` at
+       commit 1fcfcf5, Discriminator sizing, section The whole run in CI).
    * - DR-9
      - The CI budget had no fault runs in it. Three rebuilds and 160 more
        offset runs take it to about 62 minutes on 2 cores, and one 91 us
@@ -185,47 +185,23 @@ Findings of the first review
        counted again at 42 minutes (the plan, section Time budget of CI).
      - The CI run prints the time of each stage, and the first landing of the
        discriminator records the time of one extracted offset run.
-     - Partly covered. The offset bench lets the step grow to 1 us while
-       FILT rests through the hold (commit 2b5bf68, 200 ns before), and one
-       schematic run at tt takes about 840 time points. The stage times of ``.ci/run`` are printed on
-       every landing, and the closing note of each landing gives them for a
-       run on two cores. On the extracted block netlist (``signoff sim
-       signoff/discriminator.toml offset --corner tt -D
-       block_layout=build/designs/discriminator/discriminator.gds``, commit
-       c13ffa5) one offset run at tt takes 27 s of ngspice with the default
-       method, and 10 of 40 samples stop on a time step too small at a piece
-       of PLATEN. With ``method=gear`` it takes 31 s and with ``method=gear
-       klu`` 15 s, against 4.5 s on the schematic. With the larger step in
-       the hold and KLU in the storage bench (study Run time of the
-       discriminator benches, commit 2b5bf68) one extracted offset run takes
-       8.9 to 10.1 s and one storage run 16.8 to 21.0 s at the four corners,
-       with the same figures to 0.1 uV and 0.001 points of a per cent. The
-       plan's bound of 5 s is still missed by a factor of about 1.9, and the
-       sampled runs alone would take about 51 minutes on two cores. The whole
-       run therefore judges the rows on the block netlist and leaves the
-       layout out, and the extracted rows stay open
-       (``discriminator:spec:*``). Since commit 2d679ab the offset bench runs
-       with gmin 1e-13, because with the default a schematic sample at
-       ss_cold stopped on a time step too small; on the extraction two of 40
-       runs at ss_cold still stop that way at OUT's edge, and the offset row
-       is not met there (Discriminator sizing, section Rows
-       after extraction). Commit 23715a1 puts KLU into every bench but the
-       noise bench (ngspice refuses ``.noise`` with KLU) and lets the current
-       bench take a larger step (study Run time of the discriminator benches,
-       section Second round; its 50 ps storage step was taken back in the
-       next commit, because it made the edge count coarser). The whole run with the
-       drawn block named (``taskset -c 0,1 signoff run
-       signoff/discriminator.toml -D
-       block_layout=build/designs/discriminator/discriminator.gds``, commit
-       23715a1) then judged every row on the extracted netlist, mismatch
-       included, and met all but the delay; its spec group alone took 61
-       minutes on two cores, with a median of 21 s for one extracted offset
-       run and 19 s for one storage run, two at a time (Discriminator sizing,
-       section The whole run with the layout named). On the machine of that
-       run one extracted offset run alone on one core takes 18.0 s (3928
-       Newton iterations over 758 time points, 9.9 s of matrix loading and
-       5.5 s of factoring), and the schematic run 5.3 s. The bound of 5 s is
-       missed by a factor of about 3.6, so CI still leaves the layout out.
+     - Covered for the CI time, and the bound of one extracted run is
+       missed. The offset bench lets the step grow to 1 us while FILT
+       rests through the hold (commit 2b5bf68), every bench but the noise
+       bench uses KLU (commit 23715a1), and the whole run extracts the block
+       without wire resistance and reads the storage bench's release window
+       from a latching switch with steps of up to 200 ps (commit 1e26621,
+       study Run time of the discriminator benches, section Third round).
+       ``.ci/run`` on a clean clone of commit 1fcfcf5 with an empty HOME,
+       under ``taskset -c 0,1``, judged every row on the extraction and took
+       3134 s: build 93 s, pytest 415 s, the discriminator sign-off 2577 s
+       with 1456 s for the spec group and 1121 s for the faults group, which
+       the C_az fault's 160 offset runs on one job set (1120 s). The stage
+       times of ``.ci/run`` are printed on every landing. The plan's bound
+       of 5 s for one extracted offset run is missed (7.3 to 9.1 s alone on
+       one core without wire resistance), and the margin to the
+       60 minutes is about 8 minutes (Discriminator sizing, section The
+       whole run in CI).
    * - DR-10
      - With VTH at VCM the first inverter rests at its switching point after
        storage. Two inverters then draw about 45 uA at ff_cold and the block
@@ -351,8 +327,8 @@ release. A finding stays open while the part that carries it is not built.
        and the cells alone take 11,697 um2. The largest are the bias cell
        (3,446 um2, one row of the 1:16:8 mirror, 102.7 um wide) and the
        capacitor cell (2,671 um2, C_az as two unmatched arrays of eight
-       6.5 um plates, not one interleaved row). The area row is not judged by
-       the whole run while the layout is left out (DR-9).
+       6.5 um plates, not one interleaved row). The whole run in CI judges the area
+       row on the drawn block and reports it missed (stretch).
    * - DR-13
      - A ringless cell fails the kit's latch-up rules (LU.a, LU.b) on its
        own, a PMOS PCell's own NWell floats in LVS, and a cell left out of the
@@ -405,4 +381,4 @@ release. A finding stays open while the part that carries it is not built.
        ``make test``, and ``tests/test_twin_capacitance.py`` holds PLATEP and
        PLATEN at 66.29 and 65.95 fF (0.51 %, commit 9cc406e), where the
        first layout gave 53.82 and 89.24 fF. The rows that depend on the
-       plates are judged after extraction only outside the whole run (DR-9).
+       plates are judged on the extraction in the whole run in CI (DR-9).

@@ -112,4 +112,6 @@ The switch does not make ngspice see an excursion that nothing before it announc
 
 ## What it leaves open
 
-The whole run on the extracted block needs 160 offset runs, 160 more for the C_az fault and 164 storage runs. With the benches of commit 23715a1 the whole run with the drawn block named took 61 minutes for its spec group alone on two cores (Discriminator sizing, section The whole run with the layout named), with medians of 21.2 s for an offset run and 19.0 s for a storage run, two at a time. That is more than the 60 minutes that `.ci/run` has for everything, so the whole run in CI still judges the rows on the block netlist (pending rows `discriminator:spec:*`). The plan's bound of 5 s for one extracted offset run is missed by a factor of about 3.6 on this machine (18.0 s alone on one core). One extracted offset run (the tt sample 1 deck of `signoff sim signoff/discriminator.toml offset --corner tt --samples 8 -D block_layout=...` at commit fc5c02d, run again with bare ngspice and `rusage all`) spends 9.9 s loading the matrix, most of it in the 297 transistors that the extraction lists finger by finger (317 devices in all), and 5.5 s factoring it, over 3928 Newton iterations. The same deck with its `.param` line set to a slope of 0.1 or 0.2 mV/ns instead of 0.05 kept 740 and 708 of its 758 time points and moved vos_mv by 17 and 62 uV, and `reltol=1e-4` halved the points but lost more runs to "Timestep too small" in the first round, so neither was taken.
+With the three changes of the third round the whole run in CI judges every row on the extraction and ends within its limit. `.ci/run` on a clean clone of commit 1fcfcf5 under `taskset -c 0,1` took 3134 s in all, of which the spec group took 1456 s and the faults group 1121 s, against 3683 s for the spec group alone with the benches of commit 23715a1 (Discriminator sizing, section The whole run in CI). The margin is 8 minutes, and the C_az fault's 160 offset runs on one job take 1085 s of it, so a slower extraction, such as one with wire resistance, or more fingers in the block would take CI over 60 minutes again.
+
+The plan's bound of 5 s for one extracted offset run is still missed: without wire resistance one run takes 7.3 to 9.1 s alone on one core (section Extraction with and without wire resistance). Earlier, one extracted offset run with wire resistance (the tt sample 1 deck of `signoff sim signoff/discriminator.toml offset --corner tt --samples 8 -D block_layout=...` at commit fc5c02d, run again with bare ngspice and `rusage all`) spent 9.9 s loading the matrix, most of it in the 297 transistors that the extraction lists finger by finger (317 devices in all), and 5.5 s factoring it, over 3928 Newton iterations. The same deck with its `.param` line set to a slope of 0.1 or 0.2 mV/ns instead of 0.05 kept 740 and 708 of its 758 time points and moved vos_mv by 17 and 62 uV, and `reltol=1e-4` halved the points but lost more runs to "Timestep too small" in the first round, so neither was taken. Fewer fingers in the compact block would shorten the matrix loading most.

@@ -211,7 +211,7 @@ So every row but the delay holds after extraction at every corner, mismatch incl
 
 The run is too long for CI. The spec group alone took 3683 s (61 minutes), more than the 60 minutes that `.ci/run` has for everything: the 160 offset runs took 3439 s of ngspice and the 164 storage runs 3203 s, two at a time (medians 21.2 and 19.0 s a run), the four delay runs 275 s, the filter runs 197 s, the noise runs 112 s, the current runs 48 s and the gain runs 32 s. Part of the time the machine carried other work on its other cores. The C_az fault adds 160 more offset runs. CI therefore judged the rows on the block netlist until the extraction without wire resistance and the shorter storage bench brought the whole run within its limit (section The whole run in CI).
 
-The faults group of the same run took 2891 s and the whole run 6576 s (110 minutes). Each fault rebuilt the cells and the block layout from its patched copy. tail_doubled is caught (the current row reads 156.2 to 194.4 uA), caz_tenfold is caught (12 of its 160 offset runs trip beyond the ramps and give no figure) and cmfb_open_lvs is caught (LVS: 41 nets in the layout, 40 in the schematic). cmfb_open_gain is not: under the patch the gain bench voids its run at 2 of 4 corners, because the held point lies more than 5 mV from the stored point, and signoff counts a void as an error of the row, not as a pass turned to a fail. The bench voids such a run because a gain read that far from the stored point is not the preamplifier's gain at its operating point. caz_tenfold_droop is not caught either (0.206 mV against the reference of 0.298 mV, see the pending list). With the layout named, the pending rows of the rows met above are reported as rows with nothing failing under them, which the CI run, on the block netlist, still needs.
+The faults group of the same run took 2891 s and the whole run 6576 s (110 minutes). Each fault rebuilt the cells and the block layout from its patched copy. tail_doubled is caught (the current row reads 156.2 to 194.4 uA), caz_tenfold is caught (12 of its 160 offset runs trip beyond the ramps and give no figure) and cmfb_open_lvs is caught (LVS: 41 nets in the layout, 40 in the schematic). cmfb_open_gain is not: under the patch the gain bench voids its run at 2 of 4 corners, because the held point lies more than 5 mV from the stored point, and signoff counts a void as an error of the row, not as a pass turned to a fail. The bench voids such a run because a gain read that far from the stored point is not the preamplifier's gain at its operating point. caz_tenfold_droop is not caught either (0.206 mV against the reference of 0.298 mV, see the pending list). With the layout named, the pending rows of the rows met above are reported as rows with nothing failing under them, which the CI run, then on the block netlist, still needed.
 
 ### Storage after extraction
 
@@ -236,3 +236,38 @@ The whole run extracts the block without wire resistance (`parasitics = "c"`), b
 | release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
 
 Every row keeps its verdict. The wiring resistance slows the storage loop and the filter a little, so the storage residual is lower and the cutoff higher without it, and both stay within their rows with it. The figure without resistance is the lower storage residual and the higher cutoff, so the storage row is judged slightly easier and the cutoff row slightly harder than with the resistance; the storage margin with it is still 24 % at ss_cold. With the resistance, sample 9 at ss_cold of the offset bench stopped on a time step too small 134 ns in, and the band at ss_cold is that of the other 39 runs.
+
+### The whole run in CI
+
+Since commit 1e26621 `make test` runs `signoff run signoff/discriminator.toml` on the drawn block, extracted without wire resistance, with the two-run storage bench. `.ci/run` on a clean clone of commit 1fcfcf5 with an empty HOME, under `taskset -c 0,1`, gave these figures (`build/signoff/discriminator/spec/values.csv` of that run):
+
+| row | figure | tt | ss_hot | ss_cold | ff_cold | limit | verdict |
+|---|---|---|---|---|---|---|---|
+| offset | offset.vos_mv, 3 sigma band of 40 samples (mV) | 0.54 to 1.26 | 0.55 to 1.34 | 0.29 to 0.68 | 0.35 to 1.42 | -2 to 2 | met, every one of the 160 runs gave a figure |
+| droop (stretch) | offset.droop_mv, 3 sigma band of 40 samples (mV) | | -0.20 to 0.15 | | | -0.5 to 0.5 | met |
+| noise | noise.vn_mv (mV rms) | 0.074 | 0.102 | 0.073 | 0.058 | at most 0.6 | met |
+| gain | gain.a0_db (dB) | 46.43 | 42.12 | 48.63 | 49.11 | at least 40 | met |
+| delay | delay.td_ns (ns) | no OUT edge | no OUT edge | no OUT edge | no OUT edge | at most 3 | pending |
+| current | current.idd_ua (uA, 1.2 V) | 136.9 | 137.7 | 121.1 | 138.6 | at most 150 | met |
+| storage | storage.residual_pct (%) | 0.118 | 0.365 | 0.688 | 0.086 | at most 1 | met |
+| cutoff | filter.fc_mhz (MHz) | 152.8 | 127.4 | 134.3 | 152.2 | at most 300 | met |
+| amplitude (stretch) | filter.amp_mv (mV) | 11.27 | 12.72 | 12.54 | 9.81 | at least 9 | met |
+| blanking | storage.out_edges | 0 | 0 | 0 | 0 | 0 | met |
+| release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 | met |
+| area (stretch) | bounding box (um2) | 17,562 | | | | at most 3,600 | missed |
+
+Every row but the delay is met on the extraction at every corner, mismatch included, and the delay stays on the pending list. The whole run took 3134 s (52 minutes) within the 60 minutes of `.ci/run`:
+
+| stage | time (s) |
+|---|---|
+| install | 8 |
+| build (`make`) | 93 |
+| pytest | 415 |
+| own checks | 10 |
+| primitives sign-off | 25 |
+| area table | 1 |
+| discriminator sign-off | 2577 |
+| unbound figures | 5 |
+| total | 3134 |
+
+In the discriminator sign-off DRC took 23 s, LVS 17 s and extraction 17 s, the spec group 1456 s and the faults group 1121 s. The faults group runs each fault's rows with one job, so the C_az fault's 160 offset runs ran one after another and set the group's time: caz_tenfold took 1120 s from its patch to its verdict, 1085 s of it in the offset row, while tail_doubled (53 s), caz_tenfold_droop (61 s), cmfb_open_gain (90 s) and cmfb_open_lvs (107 s) ran on the other core. tail_doubled is caught by the current row (160.8 to 197.0 uA), caz_tenfold by the offset row (9 of its 160 runs give no figure), cmfb_open_lvs by LVS (41 nets in the layout, 40 in the schematic) and cmfb_open_gain by the gain row (-68.0 to -13.3 dB). caz_tenfold_droop is not caught and stays on the pending list.
