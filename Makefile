@@ -5,7 +5,9 @@ SOURCES := $(filter-out genmatch/area.py,$(wildcard genmatch/*.py))
 DESIGN := designs/discriminator
 DESIGN_CELLS := $(basename $(notdir $(wildcard $(DESIGN)/cells/*.yaml)))
 DESIGN_GDS := $(foreach cell,$(DESIGN_CELLS),build/$(DESIGN)/cells/$(cell)/$(cell).gds)
+FIRST_GDS := $(filter-out build/$(DESIGN)/cells/next_%,$(DESIGN_GDS))
 BLOCK := $(if $(wildcard $(DESIGN)/discriminator.yaml),build/$(DESIGN)/discriminator.gds)
+NEXT_BLOCK := $(if $(wildcard $(DESIGN)/discriminator_next.yaml),build/$(DESIGN)/discriminator_next.spice)
 
 .PHONY: all area cells check test unbound views clean
 
@@ -13,7 +15,7 @@ all:
 	@start=$$(date +%s); $(MAKE) --no-print-directory cells && \
 	echo "make: built $(words $(CELLS) $(DESIGN_CELLS)) cells in $$(( $$(date +%s) - start )) s"
 
-cells: $(GDS) $(DESIGN_GDS) $(BLOCK)
+cells: $(GDS) $(DESIGN_GDS) $(BLOCK) $(NEXT_BLOCK)
 
 define cell_rule
 build/cells/$(1)/$(1).gds: cells/$(1).yaml $(SOURCES)
@@ -21,17 +23,21 @@ build/cells/$(1)/$(1).gds: cells/$(1).yaml $(SOURCES)
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rule,$(cell))))
 
-# DISCRIMINATOR: ITS CELLS, THE BLOCK NETLIST AND LAYOUT
+# DISCRIMINATOR: ITS CELLS, THE BLOCK NETLIST AND LAYOUT, AND THE SECOND BLOCK'S NETLIST
 define design_cell_rule
 build/$(DESIGN)/cells/$(1)/$(1).gds: $(DESIGN)/cells/$(1).yaml $(SOURCES)
 	$(PYTHON) -m genmatch build $$< build/$(DESIGN)/cells/$(1)
 endef
 $(foreach cell,$(DESIGN_CELLS),$(eval $(call design_cell_rule,$(cell))))
 
-build/$(DESIGN)/discriminator.gds: $(DESIGN)/discriminator.yaml $(DESIGN_GDS) $(SOURCES)
+build/$(DESIGN)/discriminator.gds: $(DESIGN)/discriminator.yaml $(FIRST_GDS) $(SOURCES)
 	$(PYTHON) -m genmatch block --layout $< build/$(DESIGN)
 
 build/$(DESIGN)/discriminator.spice build/$(DESIGN)/discriminator.lef: build/$(DESIGN)/discriminator.gds ;
+
+# not drawn yet
+build/$(DESIGN)/discriminator_next.spice: $(DESIGN)/discriminator_next.yaml $(DESIGN_GDS) $(SOURCES)
+	$(PYTHON) -m genmatch block $< build/$(DESIGN)
 
 area: build/$(DESIGN)/area.md
 

@@ -21,7 +21,7 @@ SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-
 NAME = re.compile(r"\w+")
 FATAL = ("circuit not parsed", "simulation(s) aborted", "timestep too small", "could not find a valid modelname",
          "unknown subckt", "no circuit loaded")
-NETLIST_KINDS = ("rshort", "rshortall", "cdrop", "cdropx", "cdropall", "cscale", "cscalen", "wscale")
+NETLIST_KINDS = ("rshort", "rshortall", "cdrop", "cdropx", "cdropall", "cscale", "cscalen", "wscale", "lscale")
 DECK_KINDS = ("ibias", "clamp", "clamp1")
 SHORT = "1m"
 TRANSFORMS = """transforms (NETS is a comma-separated list of nets):
@@ -33,6 +33,7 @@ TRANSFORMS = """transforms (NETS is a comma-separated list of nets):
   cscale:F             every wiring capacitor times F
   cscalen:NETS*F       wiring capacitors touching one of the nets times F
   wscale:DRAIN,GATE*F  w, ad and as times F of devices with that drain and gate net (GATE may be *)
+  lscale:DRAIN,GATE*F  w, ad, as and l times F of those devices, so W/L is kept
   ibias:VALUE          the bench's "ibias vdd ibias 5u" source set to VALUE
   clamp:V              ideal clamp holding xdut.s2out at or above V (study only)
   clamp1:V             ideal clamp holding |v(xdut.s1n) - v(xdut.s1p)| at or below V (study only)
@@ -95,7 +96,7 @@ def parse(transform):
         return kind, tuple(net_list(group, transform) for group in groups)
     if kind == "cscale":
         return kind, (factor(argument, transform),)
-    if kind in ("cscalen", "wscale"):
+    if kind in ("cscalen", "wscale", "lscale"):
         nets, star, value = argument.rpartition("*")
         if not star or not nets:
             fail(f"{transform}: {kind} needs NETS*F")
@@ -103,7 +104,7 @@ def parse(transform):
             return kind, (net_list(nets, transform), factor(value, transform))
         pair = nets.upper().split(",")
         if len(pair) != 2 or not NAME.fullmatch(pair[0]) or not (pair[1] == "*" or NAME.fullmatch(pair[1])):
-            fail(f"{transform}: wscale needs DRAIN,GATE*F")
+            fail(f"{transform}: {kind} needs DRAIN,GATE*F")
         return kind, (pair[0], pair[1], factor(value, transform))
     if kind == "ibias":
         if spice_value(argument) is None:
@@ -139,6 +140,17 @@ def scaled_device(line, by, transform):
         return f"{match.group(1)}={float(number.group()) * by:.6g}{text[number.end():]}"
 
     return re.sub(r"(?<!\S)(w|ad|as)=(\S+)", scale, line)
+
+
+def scaled_length(line, by, transform):
+    lengths = re.findall(r"(?<!\S)l=(\S+)", line)
+    if len(lengths) != 1:
+        fail(f"{transform}: device without exactly one l: {line}")
+    number = NUMBER.match(lengths[0])
+    suffix = lengths[0][number.end():] if number else None
+    if not number or suffix.lower() not in SCALE:
+        fail(f"{transform}: unread l in {line}")
+    return re.sub(r"(?<!\S)l=\S+", f"l={float(number.group()) * by:.6g}{suffix}", line)
 
 
 def apply_netlist(text, kind, arguments, transform):
@@ -179,12 +191,15 @@ def apply_netlist(text, kind, arguments, transform):
                 if (first in group_a and second in group_b) or (first in group_b and second in group_a):
                     changed += 1
                     continue
-        elif kind == "wscale" and len(fields) > 5 and fields[0][:1] in "xX" and fields[5].startswith("sg13"):
+        elif (kind in ("wscale", "lscale") and len(fields) > 5 and fields[0][:1] in "xX"
+              and fields[5].startswith("sg13")):
             drain, gate, by = arguments
             hits[net(fields[1])] = True
             hits[net(fields[2])] = True
             if net(fields[1]) == drain and (gate == "*" or net(fields[2]) == gate):
                 line = scaled_device(line, by, transform)
+                if kind == "lscale":
+                    line = scaled_length(line, by, transform)
                 changed += 1
         kept.append(line)
 
@@ -197,7 +212,7 @@ def apply_netlist(text, kind, arguments, transform):
         missing = [name for name in arguments[0] + arguments[1] if name not in hits]
         if missing:
             fail(f"{transform}: no wiring capacitor of net {', '.join(missing)}")
-    if kind == "wscale":
+    if kind in ("wscale", "lscale"):
         missing = [name for name in arguments[:2] if name != "*" and name not in hits]
         if missing:
             fail(f"{transform}: no device on net {', '.join(missing)}")

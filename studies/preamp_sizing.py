@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "discriminator.toml"
 NETLIST = ROOT / "build" / "designs" / "discriminator" / "discriminator.spice"
+NEXT = "discriminator_next"    # the second block; its bench delay_budget runs the variant under this name
 WORK = ROOT / "build" / "preamp_sizing"
 FIGURE = re.compile(r"^(\w+) ([^:]+): (.*)$")
 SIZE = re.compile(r"\b([wl])=([0-9.]+)u\b")
@@ -60,6 +61,15 @@ def resize(text, target, size):
         found += 1
     if not found:
         raise LeverError(f"no device of {name} has drain and gate {sorted(terminals)}")
+    return "\n".join(lines) + "\n"
+
+
+def renamed(text, name):
+    """The netlist with the discriminator's own subcircuit named `name`."""
+    lines = text.splitlines()
+    first, end = subcircuit_span(lines, "discriminator")
+    lines[first - 1] = " ".join([".subckt", name] + lines[first - 1].split()[2:])
+    lines[end] = f".ends {name}"
     return "\n".join(lines) + "\n"
 
 
@@ -137,14 +147,16 @@ cap = "bcs"
 """
 
 
-def config_text(netlist, probes=()):
-    """The discriminator's configuration, faults left out, with the variant as the block's schematic, the
-    crossing ff_hot_low as one more corner, and a bench BENCH_probe for each probed bench."""
+def config_text(folder, probes=()):
+    """The discriminator's configuration, faults left out, with the variant in `folder` as the schematic of both
+    blocks, the crossing ff_hot_low as one more corner, and a bench BENCH_probe for each probed bench."""
     text = CONFIG.read_text().split("# FAULTS")[0]
-    old = 'schematic = "build/designs/discriminator/discriminator.spice"'
-    if text.count(old) != 1:
-        raise LeverError("the configuration does not name the block netlist once")
-    text = text.replace(old, f'schematic = "{netlist}"') + CROSSING
+    for block in ("discriminator", NEXT):
+        old = f'schematic = "build/designs/discriminator/{block}.spice"'
+        if text.count(old) != 1:
+            raise LeverError(f"the configuration does not name the netlist of {block} once")
+        text = text.replace(old, f'schematic = "{folder}/{block}.spice"')
+    text += CROSSING
     for bench, deck in probes:
         text += f'\n[[bench]]\nname = "{bench}_probe"\ndeck = "{deck}"\n'
     return text
@@ -185,6 +197,7 @@ def run(name, levers, benches, probes=()):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "discriminator.spice"
     netlist.write_text(variant(NETLIST.read_text(), levers))
+    (folder / f"{NEXT}.spice").write_text(renamed(netlist.read_text(), NEXT))
     decks = []
     for bench, probe in probes:
         deck = folder / f"{bench}_probe.sp"
@@ -192,7 +205,7 @@ def run(name, levers, benches, probes=()):
                                Path(probe).read_text()))
         decks.append((bench, deck.relative_to(ROOT).as_posix()))
     config = folder / f"{name}.toml"
-    config.write_text(config_text(netlist.relative_to(ROOT).as_posix(), decks))
+    config.write_text(config_text(folder.relative_to(ROOT).as_posix(), decks))
     results, rows = {}, []
     for bench, corners in benches:
         if results:

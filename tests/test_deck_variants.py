@@ -130,6 +130,14 @@ def test_wscale_with_a_named_gate_scales_that_device_only():
     assert second["w"] == "2u"
 
 
+# 3/0.5 um at 0.6 is 1.8/0.3 um, the same W/L
+def test_lscale_keeps_w_over_l_of_the_named_device_only():
+    text = deck_variants.transform_netlist(NETLIST, ["lscale:tail1,g1p*0.6"])
+    first = device(text, "X4")
+    assert (first["w"], first["l"], first["ad"], first["pd"]) == ("1.8u", "0.3u", "0.612p", "6.68u")
+    assert device(text, "X7") == device(NETLIST, "X7")
+
+
 def test_transforms_apply_in_order():
     text = deck_variants.transform_netlist(NETLIST, ["cscalen:OUT*2", "cdrop:AZ"])
     after = elements(text, "Cw")
@@ -150,6 +158,7 @@ def test_transforms_apply_in_order():
     ("wscale:S1N,**2", "no device on net S1N"),
     ("wscale:TAIL1,IN*2", "no device on net IN"),
     ("wscale:IBIAS,G1P*2", "matches nothing"),
+    ("lscale:S1N,**0.6", "no device on net S1N"),
 ])
 def test_a_transform_matching_nothing_fails(transform, message):
     with pytest.raises(SystemExit, match=message):
@@ -166,8 +175,8 @@ def test_a_netlist_without_wiring_fails():
 @pytest.mark.parametrize("transform", [
     "cscalen:S1N", "cscalen:S1N*", "cscalen:*2", "cscalen:S1N*x", "cscale:abc", "cscale:-1", "cscale:0",
     "cscale:1_0", "cscale:", "bogus:1", "rshort", "rshortall:S1N", "cdrop:S1N,,OUT", "cdropx:S1N,OUT",
-    "cdropx:S1N/OUT/AZ", "wscale:TAIL1*2", "wscale:TAIL1,G1P,S1N*2", "wscale:*,G1P*2", "ibias:", "ibias:5x",
-    "clamp:0.3v", "clamp1:",
+    "cdropx:S1N/OUT/AZ", "wscale:TAIL1*2", "wscale:TAIL1,G1P,S1N*2", "wscale:*,G1P*2", "lscale:TAIL1*0.6",
+    "lscale:TAIL1,G1P*0", "ibias:", "ibias:5x", "clamp:0.3v", "clamp1:",
 ])
 def test_a_garbled_transform_fails(transform):
     with pytest.raises(SystemExit, match="deck_variants: "):

@@ -94,7 +94,28 @@ def test_figures_are_read_by_corner_for_the_bench():
     assert sizing.figures("row delay_budget, not measured\n", "delay_budget") == {}
 
 
-def test_config_names_the_variant_and_leaves_out_the_faults():
-    text = sizing.config_text("build/preamp_sizing/x/discriminator.spice")
+def test_config_names_the_variant_for_both_blocks_and_leaves_out_the_faults():
+    text = sizing.config_text("build/preamp_sizing/x")
     assert 'schematic = "build/preamp_sizing/x/discriminator.spice"' in text
-    assert "[[fault]]" not in text and "build/designs/discriminator/discriminator.spice" not in text
+    assert 'schematic = "build/preamp_sizing/x/discriminator_next.spice"' in text
+    assert "[[fault]]" not in text and "build/designs/discriminator/" not in text.split("[[cell]]", 1)[1]
+
+
+def test_config_without_the_second_block_fails(tmp_path, monkeypatch):
+    config = tmp_path / "discriminator.toml"
+    config.write_text(sizing.CONFIG.read_text().replace("discriminator_next.spice", "other.spice"))
+    monkeypatch.setattr(sizing, "CONFIG", config)
+    with pytest.raises(sizing.LeverError, match="netlist of discriminator_next once"):
+        sizing.config_text("build/preamp_sizing/x")
+
+
+# the variant under the second block's name, for the benches that instantiate it
+def test_renamed_names_the_block_only():
+    after = sizing.renamed(BLOCK, "discriminator_next")
+    assert changed(BLOCK, after) == [".ends discriminator_next",
+                                     ".subckt discriminator_next IN FILT VCM VTH AZ IBIAS OUT VDD VSS"]
+
+
+def test_renamed_without_the_block_fails():
+    with pytest.raises(sizing.LeverError, match="0 subcircuits discriminator"):
+        sizing.renamed(BLOCK.replace("discriminator", "disc"), "discriminator_next")

@@ -1,5 +1,5 @@
-* delay_budget: the delay bench on the block netlist with the signal path's wiring budget attached
-xdut in filt vcm vth az ibias out vdd 0 discriminator
+* delay_budget: the delay bench on the second block's netlist with the signal path's wiring budget attached
+xdut in filt vcm vth az ibias out vdd 0 discriminator_next
 vsup vdd 0 {vdd}
 vcm vcm 0 0.6
 .param vth_offset=4m

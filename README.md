@@ -5,7 +5,7 @@ genmatch generates matched-device layouts on IHP SG13G2 from a YAML cell request
 ## Set-up on a fresh machine
 
 ```
-make          # builds every request in cells/ and designs/discriminator/cells/, and the block's netlist and layout
+make          # builds every request in cells/ and designs/discriminator/cells/, the block's netlist and layout, and the second block's netlist
 make test     # pytest, the own checks, signoff run on signoff/primitives.toml and signoff/discriminator.toml
 ```
 
@@ -133,7 +133,9 @@ The auto-zeroed particle discriminator is the first block built from the library
 
 The block request `designs/discriminator/discriminator.yaml` is the single source of the block's netlist. It names the block's ports, the inner nets that benches probe (`labels`), each instance with its cell request under `designs/discriminator/cells/` and its slot, the nets that join instance ports with a declared current each, and the twin pairs. `python3 -m genmatch block REQUEST OUT` writes `OUT/NAME.spice` from it: the generated subcircuits of its cells, then `.subckt NAME` with one `X` line per instance. A block request that is wrong in any field stops with the field named and writes nothing, for example an unknown cell, a port on two nets, a cell port on no net, a block port that reaches nothing or a twin that names no net of the block. No device of the block lies outside a cell.
 
-The block has ten row cells, one for each device type and channel length, listed with their groups in `designs/discriminator/sizing.md`. Every cell is drawn, passes the own checks, and is judged by `signoff run signoff/discriminator.toml` for DRC and for LVS with sizes.
+The block has ten row cells, one for each device type and channel length, listed with their groups in Discriminator sizing, section Cells. Every cell is drawn, passes the own checks, and is judged by `signoff run signoff/discriminator.toml` for DRC and for LVS with sizes.
+
+A second block request, `designs/discriminator/discriminator_next.yaml` (block `discriminator_next`), holds the preamplifier sized for speed and the first inverter's release step cancelled. It reuses `disc_n1`, `disc_caps`, `disc_n013_gates` and `disc_p013_gates` and adds eight row cells: `next_n03` (both stage pairs), `next_n05` (the feedback switches, the CMFB pairs and the short), `next_p03` (the stage 1 loads), `next_p05` (the CMFB diodes and the stage 2 mirror), `next_rhpf`, `next_n013_logic` and `next_p013_logic` (with the cancelling inverter) and `next_cancel` (the cancelling MIM). Discriminator sizing, section The second block, says what moved where. The new cells are drawn, checked and signed off for DRC and LVS like the others. The block itself is not drawn yet. `make` writes its netlist (`build/designs/discriminator/discriminator_next.spice`), and `signoff/discriminator.toml` names it as a cell without a layout, which DRC, LVS and extraction note as not laid out and leave out. The bench `delay_budget` runs on it, and every other bench on the first block.
 
 ### Block layout
 
@@ -165,7 +167,7 @@ The benches under `designs/discriminator/benches/` are plain ngspice decks:
 | `offset.sp` | vos_mv, droop_mv | storage for 10 ns with VTH 4 mV above VCM and FILT at VCM, then FILT ramped up and down through VTH at 0.05 mV/ns from 20 ns after AZ falls and again after a 90 us hold at VCM; each trip is the mean of the up and down crossings of OUT, vos_mv is the second trip less VTH and droop_mv the second less the first; OUT above a tenth of VDD before a ramp, or more than one crossing each way, voids the run |
 | `storage.sp` | residual_pct, out_edges, release_edges | a 10 ns storage phase after a 15.3 mV step of VTH, the part of the step missing from the stored differential across the two C_az as AZ falls; OUT edges while AZ is high, and in the 50 ns after AZ falls with IN at rest and VTH 4 mV above VCM, each read from a switch with 10 mV of hysteresis about mid-rail that latches OUT's side. The storage phases run with steps of at most 25 ps, and the release window in a second run of the same deck without that bound, which the switch lets ngspice resolve |
 
-The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the pair's gate tunnelling current of a few pA would move the held point by 230 to 285 mV through 1 TOhm (`designs/discriminator/sizing.md`). The planted fault `tail_doubled` doubles the stage 1 tail and must fail the current row. The fault `caz_tenfold` shrinks each C_az tenfold and has two entries. The first must fail the offset row. The second runs `python3 -m genmatch.droop`, which takes the largest droop_mv of five fixed mismatch samples at ss_hot, compares it with the reference recorded in `designs/discriminator/droop_reference.yaml` (written by `python3 -m genmatch.droop --record`), and fails with `DROOP MOVED FIVEFOLD` when the figure moved fivefold either way, each figure raised to a floor of 0.1 mV first. The input filter was sized in `studies/filter.md` and the storage capacitors in `studies/storage_capacitor.md`.
+The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the pair's gate tunnelling current of a few pA would move the held point by 230 to 285 mV through 1 TOhm (Discriminator sizing, section Departures from the plan). The planted fault `tail_doubled` doubles the stage 1 tail and must fail the current row. The fault `caz_tenfold` shrinks each C_az tenfold and has two entries. The first must fail the offset row. The second runs `python3 -m genmatch.droop`, which takes the largest droop_mv of five fixed mismatch samples at ss_hot, compares it with the reference recorded in `designs/discriminator/droop_reference.yaml` (written by `python3 -m genmatch.droop --record`), and fails with `DROOP MOVED FIVEFOLD` when the figure moved fivefold either way, each figure raised to a floor of 0.1 mV first. The input filter was sized in the study Input filter and the storage capacitors in the study Storage capacitor.
 
 ### Layout picture and area
 
