@@ -9,7 +9,7 @@ import klayout.db as db
 
 from genmatch import router as grid_router
 from genmatch import tech, views
-from genmatch.request import (RequestError, identifier, is_number, known_keys, load_request, read_yaml,
+from genmatch.request import (LEAN, RequestError, identifier, is_number, known_keys, load_request, read_yaml,
                               twin_list, twin_pair)
 
 KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins", "quiet")
@@ -149,8 +149,12 @@ def check_twins(data, nets):
     pairs = []
     paired = set()
     for index, pair in enumerate(twin_list(data)):
-        pairs.append(twin_pair(f"twins.{index}", pair, nets, "is not a net of the block", paired))
-        paired.update(pair)
+        nets_of_pair, lean = twin_pair(f"twins.{index}", pair, nets, "is not a net of the block", paired)
+        if lean:
+            raise RequestError(f"twins.{index}", f"{LEAN} is drawn inside cells only; the block router keeps a twin "
+                                                 f"{QUIET_TRACKS} tracks from every net, its partner included")
+        pairs.append(nets_of_pair)
+        paired.update(nets_of_pair)
     return pairs
 
 

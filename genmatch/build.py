@@ -409,7 +409,7 @@ def aligned(value, step, residue):
     return value + (residue - value) % step
 
 
-def stack_bands(bands, pitch, x0, y0, twins=(), bulk=None):
+def stack_bands(bands, pitch, x0, y0, twins=(), bulk=None, lean=()):
     """Pitches of each band, its rows stacked on the band below it, and its centre on the first
     band's centre, with every pin on the routing grid."""
     pitch_y = wiring.PITCH_Y
@@ -420,8 +420,8 @@ def stack_bands(bands, pitch, x0, y0, twins=(), bulk=None):
             band.row_pitch = -(-geometry.min_pitch_y // pitch_y) * pitch_y
         else:
             devices = band.group.devices
-            band.below = wiring.tracks_beside(devices, geometry, "bottom", twins, bulk)
-            band.above = wiring.tracks_beside(devices, geometry, "top", twins, bulk)
+            band.below = wiring.tracks_beside(devices, geometry, "bottom", twins, bulk, lean)
+            band.above = wiring.tracks_beside(devices, geometry, "top", twins, bulk, lean)
             height = geometry.body.height() + 2 * wiring.ACCESS_GAP + (band.below + band.above) * pitch_y
             band.row_pitch = -(-height // pitch_y) * pitch_y
 
@@ -469,7 +469,7 @@ def build_units(request, work):
     pitch_y = wiring.PITCH_Y
     x0 = bands[0].geometry.pins[0].x % pitch
     y0 = (bands[0].geometry.pins[0].start % pitch_y) if cmim is not None else 0
-    stack_bands(bands, pitch, x0, y0, request.twins, request.bulk)
+    stack_bands(bands, pitch, x0, y0, request.twins, request.bulk, request.lean)
     slots = []
     for band in bands:
         for slot in place(band.grid, band.unit_pitch, band.row_pitch):

@@ -20,6 +20,7 @@ TERMINALS = {
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GUARD_RINGS = ("ptap", "ntap", "double")     # double: ptap on bulk inside ntap on guard_net
 FORBIDDEN_RING = {"sg13_lv_nmos": ("ntap",), "sg13_lv_pmos": ("ptap", "double")}
+LEAN = "lean"            # the one style a twin pair may name after its nets
 
 # KIT MINIMUMS
 MIN_FINGER_WIDTH = 0.15
@@ -88,6 +89,7 @@ class CellRequest:
     currents: dict           # net -> A
     guard_net: str | None = None   # the outer ring's net of a double ring
     groups: tuple = ()       # of a row cell, bottom band first; a plain request has one without a name
+    lean: tuple = ()         # the twin pairs routed lean, without shields
 
     def __post_init__(self):
         if not self.groups:
@@ -457,10 +459,12 @@ def twin_list(data):
 
 
 def twin_pair(field, pair, known, unknown, paired):
-    """One entry of twins as two distinct known nets, neither in an earlier pair; unknown words a missing net."""
-    if not isinstance(pair, list) or len(pair) != 2:
-        raise RequestError(field, f"must be a pair of nets, got {pair!r}")
-    for net in pair:
+    """One entry of twins as two distinct known nets, neither in an earlier pair, and the style
+    after them where one is given; unknown words a missing net. Returns the pair and whether it
+    is lean."""
+    if not isinstance(pair, list) or len(pair) not in (2, 3):
+        raise RequestError(field, f"must be a pair of nets, optionally followed by the style {LEAN}, got {pair!r}")
+    for net in pair[:2]:
         identifier(field, net, "net")
         if net not in known:
             raise RequestError(field, f"net {net} {unknown}")
@@ -468,15 +472,22 @@ def twin_pair(field, pair, known, unknown, paired):
             raise RequestError(field, f"net {net} is already in a pair")
     if pair[0] == pair[1]:
         raise RequestError(field, f"net {pair[0]} cannot be its own twin")
-    return tuple(pair)
+    if len(pair) == 3 and pair[2] != LEAN:
+        raise RequestError(field, f"the only style a twin pair may name after its nets is {LEAN}, got {pair[2]!r}")
+    return (pair[0], pair[1]), len(pair) == 3
 
 
-def check_twins(data, used, groups, grid):
+def check_twins(data, used, groups, grid, device):
+    """The twin pairs, and those of them routed lean."""
     pairs = []
+    lean = []
     paired = set()
     for index, pair in enumerate(twin_list(data)):
         field = f"twins.{index}"
-        twin_pair(field, pair, used, "is on no terminal", paired)
+        _, is_lean = twin_pair(field, pair, used, "is on no terminal", paired)
+        if is_lean and device == "cap_cmim":
+            raise RequestError(field, f"{LEAN} is for MOS and Rppd twins; capacitor twins are drawn as mirrors "
+                                      "or as shielded combs under their plates")
         letters = home = None
         for group in matched_first(groups):
             letters = twin_letters(group.devices, pair[0], pair[1])
@@ -501,9 +512,11 @@ def check_twins(data, used, groups, grid):
                 raise RequestError(field, f"a twin's path is its partner's with every unit exchanged, but devices "
                                           f"{letters[0]} and {letters[1]} have {counts[0]} and {counts[1]} units "
                                           f"in row {row}")
-        paired.update(pair)
+        paired.update(pair[:2])
         pairs.append((pair[0], pair[1]))
-    return pairs
+        if is_lean:
+            lean.append((pair[0], pair[1]))
+    return pairs, tuple(lean)
 
 
 def check_currents(data, used, bulk, guard_net=None):
@@ -558,12 +571,12 @@ def parse_request(data):
     guard_net = check_guard_net(data, guard_ring, bulk)
     used = {net for terminals in devices.values() for net in terminals.values()}
     group = Group(None, True, w, l, fingers, devices, rows, ratio, dummies)
-    twins = check_twins(data, used, [group], grid)
+    twins, lean = check_twins(data, used, [group], grid, device)
     currents = check_currents(data, used, bulk, guard_net)
 
     return CellRequest(name=name, device=device, w=w, l=l, fingers=fingers, devices=devices,
                        rows=rows, ratio=ratio, dummies=dummies, guard_ring=guard_ring, guard_net=guard_net, bulk=bulk,
-                       twins=twins, currents=currents, groups=(group,))
+                       twins=twins, currents=currents, groups=(group,), lean=lean)
 
 
 # ROW CELLS
@@ -698,11 +711,11 @@ def parse_row_cell(data):
     bulk = check_bulk(data, guard_ring)
     guard_net = check_guard_net(data, guard_ring, bulk)
     used = {net for terminals in devices.values() for net in terminals.values()}
-    twins = check_twins(data, used, groups, grid)
+    twins, lean = check_twins(data, used, groups, grid, device)
     currents = check_currents(data, used, bulk, guard_net)
     return CellRequest(name=name, device=device, w=None, l=None, fingers=None, devices=devices, rows=None,
                        ratio=None, dummies=None, guard_ring=guard_ring, guard_net=guard_net, bulk=bulk,
-                       twins=twins, currents=currents, groups=tuple(groups))
+                       twins=twins, currents=currents, groups=tuple(groups), lean=lean)
 
 
 # CURRENT SHARES

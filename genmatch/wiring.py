@@ -13,6 +13,7 @@ STUB_WIDTH = 260          # Metal1 access stub under a Via1
 MIN_PITCH = 440           # Metal2 tracks: Mn.a plus V.b between pads
 PITCH_Y = 500             # Metal1 and Metal3 tracks
 SPARE_TRACKS = 3          # free tracks beyond the twin combs on each side of a row
+LEAN_TRACKS = 2           # tracks beside a lean twin comb that no other net takes
 SHARED_TERMINALS = {"sg13_lv_nmos": ("s", "d"), "sg13_lv_pmos": ("s", "d"), "rppd": ("p", "n")}
 
 
@@ -89,14 +90,20 @@ def side_nets(devices, geometry):
     return result
 
 
-def tracks_beside(devices, geometry, side, twins=(), bulk=None):
+def tracks_beside(devices, geometry, side, twins=(), bulk=None, lean=()):
     """Tracks a row needs beyond its access track on one side: two per net and spares, or, where
     more, three for each comb of a single net (a spine with an empty track each side, which the
-    next comb cannot share) and two for each twinned net. The bulk net drops to the ring."""
+    next comb cannot share), two for each twinned net, and for each lean pair its two spines,
+    the LEAN_TRACKS beyond them and one that the next comb's empty track cannot share. The bulk
+    net drops to the ring."""
     nets = side_nets(devices, geometry)[side]
-    twinned = {net for pair in twins for net in pair} & nets
-    singles = nets - twinned - {bulk}
-    return max(2 * len(nets) + SPARE_TRACKS, 3 * len(singles) + 2 * len(twinned) + 2)
+    leaned = {net for pair in lean for net in pair} & nets
+    twinned = ({net for pair in twins for net in pair} & nets) - leaned
+    singles = nets - twinned - leaned - {bulk}
+    combs = 3 * len(singles) + 2 * len(twinned) + 2
+    if leaned:
+        combs += (3 + LEAN_TRACKS) * len(leaned) // 2
+    return max(2 * len(nets) + SPARE_TRACKS, combs)
 
 
 # ACCESS
@@ -269,6 +276,152 @@ def comb(router, nets, pins, side):
     return None
 
 
+def lean_comb(router, nets, pins, side, ends=None):
+    """Spines of a lean twin pair on the two tracks next to the access track, with no shield.
+    LEAN_TRACKS are kept empty beside them on Metal3, and on Metal1 outside the access track,
+    from LEAN_TRACKS columns before their start to as many past their end.
+
+    The spines change tracks wherever the units along the row change from one net's to the
+    other's, so each net lies over its own units on one track and over its twin's on the other,
+    the reverse of its twin, and every branch stops at the spine of its own net. Each net then
+    lies where its twin lies over the exchanged units, and both get equal lengths and vias.
+    The net of the units at the row's ends has the near track there, so every branch stops at
+    the near track, unless `ends` names the net that must have it, so that joins between rows
+    stay mirrors. Where the row does not begin and end with units of one net, or a change finds
+    no free columns, every branch runs on to the far spine as in a shielded comb.
+
+    Returns each net's track at the ends of the row, or None when no tracks are free.
+    """
+    g = router.grid
+    nodes = [node for net in nets for node in pins[net]]
+    j_access = nodes[0][2]
+    low = min(node[1] for node in nodes)
+    high = max(node[1] for node in nodes)
+    step = -1 if side == "bottom" else 1
+    columns = range(low - LEAN_TRACKS, high + LEAN_TRACKS + 1)
+    changes = lean_crossings(router, nets, pins, j_access, ends)
+    for crossed in ([True] if changes else []) + [False]:
+        j = j_access + step
+        while g.inside(0, j + (1 + LEAN_TRACKS) * step):
+            near, far = j, j + step
+            if crossed:
+                plan = crossed_spines(nets, pins, j_access, near, far, low, high, *changes)
+            else:
+                plan = run_on_spines(nets, pins, j_access, near, far, low, high)
+            inward = [near - k * step for k in range(1, LEAN_TRACKS + 1)]
+            outward = [far + k * step for k in range(1, LEAN_TRACKS + 1)]
+            fenced = {(2, i, k) for k in inward + outward for i in columns}
+            fenced |= {(0, i, k) for k in [near, far] + outward for i in columns}
+            fenced = {node for node in fenced if g.inside(node[1], node[2])}
+            fenced -= {node for net in nets for node in plan[net][0]}
+            if all(router.free(node, net) for net in nets for node in plan[net][0]) and all(
+                    router.reserved.get(node) is None and router.owner.get(node) is None
+                    and node not in router.keepout for node in fenced):
+                for net in nets:
+                    record = router.nets[net]
+                    record.nodes |= plan[net][0]
+                    record.edges |= plan[net][1]
+                    for node in plan[net][0]:
+                        router.owner[node] = net
+                    router.fence(record)
+                for node in fenced:
+                    router.owner[node] = grid_router.fence_of(nets[0])
+                if crossed and changes[0][0] != nets[0]:
+                    return {nets[0]: far, nets[1]: near}
+                return {nets[0]: near, nets[1]: far}
+            j += step
+    return None
+
+
+def chain(nodes):
+    return {frozenset(pair) for pair in zip(nodes, nodes[1:])}
+
+
+def run_on_spines(nets, pins, j_access, near, far, low, high):
+    """Each net's nodes and edges where every branch runs on to the far spine."""
+    plan = {}
+    step = 1 if far > j_access else -1
+    for net, spine in zip(nets, (near, far)):
+        run = [(2, i, spine) for i in range(low, high + 1)]
+        nodes, edges = set(run), chain(run)
+        for pin in pins[net]:
+            reach = [(1, pin[1], k) for k in range(j_access, far + step, step)]
+            nodes |= set(reach)
+            edges |= chain(reach) | {frozenset(((1, pin[1], spine), (2, pin[1], spine)))}
+        plan[net] = (nodes, edges)
+    return plan
+
+
+def lean_crossings(router, nets, pins, j_access, ends=None):
+    """The net on the near track before each change of tracks and after the last, and at each
+    change the columns (p, q, r): both nets leave their tracks at p, the net that had the near
+    track rises to the far one at q and its twin to the near one at r. A change lies between
+    each two runs of neighbouring pins of one net, and none of its columns is a pin's on the
+    access track, which the other nets' branches need. None where the row does not begin and
+    end with pins of one net or a change finds no columns."""
+    runs = []
+    for column, net in sorted((node[1], net) for net in nets for node in pins[net]):
+        if runs and runs[-1][0] == net:
+            runs[-1][2] = column
+        else:
+            runs.append([net, column, column])
+    if len(runs) % 2 == 0:
+        return None
+    crossings = []
+    for before, after in zip(runs, runs[1:]):
+        free = [i for i in range(before[2] + 1, after[1]) if router.reserved.get((1, i, j_access)) is None]
+        found = []
+        for p in free:
+            q = next((i for i in free if i >= p + 2), None)
+            r = next((i for i in free if q is not None and i > q), None)
+            if r is not None:
+                found.append((abs(p + r - before[2] - after[1]), p, q, r))
+        if not found:
+            return None
+        crossings.append(min(found)[1:])
+    first = runs[0][0] if ends is None else ends
+    second = nets[1] if first == nets[0] else nets[0]
+    return [(first, second)[k % 2] for k in range(len(runs))], crossings
+
+
+def crossed_spines(nets, pins, j_access, near, far, low, high, owners, crossings):
+    """Each net's nodes and edges where the spines change tracks at `crossings`, the net of
+    `owners` having the near track before each. At a change both nets drop to Metal1 at p
+    under the track they leave and rise by Metal2 onto the other, the net that had the near
+    track at q and its twin at r, so each has the same length and four vias there. Each net
+    takes either part at every other change."""
+    plan = {net: (set(), set()) for net in nets}
+
+    def add(net, path):
+        plan[net][0].update(path)
+        plan[net][1].update(chain(path))
+
+    starts = dict.fromkeys(nets, low)
+    for owner, crossing in zip(owners, crossings + [None]):
+        end = high if crossing is None else crossing[0]
+        for net in nets:
+            track = near if net == owner else far
+            add(net, [(2, i, track) for i in range(starts[net], end + 1)])
+            for pin in pins[net]:
+                if starts[net] <= pin[1] <= end:
+                    reach = range(j_access, track + 1) if track > j_access else range(j_access, track - 1, -1)
+                    add(net, [(1, pin[1], k) for k in reach] + [(2, pin[1], track)])
+        if crossing is None:
+            break
+        p, q, r = crossing
+        other = nets[1] if owner == nets[0] else nets[0]
+        add(owner, [(2, p, near), (1, p, near)] + [(0, i, near) for i in range(p, q + 1)]
+            + [(1, q, near), (1, q, far), (2, q, far)])
+        add(other, [(2, p, far), (1, p, far)] + [(0, i, far) for i in range(p, r + 1)]
+            + [(1, r, far), (1, r, near), (2, r, near)])
+        # each Metal2 pad of a drop to Metal1 grows by one track to meet M2.d, the first net's
+        # towards the access track and its twin's away from it
+        add(owner, [(1, p, near), (1, p, 2 * near - far)])
+        add(other, [(1, p, far), (1, p, 2 * far - near)])
+        starts[owner], starts[other] = q, r
+    return plan
+
+
 def fed_comb(router, net, segments, side):
     """A comb cut into one spine segment per pair of twin units, each segment fed at its middle
     by a Metal2 drop from a trunk on the next track out. The units of a pair then see the same
@@ -342,9 +495,9 @@ def shared_pairs(request, grid_layout, net):
     return None
 
 
-def combs(router, access, nets, pairs=None, pads=False):
+def combs(router, access, nets, pairs=None, pads=False, lean=False):
     """Lay combs for `nets` in every row where all their pins leave on one Metal2 track, or with
-    `pads`, where all their pins are Metal3 pads on one track.
+    `pads`, where all their pins are Metal3 pads on one track. A `lean` twin pair gets lean combs.
 
     With `pairs` ({row: [(column, column)]}, one net only), each row gets a fed comb whose
     segments follow the pairs; a row where that cannot be drawn gets a plain comb.
@@ -378,7 +531,10 @@ def combs(router, access, nets, pairs=None, pads=False):
                     laid[row] = {nets[0]: trunk}
                     continue
         order = nets[::-1] if mixed and side == "bottom" else nets
-        spines = comb(router, order, pins, side)
+        if lean:
+            spines = lean_comb(router, order, pins, side, ends=order[0] if len(rows) > 1 else None)
+        else:
+            spines = comb(router, order, pins, side)
         if spines is None:
             return None
         laid[row] = spines
@@ -682,21 +838,25 @@ def route_cell(layout, cell, request, grid_layout, slots, geometries, grid, targ
             region = db.Region([box for name, box in boxes if name == layer])
             router.block_region(layer, region, owner="#" if layer == "Metal1" else net)
     twins = twin_map(request, grid_layout)
+    shielded = [pair for pair in request.twins if pair not in request.lean]
 
     # NETS
     for net in request.nets():
         groups = [[acc.node] for acc in access if acc.net == net]
         owned = {node for node in targets.get(net, ()) if router.reserved.get(node) in (None, net)}
-        if not groups and not (net == request.bulk and request.twins):
+        if not groups and not (net == request.bulk and shielded):
             continue
         current = request.currents.get(net, 0.0)
         router.add_net(grid_router.Net(net, current, groups, owned, tracks=grid_router.tracks_for(current, grid),
                                        junction=grid_router.junction_size(current, grid)))
 
-    # ORDER: largest current first, a twin pair as one item at its larger current
+    # ORDER: lean pairs, whose combs lie next to their pins, then largest current first, a twin
+    # pair as one item at its larger current
     pairs = {net: tuple(pair) for pair in request.twins for net in pair}
+    leaned = {net for pair in request.lean for net in pair}
     items = []
-    for net in sorted(router.nets, key=lambda n: (-request.currents.get(n, 0.0), request.nets().index(n))):
+    for net in sorted(router.nets, key=lambda n: (n not in leaned, -request.currents.get(n, 0.0),
+                                                  request.nets().index(n))):
         item = pairs.get(net, (net,))
         if item not in items and all(name in router.nets for name in item) and router.nets[net].pins:
             items.append(item)
@@ -712,7 +872,7 @@ def route_cell(layout, cell, request, grid_layout, slots, geometries, grid, targ
                 return exchanged_twins(router, item, access)
             return mirror_twins(router, item, access, frame)
         shared = shared_pairs(request, grid_layout, item[0]) if len(item) == 1 else None
-        spines = combs(router, access, item, shared)
+        spines = combs(router, access, item, shared, lean=item in request.lean)
         if spines is None:
             return False
         if len(item) == 2:
@@ -729,8 +889,8 @@ def route_cell(layout, cell, request, grid_layout, slots, geometries, grid, targ
         return True
 
     grid_router.route_all(router, items, route_item)
-    if request.twins and request.bulk in router.nets:
-        connect_shields(router, request.bulk, request.twins)
+    if shielded and request.bulk in router.nets:
+        connect_shields(router, request.bulk, shielded)
     for net in router.nets.values():
         grid_router.draw(layout, cell, router, net)
     return Routed(router, access, twins, stubs)

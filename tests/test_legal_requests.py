@@ -59,6 +59,9 @@ LEGAL = [
     "rows_caps_single_row_twins",
     # written with the off-grid repair: MIM sides that are odd multiples of 5 nm
     "caps_odd_grid_sides",
+    # written with lean twins: the catalog's pairs with their drains routed lean
+    "pair_n_abba_lean",
+    "pair_p_2d_lean",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
