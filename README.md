@@ -55,7 +55,7 @@ A request that is wrong in any field stops with a message naming the field and w
 
 Each cell is signed off on its DRC, LVS with sizes and its matching row after extraction, at tt, ss_hot and ff_cold. `mirror_n_1to8` is signed off on DRC and LVS only, because the lock has no row for it; `make test` prints its ratio error (`mirror_1to8.ratio_err_pct`) on the extracted netlist at the three corners with `signoff sim`, which judges nothing. `python3 -m genmatch check build/cells/NAME` runs our own centroid, dummy, current-density and ring checks. `make test` runs them on every cell through `make check`, which passes `--applicable`, so that a check the cell's request gives nothing to judge is left out with a `LEFT OUT` line naming it, and then checks the current density of the drawn block's own wiring. The dummy check compares the rows of the GDS with the request's grid, rows of dummies included, and takes a unit as a dummy only when its terminals are on the dummy nets. The ring check also requires NWell under an ntap ring and over a PMOS cell's hole, and no tap more than 6 um beyond a contact (the kit's latch-up rules LU.c1 and LU.d). `tests/test_coupling.py` holds each twin's coupling to every other net on Magic's extraction within 10 % or 0.05 fF of its partner's, and `tests/test_legal_requests.py` builds the legal requests of a random draw and runs them through the own checks and `signoff`'s DRC and LVS. Planted faults in `signoff/primitives.toml` must trip each of these checks (a unit off the centroid, a dummy left out, a narrowed wire, a cut ring).
 
-`genmatch/router.py` is an A* maze router on a grid of Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal) tracks, 0.44 to 0.5 um apart and aligned to the unit pins. Each pin reaches the grid through a fixed Metal1 stub and Via1. Nets are routed in a fixed order, largest declared current first, and a net that cannot be routed moves to the front for a bounded number of rounds before the build stops naming it. A net gets as many tracks side by side, and as many cuts at each via, as its declared current needs (SG13G2 Process Specification, section 2.15).
+`genmatch/router.py` is an A* maze router on a grid of Metal1 (horizontal), Metal2 (vertical) and Metal3 (horizontal) tracks, 0.44 to 0.5 um apart and aligned to the unit pins. Each pin reaches the grid through a fixed Metal1 stub and Via1. Nets are routed in a fixed order, lean twin pairs first and then the largest declared current first, and a net that cannot be routed moves to the front for a bounded number of rounds before the build stops naming it. A net gets as many tracks side by side, and as many cuts at each via, as its declared current needs (SG13G2 Process Specification, section 2.15).
 
 A net's declared current is shared evenly over the matched units whose terminal is on it, and a MOS unit's share divides over its diffusion strips by the gates each strip borders (`request.strip_current`). Each access stub and its Via1 cuts are sized for its strip's share, and no routed Metal1 joins a stub. A request whose share exceeds what the PCell's own strip carries (its 0.16 um Metal1 and its contacts) is refused, naming `currents.NET`. The current-density check judges the strips, their contacts and their stubs by the same shares and every other shape of the net by the whole current, on every metal and cut layer from Metal1 and Cont up to TopMetal1 and TopVia1. TopMetal1 carries 15 mA per um of width and is at least 1.64 um wide, and a TopVia1 cut carries 1.4 mA. A layer that carries a judged net but has no limit in `genmatch/tech.py`, such as TopMetal2, fails the check with `cannot judge NET on LAYER`.
 
@@ -64,6 +64,21 @@ A net's declared current is shared evenly over the matched units whose terminal 
 Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in the substrate, ntap in NWell, or a ptap ring inside an ntap ring with its own NWell (`guard_ring: double` with `guard_net`). Contacts run along all four sides, Metal1 covers the ring, and a label ties it to the bulk net. The ring's Metal1 carries the declared current of its net and is widened outward where that needs more than the tap's 0.36 um. The ring lies on the outermost routing tracks, so the bulk net and the dummies reach it directly. A guard net that the devices use too reaches the outer ring through a Metal2 strap across the inner ring, which the router takes as that net's target. A request without a ring (`guard_ring: none`) is refused at validation, because a cell without its own ties fails the kit's latch-up rules LU.a and LU.b and leaves a PMOS well untied in LVS.
 
 Nets whose pins in a row leave the units on one track get a comb: a Metal3 spine beside the row and a Metal2 branch from each pin. Twin nets get adjacent spines with a bulk shield on each side, and every branch runs on to the farther spine, so both nets have equal lengths and via counts and each spine has its twin on one side and the bulk on the other. Each shield is tied to the bulk from both of its ends. Their branches follow the pattern's A and B exchange. Rows are joined by A*, and a twin's join is the mirror of its partner's about the array axis, which touches no unit. A join keeps a free column beside other nets' Metal2, so that one twin does not pass closer to a third net than the other.
+
+The shields load a twin net with the bulk along its whole spine, which suits a storage plate, where matching is all, but not a stage 1 output, whose capacitance sets the delay. A MOS or Rppd twin pair may therefore be routed lean, written with the style after its nets, such as `twins: [[INP, INN], [OUTN, OUTP, lean]]`, in a plain request or a row cell. A lean pair has no shield. Its spines lie on the two tracks next to the access track, and along them, from two columns before their start to two columns past their end, no other net takes the two tracks on either side on Metal3, nor the spine tracks and the two beyond them on Metal1 (`LEAN_TRACKS`). The spines change tracks wherever the units along the row change from one net's to the other's, so each net has the near track over its own units and the far one over its twin's, and every branch stops at the near track. At a change both nets drop to Metal1 under the track they leave and rise by Metal2 onto the other, and each net takes either part of the change at every other one. Both nets then have equal lengths and via counts, and each lies over the exchanged units where its twin lies. A row that does not begin and end with units of one net, or a change that finds no free columns between the pins, gets branches that run on to the far spine instead. In a cell of several rows the first net has the near track at the ends of every row, so that the joins between rows stay mirrors, and a row whose end units are the twin's has all its branches on the far track. Lean pairs are routed before every other net, and the other nets' branches cross their spines on Metal2. Any other style is refused, naming the pair (`twins.1`), and so is a lean capacitor pair, whose plates are drawn as mirrors or as shielded combs. A block request refuses `lean` as well, because the block router keeps every twin four tracks from every net, its partner included, and draws no adjacent pair.
+
+`tests/test_lean_twins.py` builds `pair_n_abba` and `pair_p_2d` and the same requests with their drains routed lean (`tests/cases/request/pair_n_abba_lean.yaml` and `pair_p_2d_lean.yaml`), extracts all four with `signoff extract` and prints each net's capacitance in both styles. It holds every twin pair within 2 % and every twin's coupling to every other net within 10 % or 0.05 fF of its partner's, and each lean net below its shielded value. On the layout of commit 2aa8d22 (`python3 -m pytest -s tests/test_lean_twins.py`) the figures are these.
+
+| net | `pair_n_abba` (fF) | `pair_n_abba_lean` (fF) | `pair_p_2d` (fF) | `pair_p_2d_lean` (fF) |
+|---|---|---|---|---|
+| OUTN | 8.12 | 6.63 | 10.85 | 11.11 |
+| OUTP | 7.99 | 6.61 | 10.79 | 11.17 |
+| INP | 8.20 | 8.20 | 11.38 | 11.70 |
+| INN | 8.06 | 8.07 | 11.27 | 11.40 |
+| TAIL | 7.68 | 10.07 | 10.30 | 15.72 |
+| bulk (VSS, VDD) | 17.91 | 13.67 | 29.05 | 22.05 |
+
+In one row the lean outputs carry 17 to 18 % less than the shielded ones, match to 0.41 % and couple alike. In two rows they carry more, because the four changes of track and TAIL's branches across the lean spines add more than the shields took (2.4 fF more to TAIL and 0.9 fF more between the twins against 3.3 fF less to VDD), and INP and INN no longer match (2.66 %, INP taking 1.66 fF from the outputs where INN takes 1.03 fF). These are listed misses.
 
 A net on the same terminal of both twin devices, such as the tail of a pair, gets a fed comb: its spine is cut into one segment for each pair of units that the pattern exchanges, each segment is fed at its middle from a trunk on the next track, and the port label sits at the trunk's middle. Both units of a pair then see the same wire resistance to the port. The pins of the bulk net, such as the sources of a mirror, each drop to the ring on their own path, so no unit's return current passes through another unit's wire. Strips of one unit that lie closer together than a via block of the net share one path.
 
