@@ -406,3 +406,90 @@ release. A finding stays open while the part that carries it is not built.
        PLATEN at 66.29 and 65.95 fF (0.51 %, commit 9cc406e), where the
        first layout gave 53.82 and 89.24 fF. The rows that depend on the
        plates are judged after extraction only outside the whole run (DR-9).
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - DR-16
+     - A dummy switch on the first inverter's input would keep its gate on
+       through the 90 us hold and leak into INV1, which then drifts to its
+       switching point at the fast corners.
+     - High
+     - The release step is cancelled by a small capacitor into INV1 from a
+       phase that rises after AZFB falls, driven from AZFB through an
+       inverter, with no dummy switch, and INV1's drift over the hold is
+       shown at every corner and at ff, 1.08 V, 125 C.
+     - The offset and release rows over 40 samples at every corner, and the
+       drift table of the sizing note.
+     - Covered on the second block's sizing, on the schematic only. A 2 fF
+       MIM from AZFBB into INV1 and an inverter from AZFB are in the second
+       block request ``discriminator_next``. ``python3
+       studies/preamp_sizing.py candB_full stage1_length=0.3 rhpf_length=2
+       cancel=2`` with offset and storage over 40 samples at every corner
+       and the probe ``studies/preamp_probe/hold_drift.txt`` (commit
+       3466ffb) meets the offset and release rows, and INV1 drifts 1.1 to
+       85.0 mV over the hold, against 2.0 to 157.2 mV without the
+       cancellation (Discriminator sizing, section Release step). Drawn in
+       the present floorplan the block misses the release row in 3 of 160
+       samples, because INV1 carries 15 fF of wiring (section Drawn in the
+       present floorplan), so the whole run still judges the first block,
+       which has no cancellation.
+   * - DR-17
+     - The delay levers listed in the plan were no faster on the block
+       netlist, and the delay target did not count the wiring that the
+       signal path will carry.
+     - High
+     - The target is the block netlist with the wiring budget attached,
+       2.7 ns or less at every corner, and every lever is admitted with its
+       delay at ss_cold, gain at ss_hot and storage residual at ss_cold.
+     - The bench ``delay_budget`` at four corners, and the delay row after
+       extraction in the whole run.
+     - Covered for the sizing, open for the layout. ``signoff sim
+       signoff/discriminator.toml delay_budget --schematic --corner
+       tt,ss_hot,ss_cold,ff_cold`` on the second block gives 1.932, 2.093,
+       2.344 and 1.858 ns (commit 3466ffb), and each lever's three figures
+       are in Discriminator sizing, section Preamplifier sized for speed.
+       The delay row after extraction stays on the pending list
+       (``discriminator:spec:delay``) until the signal core is drawn.
+   * - DR-18
+     - INV1OUT reaches the second inverter in the logic cells and carries
+       about seven times its wiring budget there.
+     - Medium
+     - Both inverters move into the signal core as a facing NMOS and PMOS
+       cell pair, and INV2OUT leaves the core with a measured budget.
+     - A wiring budget test on the built block, and the delay row after
+       extraction.
+     - Open. The signal core is not drawn yet (``discriminator:spec:delay``).
+   * - DR-19
+     - The CI budget left out the fault rebuilds and priced a storage run as
+       an offset run.
+     - Medium
+     - The budget is counted again from measured run times, the extraction
+       mode is chosen by measurement, and the release window is read by a
+       latching bench element.
+     - The stage times of ``.ci/run`` under ``taskset -c 0,1``, and a
+       pending row with the measured time while it is over 60 minutes.
+     - Covered; see DR-9 for the measured times.
+   * - DR-20
+     - S2OUT's stored level spreads by stage 2's offset times its gain, so a
+       rest-depth device with a fixed onset conducts in some samples, and a
+       nominal run cannot show it.
+     - Medium
+     - A rest-depth limit needs a level sampled during storage or a
+       differential limit in stage 1, and is admitted only on the release
+       and offset rows over 40 samples at every corner.
+     - The release and offset rows over 40 samples at every corner.
+     - Covered by not adding one. No rest-depth limit was tried. The
+       release and offset rows over 40 samples at every corner in the
+       candB_full run of DR-16 have no release edge and no voided offset
+       run on the schematic.

@@ -150,7 +150,7 @@ The block request `designs/discriminator/discriminator.yaml` is the single sourc
 
 The block has ten row cells, one for each device type and channel length, listed with their groups in Discriminator sizing, section Cells. Every cell is drawn, passes the own checks, and is judged by `signoff run signoff/discriminator.toml` for DRC and for LVS with sizes.
 
-A second block request, `designs/discriminator/discriminator_next.yaml` (block `discriminator_next`), holds the preamplifier sized for speed and the first inverter's release step cancelled. It reuses `disc_n1`, `disc_caps`, `disc_n013_gates` and `disc_p013_gates` and adds eight row cells: `next_n03` (both stage pairs), `next_n05` (the feedback switches, the CMFB pairs and the short), `next_p03` (the stage 1 loads), `next_p05` (the CMFB diodes and the stage 2 mirror), `next_rhpf`, `next_n013_logic` and `next_p013_logic` (with the cancelling inverter) and `next_cancel` (the cancelling MIM). Discriminator sizing, section The second block, says what moved where. The new cells are drawn, checked and signed off for DRC and LVS like the others. The block itself is not drawn yet. `make` writes its netlist (`build/designs/discriminator/discriminator_next.spice`), and `signoff/discriminator.toml` names it as a cell without a layout, which DRC, LVS and extraction note as not laid out and leave out. The bench `delay_budget` runs on it, and every other bench on the first block.
+A second block request, `designs/discriminator/discriminator_next.yaml` (block `discriminator_next`), holds the preamplifier sized for speed and the first inverter's release step cancelled. It reuses `disc_n1`, `disc_caps`, `disc_n013_gates` and `disc_p013_gates` and adds eight row cells: `next_n03` (both stage pairs), `next_n05` (the feedback switches, the CMFB pairs and the short), `next_p03` (the stage 1 loads), `next_p05` (the CMFB diodes and the stage 2 mirror), `next_rhpf`, `next_n013_logic` and `next_p013_logic` (with the cancelling inverter) and `next_cancel` (the cancelling MIM). Discriminator sizing, section The second block, says what moved where. The new cells are drawn, checked and signed off for DRC and LVS like the others. The block itself is not drawn, because drawn in the slot rows of the first block it misses the gain, storage or release row that the first block meets (Discriminator sizing, section Drawn in the present floorplan), so the discriminator keeps its present sizing until the signal core is drawn. `make` writes its netlist (`build/designs/discriminator/discriminator_next.spice`), and `signoff/discriminator.toml` names it as a cell without a layout, which DRC, LVS and extraction note as not laid out and leave out. The bench `delay_budget` runs on it, and every other bench on the first block.
 
 ### Block layout
 

@@ -236,3 +236,132 @@ The whole run extracts the block without wire resistance (`parasitics = "c"`), b
 | release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
 
 Every row keeps its verdict. The wiring resistance slows the storage loop and the filter a little, so the storage residual is lower and the cutoff higher without it, and both stay within their rows with it. The figure without resistance is the lower storage residual and the higher cutoff, so the storage row is judged slightly easier and the cutoff row slightly harder than with the resistance; the storage margin with it is still 24 % at ss_cold. With the resistance, sample 9 at ss_cold of the offset bench stopped on a time step too small 134 ns in, and the band at ss_cold is that of the other 39 runs.
+
+## Preamplifier sized for speed
+
+With the signal path's wiring budget attached (bench `delay_budget`: S1N, S1P and S2OUT 4 fF each, S2DIODE and INV1OUT 3 fF and INV1 2 fF, from each net to ground) the block netlist gives 2.915 ns at ss_cold, over the 2.7 ns that the plan sets for the signal core before layout. We tried the levers below on the block netlist of commit 3466ffb with `python3 studies/preamp_sizing.py NAME LEVERS`, which writes the variant netlist under `build/preamp_sizing/NAME` and runs `signoff sim` on it. Each line gives the delay with the budget at ss_cold, the gain at ss_hot and the storage residual at ss_cold, nominal, on the schematic.
+
+| levers | delay_budget.td_ns at ss_cold (ns) | gain.a0_db at ss_hot (dB) | storage.residual_pct at ss_cold (%) |
+|---|---|---|---|
+| none (the present sizing) | 2.915 | 42.38 | 0.248 |
+| `stage1_length=0.3` | 2.697 | 42.00 | 0.318 |
+| `rhpf_length=2` | 2.656 | 42.38 | 0.229 |
+| `cancel=2` | 2.715 | 42.38 | 0.259 |
+| `cmfb=0.2/0.2` | 4.634 | 43.56 | 0.315 |
+| `stage1_length=0.3 cmfb=0.4/0.2` | 2.845 | 42.45 | 0.089 |
+| `stage1_length=0.3 cmfb=0.2/0.2` | 3.685 | 43.18 | 0.289 |
+| `stage1_length=0.25 cmfb=0.4/0.2` | 2.874 | 42.20 | 0.333 |
+| `stage1_length=0.25 cmfb=0.2/0.2` | 3.669 | 42.86 | 0.694 |
+| `stage1_length=0.3 rhpf_length=2` | 2.456 | 42.00 | 0.286 |
+| `stage1_length=0.3 cmfb=0.4/0.2 rhpf_length=2` | 2.577 | 42.45 | 0.046 |
+| `stage1_length=0.3 cmfb=0.4/0.2 rhpf_length=2 cancel=2` (the plan's set) | 2.470 | 42.45 | 0.053 |
+| `stage1_length=0.3 rhpf_length=2 cancel=2` (kept) | 2.344 | 42.00 | 0.292 |
+
+`stage1_length=L` sets the stage 1 pair and loads to a channel length of L um with W/L kept, `cmfb=W/L` sets every CMFB sense and reference unit, `rhpf_length=F` makes R_HPF F times as long, and `cancel=C` adds the release-step cancellation with a C fF MIM (section Release step below).
+
+- Stage 1's length is the lever. At 0.3 um it takes 0.22 ns off at ss_cold for 0.4 dB of gain at ss_hot.
+- Twice R_HPF takes 0.26 ns off alone and 0.24 ns with stage 1 at 0.3 um. The filter's corner moves down and FILT keeps more of the pulse (filter.amp_mv at ss_cold 17.49 mV with the kept set against 13.12 mV, from `python3 studies/preamp_sizing.py base_filter --benches "filter:C,noise:C"` at the same commit).
+- The cancellation takes 0.20 ns off alone and 0.11 ns with the other two, because INV1 then rests nearer its switching point.
+- The probe's figure of 2.571 ns with shorter CMFB devices was not reproduced. In our runs the CMFB devices at 0.4/0.2 um make stage 1 at 0.3 um slower (2.845 against 2.697 ns), and at 0.2/0.2 um slower still. They lower the storage residual on the schematic, but on the extraction of the present layout they raise it over the row (below), so the CMFB devices keep 1/0.5 um.
+- Stage 1 at 0.25 um was run with the CMFB lever only, and gave no more speed than 0.3 um.
+
+The kept set, `stage1_length=0.3 rhpf_length=2 cancel=2`, gives 2.344 ns at ss_cold, 0.126 ns faster than the plan's set and 0.356 ns inside the target.
+
+### Storage residual on the extraction
+
+The storage residual bounds how short stage 1 may be, so the new lengths were also put into the extraction of the present layout. `python3 studies/deck_variants.py RUN OUT TRANSFORMS` with `lscale:DRAIN,GATE*F`, which scales w, ad, as and l of the extracted devices with that drain and gate (both source-drain orders listed, so that every finger is caught), ran on the storage runs of `signoff sim signoff/discriminator.toml storage --corner tt,ss_cold` at commit 3466ffb (extraction without wire resistance). The wiring stays as drawn for the present lengths.
+
+| variant | transforms | ss_cold (%) | tt (%) |
+|---|---|---|---|
+| present | none | 0.688 | 0.118 |
+| stage 1 pair and loads at 0.3 um | `lscale` 0.6 on S1N,G1P, TAIL1,G1P, S1P,G1N, TAIL1,G1N, S1N,CMFB, S1P,CMFB and VDD,CMFB | 0.698 | 0.135 |
+| CMFB sense and reference at 0.4/0.2 um | `lscale` 0.4 on CMSENSE,S1N, CMSENSE,S1P and CMFB,VCM | 1.229 | not run |
+| both | all of the above | 1.086 | not run |
+
+Stage 1 at 0.3 um leaves the residual within the row with 30 % to spare at ss_cold. The shorter CMFB devices put it over the row, which is why the kept set leaves them out.
+
+### The kept sizing on the block netlist
+
+Every row at the four corners, from `python3 studies/preamp_sizing.py candB_full stage1_length=0.3 rhpf_length=2 cancel=2 --benches "delay_budget:C,delay:C,gain:C,noise:C,current:C,filter:C,offset_probe:C+ff_hot_low,offset*40:C,storage*40:C" --probe offset=studies/preamp_probe/hold_drift.txt` with C the four corners joined by `+`, at commit 3466ffb (schematic; offset, droop, storage and release with 40 mismatch samples at every corner):
+
+| row | figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| (target) | delay_budget.td_ns (ns) | 1.932 | 2.093 | 2.344 | 1.858 | at most 2.7 |
+| delay | delay.td_ns (ns) | 1.591 | 1.719 | 1.954 | 1.536 | at most 3 |
+| gain | gain.a0_db (dB) | 46.33 | 42.00 | 48.02 | 49.13 | at least 40 |
+| noise | noise.vn_mv (mV rms) | 0.132 | 0.184 | 0.142 | 0.103 | at most 0.6 |
+| current | current.idd_ua (uA, 1.2 V) | 133.3 | 134.4 | 115.7 | 134.7 | at most 150 |
+| cutoff | filter.fc_mhz (MHz) | 64.7 | 54.7 | 59.9 | 71.1 | at most 300 |
+| amplitude (stretch) | filter.amp_mv (mV) | 16.13 | 17.63 | 17.49 | 14.52 | at least 9 |
+| offset | offset.vos_mv, 40 samples (mV) | -0.85 to -0.16 | -0.98 to -0.32 | -0.82 to -0.245 | -0.86 to -0.04 | 3 sigma within -2 to 2 |
+| droop (stretch) | offset.droop_mv, 40 samples (mV) | -0.14 to -0.04 | -0.02 to 0.43 | -0.020 to -0.005 | -0.40 to -0.13 | 3 sigma within -0.5 to 0.5 |
+| storage | storage.residual_pct, nominal (%) | 0.054 | 0.012 | 0.292 | 0.032 | at most 1 |
+| blanking | storage.out_edges | 0 | 0 | 0 | 0 | 0 |
+| release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 |
+
+Every row is met. The worst 3 sigma figures are -0.89 mV of offset and -0.43 mV of droop, both at ff_cold. R_HPF at twice the length halves the filter's cutoff (140.0, 118.5, 128.1 and 148.2 MHz for the present sizing in the base_filter run), and vn_mv is 0.011 to 0.017 mV higher than the present sizing's 0.118, 0.167, 0.131 and 0.091 mV in the same run. The storage row is judged on the nominal run. Of the 40 mismatch samples at ss_cold the largest residual is 1.061 %, where the present sizing gives 1.084 % (`python3 studies/preamp_sizing.py base_storage40 --benches "storage*40:ss_cold"`, same commit).
+
+### Release step
+
+The first inverter's short is an NMOS, so as AZFB falls it pulls INV1 down by its channel charge and gate overlap. A 2 fF MIM into INV1 from AZFBB, the feedback phase inverted by an inverter of 0.5/0.13 um NMOS and 1/0.13 um PMOS, takes part of that step back as AZFBB rises. There is no dummy switch on INV1, because a dummy's gate on for the whole hold leaks into INV1 (design review, DR-16). The table gives INV1's level 50 ns after the first ramp ends (`inv1_rest`) and its drift from there to the start of the second ramp 90 us later (`inv1_drift_mv`), from the probe `studies/preamp_probe/hold_drift.txt` on the offset bench, nominal, in the run above and in `python3 studies/preamp_sizing.py base_probe --benches "offset_probe:C+ff_hot_low" --probe offset=studies/preamp_probe/hold_drift.txt` for the present sizing. ff_hot_low is ff at 1.08 V and 125 C, where the off short leaks most.
+
+| corner | present, rest (V) | present, drift (mV) | kept, rest (V) | kept, drift (mV) |
+|---|---|---|---|---|
+| tt | 0.162 | 20.3 | 0.292 | 10.6 |
+| ss_hot | 0.238 | 13.8 | 0.348 | 1.9 |
+| ss_cold | 0.193 | 2.0 | 0.305 | 1.1 |
+| ff_cold | 0.078 | 72.6 | 0.224 | 43.4 |
+| ff_hot_low | 0.175 | 157.2 | 0.250 | 85.0 |
+
+The cancellation lifts INV1's rest by 0.08 to 0.15 V and about halves its drift over the hold. At ff_hot_low INV1 ends the hold at 0.335 V, below the inverter's switching point of 0.49 to 0.60 V, and the chain stays quiet to the end of the hold at every corner: the offset bench voids a run whose OUT is high before the second ramp, and no run was voided, mismatch samples included. No rest-depth limit was tried.
+
+### Drawn in the present floorplan
+
+The new sizing was to land in the discriminator's own requests only if every row met before still holds on the extraction of the present floorplan. We drew it as a study: the second block's request below, named `discriminator`, built with `python3 -m genmatch block --layout` under `build/`, and judged with `signoff run` on a copy of `signoff/discriminator.toml` without its faults whose block layout and schematic name that build (commit 3466ffb). With the second block's own slots the build stops with `net AZFBB cannot be routed`. Two placements of the same slot rows route, pass DRC and LVS, and give these figures on the extraction:
+
+| row | placement a | placement b | present block (limit) |
+|---|---|---|---|
+| gain at ss_hot (dB) | 38.88, missed | 41.29 | 42.02 (at least 40) |
+| delay (ns) | 3.06 to 5.27, missed | 3.56 to 5.38, missed | no OUT edge (at most 3) |
+| storage at ss_cold (%) | 0.704 | 1.139, missed | 0.718 (at most 1) |
+| release, samples with an edge | 3 of 160, missed | 3 of 160, missed | 0 of 160 (0) |
+| offset, runs voided by OUT high before the ramp | 3 of 160 | 4 of 160 | none |
+| noise, current, cutoff, blanking | met | met | met |
+
+Placement a has the cancelling cell at the end of the second row after the logic cells, and placement b also puts the pairs' cell beside the capacitor cell with the feedback cell after it. A third placement with the feedback cell above the pairs gave 40.28 dB at ss_hot and lost the delay's OUT edge at ss_cold, and was not run further. The figures for the present block are those of the table in section Rows after extraction.
+
+- In placement a G1P and G1N run from the capacitor cell in the third row to the pairs in the first. With their wiring capacitance removed (`deck_variants.py` with `cdrop:G1P,G1N` on the ss_hot gain run) the gain is 42.04 dB, the schematic's figure, so the wire divides the signal with C_az.
+- INV1 carries 15.3 fF of wiring in placement b, against its budget of 2 fF. Sample 25 at ss_cold, one of the voided offset runs, rests at 0.487 V (the same probe through `deck_variants.py`), which is at the inverter's switching point, where the kept sizing rests at 0.305 V on the schematic.
+
+So rows met before are missed on both drawings, and the new sizing stays in the second block request below until the signal core holds the wiring of G1P, G1N and INV1 (genmatch architecture, section Signal core). OUT does cross on the extraction of both drawings, where the present block gives no edge.
+
+## The second block
+
+The block request `discriminator_next.yaml` (block `discriminator_next`) holds the kept sizing. The stage 1 pair and loads are at 0.3 um with W/L kept, R_HPF is twice as long, and a 2 fF MIM from AZFBB into INV1 cancels the short's release step. `make` writes the block's netlist beside the first one. The block is not drawn, so its slots only keep each cell near its place in the first block, and with them the block router cannot route AZFBB (section Drawn in the present floorplan).
+
+Row cells hold one device type and one channel length, so the new lengths move devices between cells. The unchanged cells `disc_n1`, `disc_caps`, `disc_n013_gates` and `disc_p013_gates` are reused as they are.
+
+| cell | groups (matched in bold) | taken from |
+|---|---|---|
+| `next_n03` | **stage 1 pair** (two units of 3.6/0.3 um with two fingers a side), **stage 2 pair** | the pair of `disc_n05` at its new length, joined to `disc_n03` |
+| `next_n05` | **feedback switches**, **CMFB pairs**, the first inverter's short | the rest of `disc_n05`, all still at 0.5 um |
+| `next_p03` | **stage 1 loads** (two units of 2.7/0.3 um with two fingers a side) | `disc_p05` |
+| `next_p05` | **CMFB diodes**, **stage 2 mirror** | the rest of `disc_p05`, both still at 0.5 um |
+| `next_rhpf` | R_HPF, Rppd 2 um wide and 40 um long | `disc_rhpf` |
+| `next_n013_logic`, `next_p013_logic` | the groups of `disc_n013_logic` and `disc_p013_logic`, with the cancelling inverter as one more unit of the 0.5 um NMOS group and of the 1 um PMOS group | `disc_n013_logic`, `disc_p013_logic` |
+| `next_cancel` | the cancelling MIM, 1.15 x 1.15 um | new |
+
+Matched groups keep their patterns and dummies, and the twins are those of the first block. S1N and S1P are twins in every cell where they reach a matched group (`next_n03`, `next_n05` and `next_p03`), and G1P and G1N in `next_n03` and `next_n05`. Each cell declares the currents that the first block's cells declare for the same nets. AZFBB carries 50 uA in the logic cells, as AZB does, whose inverter has the same sizes, and 10 uA in `next_cancel`, as INV1 does in the capacitor cell.
+
+The cancelling MIM cannot join `disc_caps`. That cell holds the coupling capacitor with its top plate on INV1, and a capacitor group's top plate is a net that no other group shares and no bottom plate joins (README, section Row cells). The request validation therefore refuses a cancelling group in that cell whichever plate faces INV1. In a cell of its own the MIM has its top plate on INV1, as the coupling capacitor has, so that the substrate capacitance of its bottom plate and via stack loads AZFBB, which the inverter drives, and not INV1. The kit's netlist gives the top plate first, so this is also the orientation that the study simulated. A plate of 1.15 x 1.15 um holds 1.32 um2 of MIM, just above the kit's minimum of 1.3 um2 a device (MIM.f).
+
+The second block has 161 units, 22 of them dummies: 78 NMOS, 40 PMOS, 20 MIM capacitors and one Rppd resistor besides the dummies. `tests/test_discriminator_next.py` flattens its netlist and the study's variant of the first block netlist to their devices and holds every device that is not a dummy to the same model, nets and sizes.
+
+`signoff/discriminator.toml` names `discriminator_next` as a cell with its schematic and without a layout, and its bench `delay_budget` runs on it. DRC, LVS and extraction note the block as not laid out and leave it out, and the eight new cells pass DRC and LVS on their own. The bench with the wiring budget attached, from `signoff sim signoff/discriminator.toml delay_budget --schematic --corner tt,ss_hot,ss_cold,ff_cold` at commit 3466ffb:
+
+| figure | tt | ss_hot | ss_cold | ff_cold | target |
+|---|---|---|---|---|---|
+| delay_budget.td_ns (ns) | 1.932 | 2.093 | 2.344 | 1.858 | at most 2.7 |
+| delay_budget.amp_mv (mV) | 16.16 | 17.64 | 17.54 | 14.61 | |
+
+These equal the study's figures for the same levers above. The other benches instantiate the first block, so the second block's other figures are those of the variant, whose devices the test holds equal to the second block's.
