@@ -1,5 +1,4 @@
 import json
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import pytest
 from genmatch import twincap
 from genmatch.extracted import couplings, twin_coupling
 from genmatch.request import load_request
-from test_legal_requests import CONFIG
+from test_legal_requests import extracted_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "groups"
@@ -52,18 +51,7 @@ def built():
 
 @pytest.fixture(scope="module")
 def extracted(built):
-    """Magic's extraction of each case, by name."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    config = ROOT / OUT / "exchanged_twins.toml"
-    config.write_text(CONFIG.format(cells=", ".join(f'"{name}"' for name in NAMES), out=OUT.as_posix(),
-                                    first=NAMES[0]))
-    netlists = OUT / "extracted"
-    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), *NAMES, "--to", str(netlists)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
-        pytest.fail(f"signoff extract failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return {name: (ROOT / netlists / f"{name}.spice").read_text() for name in NAMES}
+    return extracted_cells(NAMES, OUT, "exchanged_twins")
 
 
 @pytest.mark.parametrize("name, first, second", twin_cases(None))

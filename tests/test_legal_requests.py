@@ -1,4 +1,5 @@
 import json
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -121,6 +122,21 @@ unit = "um2"
 max = 1e6
 stretch = true
 """
+
+
+def extracted_cells(names, out, config_name):
+    """Magic's extraction of each built cell under `out`, by name, through signoff extract."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    config = ROOT / out / f"{config_name}.toml"
+    config.write_text(CONFIG.format(cells=", ".join(f'"{name}"' for name in names), out=out.as_posix(),
+                                    first=names[0]))
+    netlists = out / "extracted"
+    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), *names, "--to", str(netlists)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        pytest.fail(f"signoff extract failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return {name: (ROOT / netlists / f"{name}.spice").read_text() for name in names}
 
 
 def marks(name, stage):
