@@ -5,10 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from genmatch import twincap
 from genmatch.extracted import couplings, twin_coupling
 from genmatch.request import load_request
-from test_legal_requests import extracted_cells
+from test_legal_requests import assert_twin_totals, extracted_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "groups"
@@ -62,8 +61,7 @@ def test_twins_have_equal_lengths_and_vias(built, name, first, second):
 
 @pytest.mark.parametrize("name, first, second", twin_cases("total"))
 def test_twin_capacitances_within_two_per_cent(extracted, name, first, second):
-    [(_, a, _, b, percent)] = twincap.pairs_of(twincap.totals(extracted[name]), [(first, second)])
-    assert percent <= twincap.LIMIT, f"{first} {a * 1e15:.2f} fF against {second} {b * 1e15:.2f} fF, {percent:.2f} %"
+    assert_twin_totals(extracted[name], first, second)
 
 
 @pytest.mark.parametrize("name, first, second", twin_cases("coupling"))

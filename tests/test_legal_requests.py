@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from genmatch import twincap
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "request"
 ROW_CELLS = ROOT / "tests" / "cases" / "groups"
@@ -137,6 +139,12 @@ def extracted_cells(names, out, config_name):
     if result.returncode != 0:
         pytest.fail(f"signoff extract failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
     return {name: (ROOT / netlists / f"{name}.spice").read_text() for name in names}
+
+
+def assert_twin_totals(netlist, first, second):
+    """The extracted capacitances of two twin nets within the twin limit of each other."""
+    [(_, a, _, b, percent)] = twincap.pairs_of(twincap.totals(netlist), [(first, second)])
+    assert percent <= twincap.LIMIT, f"{first} {a * 1e15:.2f} fF against {second} {b * 1e15:.2f} fF, {percent:.2f} %"
 
 
 def marks(name, stage):
