@@ -1,10 +1,13 @@
 import json
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from genmatch import twincap
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "request"
@@ -59,6 +62,9 @@ LEGAL = [
     "rows_caps_single_row_twins",
     # written with the off-grid repair: MIM sides that are odd multiples of 5 nm
     "caps_odd_grid_sides",
+    # written with lean twins: the catalog's pairs with their drains routed lean
+    "pair_n_abba_lean",
+    "pair_p_2d_lean",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
@@ -118,6 +124,27 @@ unit = "um2"
 max = 1e6
 stretch = true
 """
+
+
+def extracted_cells(names, out, config_name):
+    """Magic's extraction of each built cell under `out`, by name, through signoff extract."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    config = ROOT / out / f"{config_name}.toml"
+    config.write_text(CONFIG.format(cells=", ".join(f'"{name}"' for name in names), out=out.as_posix(),
+                                    first=names[0]))
+    netlists = out / "extracted"
+    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), *names, "--to", str(netlists)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        pytest.fail(f"signoff extract failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return {name: (ROOT / netlists / f"{name}.spice").read_text() for name in names}
+
+
+def assert_twin_totals(netlist, first, second):
+    """The extracted capacitances of two twin nets within the twin limit of each other."""
+    [(_, a, _, b, percent)] = twincap.pairs_of(twincap.totals(netlist), [(first, second)])
+    assert percent <= twincap.LIMIT, f"{first} {a * 1e15:.2f} fF against {second} {b * 1e15:.2f} fF, {percent:.2f} %"
 
 
 def marks(name, stage):
