@@ -15,7 +15,7 @@ from genmatch.request import (LEAN, RequestError, identifier, is_number, known_k
 KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins", "quiet")
 REQUIRED = ("name", "ports", "instances", "nets")
 INSTANCE_KEYS = ("cell", "slot")
-NET_KEYS = ("pins", "current")
+NET_KEYS = ("pins", "current", "budget")
 
 
 @dataclass(frozen=True)
@@ -37,6 +37,7 @@ class BlockRequest:
     currents: dict           # net -> A
     twins: list
     quiet: tuple = ()        # nets kept from other nets over their wiring in the cells and, like twins, on the tracks
+    budgets: dict = field(default_factory=dict)    # net -> most wiring capacitance in F, read on the extraction
 
     def net_of(self, instance, port):
         for net, pins in self.nets.items():
@@ -110,6 +111,7 @@ def check_instances(data, folder):
 def check_nets(data, instances):
     nets = {}
     currents = {}
+    budgets = {}
     owner = {}
     for net, entry in mapping("nets", data["nets"]).items():
         field = f"nets.{net}"
@@ -138,11 +140,16 @@ def check_nets(data, instances):
         if not is_number(current) or not math.isfinite(current) or current < 0:
             raise RequestError(f"{field}.current", f"must be a current of at least 0 A, got {current!r}")
         currents[net] = float(current)
+        if "budget" in entry:
+            budget = entry["budget"]
+            if not is_number(budget) or not math.isfinite(budget) or budget <= 0:
+                raise RequestError(f"{field}.budget", f"must be a positive capacitance in fF, got {budget!r}")
+            budgets[net] = budget * 1e-15
     for instance in instances.values():
         for port in instance.ports:
             if (instance.name, port) not in owner:
                 raise RequestError(f"instances.{instance.name}", f"port {port} of cell {instance.cell} is on no net")
-    return nets, currents
+    return nets, currents, budgets
 
 
 def check_twins(data, nets):
@@ -174,7 +181,7 @@ def parse_block(data, folder):
     instances = check_instances(data, cells)
     if name in {instance.cell for instance in instances.values()}:
         raise RequestError("name", f"{name} is also the name of a cell")
-    nets, currents = check_nets(data, instances)
+    nets, currents, budgets = check_nets(data, instances)
     for index, port in enumerate(ports):
         if port not in nets:
             raise RequestError(f"ports.{index}", f"port {port} reaches no instance")
@@ -188,7 +195,7 @@ def parse_block(data, folder):
     for index, net in enumerate(quiet):
         if net not in nets:
             raise RequestError(f"quiet.{index}", f"net {net} is not a net of the block")
-    return BlockRequest(name, ports, labels, cells, instances, nets, currents, twins, tuple(quiet))
+    return BlockRequest(name, ports, labels, cells, instances, nets, currents, twins, tuple(quiet), budgets)
 
 
 # NETLIST

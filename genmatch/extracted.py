@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)(?:\s+.*)?$", re.IGNORECASE)
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -22,6 +23,30 @@ def value(text):
     if suffix[0] in SCALE and suffix[1:] in ("", "f"):
         return number * SCALE[suffix[0]]
     raise NetlistError(f"{text!r} has an unknown unit")
+
+
+def read_netlist(path):
+    path = Path(path)
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise NetlistError(f"no such netlist: {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"cannot read {path}: {error}") from None
+
+
+def block_entries(path, name, absent):
+    """Field `name` of the block request at `path`, such as its twins; a wrong request, or one that
+    gives nothing, fails as the netlist would, with `absent` saying what is missing."""
+    from genmatch.block import load_block
+    from genmatch.request import RequestError
+    try:
+        found = getattr(load_block(path), name)
+    except RequestError as error:
+        raise NetlistError(f"{path}: {error}") from None
+    if not found:
+        raise NetlistError(f"{path} {absent}")
+    return found
 
 
 def base(node):
@@ -49,13 +74,15 @@ def statements(text):
     return found
 
 
-def couplings(text):
-    """Capacitance in F between each pair of nets of an extracted netlist, keyed by a sorted pair,
-    pieces of one net added up. A net's capacitance to itself is left out."""
-    found = {}
+def capacitors(text):
+    """(first node, second node, F) of each wiring capacitor of an extracted netlist.
+
+    Magic writes wiring as C lines of a node, a node and a value, and the kit's MIM capacitors as
+    X lines, so every C line must read as wiring."""
     lines = statements(text)
     if not any(line.lower().startswith(".subckt") for _, line in lines):
         raise NetlistError("no .subckt in the netlist")
+    found = []
     for number, line in lines:
         if line[0] not in "Cc":
             continue
@@ -65,7 +92,16 @@ def couplings(text):
         farads = value(match.group(3))
         if farads < 0:
             raise NetlistError(f"line {number} has a negative capacitance: {line}")
-        a, b = base(match.group(1)), base(match.group(2))
+        found.append((match.group(1), match.group(2), farads))
+    return found
+
+
+def couplings(text):
+    """Capacitance in F between each pair of nets of an extracted netlist, keyed by a sorted pair,
+    pieces of one net added up. A net's capacitance to itself is left out."""
+    found = {}
+    for first, second, farads in capacitors(text):
+        a, b = base(first), base(second)
         if a == b:
             continue
         key = tuple(sorted((a, b)))

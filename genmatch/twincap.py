@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from genmatch.extracted import CAPACITOR, NetlistError, base, statements, value
+from genmatch.extracted import NetlistError, base, block_entries, capacitors, read_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 REQUEST = ROOT / "designs" / "discriminator" / "discriminator.yaml"
@@ -13,20 +13,9 @@ def totals(text):
     """Each net's capacitance in F, grounded and coupling, its pieces (NET__...) added up and the
     net named in upper case. A capacitor between two pieces of one net loads nothing, so it is
     left out."""
-    lines = statements(text)
-    if not any(line.lower().startswith(".subckt") for _, line in lines):
-        raise NetlistError("no .subckt in the netlist")
     found = {}
-    for number, line in lines:
-        if line[0] not in "Cc":
-            continue
-        match = CAPACITOR.match(line)
-        if match is None or len(line.split()) != 4:
-            raise NetlistError(f"line {number} does not read as a capacitor: {line}")
-        a, b = (base(node).upper() for node in match.group(1, 2))
-        farads = value(match.group(3))
-        if farads < 0:
-            raise NetlistError(f"line {number} has a negative capacitance: {line}")
+    for first, second, farads in capacitors(text):
+        a, b = base(first).upper(), base(second).upper()
         if a == b:
             continue
         for net in (a, b):
@@ -55,14 +44,7 @@ def pairs_of(found, twins):
 
 
 def measure(path, twins):
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise NetlistError(f"no such netlist: {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"cannot read {path}: {error}") from None
-    return pairs_of(totals(text), twins)
+    return pairs_of(totals(read_netlist(path)), twins)
 
 
 def main(argv=None):
@@ -78,14 +60,7 @@ def main(argv=None):
         if args.pair:
             twins = [tuple(pair) for pair in args.pair]
         else:
-            from genmatch.block import load_block
-            from genmatch.request import RequestError
-            try:
-                twins = load_block(args.request).twins
-            except RequestError as error:
-                raise NetlistError(f"{args.request}: {error}") from None
-            if not twins:
-                raise NetlistError(f"{args.request} names no twins")
+            twins = block_entries(args.request, "twins", "names no twins")
         results = measure(args.netlist, twins)
     except NetlistError as error:
         print(f"twincap: {error}", file=sys.stderr)

@@ -48,6 +48,28 @@ def test_block_reads_its_cells_ports():
     assert block.quiet == ()
 
 
+def test_a_net_takes_a_wiring_budget_in_femtofarads():
+    data = amp_data()
+    data["nets"]["TAIL"]["budget"] = 2.5
+    data["nets"]["OUTN"]["budget"] = 4
+    assert parse_block(data, CASES).budgets == {"TAIL": pytest.approx(2.5e-15), "OUTN": pytest.approx(4e-15)}
+    assert load_block(AMP).budgets == {}
+
+
+def test_a_wrong_budget_is_refused_naming_the_field():
+    data = amp_data()
+    data["nets"]["TAIL"]["budget"] = 0
+    with pytest.raises(RequestError) as caught:
+        parse_block(data, CASES)
+    assert str(caught.value) == "nets.TAIL.budget: must be a positive capacitance in fF, got 0"
+
+
+def test_budgets_leave_the_netlist_unchanged(built):
+    data = amp_data()
+    data["nets"]["OUTN"]["budget"] = 4
+    assert netlist_text(parse_block(data, CASES), built, "test") == netlist_text(load_block(AMP), built, "test")
+
+
 def test_quiet_nets_may_be_twins():
     data = amp_data()
     data["quiet"] = ["TAIL", "INP"]
@@ -117,6 +139,13 @@ def drop_pin(data, net, pin):
     (lambda d: d["instances"]["bias"].update(colour="red"), "instances.bias.colour"),
     (lambda d: d["nets"]["TAIL"].update(current=-1e-6), "nets.TAIL.current"),
     (lambda d: d["nets"]["TAIL"].update(current="20u"), "nets.TAIL.current"),
+    (lambda d: d["nets"]["TAIL"].update(budget=0), "nets.TAIL.budget"),
+    (lambda d: d["nets"]["TAIL"].update(budget=-1), "nets.TAIL.budget"),
+    (lambda d: d["nets"]["TAIL"].update(budget="4f"), "nets.TAIL.budget"),
+    (lambda d: d["nets"]["TAIL"].update(budget=float("inf")), "nets.TAIL.budget"),
+    (lambda d: d["nets"]["TAIL"].update(budget=float("nan")), "nets.TAIL.budget"),
+    (lambda d: d["nets"]["TAIL"].update(budget=True), "nets.TAIL.budget"),
+    (lambda d: d["nets"]["TAIL"].update(budget=None), "nets.TAIL.budget"),
     (lambda d: drop_pin(d, "VDD", "bias.VDD"), "nets.VDD.pins"),
     (lambda d: d["nets"].pop("VDD"), "instances.bias"),
     (lambda d: d.update(labels=["TAIL2"]), "labels.0"),

@@ -141,6 +141,20 @@ def extracted_cells(names, out, config_name):
     return {name: (ROOT / netlists / f"{name}.spice").read_text() for name in names}
 
 
+def extracted_block():
+    """The built discriminator's own extraction by signoff's pex alone, as the path of its netlist."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    gds = ROOT / "build" / "designs" / "discriminator" / "discriminator.gds"
+    if not gds.is_file():
+        pytest.fail("the discriminator layout is not built; run make first")
+    result = subprocess.run(["signoff", "run", "signoff/discriminator.toml", "-D", f"block_layout={gds}",
+                             "--only", "pex"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or "PASS  pex" not in result.stdout:
+        pytest.fail(f"signoff pex of the block failed: {result.stdout}{result.stderr}")
+    return ROOT / "build" / "signoff" / "discriminator" / "netlists" / "discriminator.spice"
+
+
 def assert_twin_totals(netlist, first, second):
     """The extracted capacitances of two twin nets within the twin limit of each other."""
     [(_, a, _, b, percent)] = twincap.pairs_of(twincap.totals(netlist), [(first, second)])

@@ -1,16 +1,13 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from genmatch.block import load_block
 from genmatch.extracted import couplings, twin_coupling
+from test_legal_requests import extracted_block
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "discriminator" / "discriminator.yaml"
-GDS = ROOT / "build" / "designs" / "discriminator" / "discriminator.gds"
-EXTRACTED = ROOT / "build" / "signoff" / "discriminator" / "netlists" / "discriminator.spice"
 TWINS = load_block(DESIGN).twins
 PARTNERS = {net: twin for pair in TWINS for net, twin in (pair, pair[::-1])}
 STAGE1 = [("G1P", "G1N"), ("S1N", "S1P")]
@@ -29,18 +26,9 @@ MISSES = {
 @pytest.fixture(scope="module")
 def found():
     """Couplings between the nets of the built block on its own extraction, names in upper case."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    if not GDS.is_file():
-        pytest.fail("the discriminator layout is not built; run make first")
-    result = subprocess.run(["signoff", "run", "signoff/discriminator.toml", "-D", f"block_layout={GDS}",
-                             "--only", "pex"], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    if result.returncode != 0 or "PASS  pex" not in result.stdout:
-        pytest.fail(f"signoff pex of the block failed: {result.stdout}{result.stderr}")
-
     # Magic names some pieces of a net in lower case
     folded = {}
-    for pair, farads in couplings(EXTRACTED.read_text()).items():
+    for pair, farads in couplings(extracted_block().read_text()).items():
         key = tuple(sorted(net.upper() for net in pair))
         if key[0] != key[1]:
             folded[key] = folded.get(key, 0.0) + farads

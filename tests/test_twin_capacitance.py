@@ -1,28 +1,21 @@
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from genmatch import twincap
 from genmatch.block import load_block
+from test_legal_requests import extracted_block
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "discriminator" / "discriminator.yaml"
-GDS = ROOT / "build" / "designs" / "discriminator" / "discriminator.gds"
-EXTRACTED = ROOT / "build" / "signoff" / "discriminator" / "netlists" / "discriminator.spice"
 TWINS = load_block(DESIGN).twins
 
 
 @pytest.fixture(scope="module")
 def pairs():
     """Each twin pair of the built block on its own extraction."""
-    if not GDS.is_file():
-        pytest.fail("the discriminator layout is not built; run make first")
-    result = subprocess.run(["signoff", "run", "signoff/discriminator.toml", "-D", f"block_layout={GDS}",
-                             "--only", "pex"], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0 and "PASS  pex" in result.stdout, result.stdout + result.stderr
     return {(first, second): (a, b, percent)
-            for first, a, second, b, percent in twincap.measure(EXTRACTED, TWINS)}
+            for first, a, second, b, percent in twincap.measure(extracted_block(), TWINS)}
 
 
 def test_the_block_has_its_three_twin_pairs():

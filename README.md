@@ -167,6 +167,21 @@ Block nets are routed by the cells' A* router on a second layer stack: Metal3 (h
 
 Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other. No other net comes within four tracks (2 um) of a twin net on any layer, and a twin keeps the same distance from its partner and from other nets' pins except at its own pins. After a pair is routed, the net with less wire on a layer gets dead-end wire there until both have as much, so the pair's capacitances match. The gates cells and the loads cell route PLATEP and PLATEN, and S1N and S1P, as twins inside the cells too. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. The nets in the block's `quiet` list (G1P, G1N and INV1 in the discriminator) are routed after the twins and keep the same four tracks from every other net. No other net's block wire passes over or within 0.5 um of their wiring inside a cell, which the block reads from each cell's route record, nor under or within 0.5 um of a TopMetal1 strap from a capacitor's top plate. These rules keep most of the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. `tests/test_twin_capacitance.py` extracts the built block with `signoff run ... --only pex`, sums each twin net's capacitance with `python3 -m genmatch.twincap` and holds every pair within 2 %. `tests/test_stage1_coupling.py` compares each stage 1 twin's coupling to every other net with its partner's (within 10 % or 0.05 fF), and both pairs are listed misses, because G1P takes 1.24 fF from IN where G1N takes none, G1N takes 0.40 fF from S2OUT where G1P takes none, and S1P takes 1.07 fF from VCM where S1N takes 0.35 fF (layout of commit 9cc406e). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
 
+A block net may carry a wiring budget in fF (`budget`), as in `S1N: {pins: [stage1.S1N, loads.S1N, stage2.S1N], current: 40e-6, budget: 4}`. The budget changes neither the block's netlist nor its layout. A budget that is not a positive finite number is refused, naming `nets.NET.budget`. `python3 -m genmatch.budget REQUEST NETLIST` reads an extracted netlist of the block and adds up, for each budgeted net, every wiring capacitor with a terminal on one of the net's pieces. A node is a piece of NET when its name in upper case is NET or begins with NET and a double underscore, so INV1 takes none of INV1OUT's pieces and INV1OUT none of INV1's. A capacitor between two pieces of one net counts once. Magic writes wiring as C lines and the kit's MIM capacitors as X lines, so the devices are left out and every C line must read as two nodes and a value. The command prints each net's wiring beside its budget and exits 1 naming every net over budget. A missing netlist, a C line that does not read, a budgeted net with no piece in the netlist and a request without a budget stop it with exit 2.
+
+The discriminator's request carries the budgets of the plan (genmatch architecture, section Signal core). `tests/test_block_budget.py` extracts the built block with `signoff run ... --only pex` and holds each net to its budget. All six are listed misses on the layout of commit d201d33.
+
+| net | budget (fF) | extracted wiring (fF) |
+|---|---:|---:|
+| S1N | 4 | 29.10 |
+| S1P | 4 | 29.02 |
+| S2OUT | 4 | 29.64 |
+| S2DIODE | 3 | 19.99 |
+| INV1OUT | 3 | 22.37 |
+| INV1 | 2 | 11.98 |
+
+`tests/test_block_budget.py` also draws one straight Metal1 wire, 100 by 2 um over bare substrate (`tests/cases/budget/wire.py`), extracts it with `signoff extract` and compares the reader's sum with the area and fringe capacitance that the kit's Magic technology file (IHP SG13G2: Open Source rules and DRC, section extract) gives for Metal1 to substrate (35.015 aF/um2 and 39.585 aF/um). Both give 15.08 fF. Because Magic extracts with these very figures, the comparison checks the reader's units and sums, not the extractor.
+
 `signoff/discriminator.toml` names the drawn block (`build/designs/discriminator/discriminator.gds`) as the discriminator's layout, so the whole run in `make test` signs it off for DRC, LVS and extraction and judges every row on its extracted netlist, mismatch included. The extraction leaves out wire resistance (`parasitics = "c"`), which halves the time of an extracted run; Discriminator sizing, section Extraction without wire resistance, compares every row in both modes. `signoff sim signoff/discriminator.toml BENCH` runs a bench on the same extraction, and with `--schematic` on the block netlist. The rows that still miss are open in `signoff/pending`. The planted fault `cmfb_open` leaves CMFB's wire out of the block layout and has two entries: LVS must fail, and so must the gain row.
 
 The benches under `designs/discriminator/benches/` are plain ngspice decks:
