@@ -58,20 +58,56 @@ def capacitor_array(ratio, dummies=1):
     if len(odd) != 1 or total % 2 == 0:
         raise PatternError("no common centroid: a capacitor array needs exactly one device with an odd count")
     rows = max(r for r in range(1, int(total ** 0.5) + 1, 2) if total % r == 0)
-    cols = total // rows
-    cells = [[None] * cols for _ in range(rows)]
-    cr, cc = rows // 2, cols // 2
-    cells[cr][cc] = odd[0]
-    pairs = sorted(((r - cr) ** 2 + (c - cc) ** 2, r, c) for r in range(rows) for c in range(cols)
-                   if (r, c) < (rows - 1 - r, cols - 1 - c))
     queue = [name for name in sorted(ratio, key=lambda n: (ratio[n], n)) for _ in range(ratio[name] // 2)]
+    return dummy_ring(symmetric_fill(rows, total // rows, odd[0], queue), dummies)
+
+
+def folded_rows(ratio, count):
+    """A MOS ratio in `count` rows of equal length, point-symmetric about the array centre.
+
+    One row is the ratioed row. In more rows the device that row keeps in the middle takes the
+    centre and the pairs of units nearest it, and the others follow by increasing count, so
+    {A: 1, B: 4, C: 10} in 3 rows gives CCBCC, CBABC and CCBCC. Where the rows or their length
+    are even there is no centre unit, and a device of an odd count cannot be centred at all.
+    """
+    if count == 1:
+        return [ratioed_row(ratio)]
+    total = sum(ratio.values())
+    odd = sorted(name for name, units in ratio.items() if units % 2)
+    which = f"device {odd[0]} has an odd unit count" if len(odd) == 1 else \
+        f"devices {', '.join(odd)} have odd unit counts"
+    if odd and count % 2 == 0:
+        raise PatternError(f"no common centroid in {count} rows: {which}, where an even number of rows centres "
+                           "only even counts (halve the unit and double every count)")
+    if total % count:
+        raise PatternError(f"{total} units do not fill {count} rows of equal length")
+    length = total // count
+    if odd and length % 2 == 0:
+        raise PatternError(f"no common centroid in {count} rows of {length} units: {which}, where rows of even "
+                           "length centre only even counts")
+    if len(odd) > 1:
+        raise PatternError(f"no common centroid in {count} rows: {which}, where only one device takes the "
+                           "centre unit")
+    middle = odd[0] if odd else min(ratio, key=lambda name: (ratio[name], name))
+    order = sorted(ratio, key=lambda name: (name != middle, ratio[name], name))
+    queue = [name for name in order for _ in range(ratio[name] // 2)]
+    return symmetric_fill(count, length, middle if odd else None, queue)
+
+
+def symmetric_fill(rows, cols, centre, queue):
+    """A rows by cols grid with `centre` in the middle cell, where rows and cols are both odd, and
+    each name of `queue` on the next pair of cells mirrored through the middle, nearest first."""
+    cells = [[None] * cols for _ in range(rows)]
+    if centre is not None:
+        cells[rows // 2][cols // 2] = centre
+    pairs = sorted(((2 * r - rows + 1) ** 2 + (2 * c - cols + 1) ** 2, r, c) for r in range(rows)
+                   for c in range(cols) if (r, c) < (rows - 1 - r, cols - 1 - c))
     for (_, r, c), name in zip(pairs, queue):
         cells[r][c] = name
         cells[rows - 1 - r][cols - 1 - c] = name
-    grid = ["".join(row) for row in cells]
     if any(None in row for row in cells):
-        raise PatternError("capacitor array left cells unfilled")
-    return dummy_ring(grid, dummies)
+        raise PatternError("the array left cells unfilled")
+    return ["".join(row) for row in cells]
 
 
 def dummy_ring(rows, dummies):
@@ -81,8 +117,8 @@ def dummy_ring(rows, dummies):
     return [full] * dummies + grid + [full] * dummies
 
 
-def arrange(device, rows, ratio, dummies):
-    """The grid of a request: its own rows, a capacitor array, or a ratioed mirror row.
+def arrange(device, rows, ratio, dummies, ratio_rows=1):
+    """The grid of a request: its own rows, a capacitor array, or a ratioed mirror in `ratio_rows` rows.
 
     Capacitors sit in a ring of dummy units, so every top plate sees the same neighbours.
     """
@@ -90,7 +126,7 @@ def arrange(device, rows, ratio, dummies):
         return dummy_ring(list(rows), dummies) if rows is not None else capacitor_array(ratio, dummies)
     if rows is not None:
         return with_dummies(list(rows), dummies)
-    return with_dummies([ratioed_row(ratio)], dummies)
+    return with_dummies(folded_rows(ratio, ratio_rows), dummies)
 
 
 def letters(grid):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import yaml
 
-from genmatch.placement import DUMMY, PatternError, arrange, require_common_centroid, with_dummies
+from genmatch.placement import DUMMY, PatternError, arrange, folded_rows, require_common_centroid, with_dummies
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 GRID = 0.005             # um
@@ -30,13 +30,14 @@ MIM_AREA = (1.3, 5625.0)  # um2 a device, MIM.f and MIM.g
 CONTACT_FINGER = 0.3     # narrower fingers need a 10 nm multiple
 CONTACT_STEP = 0.01
 
-KEYS = ("name", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio",
+KEYS = ("name", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio", "ratio_rows",
         "dummies", "guard_ring", "guard_net", "bulk", "twins", "currents", "groups")
 REQUIRED = ("name", "device", "w", "l", "devices", "guard_ring")
 ARRANGEMENTS = ("pattern", "rows", "ratio")
-PER_GROUP = ("w", "l", "fingers", "devices", "pattern", "rows", "ratio", "dummies")
+PER_GROUP = ("w", "l", "fingers", "devices", "pattern", "rows", "ratio", "ratio_rows", "dummies")
 ROW_CELL_REQUIRED = ("name", "device", "guard_ring", "groups")
-GROUP_KEYS = ("matched", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio", "dummies")
+GROUP_KEYS = ("matched", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio", "ratio_rows",
+              "dummies")
 GROUP_REQUIRED = ("matched", "w", "l", "devices")
 
 
@@ -59,11 +60,12 @@ class Group:
     rows: list | None        # pattern rows without dummies
     ratio: dict | None
     dummies: int
+    ratio_rows: int = 1      # rows a MOS ratio is folded into
 
     def grid(self, device):
         """The group's rows with its dummies, row 0 at the bottom."""
         if self.matched:
-            return arrange(device, self.rows, self.ratio, self.dummies)
+            return arrange(device, self.rows, self.ratio, self.dummies, self.ratio_rows)
         if self.rows is not None:
             return list(self.rows)
         return ["".join(letter * count for letter, count in self.ratio.items())]
@@ -401,6 +403,31 @@ def check_ratio(data, devices, prefix=""):
     return dict(ratio)
 
 
+def check_ratio_rows(data, arrangement, device, ratio, matched=True, prefix=""):
+    """The rows a matched MOS ratio is folded into, 1 unless given."""
+    field = f"{prefix}ratio_rows"
+    if "ratio_rows" not in data:
+        return 1
+    if arrangement != "ratio":
+        raise RequestError(field, f"folds a ratio into rows, where {arrangement} gives the rows itself")
+    if device == "cap_cmim":
+        raise RequestError(field, "a capacitor array takes its own rows about its one odd device; "
+                                  "give rows to choose them")
+    if device not in MOS:
+        raise RequestError(field, f"folds a MOS ratio only, not a {device} one; give rows to choose them")
+    if not matched:
+        raise RequestError(field, "folds a matched group about its common centroid, where an unmatched group "
+                                  "gives its rows with rows")
+    count = data["ratio_rows"]
+    if not is_integer(count) or count < 1:
+        raise RequestError(field, f"must be an integer of at least 1, got {count!r}")
+    try:
+        folded_rows(ratio, count)
+    except PatternError as error:
+        raise RequestError(field, str(error)) from None
+    return count
+
+
 def check_guard_ring(data, device):
     ring = data["guard_ring"]
     if ring == "none":
@@ -561,8 +588,9 @@ def parse_request(data):
         ratio = check_ratio(data, devices)
     else:
         rows = check_rows(data, arrangement, devices, dummies)
+    ratio_rows = check_ratio_rows(data, arrangement, device, ratio)
     try:
-        grid = arrange(device, rows, ratio, dummies)
+        grid = arrange(device, rows, ratio, dummies, ratio_rows)
     except PatternError as error:
         raise RequestError(arrangement, str(error)) from None
 
@@ -570,7 +598,7 @@ def parse_request(data):
     bulk = check_bulk(data, guard_ring)
     guard_net = check_guard_net(data, guard_ring, bulk)
     used = {net for terminals in devices.values() for net in terminals.values()}
-    group = Group(None, True, w, l, fingers, devices, rows, ratio, dummies)
+    group = Group(None, True, w, l, fingers, devices, rows, ratio, dummies, ratio_rows)
     twins, lean = check_twins(data, used, [group], grid, device)
     currents = check_currents(data, used, bulk, guard_net)
 
@@ -645,7 +673,8 @@ def check_group(name, data, device, taken):
         rows = check_rows(data, arrangement, devices, dummies, prefix)
     else:
         rows = read_rows(data, arrangement, devices, prefix)
-    group = Group(name, matched, w, l, fingers, devices, rows, ratio, dummies)
+    ratio_rows = check_ratio_rows(data, arrangement, device, ratio, matched, prefix)
+    group = Group(name, matched, w, l, fingers, devices, rows, ratio, dummies, ratio_rows)
     try:
         group.grid(device)
     except PatternError as error:

@@ -65,6 +65,10 @@ LEGAL = [
     # written with lean twins: the catalog's pairs with their drains routed lean
     "pair_n_abba_lean",
     "pair_p_2d_lean",
+    # written with folded ratios: the discriminator's bias mirror in two and in five rows, and a 1:4:10 in three
+    "rows_disc_n1_bias_two_rows",
+    "rows_disc_n1_bias_five_rows",
+    "mirror_1to4to10_three_rows",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
@@ -83,6 +87,7 @@ REFUSED = {
     "rows_other_device": "groups.tail.device",
     "rows_other_length": "groups.tail.l",
     "rows_caps_shared_plate": "groups.coupling.devices",
+    "rows_disc_n1_bias_odd_count": "groups.bias.ratio_rows",
 }
 
 # Listed misses: cases that still fail, by the stage that fails (build, checks or drc_lvs), kept in and

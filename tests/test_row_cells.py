@@ -26,12 +26,17 @@ def data_of(path):
     return yaml.load(path.read_text(), Loader=RequestLoader)
 
 
-def refused(edit, path=NMOS):
+def refusal(edit, path=NMOS):
+    """The error that the request at `path`, changed by `edit`, is refused with."""
     data = data_of(path)
     edit(data)
     with pytest.raises(RequestError) as caught:
         parse_request(data)
-    return caught.value.field
+    return caught.value
+
+
+def refused(edit, path=NMOS):
+    return refusal(edit, path).field
 
 
 # REQUEST
@@ -366,11 +371,15 @@ def edited(folder, tmp_path, edit):
     return copy_folder
 
 
-@pytest.mark.parametrize("case", ["nmos", "two_matched"])
-def test_row_cell_passes_every_check(request, case):
-    code, lines = check(request.getfixturevalue(case))
+def assert_every_check_passes(folder):
+    code, lines = check(folder)
     assert code == 0, lines
     assert [line.split(":")[0] for line in lines] == [f"PASS {name}" for name in checks.CHECKS]
+
+
+@pytest.mark.parametrize("case", ["nmos", "two_matched"])
+def test_row_cell_passes_every_check(request, case):
+    assert_every_check_passes(request.getfixturevalue(case))
 
 
 @pytest.mark.parametrize("move", [0, 5, 10])

@@ -117,7 +117,7 @@ twins: [[INP, INN], [OUTN, OUTP]]
 currents: {TAIL: 60e-6, OUTN: 30e-6, OUTP: 30e-6, INP: 0, INN: 0, NB: 0, VSS: 60e-6}
 ```
 
-Each group has its own size, arrangement and nets (`w`, `l`, `fingers`, `devices`, and one of `pattern`, `rows` or `ratio`), which a row cell does not take at its top level. A matched group is held to the common centroid and has dummies at both ends of its rows (`dummies`, 1 unless given, and at least 1). An unmatched group has neither, and its letters may come in any order. Device letters are unique over the cell, while `twins` and `currents` belong to the whole cell, and a twin pair must be two devices of one matched group. A wrong field is named with its group, such as `groups.tail.dummies: an unmatched group has no dummies`.
+Each group has its own size, arrangement and nets (`w`, `l`, `fingers`, `devices`, one of `pattern`, `rows` or `ratio`, and `ratio_rows` for a folded ratio), which a row cell does not take at its top level. A matched group is held to the common centroid and has dummies at both ends of its rows (`dummies`, 1 unless given, and at least 1). An unmatched group has neither, and its letters may come in any order. Device letters are unique over the cell, while `twins` and `currents` belong to the whole cell, and a twin pair must be two devices of one matched group. A wrong field is named with its group, such as `groups.tail.dummies: an unmatched group has no dummies`.
 
 The groups of a MOS row cell share one channel length. The length sets the strip spacing and with it the routing grid's column pitch, so a different `l` is refused, naming `groups.NAME.l`.
 
@@ -130,6 +130,52 @@ Each group is placed as its own band of rows, the first group at the bottom and 
 The router joins every net over the whole cell, so nets may span groups. Where a twin pair's pins leave some rows downwards and others upwards, the first net's spine is the lower one in every row, so that the twin of a join between rows stays the mirror of its partner. Capacitor twins are mirrored about their own group's array, or follow the exchange where no mirror of it serves. A net's current is shared over the units of each group on it, so every group on a net is sized for the whole declared current.
 
 The SPICE view has one `X` line per unit, dummies of matched groups included, each with its group's own `w`, `l` and `ng`. Each unit instance carries its group name in a second GDS property, and the placement record gives each unit's group. The centroid check holds each matched group's devices to the centre of that group's own units, and names the unmatched groups it does not judge. A cell without a matched group leaves it nothing to judge, which fails, so `make check` leaves the centroid check out for such a cell as `--applicable` reads it from the request, and the dummy check then requires each unit of an unmatched group to be the device that its nets make it. The dummy check compares each group's rows with the group's own grid, and refuses any dummy in an unmatched group. Both checks fail on a unit whose group property is missing or is not its device's group. The ring and current-density checks take the whole cell as before. `tests/cases/groups/` holds good and refused row-cell requests. The good ones are built and signed off on DRC and LVS in `tests/test_legal_requests.py`, and `tests/test_row_cells.py` tests their validation, views and checks.
+
+## Folded ratios
+
+A matched MOS ratio, in a plain request or in a group of a row cell, may be folded into several rows of equal length with `ratio_rows`, so that a group of many units does not make one long row. The rows are point-symmetric about the array centre. Each unit's mirror through the centre is a unit of the same device, so every device's centroid lies on the array centre in x and in y. Where the row count and the row length are both odd, the device that a single ratioed row keeps in the middle takes the centre unit. That device's units are placed on the pairs of places nearest the centre, and the other devices follow in order of increasing count. Every row has `dummies` at both ends, as the rows of a `rows` group have.
+
+```yaml
+  bias:
+    matched: true
+    w: 2.0
+    l: 1.0
+    devices:
+      A: {d: IBIAS, g: IBIAS, s: VSS}
+      T: {d: TAIL1, g: IBIAS, s: VSS}
+      S: {d: TAIL2, g: IBIAS, s: VSS}
+    ratio: {A: 2, T: 32, S: 16}
+    ratio_rows: 2
+    dummies: 1
+```
+
+This group is built as `DTTTTTTTTSSSSASSSSTTTTTTTTD` twice, and `{A: 1, B: 4, C: 10}` in three rows as `CCBCC`, `CBABC` and `CCBCC` between their dummies. Without `ratio_rows`, or with 1, the group is the single ratioed row as before. The count is a field of its own rather than an integer `rows`, because `rows` already gives the rows by hand and a group takes exactly one of `pattern`, `rows` or `ratio`. Written by hand, `rows` still folds a group to any arrangement that holds the centroid, while `ratio_rows` works the arrangement out from the counts and refuses a count that cannot hold it.
+
+An even number of rows, or rows of even length, leaves no unit on the centre, and every unit then lies an odd number of half pitches from it in that axis, so a device of an odd count cannot be centred. Such a group is folded by halving its unit and doubling every count, which keeps each device's width. As in a single row, only one device of an odd count is taken. The refusals name the field.
+
+| request | message |
+|---|---|
+| `ratio: {A: 1, T: 16, S: 8}`, `ratio_rows: 2` | `groups.bias.ratio_rows: no common centroid in 2 rows: device A has an odd unit count, where an even number of rows centres only even counts (halve the unit and double every count)` |
+| 25 units in 3 rows | `groups.bias.ratio_rows: 25 units do not fill 3 rows of equal length` |
+| `{A: 3, T: 32, S: 15}` in 5 rows | `groups.bias.ratio_rows: no common centroid in 5 rows of 10 units: devices A, S have odd unit counts, where rows of even length centre only even counts` |
+| `{A: 1, B: 3, C: 5}` in 3 rows | `ratio_rows: no common centroid in 3 rows: devices A, B, C have odd unit counts, where only one device takes the centre unit` |
+| 0, -1, 2.0, `two` | `groups.bias.ratio_rows: must be an integer of at least 1, got 0` |
+| beside `pattern` or `rows` | `groups.cmfb_tails.ratio_rows: folds a ratio into rows, where pattern gives the rows itself` |
+| an unmatched group | `groups.bias.ratio_rows: folds a matched group about its common centroid, where an unmatched group gives its rows with rows` |
+| a capacitor ratio | `ratio_rows: a capacitor array takes its own rows about its one odd device; give rows to choose them` |
+| a Rppd ratio | `ratio_rows: folds a MOS ratio only, not a rppd one; give rows to choose them` |
+| at the top of a row cell | `ratio_rows: is given in each group of a row cell, not for the whole cell` |
+
+The folded groups route, build and pass the own checks like other groups of several rows. The centroid check holds every device to the centre of its group's units in both axes, and the dummy check compares every row with the group's grid. The bias group of `disc_n1` folded into two rows (`tests/cases/groups/rows_disc_n1_bias_two_rows.yaml`) has the same devices, nets and currents, with its 4/1 um units in two fingers halved to 2/1 um in one finger and its counts doubled, so A, T and S keep 4, 64 and 32 um of width. The same group with its own units folds into five rows of five (`rows_disc_n1_bias_five_rows.yaml`, A at the centre, S around it and T outside). The outlines below are the SIZE lines of the LEF views.
+
+| cell | bias rows | width (um) | height (um) | area (um2) |
+|---|---|---:|---:|---:|
+| `disc_n1` | 1 of 25 units and 2 dummies | 102.68 | 33.56 | 3445.94 |
+| `rows_disc_n1_bias_two_rows` | 2 of 25 half units and 2 dummies | 65.42 | 44.56 | 2915.12 |
+| `rows_disc_n1_bias_five_rows` | 5 of 5 units and 2 dummies | 29.08 | 77.56 | 2255.44 |
+| `mirror_1to4to10_three_rows` | 3 of 5 units and 2 dummies | 29.08 | 30.56 | 888.68 |
+
+These cells are in `tests/test_legal_requests.py`, which builds them, runs the own checks and signs them off for DRC and LVS, and refuses `rows_disc_n1_bias_odd_count.yaml`, the 1:16:8 group asked in two rows. `tests/test_folded_rows.py` tests the arrangement, every refusal, and the built cells' centroids in both axes from the unit instances, with a unit moved up by 5 nm failing the centroid check in y only. The discriminator keeps `disc_n1` in one row.
 
 ## The discriminator
 
