@@ -121,7 +121,7 @@ def twin_cases():
     for name in ("pair_n_abba", "pair_p_2d", "res_pair"):
         for first, second in load_request(ROOT / "cells" / f"{name}.yaml").twins:
             reason = MISSES.get((name, first))
-            marks = [pytest.mark.xfail(reason=reason, raises=AssertionError, strict=True)] if reason else []
+            marks = [pytest.mark.xfail(reason=f"listed miss: {reason}", raises=AssertionError, strict=True)] if reason else []
             cases.append(pytest.param(name, first, second, marks=marks, id=f"{name}-{first}-{second}"))
     return cases
 

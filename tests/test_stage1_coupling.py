@@ -44,7 +44,7 @@ def stage1_cases():
     cases = []
     for first, second in STAGE1:
         reason = MISSES.get(first)
-        marks = [pytest.mark.xfail(reason=reason, raises=AssertionError, strict=True)] if reason else []
+        marks = [pytest.mark.xfail(reason=f"listed miss: {reason}", raises=AssertionError, strict=True)] if reason else []
         cases.append(pytest.param(first, second, marks=marks, id=f"{first}-{second}"))
     return cases
 
