@@ -115,3 +115,40 @@ def test_the_built_discriminator_lists_every_instance():
     found = rows(table(folder))
     assert found[-3][:2] == ["sum of cells", "10"]
     assert len(found) == 13
+
+
+# THE README'S TABLE
+
+README = Path(__file__).resolve().parents[1] / "README.md"
+BUILT = Path(__file__).resolve().parents[1] / "build" / "designs" / "discriminator"
+
+
+def readme_table(text):
+    """The README's copy of the discriminator's area table: from its header line to the first line after it
+    that is not a table row."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.startswith("| cell | instances |")]
+    if len(starts) != 1:
+        raise AssertionError(f"the README holds {len(starts)} area tables")
+    end = starts[0]
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    return lines[starts[0]:end]
+
+
+def test_the_readme_table_is_that_of_the_build():
+    if not (BUILT / "discriminator.lef").is_file():
+        pytest.fail("the discriminator layout is not built; run make first")
+    fresh = [line for line in table(BUILT).splitlines() if line.startswith("|")]
+    assert readme_table(README.read_text()) == fresh
+
+
+def test_a_readme_table_that_differs_in_one_cell_fails():
+    text = "| cell | instances | width (um) |\n|---|---|---:|\n| a | x | 1.5 |\n\nmore\n"
+    assert readme_table(text) == ["| cell | instances | width (um) |", "|---|---|---:|", "| a | x | 1.5 |"]
+    assert readme_table(text) != readme_table(text.replace("1.5", "1.6"))
+
+
+def test_a_readme_without_its_table_fails():
+    with pytest.raises(AssertionError, match="0 area tables"):
+        readme_table("no table here\n")
