@@ -14,7 +14,10 @@ from genmatch.request import (LEAN, RequestError, identifier, is_number, known_k
 
 KEYS = ("name", "ports", "labels", "cells", "instances", "nets", "twins", "quiet")
 REQUIRED = ("name", "ports", "instances", "nets")
-INSTANCE_KEYS = ("cell", "slot")
+INSTANCE_KEYS = ("cell", "slot", "place")
+ALIGN = {"beside": ("bottom", "middle", "top"),   # to the right of a neighbour, the first the default
+         "above": ("left", "middle", "right")}     # on top of it
+ORIGIN = "origin"
 NET_KEYS = ("pins", "current")
 
 
@@ -22,8 +25,9 @@ NET_KEYS = ("pins", "current")
 class Instance:
     name: str
     cell: str                # cell request name, also its subcircuit
-    slot: tuple              # (row, column) in the block's grid of slots
+    slot: tuple              # (row, column) in the block's grid of slots, or None
     ports: tuple             # the cell's ports, in its subcircuit's order
+    place: tuple = None      # (side, neighbour, align) or (ORIGIN, None, None) when placed by adjacency
 
 
 @dataclass(frozen=True)
@@ -37,6 +41,7 @@ class BlockRequest:
     currents: dict           # net -> A
     twins: list
     quiet: tuple = ()        # nets kept from other nets over their wiring in the cells and, like twins, on the tracks
+    order: tuple = ()        # instances placed by adjacency, each after its neighbour
 
     def net_of(self, instance, port):
         for net, pins in self.nets.items():
@@ -75,6 +80,33 @@ def names(field, value, what="net"):
 
 # FIELDS
 
+def check_slot(field, slot, slots, name):
+    if not (isinstance(slot, list) and len(slot) == 2 and all(
+            isinstance(k, int) and not isinstance(k, bool) and k >= 0 for k in slot)):
+        raise RequestError(field, f"must be [row, column] of whole numbers, got {slot!r}")
+    slot = tuple(slot)
+    if slot in slots:
+        raise RequestError(field, f"slot {list(slot)} is taken by {slots[slot]}")
+    slots[slot] = name
+    return slot
+
+
+def check_place(field, place):
+    """(side, neighbour, align) of a `place` entry, or (ORIGIN, None, None)."""
+    if place == ORIGIN:
+        return ORIGIN, None, None
+    sides = [key for key in place if key in ALIGN] if isinstance(place, dict) else []
+    if len(sides) != 1 or any(key not in ALIGN and key != "align" for key in place):
+        raise RequestError(field, f"must be {ORIGIN}, {{beside: INSTANCE}} or {{above: INSTANCE}}, with an align "
+                                  f"if needed, got {place!r}")
+    side = sides[0]
+    neighbour = identifier(field, place[side], f"the instance {side} which it sits")
+    align = place.get("align", ALIGN[side][0])
+    if align not in ALIGN[side]:
+        raise RequestError(field, f"align {side} a neighbour must be {', '.join(ALIGN[side])}, got {align!r}")
+    return side, neighbour, align
+
+
 def check_instances(data, folder):
     instances = {}
     slots = {}
@@ -82,9 +114,12 @@ def check_instances(data, folder):
         field = f"instances.{name}"
         identifier(field, name, "instance name")
         mapping(field, entry, INSTANCE_KEYS)
-        for key in INSTANCE_KEYS:
-            if key not in entry:
-                raise RequestError(f"{field}.{key}", "required field is missing")
+        if "cell" not in entry:
+            raise RequestError(f"{field}.cell", "required field is missing")
+        if "slot" not in entry and "place" not in entry:
+            raise RequestError(f"{field}.slot", "required field is missing: give a slot or a place")
+        if "slot" in entry and "place" in entry:
+            raise RequestError(f"{field}.place", "give a slot or a place, not both")
         cell = identifier(f"{field}.cell", entry["cell"], "cell name")
         path = folder / f"{cell}.yaml"
         if not path.is_file():
@@ -95,16 +130,51 @@ def check_instances(data, folder):
             raise RequestError(f"{field}.cell", f"{path.name}: {error}") from None
         if request.name != cell:
             raise RequestError(f"{field}.cell", f"{path.name} names its cell {request.name}")
-        slot = entry["slot"]
-        if not (isinstance(slot, list) and len(slot) == 2 and all(
-                isinstance(k, int) and not isinstance(k, bool) and k >= 0 for k in slot)):
-            raise RequestError(f"{field}.slot", f"must be [row, column] of whole numbers, got {slot!r}")
-        slot = tuple(slot)
-        if slot in slots:
-            raise RequestError(f"{field}.slot", f"slot {list(slot)} is taken by {slots[slot]}")
-        slots[slot] = name
-        instances[name] = Instance(name, cell, slot, tuple(request.nets()))
+        if "slot" in entry:
+            slot, place = check_slot(f"{field}.slot", entry["slot"], slots, name), None
+        else:
+            slot, place = None, check_place(f"{field}.place", entry["place"])
+        instances[name] = Instance(name, cell, slot, tuple(request.nets()), place)
     return instances
+
+
+def placing_order(instances):
+    """Instances placed by adjacency, each after its neighbour, from the one at the origin; others in
+    request order. Refuses a block that mixes slots and places, and any neighbour that is missing, the
+    instance itself, a second origin or part of a cycle."""
+    placed = [name for name, instance in instances.items() if instance.place is not None]
+    if not placed:
+        return ()
+    slotted = [name for name, instance in instances.items() if instance.slot is not None]
+    if slotted:
+        raise RequestError(f"instances.{placed[0]}.place", f"{slotted[0]} has a slot; a block places every "
+                                                           f"instance by slot or every instance by place")
+    origins = [name for name in placed if instances[name].place[0] == ORIGIN]
+    if len(origins) > 1:
+        raise RequestError(f"instances.{origins[1]}.place", f"{origins[0]} is at the {ORIGIN} already")
+    for name in placed:
+        side, neighbour, _ = instances[name].place
+        if side == ORIGIN:
+            continue
+        if neighbour == name:
+            raise RequestError(f"instances.{name}.place", f"{name} cannot be placed {side} itself")
+        if neighbour not in instances:
+            raise RequestError(f"instances.{name}.place", f"no instance {neighbour}")
+    for name in placed:
+        chain = [name]
+        while instances[chain[-1]].place[0] != ORIGIN:
+            neighbour = instances[chain[-1]].place[1]
+            if neighbour in chain:
+                cycle = chain[chain.index(neighbour):]
+                first = min(cycle, key=placed.index)
+                raise RequestError(f"instances.{first}.place", f"{', '.join(cycle + [neighbour])} form a cycle, "
+                                                               f"which no instance at the {ORIGIN} anchors")
+            chain.append(neighbour)
+    order = []
+    while len(order) < len(placed):
+        order += [name for name in placed if name not in order and (
+            instances[name].place[0] == ORIGIN or instances[name].place[1] in order)]
+    return tuple(order)
 
 
 def check_nets(data, instances):
@@ -172,6 +242,7 @@ def parse_block(data, folder):
         raise RequestError("cells", f"no folder of cell requests {cells!r} beside the block request")
     cells = folder / cells
     instances = check_instances(data, cells)
+    order = placing_order(instances)
     if name in {instance.cell for instance in instances.values()}:
         raise RequestError("name", f"{name} is also the name of a cell")
     nets, currents = check_nets(data, instances)
@@ -188,7 +259,7 @@ def parse_block(data, folder):
     for index, net in enumerate(quiet):
         if net not in nets:
             raise RequestError(f"quiet.{index}", f"net {net} is not a net of the block")
-    return BlockRequest(name, ports, labels, cells, instances, nets, currents, twins, tuple(quiet))
+    return BlockRequest(name, ports, labels, cells, instances, nets, currents, twins, tuple(quiet), order)
 
 
 # NETLIST
@@ -252,6 +323,17 @@ QUIET_TRACKS = 4         # tracks from a twin net that no other net takes, 2 um 
 SHIELD_MARGIN = 500      # around a quiet net's wiring inside a cell, kept from other nets' block wires
 PLATE_MARGIN = 1000      # beside a bottom plate where only its net may pass
 BAR = 790                # our own Metal2 and Metal3 bars: next pads overlap them, M2.d and M3.d hold
+RING_RULES = (           # (layer, layer, space, rule) between the outermost shapes of two cells
+    ("Activ", "Activ", tech.ACT_SPACE, "Act.b"),
+    ("pSD", "pSD", tech.PSD_SPACE, "pSD.b"),
+    ("pSD", "N+Activ", tech.PSD_TO_NACTIV, "pSD.d"),
+    ("NWell", "P+Activ", tech.NWELL_TO_PTAP, "NW.f"),
+    ("NWell", "N+Activ", tech.NWELL_TO_NACTIV, "NW.d"),
+    ("Metal1", "Metal1", tech.M1_WIDE_SPACE, "M1.e"),
+    *((f"Metal{k}", f"Metal{k}", tech.MN_WIDE_SPACE, f"M{k}.e") for k in range(2, 6)),
+    ("TopMetal1", "TopMetal1", tech.TM1_SPACE, "TM1.b"),
+    ("MIM", "MIM", tech.MIM_SPACE, "MIM.b"),
+)
 LEF_LAYER = {"Metal1": tech.METAL1, "Metal2": tech.METAL2, "Metal3": tech.METAL3, "Metal4": tech.METAL4,
              "Metal5": tech.METAL5, "TopMetal1": tech.TOPMETAL1}
 
@@ -265,8 +347,11 @@ class Placed:
     track: int               # y of its Metal3 tracks modulo PITCH, in its own frame
     pins: dict               # port -> (LEF layer, [boxes]) in its own frame
     wiring: dict = field(default_factory=dict)   # net -> Region of its routes inside the cell, own frame
+    outer: dict = field(default_factory=dict)    # layer of RING_RULES -> bounding box of its shapes, own frame
+    wells: frozenset = frozenset()               # ports whose Metal1 pins lie in NWell
     x: int = 0
     y: int = 0
+    shift: int = 0           # beyond the ring spacing from its neighbour, for the block grid
 
     def box(self, box):
         return box.moved(self.x, self.y)
@@ -305,8 +390,24 @@ def read_cell(instance, built):
                if layer == "Metal3" or (layer == "Metal1" and box.width() > box.height())}
     if len(centres) != 1:
         raise RequestError("cells", f"the Metal3 pins of {instance.cell} are not on one track grid")
+    outer, well = outer_layers(layout, top)
+    wells = frozenset(port for port, (layer, boxes) in pins.items()
+                      if layer == "Metal1" and any(not well.interacting(db.Region(b)).is_empty() for b in boxes))
     return Placed(instance, layout, top.bbox().width(), top.bbox().height(), centres.pop(), pins,
-                  cell_wiring(folder / f"{instance.cell}.json"))
+                  cell_wiring(folder / f"{instance.cell}.json"), outer, wells)
+
+
+def outer_layers(layout, top):
+    """Bounding box of each layer of RING_RULES that the cell draws, and its NWell."""
+    def region(layer):
+        index = layout.find_layer(*layer)
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    activ, psd, well = region(tech.ACTIV), region(tech.PSD), region(tech.NWELL)
+    regions = {"Activ": activ, "pSD": psd, "NWell": well, "P+Activ": (activ & psd) - well,
+               "N+Activ": activ - psd - well, "MIM": region(tech.MIM)}
+    regions.update((name, region(layer)) for name, layer in LEF_LAYER.items())
+    return {name: r.bbox() for name, r in regions.items() if not r.is_empty()}, well
 
 
 def cell_wiring(path):
@@ -347,10 +448,23 @@ def access_score(placed, x):
     return count
 
 
+def pin_shift(placed, x, shifts):
+    """The shift that gives most Metal3 pins a whole pad on the block grid, the smallest first."""
+    return max(shifts, key=lambda s: (access_score(placed, x + s), -abs(s), -s))
+
+
+def on_track(placed, y):
+    """The lowest y from `y` up that puts the cell's Metal3 tracks on the block's."""
+    return y + (TRACK_Y - y - placed.track) % PITCH
+
+
 def place_cells(block, built):
     """Cells in their slots: rows bottom to top, columns left to right, each row centred on the block's
-    axis, each cell moved by less than a pitch so its tracks and pins meet the block grid."""
+    axis, each cell moved by less than a pitch so its tracks and pins meet the block grid. A block placed
+    by adjacency goes to `place_adjacent`."""
     cells = {name: read_cell(instance, built) for name, instance in sorted(block.instances.items())}
+    if block.order:
+        return place_adjacent(block, cells)
     rows = {}
     for name, placed in cells.items():
         rows.setdefault(placed.instance.slot[0], []).append(placed)
@@ -362,13 +476,90 @@ def place_cells(block, built):
         x = (widest - width) // 2 // tech.GRID * tech.GRID
         top = y
         for placed in row:
-            shifts = sorted(range(-SHIFT, SHIFT, tech.GRID), key=lambda s: (abs(s), s))
-            best = max(shifts, key=lambda s: (access_score(placed, x + s), -abs(s), -s))
-            placed.x = x + best
-            placed.y = y + (TRACK_Y - y - placed.track) % PITCH
+            placed.x = x + pin_shift(placed, x, range(-SHIFT, SHIFT, tech.GRID))
+            placed.y = on_track(placed, y)
             top = max(top, placed.y + placed.height)
             x += placed.width + GAP
         y = top + GAP
+    return cells
+
+
+# ADJACENCY
+
+def ring_spacing(block, low, high, axis):
+    """(space, rule): the least distance between the outlines of cell `low` and cell `high` beyond it
+    along `axis` ("x" or "y") that keeps every rule of RING_RULES between their outermost shapes, and
+    NW.b between NWells on one net or NW.b1 between NWells on two."""
+    def inset(placed, layer, far):
+        box = placed.outer[layer]
+        if axis == "x":
+            return placed.width - box.right if far else box.left
+        return placed.height - box.top if far else box.bottom
+
+    nets = [{block.net_of(p.instance.name, port) for port in p.wells} for p in (low, high)]
+    one_net = len(nets[0]) == 1 and nets[0] == nets[1]
+    well = ("NWell", "NWell", tech.NWELL_SPACE, "NW.b") if one_net else \
+        ("NWell", "NWell", tech.NWELL_SPACE_APART, "NW.b1")
+    found = (0, None)
+    for first, second, space, rule in RING_RULES + (well,):
+        for a, b in ((first, second), (second, first)):
+            if a in low.outer and b in high.outer:
+                found = max(found, (space - inset(low, a, True) - inset(high, b, False), rule),
+                            key=lambda f: f[0])
+    return tech.snap_up(found[0]), found[1]
+
+
+def clearance(block, one, other):
+    """(gap, space, rule) of two placed cells along the axis where they lie apart by most beyond their
+    spacing; a negative gap means their outlines overlap."""
+    axes = []
+    for axis, start, size in (("x", "x", "width"), ("y", "y", "height")):
+        low, high = sorted((one, other), key=lambda p: getattr(p, start))
+        axes.append((getattr(high, start) - getattr(low, start) - getattr(low, size), low, high, axis))
+    apart = [(gap, *ring_spacing(block, low, high, axis)) for gap, low, high, axis in axes if gap >= 0]
+    if not apart:
+        return max(gap for gap, *_ in axes), 0, None
+    return max(apart, key=lambda a: a[0] - a[1])
+
+
+def aligned(align, room):
+    """Offset of a cell from its neighbour's bottom or left edge, where the neighbour's edge is `room`
+    longer than the cell's."""
+    return {"bottom": 0, "left": 0, "middle": room // 2 // tech.GRID * tech.GRID}.get(align, room)
+
+
+def place_adjacent(block, cells):
+    """Each cell beside (to the right of) or above its neighbour at the ring spacing, aligned with it as
+    asked, then moved away from the neighbour by less than a pitch so that its tracks and pins meet the
+    block grid. Every pair of cells is then held to its spacing."""
+    done = []
+    for name in block.order:
+        placed = cells[name]
+        side, neighbour, align = placed.instance.place
+        if side == ORIGIN:
+            x, y, shifts = 0, 0, range(-SHIFT, SHIFT, tech.GRID)
+        else:
+            other = cells[neighbour]
+            if side == "beside":
+                space = ring_spacing(block, other, placed, "x")[0]
+                x, shifts = other.x + other.width + space, range(0, 2 * SHIFT, tech.GRID)
+                y = other.y + aligned(align, other.height - placed.height)
+            else:
+                space = ring_spacing(block, other, placed, "y")[0]
+                x, shifts = other.x + aligned(align, other.width - placed.width), range(-SHIFT, SHIFT, tech.GRID)
+                y = other.y + other.height + space
+        placed.x = x + pin_shift(placed, x, shifts)
+        placed.y = on_track(placed, y)
+        placed.shift = placed.x - x if side == "beside" else placed.y - y if side == "above" else 0
+        for other in done:
+            gap, space, rule = clearance(block, placed, other)
+            if gap < 0:
+                raise RequestError(f"instances.{name}.place", f"{name} overlaps {other.instance.name}")
+            if gap < space:
+                raise RequestError(f"instances.{name}.place",
+                                   f"{name} comes within {views.um(gap)} um of {other.instance.name}, whose "
+                                   f"rings need {views.um(space)} um ({rule})")
+        done.append(placed)
     return cells
 
 
@@ -515,6 +706,25 @@ def accesses(block, cells):
                 raise RequestError("cells", f"{placed.instance.cell}: pin {port} is on {layer}")
             found[(name, port)] = shapes
     return found, metals
+
+
+def check_reach(cells, found, metals):
+    """Refuse an access shape that comes nearer than its layer's spacing to another cell's metal or
+    access shapes on that layer, such as a TopMetal1 strap out of a capacitor cell to a landing where
+    a neighbour sits, or the Metal2 of a ring stack that reaches beyond its ring."""
+    names = {layer: name for name, layer in LEF_LAYER.items()}
+    shapes = [(name, port, layer, shape) for (name, port), found_shapes in sorted(found.items())
+              for access in found_shapes for layer, shape in access.extra or () if layer in names]
+    fixed = {(name, layer): metals[name][names[layer]].dup() for name in cells for layer in names}
+    for name, _, layer, shape in shapes:
+        fixed[(name, layer)].insert(shape)
+    for name, port, layer, shape in shapes:
+        space = tech.TM1_SPACE if layer == tech.TOPMETAL1 else tech.MN_SPACE
+        for other in sorted(cells):
+            if other != name and not clear(fixed[(other, layer)], shape, space):
+                key = "place" if cells[name].instance.place else "slot"
+                raise RequestError(f"instances.{name}.{key}", f"the access to its pin {port} comes within "
+                                                               f"{views.um(space)} um of {names[layer]} of {other}")
 
 
 # ROUTING
@@ -694,6 +904,7 @@ def balance(router, first, second):
 
 def route_block(block, cells):
     found, metals = accesses(block, cells)
+    check_reach(cells, found, metals)
     box = db.Box()
     for placed in cells.values():
         box += db.Box(placed.x, placed.y, placed.x + placed.width, placed.y + placed.height)

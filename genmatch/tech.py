@@ -79,6 +79,14 @@ PSD_TAP_ENC = 30                   # pSD.c1
 PSD_TO_NGATE = 300                 # pSD.j
 PSD_TO_NACTIV = 180                # pSD.d
 NWELL_TIE_ENC = 240                # NW.e
+NWELL_SPACE = 620                  # NW.b, NWells on one net
+NWELL_SPACE_APART = 1800           # NW.b1, PWell between NWells on two nets
+NWELL_TO_NACTIV = 310              # NW.d
+NWELL_TO_PTAP = 240                # NW.f
+PSD_SPACE = 310                    # pSD.b
+M1_WIDE_SPACE = 220                # M1.e, beside a line wider than 0.3 um
+MN_WIDE_SPACE = 240                # M2.e to M5.e, beside a line wider than 0.39 um
+MIM_SPACE = 600                    # MIM.b
 
 # CURRENT DENSITY, SG13G2 Process Specification, section 2.15 (105 C)
 # (maximum current for a line up to the narrow width, narrow width, current per um above it)

@@ -184,6 +184,47 @@ The benches under `designs/discriminator/benches/` are plain ngspice decks:
 
 The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the pair's gate tunnelling current of a few pA would move the held point by 230 to 285 mV through 1 TOhm (Discriminator sizing, section Departures from the plan). The planted fault `tail_doubled` doubles the stage 1 tail and must fail the current row. The fault `caz_tenfold` shrinks each C_az tenfold and has two entries. The first must fail the offset row. The second runs `python3 -m genmatch.droop`, which takes the largest droop_mv of five fixed mismatch samples at ss_hot, compares it with the reference recorded in `designs/discriminator/droop_reference.yaml` (written by `python3 -m genmatch.droop --record`), and fails with `DROOP MOVED FIVEFOLD` when the figure moved fivefold either way, each figure raised to a floor of 0.1 mV first. The input filter was sized in the study Input filter and the storage capacitors in the study Storage capacitor.
 
+### Placement by adjacency
+
+A block request may place its cells next to each other instead. Each instance then has a `place` in place of a `slot`, and a request uses slots for every instance or places for every instance. Exactly one instance has `place: origin`, and every other one names its neighbour.
+
+| place | cell position |
+|---|---|
+| `origin` | at the origin of the block |
+| `{beside: NAME}` | to the right of instance `NAME`, bottom edges aligned |
+| `{beside: NAME, align: middle}` or `align: top` | the same, with the middles or top edges aligned |
+| `{above: NAME}` | on top of instance `NAME`, left edges aligned |
+| `{above: NAME, align: middle}` or `align: right` | the same, with the middles or right edges aligned |
+
+The cell sits at the least distance from its neighbour's outline that keeps the kit's spacing rules between the outermost shapes of the two cells, read from each built cell. For the guard rings this gives the spacings below (SG13G2 Layout Rules, sections 5.1, 5.5 and 5.10). Act.b, pSD.d, NW.d, M1.e, M2.e to M5.e, TM1.b and MIM.b are taken too, and they set the spacing only where a cell draws such a shape near its outline. The net of an NWell is the block net on the cell's Metal1 ring pin inside that NWell.
+
+| facing rings | between the outlines | rule |
+|---|---|---|
+| ptap and ptap | 0.31 um | pSD.b, with pSD 0.1 um beyond each ring's Activ |
+| ptap and ntap | 0.14 um | NW.f, 0.24 um from the NWell to the ptap's Activ |
+| ntap and ntap, NWells on one net | 0.62 um | NW.b |
+| ntap and ntap, NWells on two nets | 1.8 um | NW.b1 |
+
+The cell then moves so that its Metal3 tracks lie on the block grid and its Metal3 pins hold whole pads, as in a slot row. Beside its neighbour it moves right by less than 0.5 um for the pins and up by less than 0.5 um for the tracks. Above its neighbour it moves up by less than 0.5 um for the tracks and sideways by less than 0.25 um for the pins. The spacing to the neighbour therefore never shrinks. Every cell stays on the 5 nm grid with its own ring. Every pair of placed cells, neighbours or not, must then lie apart by at least their spacing along one axis. Access shapes drawn outside a cell (ring stacks, TopMetal1 straps and their Metal5 landings) must keep their layer's spacing from every other cell's metal and access shapes on that layer. A strap may cross a neighbour that draws no TopMetal1.
+
+A request placed by adjacency that is wrong stops with the field named and writes no layout.
+
+| fault | field | message |
+|---|---|---|
+| neighbour not in the block | `instances.NAME.place` | `no instance OTHER` |
+| cell placed beside or above itself | `instances.NAME.place` | `NAME cannot be placed beside itself` |
+| neighbours in a cycle | `instances.NAME.place` | `A, B, A form a cycle, which no instance at the origin anchors` |
+| second origin | `instances.NAME.place` | `OTHER is at the origin already` |
+| garbled entry | `instances.NAME.place` | `must be origin, {beside: INSTANCE} or {above: INSTANCE}, with an align if needed, got ...` |
+| align off the side | `instances.NAME.place` | `align beside a neighbour must be bottom, middle, top, got 'left'` |
+| slot and place on one instance | `instances.NAME.place` | `give a slot or a place, not both` |
+| slots and places in one request | `instances.NAME.place` | `OTHER has a slot; a block places every instance by slot or every instance by place` |
+| outlines overlap | `instances.NAME.place` | `NAME overlaps OTHER` |
+| cells too close | `instances.NAME.place` | `NAME comes within 0.115 um of OTHER, whose rings need 0.14 um (NW.f)` |
+| access shape too close | `instances.NAME.place` (`.slot` in a slot request) | `the access to its pin TOP comes within 1.64 um of TopMetal1 of OTHER` |
+
+`tests/test_block_placement.py` builds four small blocks from the cell requests under `tests/cases/request/` (`tests/cases/blocks/adjacent_*.yaml`), which between them face every pair of rings in the table, one with a capacitor array whose strap crosses the pair beside it. It measures each ring-to-ring gap on the GDS, and `signoff run --only drc,lvs` passes all four. The same blocks drawn with every `beside` neighbour 5 nm closer fail DRC on exactly pSD.b, NW.f, NW.b and NW.b1, where each is expected. An `above` neighbour cannot be drawn closer, because the track grid moves it back up.
+
 ### Layout picture and area
 
 ![Layout of the discriminator block](doc/discriminator_layout.png)
