@@ -446,6 +446,10 @@ Findings of the second review
      - A wiring budget test on the built block, and the delay row after
        extraction.
      - Open. The signal core is not drawn yet (``discriminator:spec:delay``).
+       The block request gives the plan's wiring budgets, and
+       ``tests/test_block_budget.py`` reads them on the extraction of the
+       present block with ``python3 -m genmatch.budget``: INV1OUT carries
+       22.37 fF against its 3 fF, a listed miss until the core is drawn.
    * - DR-19
      - The CI budget left out the fault rebuilds and priced a storage run as
        an offset run.
