@@ -3,7 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from genmatch.request import RequestError, load_request
+from genmatch.fields import RequestError
+from genmatch.request import load_request
 
 
 def build_command(args):
@@ -18,7 +19,8 @@ def build_command(args):
 
 
 def block_command(args):
-    from genmatch.block import load_block, write_layout, write_netlist
+    from genmatch.block import write_layout, write_netlist
+    from genmatch.block_request import load_block
 
     started = time.monotonic()
     block = load_block(args.request)

@@ -6,9 +6,10 @@ from pathlib import Path
 import klayout.db as db
 
 from genmatch import tech
-from genmatch.block import load_block
+from genmatch.block_request import load_block
+from genmatch.fields import RequestError, read_yaml
 from genmatch.placement import DUMMY
-from genmatch.request import MOS, CellRequest, RequestError, load_request, read_yaml, strip_current
+from genmatch.request import MOS, CellRequest, load_request, strip_current
 
 CHECKS = ("centroid", "dummies", "current_density", "ring")
 

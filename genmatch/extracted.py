@@ -38,8 +38,8 @@ def read_netlist(path):
 def block_entries(path, name, absent):
     """Field `name` of the block request at `path`, such as its twins; a wrong request, or one that
     gives nothing, fails as the netlist would, with `absent` saying what is missing."""
-    from genmatch.block import load_block
-    from genmatch.request import RequestError
+    from genmatch.block_request import load_block
+    from genmatch.fields import RequestError
     try:
         found = getattr(load_block(path), name)
     except RequestError as error:

@@ -1,13 +1,9 @@
 import math
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
-import yaml
-
+from genmatch.fields import LEAN, RequestError, identifier, is_number, known_keys, read_yaml, twin_list, twin_pair
 from genmatch.placement import DUMMY, PatternError, arrange, folded_rows, require_common_centroid, with_dummies
 
-IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 GRID = 0.005             # um
 TOLERANCE = 1e-9         # um
 
@@ -20,7 +16,6 @@ TERMINALS = {
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GUARD_RINGS = ("ptap", "ntap", "double")     # double: ptap on bulk inside ntap on guard_net
 FORBIDDEN_RING = {"sg13_lv_nmos": ("ntap",), "sg13_lv_pmos": ("ptap", "double")}
-LEAN = "lean"            # the one style a twin pair may name after its nets
 
 # KIT MINIMUMS
 MIN_FINGER_WIDTH = 0.15
@@ -39,13 +34,6 @@ ROW_CELL_REQUIRED = ("name", "device", "guard_ring", "groups")
 GROUP_KEYS = ("matched", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio", "ratio_rows",
               "dummies")
 GROUP_REQUIRED = ("matched", "w", "l", "devices")
-
-
-class RequestError(Exception):
-    def __init__(self, field, message):
-        super().__init__(f"{field}: {message}")
-        self.field = field
-        self.message = message
 
 
 @dataclass(frozen=True)
@@ -167,55 +155,11 @@ class CellRequest:
 
 # LOADING
 
-class RequestLoader(yaml.SafeLoader):
-    def construct_mapping(self, node, deep=False):
-        """A key given twice is an error, not the last value silently winning."""
-        seen = set()
-        for key_node, _ in node.value:
-            key = self.construct_object(key_node, deep=deep)
-            if key in seen:
-                raise yaml.constructor.ConstructorError(
-                    None, None, f"key {key!r} is given twice", key_node.start_mark)
-            seen.add(key)
-        return super().construct_mapping(node, deep=deep)
-
-
-# YAML 1.1 reads 60e-6 as a string because it wants a dot in a float, so exponent
-# forms without one are added here to keep currents written that way numeric.
-RequestLoader.add_implicit_resolver(
-    "tag:yaml.org,2002:float",
-    re.compile(r"^[-+]?[0-9][0-9_]*(?:\.[0-9_]*)?[eE][-+]?[0-9]+$"),
-    list("-+0123456789"))
-
-
-def read_yaml(path):
-    """The YAML data of a request file; a missing, unreadable or garbled file is an error of field file."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise RequestError("file", f"no such file: {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RequestError("file", f"cannot read {path}: {error}") from None
-
-    try:
-        return yaml.load(text, Loader=RequestLoader)
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        where = f" at line {mark.line + 1}" if mark is not None else ""
-        problem = getattr(error, "problem", None) or str(error)
-        raise RequestError("file", f"garbled YAML in {path}{where}: {problem}") from None
-
-
 def load_request(path):
     return parse_request(read_yaml(path))
 
 
 # VALUE CHECKS
-
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
 
 def is_integer(value):
     return isinstance(value, int) and not isinstance(value, bool)
@@ -223,14 +167,6 @@ def is_integer(value):
 
 def on_step(value, step):
     return abs(value - round(value / step) * step) <= TOLERANCE
-
-
-def identifier(field, value, what="name"):
-    if isinstance(value, bool):
-        raise RequestError(field, f"{what} reads as the boolean {value}; quote it in YAML")
-    if not isinstance(value, str) or not IDENTIFIER.fullmatch(value):
-        raise RequestError(field, f"{what} must be an identifier, got {value!r}")
-    return value
 
 
 def length(field, value):
@@ -244,15 +180,6 @@ def length(field, value):
 
 
 # FIELDS
-
-def known_keys(data, keys, required):
-    for key in data:
-        if key not in keys:
-            raise RequestError(str(key), "unknown key")
-    for key in required:
-        if key not in data:
-            raise RequestError(key, "required field is missing")
-
 
 def check_keys(data):
     known_keys(data, KEYS, REQUIRED)
@@ -476,32 +403,6 @@ def twin_letters(devices, net_a, net_b):
             if x != y and any(terms_x[t] == net_a and terms_y[t] == net_b for t in terms_x):
                 return x, y
     return None
-
-
-def twin_list(data):
-    twins = data.get("twins", [])
-    if not isinstance(twins, list):
-        raise RequestError("twins", "must be a list of net pairs")
-    return twins
-
-
-def twin_pair(field, pair, known, unknown, paired):
-    """One entry of twins as two distinct known nets, neither in an earlier pair, and the style
-    after them where one is given; unknown words a missing net. Returns the pair and whether it
-    is lean."""
-    if not isinstance(pair, list) or len(pair) not in (2, 3):
-        raise RequestError(field, f"must be a pair of nets, optionally followed by the style {LEAN}, got {pair!r}")
-    for net in pair[:2]:
-        identifier(field, net, "net")
-        if net not in known:
-            raise RequestError(field, f"net {net} {unknown}")
-        if net in paired:
-            raise RequestError(field, f"net {net} is already in a pair")
-    if pair[0] == pair[1]:
-        raise RequestError(field, f"net {pair[0]} cannot be its own twin")
-    if len(pair) == 3 and pair[2] != LEAN:
-        raise RequestError(field, f"the only style a twin pair may name after its nets is {LEAN}, got {pair[2]!r}")
-    return (pair[0], pair[1]), len(pair) == 3
 
 
 def check_twins(data, used, groups, grid, device):

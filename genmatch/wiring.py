@@ -5,8 +5,9 @@ import klayout.db as db
 
 from genmatch import router as grid_router
 from genmatch import tech
+from genmatch.fields import RequestError
 from genmatch.placement import DUMMY, twin_partners
-from genmatch.request import MOS, RequestError, strip_current
+from genmatch.request import MOS, strip_current
 
 ACCESS_GAP = 400          # device body to the nearest access track
 STUB_WIDTH = 260          # Metal1 access stub under a Via1

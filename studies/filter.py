@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # A script's path starts at studies/, so the requests would be read by whichever genmatch is installed.
 sys.path.insert(0, str(ROOT))
 
-from genmatch.request import RequestError, load_request
+from genmatch.fields import RequestError
+from genmatch.request import load_request
 
 C_DISC_FILE = ROOT / "studies" / "c_disc.txt"
 PHASES = ("storage", "subtraction")

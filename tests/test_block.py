@@ -7,8 +7,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-from genmatch.block import load_block, netlist_text, parse_block, write_netlist
-from genmatch.request import RequestError, RequestLoader
+from genmatch.block import netlist_text, write_netlist
+from genmatch.block_request import load_block, parse_block
+from genmatch.fields import RequestError, RequestLoader
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "blocks"

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from genmatch import budget
-from genmatch.block import load_block
+from genmatch.block_request import load_block
 from test_legal_requests import extracted_block, extracted_cells
 
 ROOT = Path(__file__).resolve().parents[1]

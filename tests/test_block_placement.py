@@ -9,9 +9,10 @@ import klayout.db as db
 import pytest
 import yaml
 
-from genmatch import block as blocks
+from genmatch import block_placement, block_request
 from genmatch import tech
-from genmatch.request import RequestError, RequestLoader
+from genmatch.block import build_layout, write_layout
+from genmatch.fields import RequestError, RequestLoader
 from test_legal_requests import CONFIG
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,17 +47,17 @@ def error_of(edit):
     data = trio_data()
     edit(data["instances"])
     with pytest.raises(RequestError) as caught:
-        blocks.parse_block(data, CASES)
+        block_request.parse_block(data, CASES)
     return caught.value
 
 
 # REQUEST
 
 def test_adjacency_is_placed_from_the_origin_each_cell_after_its_neighbour():
-    assert blocks.load_block(TRIO).order == ("pair", "pair2", "load")
+    assert block_request.load_block(TRIO).order == ("pair", "pair2", "load")
     data = trio_data()
     data["instances"] = dict(reversed(list(data["instances"].items())))
-    block = blocks.parse_block(data, CASES)
+    block = block_request.parse_block(data, CASES)
     assert block.order == ("pair", "pair2", "load")
     assert block.instances["load"].place == ("above", "pair2", "left") and block.instances["load"].slot is None
     assert block.instances["pair2"].place == ("beside", "pair", "bottom")
@@ -64,7 +65,7 @@ def test_adjacency_is_placed_from_the_origin_each_cell_after_its_neighbour():
 
 
 def test_slot_blocks_have_no_order():
-    assert blocks.load_block(CASES / "amp.yaml").order == ()
+    assert block_request.load_block(CASES / "amp.yaml").order == ()
 
 
 def place(name, value):
@@ -108,7 +109,7 @@ def test_bad_place_is_refused_with_its_field(edit, field, words):
 
 def test_request_naming_a_missing_neighbour_is_refused():
     with pytest.raises(RequestError) as caught:
-        blocks.load_block(CASES / "adjacent_missing_neighbour.yaml")
+        block_request.load_block(CASES / "adjacent_missing_neighbour.yaml")
     assert caught.value.field == "instances.load.place"
     assert "no instance pair3" in str(caught.value)
 
@@ -117,7 +118,7 @@ def test_request_naming_a_missing_neighbour_is_refused():
 
 def outline(outer, width=20000, height=10000):
     """A stand-in for a read cell: only its size and the bounding boxes of its layers."""
-    placed = blocks.Placed(blocks.Instance("x", "x", None, ()), None, width, height, 0, {})
+    placed = block_placement.Placed(block_request.Instance("x", "x", None, ()), None, width, height, 0, {})
     placed.outer = {layer: db.Box(*box) for layer, box in outer.items()}
     return placed
 
@@ -139,9 +140,10 @@ class Nets:
 
 def spacing(low, high, axis="x", nets=("VDD", "VDD")):
     low, high = outline(low), outline(high)
-    low.instance, high.instance = blocks.Instance("low", "x", None, ()), blocks.Instance("high", "x", None, ())
+    low.instance = block_request.Instance("low", "x", None, ())
+    high.instance = block_request.Instance("high", "x", None, ())
     low.wells = high.wells = frozenset({"VDD"})
-    return blocks.ring_spacing(Nets(dict(zip(("low", "high"), nets))), low, high, axis)
+    return block_placement.ring_spacing(Nets(dict(zip(("low", "high"), nets))), low, high, axis)
 
 
 def test_ring_spacing_by_kind_of_ring_in_both_orders():
@@ -168,7 +170,7 @@ def test_ring_spacing_reads_the_far_side_of_the_low_cell_only():
 
 def at(outer, name, x, y):
     placed = outline(outer)
-    placed.instance, placed.x, placed.y = blocks.Instance(name, "x", None, ()), x, y
+    placed.instance, placed.x, placed.y = block_request.Instance(name, "x", None, ()), x, y
     return placed
 
 
@@ -186,7 +188,7 @@ def at(outer, name, x, y):
 def test_clearance_takes_the_axis_that_lies_apart_by_most_in_both_orders(x, y, found):
     one, other = at(PTAP, "one", 0, 0), at(PTAP, "other", x, y)
     block = Nets({"one": None, "other": None})
-    assert blocks.clearance(block, one, other) == blocks.clearance(block, other, one) == found
+    assert block_placement.clearance(block, one, other) == block_placement.clearance(block, other, one) == found
 
 
 # BUILT BLOCKS
@@ -248,17 +250,17 @@ RULE_LAYERS = {"pSD.b": ("pSD", "pSD"), "NW.f": ("P+Activ", "NWell"), "NW.b": ("
 
 @pytest.mark.parametrize("name", sorted(BLOCKS))
 def test_each_cell_sits_at_the_ring_spacing_from_its_neighbour(built, name):
-    block = blocks.load_block(CASES / f"{name}.yaml")
-    placed = blocks.place_cells(block, built / "cells")
+    block = block_request.load_block(CASES / f"{name}.yaml")
+    placed = block_placement.place_cells(block, built / "cells")
     drawn = instance_regions(built / f"{name}.gds", block)
     origin = block.order[0]
     for instance, p in placed.items():
         assert p.x % tech.GRID == 0 and p.y % tech.GRID == 0
         assert drawn[instance]["outline"].p1 - drawn[origin]["outline"].p1 == db.Vector(
             p.x - placed[origin].x, p.y - placed[origin].y)
-        assert 0 <= p.shift < blocks.PITCH
+        assert 0 <= p.shift < block_placement.PITCH
     for low, high, axis, rule, value in BLOCKS[name]:
-        space, found = blocks.ring_spacing(block, placed[low], placed[high], axis)
+        space, found = block_placement.ring_spacing(block, placed[low], placed[high], axis)
         assert found == rule
         one, other = drawn[low]["outline"], drawn[high]["outline"]
         gap = other.left - one.right if axis == "x" else other.bottom - one.top
@@ -279,11 +281,12 @@ def test_each_cell_sits_at_the_ring_spacing_from_its_neighbour(built, name):
 def test_align_moves_a_cell_along_its_neighbour(built, name, value, axis, offset):
     data = trio_data()
     data["instances"][name]["place"] = value
-    block = blocks.parse_block(data, CASES)
-    placed = blocks.place_cells(block, built / "cells")
+    block = block_request.parse_block(data, CASES)
+    placed = block_placement.place_cells(block, built / "cells")
     cell, neighbour = placed[name], placed[block.instances[name].place[1]]
     moved = getattr(cell, axis) - getattr(neighbour, axis) - offset(neighbour, cell)
-    assert moved in (range(0, blocks.PITCH, tech.GRID) if axis == "y" else range(-blocks.SHIFT, blocks.SHIFT, tech.GRID))
+    assert moved in (range(0, block_placement.PITCH, tech.GRID) if axis == "y"
+                     else range(-block_placement.SHIFT, block_placement.SHIFT, tech.GRID))
     assert offset(neighbour, cell) != 0
 
 
@@ -319,19 +322,19 @@ def test_adjacent_blocks_are_drc_and_lvs_clean(built):
 
 def test_one_grid_step_closer_fails_drc_on_the_rule_that_set_the_spacing(built, monkeypatch):
     """Beside neighbours moved 5 nm closer than the spacing; the track grid takes an above neighbour back."""
-    ring_spacing = blocks.ring_spacing
+    ring_spacing = block_placement.ring_spacing
 
     def closer(block, low, high, axis):
         space, rule = ring_spacing(block, low, high, axis)
         return (space - tech.GRID if axis == "x" else space), rule
 
-    monkeypatch.setattr(blocks, "ring_spacing", closer)
+    monkeypatch.setattr(block_placement, "ring_spacing", closer)
     names = sorted(BLOCKS)
     for name in names:
-        block = blocks.load_block(CASES / f"{name}.yaml")
-        placed = blocks.place_cells(block, built / "cells")
+        block = block_request.load_block(CASES / f"{name}.yaml")
+        placed = block_placement.place_cells(block, built / "cells")
         assert all(p.shift == 0 for p in placed.values())
-        blocks.write_layout(block, built / "cells", ROOT / TIGHT, "tests/test_block_placement.py")
+        write_layout(block, built / "cells", ROOT / TIGHT, "tests/test_block_placement.py")
         shutil.copy(built / f"{name}.spice", ROOT / TIGHT / f"{name}.spice")
     items = signoff_items(TIGHT / "adjacency_tight.toml", TIGHT, names, "drc")
     failed = {item["name"] for _, item in items if item["status"] != "pass"}
@@ -347,7 +350,7 @@ def test_one_grid_step_closer_fails_drc_on_the_rule_that_set_the_spacing(built, 
 ])
 def test_cells_that_overlap_come_too_close_or_reach_a_neighbour_are_refused(built, tmp_path, case, field, words):
     with pytest.raises(RequestError) as caught:
-        blocks.build_layout(blocks.load_block(CASES / f"{case}.yaml"), built / "cells")
+        build_layout(block_request.load_block(CASES / f"{case}.yaml"), built / "cells")
     assert caught.value.field == field
     assert words in str(caught.value)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from genmatch import budget
-from genmatch.block import load_block
+from genmatch.block_request import load_block
 from genmatch.extracted import NetlistError
 
 ROOT = Path(__file__).resolve().parents[1]

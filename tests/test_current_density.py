@@ -8,11 +8,11 @@ import klayout.db as db
 import pytest
 import yaml
 
-from genmatch import block as blocks
-from genmatch import checks, guard_ring, router, tech, wiring
+from genmatch import block_request, checks, guard_ring, router, tech, wiring
+from genmatch.fields import RequestError, RequestLoader
 from genmatch.leaves import MosLeaf
 from genmatch.placement import DUMMY
-from genmatch.request import RequestError, RequestLoader, load_request, parse_request, strip_current
+from genmatch.request import load_request, parse_request, strip_current
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "request"
@@ -599,7 +599,7 @@ def inner_copy(inner, tmp_path, edit):
     layout.read(str(folder / "load_inner.gds"))
     top = layout.cell("load_inner")
     nets = checks.Nets(layout, top, own_labels=True)
-    checks.name_from_cells(nets, layout, top, blocks.load_block(INNER), {"OUTN", "TAIL"})
+    checks.name_from_cells(nets, layout, top, block_request.load_block(INNER), {"OUTN", "TAIL"})
     edit(layout, top, nets)
     layout.write(str(folder / "load_inner.gds"))
     return folder

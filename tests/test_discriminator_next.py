@@ -6,9 +6,9 @@ from pathlib import Path
 import pytest
 import yaml
 
-from genmatch.block import load_block, parse_block
+from genmatch.block_request import load_block, parse_block
 from genmatch.extracted import NetlistError, statements
-from genmatch.request import RequestError, RequestLoader
+from genmatch.fields import RequestError, RequestLoader
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "discriminator"

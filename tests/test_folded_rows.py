@@ -5,8 +5,9 @@ import klayout.db as db
 import pytest
 
 from genmatch import tech
+from genmatch.fields import RequestError
 from genmatch.placement import DUMMY, PatternError, arrange, centroid_offsets, folded_rows, ratioed_row
-from genmatch.request import RequestError, load_request, parse_request
+from genmatch.request import load_request, parse_request
 from test_checks import check
 from test_row_cells import assert_every_check_passes, build, data_of, drop, edited, put, refusal
 

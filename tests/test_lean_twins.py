@@ -7,9 +7,10 @@ import pytest
 import yaml
 
 from genmatch import router, twincap, wiring
-from genmatch.block import parse_block
+from genmatch.block_request import parse_block
 from genmatch.extracted import couplings, twin_coupling
-from genmatch.request import RequestError, RequestLoader, load_request, parse_request
+from genmatch.fields import RequestError, RequestLoader
+from genmatch.request import load_request, parse_request
 from test_legal_requests import assert_twin_totals, extracted_cells
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from genmatch.request import CellRequest, RequestError, RequestLoader, load_request, parse_request
+from genmatch.fields import RequestError, RequestLoader
+from genmatch.request import CellRequest, load_request, parse_request
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "request"

@@ -11,9 +11,10 @@ import yaml
 
 from genmatch import checks, leaves, tech, wiring
 from genmatch.build import build_units, cap_footprint, cap_geometry, jogs_fit, mesh_plate, strip_offsets, top_plate_mesh
+from genmatch.fields import RequestError, RequestLoader
 from genmatch.leaves import MosLeaf
 from genmatch.placement import DUMMY, place
-from genmatch.request import RequestError, RequestLoader, load_request, parse_request, strip_current
+from genmatch.request import load_request, parse_request, strip_current
 from test_checks import check
 
 ROOT = Path(__file__).resolve().parents[1]

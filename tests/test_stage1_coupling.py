@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from genmatch.block import load_block
+from genmatch.block_request import load_block
 from genmatch.extracted import couplings, twin_coupling
 from test_legal_requests import extracted_block
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from genmatch import twincap
-from genmatch.block import load_block
+from genmatch.block_request import load_block
 from test_legal_requests import extracted_block
 
 ROOT = Path(__file__).resolve().parents[1]
