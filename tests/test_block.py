@@ -1,4 +1,3 @@
-import copy
 import shutil
 import subprocess
 import sys
