@@ -1,13 +1,9 @@
 import math
-import re
 from dataclasses import dataclass
-from pathlib import Path
 
-import yaml
+from genmatch.fields import LEAN, RequestError, identifier, is_number, known_keys, read_yaml, twin_list, twin_pair
+from genmatch.placement import DUMMY, PatternError, arrange, folded_rows, require_common_centroid, with_dummies
 
-from genmatch.placement import DUMMY, PatternError, arrange, require_common_centroid, with_dummies
-
-IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 GRID = 0.005             # um
 TOLERANCE = 1e-9         # um
 
@@ -20,7 +16,6 @@ TERMINALS = {
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GUARD_RINGS = ("ptap", "ntap", "double")     # double: ptap on bulk inside ntap on guard_net
 FORBIDDEN_RING = {"sg13_lv_nmos": ("ntap",), "sg13_lv_pmos": ("ptap", "double")}
-LEAN = "lean"            # the one style a twin pair may name after its nets
 
 # KIT MINIMUMS
 MIN_FINGER_WIDTH = 0.15
@@ -30,21 +25,15 @@ MIM_AREA = (1.3, 5625.0)  # um2 a device, MIM.f and MIM.g
 CONTACT_FINGER = 0.3     # narrower fingers need a 10 nm multiple
 CONTACT_STEP = 0.01
 
-KEYS = ("name", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio",
+KEYS = ("name", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio", "ratio_rows",
         "dummies", "guard_ring", "guard_net", "bulk", "twins", "currents", "groups")
 REQUIRED = ("name", "device", "w", "l", "devices", "guard_ring")
 ARRANGEMENTS = ("pattern", "rows", "ratio")
-PER_GROUP = ("w", "l", "fingers", "devices", "pattern", "rows", "ratio", "dummies")
+PER_GROUP = ("w", "l", "fingers", "devices", "pattern", "rows", "ratio", "ratio_rows", "dummies")
 ROW_CELL_REQUIRED = ("name", "device", "guard_ring", "groups")
-GROUP_KEYS = ("matched", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio", "dummies")
+GROUP_KEYS = ("matched", "device", "w", "l", "fingers", "devices", "pattern", "rows", "ratio", "ratio_rows",
+              "dummies")
 GROUP_REQUIRED = ("matched", "w", "l", "devices")
-
-
-class RequestError(Exception):
-    def __init__(self, field, message):
-        super().__init__(f"{field}: {message}")
-        self.field = field
-        self.message = message
 
 
 @dataclass(frozen=True)
@@ -59,11 +48,12 @@ class Group:
     rows: list | None        # pattern rows without dummies
     ratio: dict | None
     dummies: int
+    ratio_rows: int = 1      # rows a MOS ratio is folded into
 
     def grid(self, device):
         """The group's rows with its dummies, row 0 at the bottom."""
         if self.matched:
-            return arrange(device, self.rows, self.ratio, self.dummies)
+            return arrange(device, self.rows, self.ratio, self.dummies, self.ratio_rows)
         if self.rows is not None:
             return list(self.rows)
         return ["".join(letter * count for letter, count in self.ratio.items())]
@@ -165,55 +155,11 @@ class CellRequest:
 
 # LOADING
 
-class RequestLoader(yaml.SafeLoader):
-    def construct_mapping(self, node, deep=False):
-        """A key given twice is an error, not the last value silently winning."""
-        seen = set()
-        for key_node, _ in node.value:
-            key = self.construct_object(key_node, deep=deep)
-            if key in seen:
-                raise yaml.constructor.ConstructorError(
-                    None, None, f"key {key!r} is given twice", key_node.start_mark)
-            seen.add(key)
-        return super().construct_mapping(node, deep=deep)
-
-
-# YAML 1.1 reads 60e-6 as a string because it wants a dot in a float, so exponent
-# forms without one are added here to keep currents written that way numeric.
-RequestLoader.add_implicit_resolver(
-    "tag:yaml.org,2002:float",
-    re.compile(r"^[-+]?[0-9][0-9_]*(?:\.[0-9_]*)?[eE][-+]?[0-9]+$"),
-    list("-+0123456789"))
-
-
-def read_yaml(path):
-    """The YAML data of a request file; a missing, unreadable or garbled file is an error of field file."""
-    path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise RequestError("file", f"no such file: {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RequestError("file", f"cannot read {path}: {error}") from None
-
-    try:
-        return yaml.load(text, Loader=RequestLoader)
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        where = f" at line {mark.line + 1}" if mark is not None else ""
-        problem = getattr(error, "problem", None) or str(error)
-        raise RequestError("file", f"garbled YAML in {path}{where}: {problem}") from None
-
-
 def load_request(path):
     return parse_request(read_yaml(path))
 
 
 # VALUE CHECKS
-
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
 
 def is_integer(value):
     return isinstance(value, int) and not isinstance(value, bool)
@@ -221,14 +167,6 @@ def is_integer(value):
 
 def on_step(value, step):
     return abs(value - round(value / step) * step) <= TOLERANCE
-
-
-def identifier(field, value, what="name"):
-    if isinstance(value, bool):
-        raise RequestError(field, f"{what} reads as the boolean {value}; quote it in YAML")
-    if not isinstance(value, str) or not IDENTIFIER.fullmatch(value):
-        raise RequestError(field, f"{what} must be an identifier, got {value!r}")
-    return value
 
 
 def length(field, value):
@@ -242,15 +180,6 @@ def length(field, value):
 
 
 # FIELDS
-
-def known_keys(data, keys, required):
-    for key in data:
-        if key not in keys:
-            raise RequestError(str(key), "unknown key")
-    for key in required:
-        if key not in data:
-            raise RequestError(key, "required field is missing")
-
 
 def check_keys(data):
     known_keys(data, KEYS, REQUIRED)
@@ -401,6 +330,31 @@ def check_ratio(data, devices, prefix=""):
     return dict(ratio)
 
 
+def check_ratio_rows(data, arrangement, device, ratio, matched=True, prefix=""):
+    """The rows a matched MOS ratio is folded into, 1 unless given."""
+    field = f"{prefix}ratio_rows"
+    if "ratio_rows" not in data:
+        return 1
+    if arrangement != "ratio":
+        raise RequestError(field, f"folds a ratio into rows, where {arrangement} gives the rows itself")
+    if device == "cap_cmim":
+        raise RequestError(field, "a capacitor array takes its own rows about its one odd device; "
+                                  "give rows to choose them")
+    if device not in MOS:
+        raise RequestError(field, f"folds a MOS ratio only, not a {device} one; give rows to choose them")
+    if not matched:
+        raise RequestError(field, "folds a matched group about its common centroid, where an unmatched group "
+                                  "gives its rows with rows")
+    count = data["ratio_rows"]
+    if not is_integer(count) or count < 1:
+        raise RequestError(field, f"must be an integer of at least 1, got {count!r}")
+    try:
+        folded_rows(ratio, count)
+    except PatternError as error:
+        raise RequestError(field, str(error)) from None
+    return count
+
+
 def check_guard_ring(data, device):
     ring = data["guard_ring"]
     if ring == "none":
@@ -449,32 +403,6 @@ def twin_letters(devices, net_a, net_b):
             if x != y and any(terms_x[t] == net_a and terms_y[t] == net_b for t in terms_x):
                 return x, y
     return None
-
-
-def twin_list(data):
-    twins = data.get("twins", [])
-    if not isinstance(twins, list):
-        raise RequestError("twins", "must be a list of net pairs")
-    return twins
-
-
-def twin_pair(field, pair, known, unknown, paired):
-    """One entry of twins as two distinct known nets, neither in an earlier pair, and the style
-    after them where one is given; unknown words a missing net. Returns the pair and whether it
-    is lean."""
-    if not isinstance(pair, list) or len(pair) not in (2, 3):
-        raise RequestError(field, f"must be a pair of nets, optionally followed by the style {LEAN}, got {pair!r}")
-    for net in pair[:2]:
-        identifier(field, net, "net")
-        if net not in known:
-            raise RequestError(field, f"net {net} {unknown}")
-        if net in paired:
-            raise RequestError(field, f"net {net} is already in a pair")
-    if pair[0] == pair[1]:
-        raise RequestError(field, f"net {pair[0]} cannot be its own twin")
-    if len(pair) == 3 and pair[2] != LEAN:
-        raise RequestError(field, f"the only style a twin pair may name after its nets is {LEAN}, got {pair[2]!r}")
-    return (pair[0], pair[1]), len(pair) == 3
 
 
 def check_twins(data, used, groups, grid, device):
@@ -561,8 +489,9 @@ def parse_request(data):
         ratio = check_ratio(data, devices)
     else:
         rows = check_rows(data, arrangement, devices, dummies)
+    ratio_rows = check_ratio_rows(data, arrangement, device, ratio)
     try:
-        grid = arrange(device, rows, ratio, dummies)
+        grid = arrange(device, rows, ratio, dummies, ratio_rows)
     except PatternError as error:
         raise RequestError(arrangement, str(error)) from None
 
@@ -570,7 +499,7 @@ def parse_request(data):
     bulk = check_bulk(data, guard_ring)
     guard_net = check_guard_net(data, guard_ring, bulk)
     used = {net for terminals in devices.values() for net in terminals.values()}
-    group = Group(None, True, w, l, fingers, devices, rows, ratio, dummies)
+    group = Group(None, True, w, l, fingers, devices, rows, ratio, dummies, ratio_rows)
     twins, lean = check_twins(data, used, [group], grid, device)
     currents = check_currents(data, used, bulk, guard_net)
 
@@ -645,7 +574,8 @@ def check_group(name, data, device, taken):
         rows = check_rows(data, arrangement, devices, dummies, prefix)
     else:
         rows = read_rows(data, arrangement, devices, prefix)
-    group = Group(name, matched, w, l, fingers, devices, rows, ratio, dummies)
+    ratio_rows = check_ratio_rows(data, arrangement, device, ratio, matched, prefix)
+    group = Group(name, matched, w, l, fingers, devices, rows, ratio, dummies, ratio_rows)
     try:
         group.grid(device)
     except PatternError as error:

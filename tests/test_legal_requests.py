@@ -65,6 +65,10 @@ LEGAL = [
     # written with lean twins: the catalog's pairs with their drains routed lean
     "pair_n_abba_lean",
     "pair_p_2d_lean",
+    # written with folded ratios: the discriminator's bias mirror in two and in five rows, and a 1:4:10 in three
+    "rows_disc_n1_bias_two_rows",
+    "rows_disc_n1_bias_five_rows",
+    "mirror_1to4to10_three_rows",
 ]
 
 # Requests of the draw that the kit's rules or the plan make illegal: refused at validation,
@@ -83,6 +87,7 @@ REFUSED = {
     "rows_other_device": "groups.tail.device",
     "rows_other_length": "groups.tail.l",
     "rows_caps_shared_plate": "groups.coupling.devices",
+    "rows_disc_n1_bias_odd_count": "groups.bias.ratio_rows",
 }
 
 # Listed misses: cases that still fail, by the stage that fails (build, checks or drc_lvs), kept in and
@@ -139,6 +144,20 @@ def extracted_cells(names, out, config_name):
     if result.returncode != 0:
         pytest.fail(f"signoff extract failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
     return {name: (ROOT / netlists / f"{name}.spice").read_text() for name in names}
+
+
+def extracted_block():
+    """The built discriminator's own extraction by signoff's pex alone, as the path of its netlist."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    gds = ROOT / "build" / "designs" / "discriminator" / "discriminator.gds"
+    if not gds.is_file():
+        pytest.fail("the discriminator layout is not built; run make first")
+    result = subprocess.run(["signoff", "run", "signoff/discriminator.toml", "-D", f"block_layout={gds}",
+                             "--only", "pex"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0 or "PASS  pex" not in result.stdout:
+        pytest.fail(f"signoff pex of the block failed: {result.stdout}{result.stderr}")
+    return ROOT / "build" / "signoff" / "discriminator" / "netlists" / "discriminator.spice"
 
 
 def assert_twin_totals(netlist, first, second):

@@ -11,9 +11,10 @@ import yaml
 
 from genmatch import checks, leaves, tech, wiring
 from genmatch.build import build_units, cap_footprint, cap_geometry, jogs_fit, mesh_plate, strip_offsets, top_plate_mesh
+from genmatch.fields import RequestError, RequestLoader
 from genmatch.leaves import MosLeaf
 from genmatch.placement import DUMMY, place
-from genmatch.request import RequestError, RequestLoader, load_request, parse_request, strip_current
+from genmatch.request import load_request, parse_request, strip_current
 from test_checks import check
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,12 +27,17 @@ def data_of(path):
     return yaml.load(path.read_text(), Loader=RequestLoader)
 
 
-def refused(edit, path=NMOS):
+def refusal(edit, path=NMOS):
+    """The error that the request at `path`, changed by `edit`, is refused with."""
     data = data_of(path)
     edit(data)
     with pytest.raises(RequestError) as caught:
         parse_request(data)
-    return caught.value.field
+    return caught.value
+
+
+def refused(edit, path=NMOS):
+    return refusal(edit, path).field
 
 
 # REQUEST
@@ -366,11 +372,15 @@ def edited(folder, tmp_path, edit):
     return copy_folder
 
 
-@pytest.mark.parametrize("case", ["nmos", "two_matched"])
-def test_row_cell_passes_every_check(request, case):
-    code, lines = check(request.getfixturevalue(case))
+def assert_every_check_passes(folder):
+    code, lines = check(folder)
     assert code == 0, lines
     assert [line.split(":")[0] for line in lines] == [f"PASS {name}" for name in checks.CHECKS]
+
+
+@pytest.mark.parametrize("case", ["nmos", "two_matched"])
+def test_row_cell_passes_every_check(request, case):
+    assert_every_check_passes(request.getfixturevalue(case))
 
 
 @pytest.mark.parametrize("move", [0, 5, 10])

@@ -117,7 +117,7 @@ twins: [[INP, INN], [OUTN, OUTP]]
 currents: {TAIL: 60e-6, OUTN: 30e-6, OUTP: 30e-6, INP: 0, INN: 0, NB: 0, VSS: 60e-6}
 ```
 
-Each group has its own size, arrangement and nets (`w`, `l`, `fingers`, `devices`, and one of `pattern`, `rows` or `ratio`), which a row cell does not take at its top level. A matched group is held to the common centroid and has dummies at both ends of its rows (`dummies`, 1 unless given, and at least 1). An unmatched group has neither, and its letters may come in any order. Device letters are unique over the cell, while `twins` and `currents` belong to the whole cell, and a twin pair must be two devices of one matched group. A wrong field is named with its group, such as `groups.tail.dummies: an unmatched group has no dummies`.
+Each group has its own size, arrangement and nets (`w`, `l`, `fingers`, `devices`, one of `pattern`, `rows` or `ratio`, and `ratio_rows` for a folded ratio), which a row cell does not take at its top level. A matched group is held to the common centroid and has dummies at both ends of its rows (`dummies`, 1 unless given, and at least 1). An unmatched group has neither, and its letters may come in any order. Device letters are unique over the cell, while `twins` and `currents` belong to the whole cell, and a twin pair must be two devices of one matched group. A wrong field is named with its group, such as `groups.tail.dummies: an unmatched group has no dummies`.
 
 The groups of a MOS row cell share one channel length. The length sets the strip spacing and with it the routing grid's column pitch, so a different `l` is refused, naming `groups.NAME.l`.
 
@@ -130,6 +130,52 @@ Each group is placed as its own band of rows, the first group at the bottom and 
 The router joins every net over the whole cell, so nets may span groups. Where a twin pair's pins leave some rows downwards and others upwards, the first net's spine is the lower one in every row, so that the twin of a join between rows stays the mirror of its partner. Capacitor twins are mirrored about their own group's array, or follow the exchange where no mirror of it serves. A net's current is shared over the units of each group on it, so every group on a net is sized for the whole declared current.
 
 The SPICE view has one `X` line per unit, dummies of matched groups included, each with its group's own `w`, `l` and `ng`. Each unit instance carries its group name in a second GDS property, and the placement record gives each unit's group. The centroid check holds each matched group's devices to the centre of that group's own units, and names the unmatched groups it does not judge. A cell without a matched group leaves it nothing to judge, which fails, so `make check` leaves the centroid check out for such a cell as `--applicable` reads it from the request, and the dummy check then requires each unit of an unmatched group to be the device that its nets make it. The dummy check compares each group's rows with the group's own grid, and refuses any dummy in an unmatched group. Both checks fail on a unit whose group property is missing or is not its device's group. The ring and current-density checks take the whole cell as before. `tests/cases/groups/` holds good and refused row-cell requests. The good ones are built and signed off on DRC and LVS in `tests/test_legal_requests.py`, and `tests/test_row_cells.py` tests their validation, views and checks.
+
+## Folded ratios
+
+A matched MOS ratio, in a plain request or in a group of a row cell, may be folded into several rows of equal length with `ratio_rows`, so that a group of many units does not make one long row. The rows are point-symmetric about the array centre. Each unit's mirror through the centre is a unit of the same device, so every device's centroid lies on the array centre in x and in y. Where the row count and the row length are both odd, the device that a single ratioed row keeps in the middle takes the centre unit. That device's units are placed on the pairs of places nearest the centre, and the other devices follow in order of increasing count. Every row has `dummies` at both ends, as the rows of a `rows` group have.
+
+```yaml
+  bias:
+    matched: true
+    w: 2.0
+    l: 1.0
+    devices:
+      A: {d: IBIAS, g: IBIAS, s: VSS}
+      T: {d: TAIL1, g: IBIAS, s: VSS}
+      S: {d: TAIL2, g: IBIAS, s: VSS}
+    ratio: {A: 2, T: 32, S: 16}
+    ratio_rows: 2
+    dummies: 1
+```
+
+This group is built as `DTTTTTTTTSSSSASSSSTTTTTTTTD` twice, and `{A: 1, B: 4, C: 10}` in three rows as `CCBCC`, `CBABC` and `CCBCC` between their dummies. Without `ratio_rows`, or with 1, the group is the single ratioed row as before. The count is a field of its own rather than an integer `rows`, because `rows` already gives the rows by hand and a group takes exactly one of `pattern`, `rows` or `ratio`. Written by hand, `rows` still folds a group to any arrangement that holds the centroid, while `ratio_rows` works the arrangement out from the counts and refuses a count that cannot hold it.
+
+An even number of rows, or rows of even length, leaves no unit on the centre, and every unit then lies an odd number of half pitches from it in that axis, so a device of an odd count cannot be centred. Such a group is folded by halving its unit and doubling every count, which keeps each device's width. As in a single row, only one device of an odd count is taken. The refusals name the field.
+
+| request | message |
+|---|---|
+| `ratio: {A: 1, T: 16, S: 8}`, `ratio_rows: 2` | `groups.bias.ratio_rows: no common centroid in 2 rows: device A has an odd unit count, where an even number of rows centres only even counts (halve the unit and double every count)` |
+| 25 units in 3 rows | `groups.bias.ratio_rows: 25 units do not fill 3 rows of equal length` |
+| `{A: 3, T: 32, S: 15}` in 5 rows | `groups.bias.ratio_rows: no common centroid in 5 rows of 10 units: devices A, S have odd unit counts, where rows of even length centre only even counts` |
+| `{A: 1, B: 3, C: 5}` in 3 rows | `ratio_rows: no common centroid in 3 rows: devices A, B, C have odd unit counts, where only one device takes the centre unit` |
+| 0, -1, 2.0, `two` | `groups.bias.ratio_rows: must be an integer of at least 1, got 0` |
+| beside `pattern` or `rows` | `groups.cmfb_tails.ratio_rows: folds a ratio into rows, where pattern gives the rows itself` |
+| an unmatched group | `groups.bias.ratio_rows: folds a matched group about its common centroid, where an unmatched group gives its rows with rows` |
+| a capacitor ratio | `ratio_rows: a capacitor array takes its own rows about its one odd device; give rows to choose them` |
+| a Rppd ratio | `ratio_rows: folds a MOS ratio only, not a rppd one; give rows to choose them` |
+| at the top of a row cell | `ratio_rows: is given in each group of a row cell, not for the whole cell` |
+
+The folded groups route, build and pass the own checks like other groups of several rows. The centroid check holds every device to the centre of its group's units in both axes, and the dummy check compares every row with the group's grid. The bias group of `disc_n1` folded into two rows (`tests/cases/groups/rows_disc_n1_bias_two_rows.yaml`) has the same devices, nets and currents, with its 4/1 um units in two fingers halved to 2/1 um in one finger and its counts doubled, so A, T and S keep 4, 64 and 32 um of width. The same group with its own units folds into five rows of five (`rows_disc_n1_bias_five_rows.yaml`, A at the centre, S around it and T outside). The outlines below are the SIZE lines of the LEF views.
+
+| cell | bias rows | width (um) | height (um) | area (um2) |
+|---|---|---:|---:|---:|
+| `disc_n1` | 1 of 25 units and 2 dummies | 102.68 | 33.56 | 3445.94 |
+| `rows_disc_n1_bias_two_rows` | 2 of 25 half units and 2 dummies | 65.42 | 44.56 | 2915.12 |
+| `rows_disc_n1_bias_five_rows` | 5 of 5 units and 2 dummies | 29.08 | 77.56 | 2255.44 |
+| `mirror_1to4to10_three_rows` | 3 of 5 units and 2 dummies | 29.08 | 30.56 | 888.68 |
+
+These cells are in `tests/test_legal_requests.py`, which builds them, runs the own checks and signs them off for DRC and LVS, and refuses `rows_disc_n1_bias_odd_count.yaml`, the 1:16:8 group asked in two rows. `tests/test_folded_rows.py` tests the arrangement, every refusal, and the built cells' centroids in both axes from the unit instances, with a unit moved up by 5 nm failing the centroid check in y only. The discriminator keeps `disc_n1` in one row.
 
 ## The discriminator
 
@@ -167,6 +213,21 @@ Block nets are routed by the cells' A* router on a second layer stack: Metal3 (h
 
 Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other. No other net comes within four tracks (2 um) of a twin net on any layer, and a twin keeps the same distance from its partner and from other nets' pins except at its own pins. After a pair is routed, the net with less wire on a layer gets dead-end wire there until both have as much, so the pair's capacitances match. The gates cells and the loads cell route PLATEP and PLATEN, and S1N and S1P, as twins inside the cells too. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. The nets in the block's `quiet` list (G1P, G1N and INV1 in the discriminator) are routed after the twins and keep the same four tracks from every other net. No other net's block wire passes over or within 0.5 um of their wiring inside a cell, which the block reads from each cell's route record, nor under or within 0.5 um of a TopMetal1 strap from a capacitor's top plate. These rules keep most of the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. `tests/test_twin_capacitance.py` extracts the built block with `signoff run ... --only pex`, sums each twin net's capacitance with `python3 -m genmatch.twincap` and holds every pair within 2 %. `tests/test_stage1_coupling.py` compares each stage 1 twin's coupling to every other net with its partner's (within 10 % or 0.05 fF), and both pairs are listed misses, because G1P takes 1.24 fF from IN where G1N takes none, G1N takes 0.40 fF from S2OUT where G1P takes none, and S1P takes 1.07 fF from VCM where S1N takes 0.35 fF (layout of commit 9cc406e). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
 
+A block net may carry a wiring budget in fF (`budget`), as in `S1N: {pins: [stage1.S1N, loads.S1N, stage2.S1N], current: 40e-6, budget: 4}`. The budget changes neither the block's netlist nor its layout. A budget that is not a positive finite number is refused, naming `nets.NET.budget`. `python3 -m genmatch.budget REQUEST NETLIST` reads an extracted netlist of the block and adds up, for each budgeted net, every wiring capacitor with a terminal on one of the net's pieces. A node is a piece of NET when its name in upper case is NET or begins with NET and a double underscore, so INV1 takes none of INV1OUT's pieces and INV1OUT none of INV1's. A capacitor between two pieces of one net counts once. Magic writes wiring as C lines and the kit's MIM capacitors as X lines, so the devices are left out and every C line must read as two nodes and a value. The command prints each net's wiring beside its budget and exits 1 naming every net over budget. A missing netlist, a C line that does not read, a budgeted net with no piece in the netlist and a request without a budget stop it with exit 2.
+
+The discriminator's request carries the budgets of the plan (genmatch architecture, section Signal core). `tests/test_block_budget.py` extracts the built block with `signoff run ... --only pex` and holds each net to its budget. All six are listed misses on the layout of commit d201d33.
+
+| net | budget (fF) | extracted wiring (fF) |
+|---|---:|---:|
+| S1N | 4 | 29.10 |
+| S1P | 4 | 29.02 |
+| S2OUT | 4 | 29.64 |
+| S2DIODE | 3 | 19.99 |
+| INV1OUT | 3 | 22.37 |
+| INV1 | 2 | 11.98 |
+
+`tests/test_block_budget.py` also draws one straight Metal1 wire, 100 by 2 um over bare substrate (`tests/cases/budget/wire.py`), extracts it with `signoff extract` and compares the reader's sum with the area and fringe capacitance that the kit's Magic technology file (IHP SG13G2: Open Source rules and DRC, section extract) gives for Metal1 to substrate (35.015 aF/um2 and 39.585 aF/um). Both give 15.08 fF. Because Magic extracts with these very figures, the comparison checks the reader's units and sums, not the extractor.
+
 `signoff/discriminator.toml` names the drawn block (`build/designs/discriminator/discriminator.gds`) as the discriminator's layout, so the whole run in `make test` signs it off for DRC, LVS and extraction and judges every row on its extracted netlist, mismatch included. The extraction leaves out wire resistance (`parasitics = "c"`), which halves the time of an extracted run; Discriminator sizing, section Extraction without wire resistance, compares every row in both modes. `signoff sim signoff/discriminator.toml BENCH` runs a bench on the same extraction, and with `--schematic` on the block netlist. The rows that still miss are open in `signoff/pending`. The planted fault `cmfb_open` leaves CMFB's wire out of the block layout and has two entries: LVS must fail, and so must the gain row.
 
 The benches under `designs/discriminator/benches/` are plain ngspice decks:
@@ -184,6 +245,47 @@ The benches under `designs/discriminator/benches/` are plain ngspice decks:
 
 The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the pair's gate tunnelling current of a few pA would move the held point by 230 to 285 mV through 1 TOhm (Discriminator sizing, section Departures from the plan). The planted fault `tail_doubled` doubles the stage 1 tail and must fail the current row. The fault `caz_tenfold` shrinks each C_az tenfold and has two entries. The first must fail the offset row. The second runs `python3 -m genmatch.droop`, which takes the largest droop_mv of five fixed mismatch samples at ss_hot, compares it with the reference recorded in `designs/discriminator/droop_reference.yaml` (written by `python3 -m genmatch.droop --record`), and fails with `DROOP MOVED FIVEFOLD` when the figure moved fivefold either way, each figure raised to a floor of 0.1 mV first. The input filter was sized in the study Input filter and the storage capacitors in the study Storage capacitor.
 
+### Placement by adjacency
+
+A block request may place its cells next to each other instead. Each instance then has a `place` in place of a `slot`, and a request uses slots for every instance or places for every instance. Exactly one instance has `place: origin`, and every other one names its neighbour.
+
+| place | cell position |
+|---|---|
+| `origin` | at the origin of the block |
+| `{beside: NAME}` | to the right of instance `NAME`, bottom edges aligned |
+| `{beside: NAME, align: middle}` or `align: top` | the same, with the middles or top edges aligned |
+| `{above: NAME}` | on top of instance `NAME`, left edges aligned |
+| `{above: NAME, align: middle}` or `align: right` | the same, with the middles or right edges aligned |
+
+The cell sits at the least distance from its neighbour's outline that keeps the kit's spacing rules between the outermost shapes of the two cells, read from each built cell. For the guard rings this gives the spacings below (SG13G2 Layout Rules, sections 5.1, 5.5 and 5.10). Act.b, pSD.d, NW.d, M1.e, M2.e to M5.e, TM1.b and MIM.b are taken too, and they set the spacing only where a cell draws such a shape near its outline. The net of an NWell is the block net on the cell's Metal1 ring pin inside that NWell.
+
+| facing rings | between the outlines | rule |
+|---|---|---|
+| ptap and ptap | 0.31 um | pSD.b, with pSD 0.1 um beyond each ring's Activ |
+| ptap and ntap | 0.14 um | NW.f, 0.24 um from the NWell to the ptap's Activ |
+| ntap and ntap, NWells on one net | 0.62 um | NW.b |
+| ntap and ntap, NWells on two nets | 1.8 um | NW.b1 |
+
+The cell then moves so that its Metal3 tracks lie on the block grid and its Metal3 pins hold whole pads, as in a slot row. Beside its neighbour it moves right by less than 0.5 um for the pins and up by less than 0.5 um for the tracks. Above its neighbour it moves up by less than 0.5 um for the tracks and sideways by less than 0.25 um for the pins. The spacing to the neighbour therefore never shrinks. Every cell stays on the 5 nm grid with its own ring. Every pair of placed cells, neighbours or not, must then lie apart by at least their spacing along one axis. Access shapes drawn outside a cell (ring stacks, TopMetal1 straps and their Metal5 landings) must keep their layer's spacing from every other cell's metal and access shapes on that layer. A strap may cross a neighbour that draws no TopMetal1.
+
+A request placed by adjacency that is wrong stops with the field named and writes no layout.
+
+| fault | field | message |
+|---|---|---|
+| neighbour not in the block | `instances.NAME.place` | `no instance OTHER` |
+| cell placed beside or above itself | `instances.NAME.place` | `NAME cannot be placed beside itself` |
+| neighbours in a cycle | `instances.NAME.place` | `A, B, A form a cycle, which no instance at the origin anchors` |
+| second origin | `instances.NAME.place` | `OTHER is at the origin already` |
+| garbled entry | `instances.NAME.place` | `must be origin, {beside: INSTANCE} or {above: INSTANCE}, with an align if needed, got ...` |
+| align off the side | `instances.NAME.place` | `align beside a neighbour must be bottom, middle, top, got 'left'` |
+| slot and place on one instance | `instances.NAME.place` | `give a slot or a place, not both` |
+| slots and places in one request | `instances.NAME.place` | `OTHER has a slot; a block places every instance by slot or every instance by place` |
+| outlines overlap | `instances.NAME.place` | `NAME overlaps OTHER` |
+| cells too close | `instances.NAME.place` | `NAME comes within 0.115 um of OTHER, whose rings need 0.14 um (NW.f)` |
+| access shape too close | `instances.NAME.place` (`.slot` in a slot request) | `the access to its pin TOP comes within 1.64 um of TopMetal1 of OTHER` |
+
+`tests/test_block_placement.py` builds four small blocks from the cell requests under `tests/cases/request/` (`tests/cases/blocks/adjacent_*.yaml`), which between them face every pair of rings in the table, one with a capacitor array whose strap crosses the pair beside it. It measures each ring-to-ring gap on the GDS, and `signoff run --only drc,lvs` passes all four. The same blocks drawn with every `beside` neighbour 5 nm closer fail DRC on exactly pSD.b, NW.f, NW.b and NW.b1, where each is expected. An `above` neighbour cannot be drawn closer, because the track grid moves it back up.
+
 ### Layout picture and area
 
 ![Layout of the discriminator block](doc/discriminator_layout.png)
@@ -192,7 +294,7 @@ The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the 
 
 `make area` writes `build/designs/discriminator/area.md` with `python3 -m genmatch.area build/designs/discriminator`. The command takes the block's instances from its netlist and every size from the SIZE line of the cell's LEF and of the block's LEF. A missing LEF, a LEF without a SIZE line or with a garbled one, and cells larger than the block outline stop it with the file named, and no table is written. `tests/test_area.py` runs it on small LEF files in `tests/cases/area/`, with the sum worked out by hand.
 
-The table below is a copy of `area.md`, generated by `make area` on the build of commit 9cc406e.
+The table below is a copy of `area.md`, generated by `make area` on the build of commit 9cc406e. `tests/test_area.py` fails when it differs from the table of a fresh build.
 
 | cell | instances | width (um) | height (um) | area (um2) | share of block |
 |---|---|---:|---:|---:|---:|
