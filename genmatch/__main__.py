@@ -26,10 +26,15 @@ def block_command(args):
     block = load_block(args.request)
     out = Path(args.out)
     source = f"{args.request} by python3 -m genmatch block"
-    path = write_netlist(block, out / "cells", out, source=source)
-    print(f"wrote {path}")
+    netlist = write_netlist(block, out / "cells", out, source=source)
+    print(f"wrote {netlist}")
     if args.layout:
-        path = write_layout(block, out / "cells", out, source=source)
+        # a layout refused at placement or routing leaves no netlist behind to pass for the block's schematic
+        try:
+            path = write_layout(block, out / "cells", out, source=source)
+        except RequestError:
+            netlist.unlink()
+            raise
         print(f"wrote {path} and its LEF in {time.monotonic() - started:.1f} s")
     return 0
 

@@ -360,4 +360,4 @@ def test_cells_that_overlap_come_too_close_or_reach_a_neighbour_are_refused(buil
                              str(out)], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert result.returncode == 2, result.stderr
     assert result.stderr.startswith(f"error: {field}:"), result.stderr
-    assert not (out / f"{case}.gds").exists()
+    assert not list(out.glob("*.gds")) and not list(out.glob("*.spice"))
