@@ -40,7 +40,8 @@ def ratioed_row(ratio):
     """
     odd = [name for name, count in ratio.items() if count % 2]
     if len(odd) > 1:
-        raise PatternError(f"no common centroid: devices {', '.join(sorted(odd))} both have odd unit counts")
+        raise PatternError(f"no common centroid: devices {', '.join(sorted(odd))} have odd unit counts, and the "
+                           "ratioed row centres only one")
     middle = odd[0] if odd else min(ratio, key=lambda name: (ratio[name], name))
     half = "".join(name * (ratio[name] // 2) for name in sorted(ratio, key=lambda n: (-ratio[n], n))
                    if name != middle)
@@ -86,8 +87,8 @@ def folded_rows(ratio, count):
         raise PatternError(f"no common centroid in {count} rows of {length} units: {which}, where rows of even "
                            "length centre only even counts")
     if len(odd) > 1:
-        raise PatternError(f"no common centroid in {count} rows: {which}, where only one device takes the "
-                           "centre unit")
+        raise PatternError(f"no point-symmetric arrangement in {count} rows: {which}, and only one device can "
+                           "take the centre unit")
     middle = odd[0] if odd else min(ratio, key=lambda name: (ratio[name], name))
     order = sorted(ratio, key=lambda name: (name != middle, ratio[name], name))
     queue = [name for name in order for _ in range(ratio[name] // 2)]

@@ -20,7 +20,8 @@ CASES = ROOT / "tests" / "cases" / "blocks"
 TRIO = CASES / "adjacent_trio.yaml"
 OUT = Path("build") / "adjacency"
 TIGHT = Path("build") / "adjacency_tight"
-CELLS = ["nmos_gate_020", "nmos_one_finger_abba", "pmos_short_gate_mirror_1to2", "pmos_odd_mirror", "caps_two_rows"]
+CELLS = ["nmos_gate_020", "nmos_one_finger_abba", "pmos_short_gate_mirror_1to2", "pmos_odd_mirror", "caps_two_rows",
+         "nmos_odd_1to4"]
 
 # Each good block, with its pairs of neighbours: (low, high, axis, rule that sets the spacing, the
 # rule's value in um from the kit's SG13G2 Layout Rules).
@@ -361,3 +362,14 @@ def test_cells_that_overlap_come_too_close_or_reach_a_neighbour_are_refused(buil
     assert result.returncode == 2, result.stderr
     assert result.stderr.startswith(f"error: {field}:"), result.stderr
     assert not list(out.glob("*.gds")) and not list(out.glob("*.spice"))
+
+
+# A legal cell whose Metal3 pins do not share one track grid cannot join a block yet.
+@pytest.mark.xfail(reason="listed miss: the block reads nmos_odd_1to4 and refuses it with its Metal3 pins not on "
+                          "one track grid, though the cell builds and signs off on its own", raises=AssertionError,
+                   strict=True)
+def test_a_legal_cell_with_pins_on_two_grids_joins_a_block(cells):
+    try:
+        build_layout(block_request.load_block(CASES / "adjacent_odd_mirror.yaml"), ROOT / OUT / "cells")
+    except RequestError as error:
+        raise AssertionError(f"refused: {error}") from None

@@ -73,7 +73,7 @@ def test_every_row_gets_its_dummies():
     ({"A": 2, "B": 4}, 4, "6 units do not fill 4 rows of equal length"),
     ({"A": 2, "B": 4}, 7, "6 units do not fill 7 rows of equal length"),
     ({"A": 1, "B": 5}, 3, "no common centroid in 3 rows of 2 units: devices A, B have odd unit counts"),
-    ({"A": 1, "B": 3, "C": 5}, 3, "no common centroid in 3 rows: devices A, B, C have odd unit counts"),
+    ({"A": 1, "B": 3, "C": 5}, 3, "no point-symmetric arrangement in 3 rows: devices A, B, C have odd unit counts"),
 ])
 def test_rows_without_a_common_centroid_are_refused(ratio, count, message):
     with pytest.raises(PatternError, match=message):

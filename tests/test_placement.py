@@ -7,7 +7,7 @@ import pytest
 
 from genmatch.build import nearest_side
 from genmatch.placement import (DUMMY, PatternError, arrange, capacitor_array, centroid_offsets, interdigitated,
-                                place, ratioed_row, single_row)
+                                place, ratioed_row, require_common_centroid, single_row)
 from genmatch.request import load_request
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -128,3 +128,15 @@ def test_even_rows_capacitor_request_builds_with_equal_twins(tmp_path):
     routes = json.loads((out / "caps_two_rows.json").read_text())["routes"]
     assert routes["BA"]["vias"] > 0
     assert (routes["BA"]["length"], routes["BA"]["vias"]) == (routes["BB"]["length"], routes["BB"]["vias"])
+
+
+# 1:3:5 in a row of nine has a common centroid (CBCCABBCC), which the ratioed row does not find.
+@pytest.mark.xfail(reason="listed miss: the ratioed row refuses every ratio with more than one odd count, though "
+                          "1:3:5 has a centred row", raises=AssertionError, strict=True)
+def test_three_odd_counts_share_a_centroid_in_one_row():
+    require_common_centroid([DUMMY + "CBCCABBCC" + DUMMY])
+    try:
+        row = ratioed_row({"A": 1, "B": 3, "C": 5})
+    except PatternError as error:
+        raise AssertionError(f"refused: {error}") from None
+    require_common_centroid([DUMMY + row + DUMMY])

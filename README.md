@@ -151,14 +151,14 @@ A matched MOS ratio, in a plain request or in a group of a row cell, may be fold
 
 This group is built as `DTTTTTTTTSSSSASSSSTTTTTTTTD` twice, and `{A: 1, B: 4, C: 10}` in three rows as `CCBCC`, `CBABC` and `CCBCC` between their dummies. Without `ratio_rows`, or with 1, the group is the single ratioed row as before. The count is a field of its own rather than an integer `rows`, because `rows` already gives the rows by hand and a group takes exactly one of `pattern`, `rows` or `ratio`. Written by hand, `rows` still folds a group to any arrangement that holds the centroid, while `ratio_rows` works the arrangement out from the counts and refuses a count that cannot hold it.
 
-An even number of rows, or rows of even length, leaves no unit on the centre, and every unit then lies an odd number of half pitches from it in that axis, so a device of an odd count cannot be centred. Such a group is folded by halving its unit and doubling every count, which keeps each device's width. As in a single row, only one device of an odd count is taken. The refusals name the field.
+An even number of rows, or rows of even length, leaves no unit on the centre, and every unit then lies an odd number of half pitches from it in that axis, so a device of an odd count cannot be centred. Such a group is folded by halving its unit and doubling every count, which keeps each device's width. As in a single row, only one device of an odd count is taken, although some ratios with more, such as 1:3:5 in one row of nine or in three rows of three, have a common centroid that is not point-symmetric (`tests/test_placement.py` keeps the single row as a listed miss). The refusals name the field.
 
 | request | message |
 |---|---|
 | `ratio: {A: 1, T: 16, S: 8}`, `ratio_rows: 2` | `groups.bias.ratio_rows: no common centroid in 2 rows: device A has an odd unit count, where an even number of rows centres only even counts (halve the unit and double every count)` |
 | 25 units in 3 rows | `groups.bias.ratio_rows: 25 units do not fill 3 rows of equal length` |
 | `{A: 3, T: 32, S: 15}` in 5 rows | `groups.bias.ratio_rows: no common centroid in 5 rows of 10 units: devices A, S have odd unit counts, where rows of even length centre only even counts` |
-| `{A: 1, B: 3, C: 5}` in 3 rows | `ratio_rows: no common centroid in 3 rows: devices A, B, C have odd unit counts, where only one device takes the centre unit` |
+| `{A: 1, B: 3, C: 5}` in 3 rows | `ratio_rows: no point-symmetric arrangement in 3 rows: devices A, B, C have odd unit counts, and only one device can take the centre unit` |
 | 0, -1, 2.0, `two` | `groups.bias.ratio_rows: must be an integer of at least 1, got 0` |
 | beside `pattern` or `rows` | `groups.cmfb_tails.ratio_rows: folds a ratio into rows, where pattern gives the rows itself` |
 | an unmatched group | `groups.bias.ratio_rows: folds a matched group about its common centroid, where an unmatched group gives its rows with rows` |
