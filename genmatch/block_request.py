@@ -81,13 +81,19 @@ def check_place(field, place):
     return side, neighbour, align
 
 
+def entries(data, section, keys, what):
+    """(name, field, entry) of each entry of a mapping section, its name and keys checked."""
+    for name, entry in mapping(section, data[section]).items():
+        field = f"{section}.{name}"
+        identifier(field, name, what)
+        mapping(field, entry, keys)
+        yield name, field, entry
+
+
 def check_instances(data, folder):
     instances = {}
     slots = {}
-    for name, entry in mapping("instances", data["instances"]).items():
-        field = f"instances.{name}"
-        identifier(field, name, "instance name")
-        mapping(field, entry, INSTANCE_KEYS)
+    for name, field, entry in entries(data, "instances", INSTANCE_KEYS, "instance name"):
         if "cell" not in entry:
             raise RequestError(f"{field}.cell", "required field is missing")
         if "slot" not in entry and "place" not in entry:
@@ -156,10 +162,7 @@ def check_nets(data, instances):
     currents = {}
     budgets = {}
     owner = {}
-    for net, entry in mapping("nets", data["nets"]).items():
-        field = f"nets.{net}"
-        identifier(field, net, "net")
-        mapping(field, entry, NET_KEYS)
+    for net, field, entry in entries(data, "nets", NET_KEYS, "net"):
         if "pins" not in entry:
             raise RequestError(f"{field}.pins", "required field is missing")
         pins = entry["pins"]
