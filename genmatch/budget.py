@@ -1,14 +1,13 @@
 import argparse
 import sys
 
-from genmatch.extracted import NetlistError, block_entries, capacitors, read_netlist, statements
+from genmatch.extracted import NetlistError, base, block_entries, capacitors, read_netlist, statements
 
 
 def belongs(node, net):
-    """Whether a node of an extracted netlist is a piece of `net`: the net itself or one of Magic's
-    pieces NET__..., in any case, so that INV1 takes none of INV1OUT's pieces."""
-    name, net = node.upper(), net.upper()
-    return name == net or name.startswith(net + "__")
+    """Whether a node of an extracted netlist is a piece of `net`, in any case, so that INV1 takes none
+    of INV1OUT's pieces."""
+    return base(node).upper() == net.upper()
 
 
 def nodes(text):

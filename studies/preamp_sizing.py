@@ -206,20 +206,15 @@ def run(name, levers, benches, probes=()):
         decks.append((bench, deck.relative_to(ROOT).as_posix()))
     config = folder / f"{name}.toml"
     config.write_text(config_text(folder.relative_to(ROOT).as_posix(), decks))
-    results, rows = {}, []
     for bench, corners in benches:
-        if results:
-            yield results, rows
-        results, rows = {}, []
         bench, _, samples = bench.partition("*")
         command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--schematic", "--corner", corners,
                    "--samples", samples or "0"]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        results[bench] = figures(result.stdout, bench)
-        rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
-        if not results[bench]:
+        found = figures(result.stdout, bench)
+        if not found:
             raise SystemExit(f"preamp_sizing: {' '.join(command)} printed no figure:\n{result.stdout}{result.stderr}")
-    yield results, rows
+        yield bench, found, [line for line in result.stdout.splitlines() if line.startswith("row ")]
 
 
 def main(argv=None):
@@ -243,13 +238,12 @@ def main(argv=None):
               "offset": ["vos_mv", "droop_mv"], "offset_probe": ["vos_mv", "inv1_rest", "inv1_drift_mv"],
               "current": ["idd_ua"], "filter": ["fc_mhz", "amp_mv"], "noise": ["vn_mv"]}
     try:
-        for results, rows in run(args.name, args.levers, benches, probes):
+        for bench, by_corner, rows in run(args.name, args.levers, benches, probes):
             for line in rows:
                 print(f"{args.name} {line}", flush=True)
-            for bench, by_corner in results.items():
-                for corner, values in by_corner.items():
-                    shown = ", ".join(f"{name}={values.get(name, 'none')}" for name in wanted.get(bench, values))
-                    print(f"{args.name} {bench} {corner}: {shown}", flush=True)
+            for corner, values in by_corner.items():
+                shown = ", ".join(f"{name}={values.get(name, 'none')}" for name in wanted.get(bench, values))
+                print(f"{args.name} {bench} {corner}: {shown}", flush=True)
     except LeverError as error:
         raise SystemExit(f"preamp_sizing: {error}") from None
     return 0
