@@ -86,7 +86,7 @@ Capacitor units carry a fixed via stack from the bottom plate down to a Metal3 p
 
 Capacitor arrays, also those given by rows, sit in a ring of dummy units as deep as `dummies`. Dummy capacitors share the top plate and tie their bottom plates to the bulk net by a Metal1 bar to the nearest ring side, which passes over other dummies only, so every top plate sees the same neighbours. Twin bottom plates are routed as mirrors where a mirror serves: the first net by A*, its twin by the mirror of every path about the array centre or an axis that maps the first net's units onto the twin's and has the first net's units on one side of it only. Where no mirror serves, as in a single row ABBA or the cross-quad of rows AB and BA, the twins follow the pattern's A and B exchange as MOS twins do. Each row gets twin combs below its pads, under the row's own plates, and each pad drops by a Via2 to its Metal2 branch. The spines have a bulk shield on each side, the inner one clear of the pads, and the rows are joined as the combs above are, so both nets have equal lengths and via counts.
 
-`tests/test_exchanged_twins.py` builds the three requests of the second draw that need the exchange, extracts them with `signoff extract` and holds each pair's wiring capacitance within 2 % and each twin's coupling to every other net within 10 % or 0.05 fF of its partner's. The cross-quads match to 0.10 % and 0.06 % and couple alike. The single row ABBA is a listed miss at 4.4 % (GP 16.99 fF, GN 16.28 fF), because its outer A plates face dummy plates where the B plates face each other, so GP takes 0.7 fF more from VSS. The router does not make that up, and a matched capacitor pair is best drawn as a cross-quad.
+`tests/test_exchanged_twins.py` builds the three requests of the second draw that need the exchange, extracts them with `signoff extract` and holds each pair's wiring capacitance within 2 % and each twin's coupling to every other net within 10 % or 0.05 fF of its partner's. At commit e3b23da (`python3 -m pytest tests/test_exchanged_twins.py`, the totals read with `genmatch.twincap`) the cross-quads match to 0.10 % and 0.06 % and couple alike. The single row ABBA is a listed miss at 4.4 % (GP 16.99 fF, GN 16.28 fF), because its outer A plates face dummy plates where the B plates face each other, so GP takes 0.7 fF more from VSS. The router does not make that up, and a matched capacitor pair is best drawn as a cross-quad.
 
 ## Row cells
 
@@ -166,7 +166,7 @@ An even number of rows, or rows of even length, leaves no unit on the centre, an
 | a Rppd ratio | `ratio_rows: folds a MOS ratio only, not a rppd one; give rows to choose them` |
 | at the top of a row cell | `ratio_rows: is given in each group of a row cell, not for the whole cell` |
 
-The folded groups route, build and pass the own checks like other groups of several rows. The centroid check holds every device to the centre of its group's units in both axes, and the dummy check compares every row with the group's grid. The bias group of `disc_n1` folded into two rows (`tests/cases/groups/rows_disc_n1_bias_two_rows.yaml`) has the same devices, nets and currents, with its 4/1 um units in two fingers halved to 2/1 um in one finger and its counts doubled, so A, T and S keep 4, 64 and 32 um of width. The same group with its own units folds into five rows of five (`rows_disc_n1_bias_five_rows.yaml`, A at the centre, S around it and T outside). The outlines below are the SIZE lines of the LEF views.
+The folded groups route, build and pass the own checks like other groups of several rows. The centroid check holds every device to the centre of its group's units in both axes, and the dummy check compares every row with the group's grid. The bias group of `disc_n1` folded into two rows (`tests/cases/groups/rows_disc_n1_bias_two_rows.yaml`) has the same devices, nets and currents, with its 4/1 um units in two fingers halved to 2/1 um in one finger and its counts doubled, so A, T and S keep 4, 64 and 32 um of width. The same group with its own units folds into five rows of five (`rows_disc_n1_bias_five_rows.yaml`, A at the centre, S around it and T outside). The outlines below are the SIZE lines of the LEF views that `python3 -m genmatch build` writes for each request at commit e3b23da.
 
 | cell | bias rows | width (um) | height (um) | area (um2) |
 |---|---|---:|---:|---:|
