@@ -12,15 +12,24 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 VOID = re.compile(r"^\s*(error\b|fatal\b)|failed!|simulation\(s\) aborted|timestep too small", re.I)
 
 
+def overridden(line, params):
+    if not line.startswith(".param "):
+        return line
+    for name, value in params.items():
+        line = re.sub(rf"(?<=[ ]){name}=[^ ]+", f"{name}={value}", line)
+    return line
+
+
 def run_bench(tmp_path, deck, stand_in, **params):
     """The bench deck on a stand-in cell with ideal elements, as signoff would run it at tt.
 
     A run that ngspice ends with an error, or with a measure that found nothing, fails. The log is kept
-    beside the deck."""
+    beside the deck. A parameter that the deck gives a value of its own takes the value given here in the
+    deck's own line, as a row's `at` overrides it under signoff."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     deck = Path(deck)
-    body = deck.read_text().split("\n", 1)[1]
+    body = "\n".join(overridden(line, params) for line in deck.read_text().split("\n")[1:])
     values = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, **params}.items())
     path = tmp_path / deck.name
     path.write_text(f"* {deck.stem} on {stand_in}\n.param {values}\n.include {CASES / stand_in}\n{body}")

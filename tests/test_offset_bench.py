@@ -107,3 +107,35 @@ def test_offset_bench_takes_dips_that_stay_above_mid_rail(tmp_path):
 def test_offset_bench_fails_without_its_cell(tmp_path):
     with pytest.raises(AssertionError):
         run_bench(tmp_path, BENCH, "fake_res.spice", ra=1000, rb=1000)
+
+
+# A CYCLE BEFORE THE STORAGE
+# After a cycle of 1 us the block stores again from 1 to 1.01 us, the ramps start 20 ns after AZ falls and
+# 90 us after the cycle, and the trip is read at the end of the second ramp.
+CYCLE = {"cycle": "1u", "droop_time": "46u"}
+
+
+@pytest.mark.parametrize("vos_start, vos_end", [("0.5m", "1.5m"), ("1.5m", "0.5m")])
+def test_offset_bench_reads_the_end_trip_after_a_cycle(tmp_path, vos_start, vos_end):
+    figures = run_offset(tmp_path, vos_start=vos_start, vos_end=vos_end, **CYCLE)
+    assert figures["vos_mv"] == pytest.approx(float(vos_end[:-1]), abs=0.05)
+    assert figures["droop_mv"] == pytest.approx(float(vos_end[:-1]) - float(vos_start[:-1]), abs=0.05)
+
+
+# The stand-in's filter is 500 fF and 10 kOhm, tau 5 ns. A ramp of A over 2.56 ns leaves the high-pass output
+# at A tau / 2.56 ns x (1 - exp(-2.56 ns / tau)) as it ends, 46.10 mV for A = 58.9 mV, and the slow fall
+# after it only lowers FILT from there.
+def test_offset_bench_sends_the_pulse_through_the_filter_before_the_storage(tmp_path):
+    peak_mv = 58.9 * 5 / 2.56 * (1 - math.exp(-2.56 / 5))
+    assert peak_mv == pytest.approx(46.10, abs=0.01)
+    figures = run_offset(tmp_path, pulse_amp="58.9m", **CYCLE)
+    assert figures["pulse_filt_mv"] == pytest.approx(peak_mv, rel=0.01)
+    assert figures["vos_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+# without a cycle FILT is driven from the start and IN carries no pulse, whatever pulse_amp says
+def test_offset_bench_prints_no_pulse_without_a_cycle(tmp_path):
+    figures = run_offset(tmp_path, pulse_amp="58.9m")
+    assert "pulse_filt_mv" not in figures
+    assert figures["vos_mv"] == pytest.approx(1.0, abs=0.05)
+

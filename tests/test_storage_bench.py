@@ -59,7 +59,47 @@ def test_storage_bench_reads_the_step_between_the_phases(tmp_path):
     figures = run_storage(tmp_path)
     assert figures["vth_long"] - figures["vth_short"] == pytest.approx(15.3e-3, abs=1e-7)
     assert figures["vth_short"] == pytest.approx(0.604, abs=1e-7)
+    assert figures["short_start"] == pytest.approx(12.025e-9, rel=1e-3)
     assert figures["short_end"] - figures["short_start"] == pytest.approx(10e-9, rel=1e-3)
+
+
+# RISING STEP
+# The stored threshold rises by 15.3 mV after a subtraction phase of 20 ns, as the rising row runs the bench.
+RISING = {"vth_step": "15.3m", "subtraction": "20n"}
+
+
+def test_storage_bench_steps_vth_upwards_after_a_longer_subtraction_phase(tmp_path):
+    figures = run_storage(tmp_path, **RISING)
+    assert figures["vth_short"] - figures["vth_long"] == pytest.approx(15.3e-3, abs=1e-7)
+    assert figures["vth_short"] == pytest.approx(0.604, abs=1e-7)
+    assert figures["short_start"] == pytest.approx(22.025e-9, rel=1e-3)
+    assert figures["short_end"] - figures["short_start"] == pytest.approx(10e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau_ns, residual_pct", [(2.2, 1.061), (2.1, 0.855)])
+def test_storage_bench_reads_a_known_residual_of_a_rising_step(tmp_path, tau_ns, residual_pct):
+    figures = run_storage(tmp_path, tau=f"{tau_ns}n", **RISING)
+    assert figures["residual_pct"] == pytest.approx(residual_pct, abs=0.01)
+
+
+# stored short of a rising step or beyond it
+@pytest.mark.parametrize("track", [0.02, -0.02])
+def test_storage_bench_reads_a_rising_step_stored_short_or_beyond(tmp_path, track):
+    figures = run_storage(tmp_path, tau="0.1n", track=track, **RISING)
+    assert figures["residual_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+# the storage phase runs from 22 to 32 ns and the release window from 32 to 82 ns
+@pytest.mark.parametrize("out_rise, out_fall, out_edges, release_edges", [
+    ("25n", 1, 1, 0),           # while AZ is high
+    ("50n", "60n", 0, 2),       # after AZ falls
+    ("15n", "17n", 0, 0),       # in the subtraction phase, which neither count takes
+])
+def test_storage_bench_counts_out_edges_after_a_longer_subtraction_phase(tmp_path, out_rise, out_fall, out_edges,
+                                                                          release_edges):
+    figures = run_storage(tmp_path, out_rise=out_rise, out_fall=out_fall, **RISING)
+    assert figures["out_edges"] == out_edges
+    assert figures["release_edges"] == release_edges
 
 
 # OUT EDGES
@@ -129,7 +169,7 @@ def test_storage_bench_counts_only_excursions_beyond_the_band(tmp_path, above_mv
 
 # VOID RUNS
 def test_storage_bench_voids_a_run_where_az_never_falls_again(tmp_path):
-    deck = edited(tmp_path, "12.05n {vdd} 22n {vdd} 22.05n 0)", "12.05n {vdd})")
+    deck = edited(tmp_path, "{short_end} {vdd}\n+ {short_end + 50p} 0)", "{short_end} {vdd})")
     with pytest.raises(AssertionError):
         run_storage(tmp_path, deck=deck)
     log = log_of(tmp_path)
@@ -139,7 +179,7 @@ def test_storage_bench_voids_a_run_where_az_never_falls_again(tmp_path):
 
 
 def test_storage_bench_voids_a_run_that_stops_before_the_window_ends(tmp_path):
-    deck = edited(tmp_path, "tran 10p 72.5n 0 200p", "tran 10p 60n 0 200p")
+    deck = edited(tmp_path, "let release_stop = phase_end + 50.5n", "let release_stop = phase_end + 38n")
     with pytest.raises(AssertionError):
         run_storage(tmp_path, deck=deck)
     log = log_of(tmp_path)

@@ -3,12 +3,22 @@ xdut in filt vcm vth az ibias out vdd 0 discriminator
 vsup vdd 0 {vdd}
 vcm vcm 0 0.6
 .param vth_offset=4m span=4m slope=0.05m/1n
-.param ramp={(vth_offset + span)/slope} start1=30n start2=90u
-.csparam vth_offset={vth_offset} ramp={ramp} start1={start1} start2={start2}
+* With a cycle of 0 the storage is the one in the operating point. With a longer cycle the block stores in
+* the operating point, holds until the cycle ends and stores again, and IN carries the CSA test pulse with an
+* amplitude of pulse_amp from pulse_lead before AZ rises the second time.
+.param cycle=0 pulse_amp=0 pulse_lead=6n
+.param store_end={cycle + 10n} ramp={(vth_offset + span)/slope} start1={store_end + 20n} start2={cycle + 90u}
+.csparam vth_offset={vth_offset} ramp={ramp} start1={start1} start2={start2} cycle={cycle}
++ pulse_start={cycle - pulse_lead}
 vth vth 0 {0.6 + vth_offset}
-vin in 0 0.6
+.param t0={cycle - pulse_lead} trise=2.56n tfall={(286.91n - trise/2)/ln(2)} amp={pulse_amp*(cycle > 0 ? 1 : 0)}
+bin in 0 v = 0.6 + (time < t0 ? 0 : (time < t0 + trise ? amp*(time - t0)/trise : amp*exp(-(time - t0 - trise)/tfall)))
 ibias vdd ibias 5u
-vaz az 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+* AZ is the sum of the first storage and the second, which a cycle of 0 leaves out
+.param second={max(cycle, 20n)} second_level={cycle > 0 ? vdd : 0}
+vaz az azsecond pwl(0 {vdd} 10n {vdd} 10.05n 0)
+vazsecond azsecond 0 pwl(0 0 {second} 0 {second + 50p} {second_level} {second + 10n} {second_level}
++ {second + 10.05n} 0)
 cout out 0 20f
 .options reltol=1e-5
 * KLU halves the run on the extracted block and gives the same figures. gmin is a tenth of the default,
@@ -16,9 +26,15 @@ cout out 0 20f
 * 255 ns into the first ramp (commit 9cc406e); with 1e-13 it runs, and the other 40 samples at ff_cold
 * give the same vos_mv and droop_mv to 0.1 uV
 .options klu gmin=1e-13
-* FILT rests at VCM, so the first inverter's off switch sees its operating voltage through the hold
-vfilt filt 0 pwl(0 0.6 {start1} 0.6 {start1 + ramp} {0.6 + vth_offset + span} {start1 + 2*ramp} 0.6
+* FILT rests at VCM, so the first inverter's off switch sees its operating voltage through the hold. After a
+* cycle the source only takes FILT over 10 ns after AZ falls, so that the pulse reaches the storage plates
+* through the block's own filter.
+vfilt filtsource 0 pwl(0 0.6 {start1} 0.6 {start1 + ramp} {0.6 + vth_offset + span} {start1 + 2*ramp} 0.6
 + {start2} 0.6 {start2 + ramp} {0.6 + vth_offset + span} {start2 + 2*ramp} 0.6)
+.param taken={cycle > 0 ? 0 : 1}
+vtake take 0 pwl(0 {taken} {store_end + 10n} {taken} {store_end + 10.1n} 1)
+stake filtsource filt take 0 takeover
+.model takeover sw vt=0.5 vh=0.2 ron=1m roff=1e15
 
 .control
 let stop = start2 + 2*ramp + 20e-9
@@ -93,6 +109,14 @@ if vecmax(edges) > 0
   echo OUT crossed mid-rail more than once in a ramp
   let void = 1
   let void_run = out_garbled
+end
+
+* PULSE
+* FILT's peak over VCM from the pulse's start until AZ rises, after a cycle
+if cycle > 0
+  meas tran filt_peak max v(filt) from=$&pulse_start to=$&cycle
+  let pulse_filt_mv = 1000*(filt_peak - 0.6)
+  print pulse_filt_mv
 end
 
 * FIGURES

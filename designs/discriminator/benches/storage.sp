@@ -5,10 +5,16 @@ vcm vcm 0 0.6
 vin in 0 0.6
 ibias vdd ibias 5u
 cout out 0 20f
-* long storage up to 2 ns at VCM + 19.3 mV, settled in the operating point, the step to VCM + 4 mV at 6 ns in
-* the subtraction phase, then storage from 12 to 22 ns and the release with FILT at rest behind its filter
-vth vth 0 pwl(0 0.6193 6n 0.6193 6.1n 0.604)
-vaz az 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 12n 0 12.05n {vdd} 22n {vdd} 22.05n 0)
+* A long storage up to 2 ns at VCM + 4 mV - vth_step, settled in the operating point, the step to VCM + 4 mV
+* halfway through the subtraction phase, then a 10 ns storage and the release with FILT at rest behind its
+* filter. Falling by 15.3 mV the comparator rests through the subtraction phase, and stage 2 reaches its lower
+* rail within 10 ns. Rising, the comparator fires, and stage 2 needs 20 ns to reach its upper rail.
+.param vth_step=-15.3m subtraction=10n
+.param short_start={2n + subtraction} short_end={short_start + 10n}
+.csparam phase_end={short_end}
+vth vth 0 pwl(0 {0.604 - vth_step} {2n + subtraction/2} {0.604 - vth_step} {2.1n + subtraction/2} 0.604)
+vaz az 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 {short_start} 0 {short_start + 50p} {vdd} {short_end} {vdd}
++ {short_end + 50p} 0)
 
 * EDGE LATCH
 * A switch with hysteresis about mid-rail holds OUT's side on node side, and ngspice shortens the step while
@@ -27,7 +33,8 @@ slatch side 0 out 0 edge
 * STORAGE PHASES
 * The stored voltage is a difference of about 35 uV and moves with the step, so the storage phases run with
 * steps of at most 25 ps (study Run time of the discriminator benches, section Second round).
-tran 10p 22.5n 0 25p
+let storage_stop = phase_end + 0.5n
+tran 10p $&storage_stop 0 25p
 meas tran supply_v find v(vdd) at=0.5n
 let mid_rail = supply_v/2
 
@@ -53,7 +60,8 @@ let residual_pct = 100*abs(1 - (stored_short - stored_long)/step)
 let gate_residual_pct = 100*abs((gates_short - gates_long)/step)
 
 * OUT EDGES WHILE AZ IS HIGH
-* An edge is a change of the latch's side between two points, counted at the second.
+* An edge is a change of the latch's side between two points, counted at the second. After a rising step OUT
+* is high as AZ rises, and its fall counts as one edge.
 let last = length(time) - 1
 let low = v(side) gt 0.5
 let flips = abs(low[1,last] - low[0,last-1])
@@ -68,7 +76,8 @@ echo "out_edges = $&out_edges"
 * the extracted run of sample 11 at ss_cold stopped on a time step too small at FILT, 3.9 ns in.
 set release_start = "$&short_end"
 set release_end = "$&window_end"
-tran 10p 72.5n 0 200p
+let release_stop = phase_end + 50.5n
+tran 10p $&release_stop 0 200p
 let last = length(time) - 1
 let low = v(side) gt 0.5
 let flips = abs(low[1,last] - low[0,last-1])
