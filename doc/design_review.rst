@@ -7,7 +7,7 @@ covers it. No limit was eased to close a finding.
 
 The library's six catalog cells are built, routed by the grid router and
 signed off, with the centroid, dummy, current-density and ring checks. The
-discriminator is drawn as a block of ten row cells and laid out from its
+discriminator is drawn as a block of eleven row cells and laid out from its
 block request. The drawn block passes DRC, LVS and extraction, and the
 whole run in CI judges its rows on the extraction (DR-9). A finding is open
 while the part that carries it is not built, and the status column names
@@ -473,3 +473,10 @@ Findings of the second review
        release and offset rows over 40 samples at every corner in the
        candB_full run of DR-16 have no release edge and no voided offset
        run on the schematic.
+   * - DR-21
+     - A storage that begins while the comparator fires leaves S2OUT and
+       the stage 1 gates short of their stored levels.
+     - High
+     - S2OUT reset to S2DIODE as storage begins; input gates a quarter wider.
+     - Rows ``offset_after_pulse`` and ``storage_rising``.
+     - Covered.

@@ -113,8 +113,8 @@ def test_the_built_discriminator_lists_every_instance():
     if not (folder / "discriminator.lef").is_file():
         pytest.fail(f"{folder} holds no built block; run make first")
     found = rows(table(folder))
-    assert found[-3][:2] == ["sum of cells", "10"]
-    assert len(found) == 13
+    assert found[-3][:2] == ["sum of cells", "11"]
+    assert len(found) == 14
 
 
 # THE README'S TABLE

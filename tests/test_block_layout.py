@@ -120,7 +120,8 @@ def test_top_plate_straps_leave_the_mim_with_a_topvia1_on_metal5():
     vias = db.Region(top.shapes(layout.layer(*tech.TOPVIA1)))
     landings = db.Region(top.shapes(layout.layer(*tech.METAL5)))
     mim = db.Region(top.begin_shapes_rec(layout.layer(*tech.MIM)))
-    assert vias.count() == 5
+    # FILT, PLATEP, PLATEN, INV1 and HOLDDELAY from the capacitor cell, RSTDELAY from the reset delay's cell
+    assert vias.count() == 6
     assert (vias - landings.sized(-tech.TOPVIA1_M5_ENC)).is_empty()
     assert vias.interacting(mim).is_empty()
 

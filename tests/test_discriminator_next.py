@@ -215,7 +215,7 @@ def test_second_block_loads_with_its_cells():
     block = load_block(NEXT)
     cells = {instance.cell for instance in block.instances.values()}
     assert cells == {"disc_n1", "disc_caps", "disc_n013_gates", "disc_p013_gates", "next_n03", "next_n05", "next_p03",
-                     "next_p05", "next_rhpf", "next_cancel", "next_n013_logic", "next_p013_logic"}
+                     "next_p05", "next_rhpf", "next_cancel", "next_n013_logic", "next_p013_logic", "disc_rcap"}
     assert block.nets["AZFBB"] == [("nlogic", "AZFBB"), ("plogic", "AZFBB"), ("cancel", "AZFBB")]
     assert block.twins == [("G1P", "G1N"), ("S1N", "S1P"), ("PLATEP", "PLATEN")]
 

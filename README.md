@@ -59,7 +59,7 @@ Each cell is signed off on its DRC, LVS with sizes and its matching row after ex
 
 A net's declared current is shared evenly over the matched units whose terminal is on it, and a MOS unit's share divides over its diffusion strips by the gates each strip borders (`request.strip_current`). Each access stub and its Via1 cuts are sized for its strip's share, and no routed Metal1 joins a stub. A request whose share exceeds what the PCell's own strip carries (its 0.16 um Metal1 and its contacts) is refused, naming `currents.NET`. The current-density check judges the strips, their contacts and their stubs by the same shares and every other shape of the net by the whole current, on every metal and cut layer from Metal1 and Cont up to TopMetal1 and TopVia1. TopMetal1 carries 15 mA per um of width and is at least 1.64 um wide, and a TopVia1 cut carries 1.4 mA. A layer that carries a judged net but has no limit in `genmatch/tech.py`, such as TopMetal2, fails the check with `cannot judge NET on LAYER`.
 
-`python3 -m genmatch check-block designs/discriminator/discriminator.yaml build/designs/discriminator` runs the same check on the drawn block. Nets are traced through the whole layout and named by the top cell's own labels (the ports and `labels`) and by the port labels of the cells they join, through the request's map of instance ports to block nets. Only the top cell's own shapes are judged, at the block net's declared current, because each cell's wiring is judged by the cell's own check at the cell's currents. A net that declares no current is judged at 0 A and named in the result. A label of a net that the request does not declare, a port or label that has no label in the layout, a named net with no block wiring, a net joining two or more cells that no label names, and block wiring that belongs to no net of the request all fail the check. A net inside one cell without any block wiring is named in the result. In the discriminator all 40 block nets are judged.
+`python3 -m genmatch check-block designs/discriminator/discriminator.yaml build/designs/discriminator` runs the same check on the drawn block. Nets are traced through the whole layout and named by the top cell's own labels (the ports and `labels`) and by the port labels of the cells they join, through the request's map of instance ports to block nets. Only the top cell's own shapes are judged, at the block net's declared current, because each cell's wiring is judged by the cell's own check at the cell's currents. A net that declares no current is judged at 0 A and named in the result. A label of a net that the request does not declare, a port or label that has no label in the layout, a named net with no block wiring, a net joining two or more cells that no label names, and block wiring that belongs to no net of the request all fail the check. A net inside one cell without any block wiring is named in the result. In the discriminator all 44 block nets are judged.
 
 Every cell sits in a closed tap ring drawn by `genmatch/guard_ring.py`: ptap in the substrate, ntap in NWell, or a ptap ring inside an ntap ring with its own NWell (`guard_ring: double` with `guard_net`). Contacts run along all four sides, Metal1 covers the ring, and a label ties it to the bulk net. The ring's Metal1 carries the declared current of its net and is widened outward where that needs more than the tap's 0.36 um. The ring lies on the outermost routing tracks, so the bulk net and the dummies reach it directly. A guard net that the devices use too reaches the outer ring through a Metal2 strap across the inner ring, which the router takes as that net's target. A request without a ring (`guard_ring: none`) is refused at validation, because a cell without its own ties fails the kit's latch-up rules LU.a and LU.b and leaves a PMOS well untied in LVS.
 
@@ -209,7 +209,7 @@ Block nets are routed by the cells' A* router on a second layer stack: Metal3 (h
 | Metal3 | the pin as drawn |
 | Metal2 | a Via2 on the cell's Metal2 run and a Metal3 bar from it to the nearest grid node |
 | Metal1 ring (VDD, VSS) | a Via1, Metal2, Via2 and Metal3 stack on the middle of the ring's bottom and top sides, where the cell's Metal2 and Metal3 leave room |
-| TopMetal1 plate (FILT, PLATEP, PLATEN, INV1, HOLDDELAY) | a TopMetal1 strap from the net's leftmost plate out of the capacitor cell, and a TopVia1 onto a Metal5 landing in the gap beside it |
+| TopMetal1 plate (FILT, PLATEP, PLATEN, INV1, HOLDDELAY, RSTDELAY) | a TopMetal1 strap from the net's leftmost plate out of the capacitor cell, and a TopVia1 onto a Metal5 landing in the gap beside it |
 
 Widths and cuts follow the declared currents as in the cells. The twin pairs of the request are routed first, each pair one net after the other. No other net comes within four tracks (2 um) of a twin net on any layer, and a twin keeps the same distance from its partner and from other nets' pins except at its own pins. After a pair is routed, the net with less wire on a layer gets dead-end wire there until both have as much, so the pair's capacitances match. The gates cells and the loads cell route PLATEP and PLATEN, and S1N and S1P, as twins inside the cells too. Under, between and within 1 um of a capacitor's Metal5 bottom plate only the net of the Metal3 pins under that plate may pass. The nets in the block's `quiet` list (G1P, G1N and INV1 in the discriminator) are routed after the twins and keep the same four tracks from every other net. No other net's block wire passes over or within 0.5 um of their wiring inside a cell, which the block reads from each cell's route record, nor under or within 0.5 um of a TopMetal1 strap from a capacitor's top plate. These rules keep most of the stage 2 output and the inverter chain off the stage 1 gates, where a femtofarad of coupling closes a loop around the whole gain. `tests/test_twin_capacitance.py` extracts the built block with `signoff run ... --only pex`, sums each twin net's capacitance with `python3 -m genmatch.twincap` and holds every pair within 2 %. `tests/test_stage1_coupling.py` compares each stage 1 twin's coupling to every other net with its partner's (within 10 % or 0.05 fF), and both pairs are listed misses, because G1P takes 1.24 fF from IN where G1N takes none, G1N takes 0.40 fF from S2OUT where G1P takes none, and S1P takes 1.07 fF from VCM where S1N takes 0.35 fF (layout of commit 9cc406e). Ports and the inner nets in `labels` get a pin shape and a label on a node of their routed metal, so a bench reaches `xdut.NET` on the extracted netlist as on the schematic. The build is deterministic, and `tests/test_block_layout.py` builds the block twice and compares the bytes.
 
@@ -230,6 +230,8 @@ The discriminator's request carries the budgets of the plan (genmatch architectu
 
 `signoff/discriminator.toml` names the drawn block (`build/designs/discriminator/discriminator.gds`) as the discriminator's layout, so the whole run in `make test` signs it off for DRC, LVS and extraction and judges every row on its extracted netlist, mismatch included. The extraction leaves out wire resistance (`parasitics = "c"`), which halves the time of an extracted run; Discriminator sizing, section Extraction without wire resistance, compares every row in both modes. `signoff sim signoff/discriminator.toml BENCH` runs a bench on the same extraction, and with `--schematic` on the block netlist. The rows that still miss are open in `signoff/pending`. The planted fault `cmfb_open` leaves CMFB's wire out of the block layout and has two entries: LVS must fail, and so must the gain row.
 
+The locked offset and storage rows store from a comparator at rest. `signoff/discriminator.toml` adds two rows of our own, with the same limits, whose storage begins while the comparator fires. `offset_after_pulse` runs the offset bench after a cycle of 1 us, with the storage beginning 6 ns into a test pulse of twice the paper's amplitude (58.9 mV), over 40 samples at ss_hot. `storage_rising` runs the storage bench with VTH rising by 15.3 mV after a subtraction phase of 20 ns, in which the comparator fires and stage 2 reaches its upper rail, at the four corners.
+
 The benches under `designs/discriminator/benches/` are plain ngspice decks:
 
 | bench | figures | method |
@@ -240,8 +242,8 @@ The benches under `designs/discriminator/benches/` are plain ngspice decks:
 | `current.sp` | idd_ua | supply current in the subtraction phase with VTH 4 mV above VCM, IBIAS fed from the same supply; the current at VTH equal to VCM is printed unbound |
 | `delay.sp` | td_ns | the test pulse on IN, VTH at half the filtered amplitude found by a first run, then FILT crossing VTH to OUT crossing mid-rail; OUT never crossing, or high before the crossing, voids the run |
 | `gain_step.sp` | a0_step_db | 0.2 mV steps on FILT after a storage phase, compared once with the gain bench by `tests/test_discriminator.py` |
-| `offset.sp` | vos_mv, droop_mv | storage for 10 ns with VTH 4 mV above VCM and FILT at VCM, then FILT ramped up and down through VTH at 0.05 mV/ns from 20 ns after AZ falls and again after a 90 us hold at VCM; each trip is the mean of the up and down crossings of OUT, vos_mv is the second trip less VTH and droop_mv the second less the first; OUT above a tenth of VDD before a ramp, or more than one crossing each way, voids the run |
-| `storage.sp` | residual_pct, out_edges, release_edges | a 10 ns storage phase after a 15.3 mV step of VTH, the part of the step missing from the stored differential across the two C_az as AZ falls; OUT edges while AZ is high, and in the 50 ns after AZ falls with IN at rest and VTH 4 mV above VCM, each read from a switch with 10 mV of hysteresis about mid-rail that latches OUT's side. The storage phases run with steps of at most 25 ps, and the release window in a second run of the same deck without that bound, which the switch lets ngspice resolve |
+| `offset.sp` | vos_mv, droop_mv | storage for 10 ns with VTH 4 mV above VCM and FILT at VCM, then FILT ramped up and down through VTH at 0.05 mV/ns from 20 ns after AZ falls and again after a 90 us hold at VCM; each trip is the mean of the up and down crossings of OUT, vos_mv is the second trip less VTH and droop_mv the second less the first; OUT above a tenth of VDD before a ramp, or more than one crossing each way, voids the run. With `cycle` the block first stores in the operating point and holds for the cycle, and the measured storage follows with IN carrying the test pulse at `pulse_amp` from 6 ns before AZ rises; FILT then follows the block's own filter until 10 ns after AZ falls, and pulse_filt_mv is its peak before AZ rises |
+| `storage.sp` | residual_pct, out_edges, release_edges | a 10 ns storage phase after a step of VTH (`vth_step`, 15.3 mV down unless a row gives it) and a subtraction phase (`subtraction`, 10 ns unless a row gives it), the part of the step missing from the stored differential across the two C_az as AZ falls; OUT edges while AZ is high, and in the 50 ns after AZ falls with IN at rest and VTH 4 mV above VCM, each read from a switch with 10 mV of hysteresis about mid-rail that latches OUT's side. The storage phases run with steps of at most 25 ps, and the release window in a second run of the same deck without that bound, which the switch lets ngspice resolve |
 
 The hold resistors are 100 MOhm rather than the 1 TOhm of the plan, because the pair's gate tunnelling current of a few pA would move the held point by 230 to 285 mV through 1 TOhm (Discriminator sizing, section Departures from the plan). The planted fault `tail_doubled` doubles the stage 1 tail and must fail the current row. The fault `caz_tenfold` shrinks each C_az tenfold and has two entries. The first must fail the offset row. The second runs `python3 -m genmatch.droop`, which takes the largest droop_mv of five fixed mismatch samples at ss_hot, compares it with the reference recorded in `designs/discriminator/droop_reference.yaml` (written by `python3 -m genmatch.droop --record`), and fails with `DROOP MOVED FIVEFOLD` when the figure moved fivefold either way, each figure raised to a floor of 0.1 mV first. The input filter was sized in the study Input filter and the storage capacitors in the study Storage capacitor.
 
@@ -298,20 +300,21 @@ The table below is a copy of `area.md`, generated by `make area` on the build of
 
 | cell | instances | width (um) | height (um) | area (um2) | share of block |
 |---|---|---:|---:|---:|---:|
-| disc_n1 | bias | 102.68 | 33.56 | 3445.94 | 19.6 % |
-| disc_caps | caps | 37.06 | 72.06 | 2670.54 | 15.2 % |
-| disc_p013_logic | plogic | 20.54 | 63.16 | 1297.31 | 7.4 % |
-| disc_n05 | stage1 | 20.8 | 45.56 | 947.65 | 5.4 % |
-| disc_p013_gates | pgates | 56.24 | 15.66 | 880.72 | 5.0 % |
-| disc_n013_logic | nlogic | 14.33 | 60.06 | 860.66 | 4.9 % |
-| disc_p05 | loads | 22.28 | 31.16 | 694.24 | 4.0 % |
-| disc_n013_gates | ngates | 34.22 | 15.06 | 515.35 | 2.9 % |
-| disc_n03 | stage2 | 16.88 | 12.06 | 203.57 | 1.2 % |
-| disc_rhpf | rhpf | 6.56 | 27.56 | 180.79 | 1.0 % |
-| sum of cells | 10 | | | 11696.78 | 66.6 % |
-| outline less the cells | | | | 5864.84 | 33.4 % |
-| block outline (discriminator) | | 122.56 | 143.29 | 17561.62 | 100.0 % |
+| disc_n1 | bias | 102.68 | 33.56 | 3445.94 | 16.5 % |
+| disc_caps | caps | 37.06 | 72.06 | 2670.54 | 12.8 % |
+| disc_p013_logic | plogic | 20.54 | 72.16 | 1482.17 | 7.1 % |
+| disc_n013_logic | nlogic | 17.39 | 67.56 | 1174.87 | 5.6 % |
+| disc_p013_gates | pgates | 66.44 | 15.66 | 1040.45 | 5.0 % |
+| disc_n05 | stage1 | 20.8 | 45.56 | 947.65 | 4.5 % |
+| disc_p05 | loads | 22.28 | 31.16 | 694.24 | 3.3 % |
+| disc_n013_gates | ngates | 39.32 | 15.06 | 592.16 | 2.8 % |
+| disc_n03 | stage2 | 16.88 | 21.56 | 363.93 | 1.7 % |
+| disc_rhpf | rhpf | 6.56 | 27.56 | 180.79 | 0.9 % |
+| disc_rcap | rcap | 8.56 | 8.56 | 73.27 | 0.4 % |
+| sum of cells | 11 | | | 12666.02 | 60.6 % |
+| outline less the cells | | | | 8223.94 | 39.4 % |
+| block outline (discriminator) | | 145.6 | 143.475 | 20889.96 | 100.0 % |
 
-Area is that of one instance, and the share counts every instance. The block outline is 4.88 times the budget of 3600 um2 (+13961.62 um2), and the cells alone are 3.25 times it (+8096.78 um2).
+Area is that of one instance, and the share counts every instance. The block outline is 5.80 times the budget of 3600 um2 (+17289.96 um2), and the cells alone are 3.52 times it (+9066.02 um2).
 
 The plan's stretch limit for the block is 3,600 um2, so the drawn block misses it almost fivefold, and the cells alone miss it more than threefold. The capacitor cell alone holds C_az as two arrays of eight 6.5 um units with no dummies and C_HPF as one 18.5 um plate, and it needs 2,671 um2 in its ring. The bias cell is the widest and sets the block's width. The outline is the hull of the cells, because the block nets route over and between them on Metal3 to Metal5, so the share outside the cells is the 3 um gaps between cells and rows and the space that rows of unequal width and cells of unequal height leave empty.

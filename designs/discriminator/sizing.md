@@ -1,6 +1,6 @@
 # Discriminator sizing
 
-The discriminator is the plan's auto-zeroed comparator drawn with kit devices only. The input filter feeds two storage capacitors through transmission gates. Stage 1 is an NMOS pair with PMOS current-source loads and a CMFB on the load gates, closed in unity feedback during storage. Stage 2 is a five-transistor amplifier that converts to a single output (S2OUT). S2OUT drives the first inverter through a coupling capacitor, and the inverter is shorted input to output during storage. Two more inverters and a NOR with the hold phase drive OUT. A phase generator derives the feedback, input and hold phases from AZ.
+The discriminator is the plan's auto-zeroed comparator drawn with kit devices only. The input filter feeds two storage capacitors through transmission gates. Stage 1 is an NMOS pair with PMOS current-source loads and a CMFB on the load gates, closed in unity feedback during storage. Stage 2 is a five-transistor amplifier that converts to a single output (S2OUT). S2OUT drives the first inverter through a coupling capacitor, and the inverter is shorted input to output during storage. Two more inverters and a NOR with the hold phase drive OUT. A phase generator derives the feedback, input and hold phases from AZ, and a reset pulse that shorts S2OUT to stage 2's mirror diode at the start of every storage phase, so that stage 2 settles from its balanced point whichever rail the comparator left it at (section Storage from a firing comparator).
 
 The circuit is the block request `discriminator.yaml` with its ten cell requests under `cells/`. `make` builds every cell and writes the block netlist with `python3 -m genmatch block`, and that netlist is the schematic that `signoff/discriminator.toml` judges. The sizes were first found on a hand-written netlist of the same devices (commit 7fe3698). Layout parasitics will slow the delay and lower the cutoff margin, so the margins below are what the layout may spend.
 
@@ -20,24 +20,25 @@ Each cell holds devices of one type and one channel length, as groups in one rin
 | `disc_caps` | C_HPF, the two C_az of 8 units each, the coupling capacitor, the hold capacitor |
 | `disc_rhpf` | R_HPF |
 | `disc_n013_gates`, `disc_p013_gates` | **input gates with their replica** (`ABCEECBA`) |
-| `disc_n013_logic`, `disc_p013_logic` | inverters, output gate and phase logic, one group for each unit size |
+| `disc_n013_logic`, `disc_p013_logic` | inverters, output gate, phase logic and the reset pulse, one group for each unit size |
 | `disc_n05` | **stage 1 pair**, **feedback switches**, **CMFB pairs**, the first inverter's short |
 | `disc_p05` | **stage 1 loads** (two fingered units a side in one row), **CMFB diodes**, **stage 2 mirror** |
-| `disc_n03` | **stage 2 pair** |
+| `disc_n03` | **stage 2 pair**, the reset of S2OUT |
 | `disc_n1` | **bias diode with the stage 1 and stage 2 tails** (ratio 1 : 16 : 8), **CMFB tails**, the delay sinks |
+| `disc_rcap` | the reset pulse's delay capacitor |
 
-A matched group needs a common centroid, so some devices of the first netlist became more units of the same total width: each input gate is two units (8/0.13 um NMOS and 16/0.13 um PMOS), each feedback switch two units of 2/0.5 um, each CMFB device two units of 1/0.5 um, each CMFB diode two units of 1/0.5 um and each CMFB tail two units of 4/1 um (both twice the first width, see Storage after extraction). The loads are two units of 4.5/0.5 um with two fingers per side (first ten units of 0.9/0.5 um per side, since nine units a side have no common centroid in any array). R_HPF is 2 um wide and 20 um long, the same ten squares as the first 1 x 10 um, because a 2 um Rppd line varies less (SG13G2 Process Specification, section 2.8). The C_az groups are not matched yet, because a matched capacitor group shares one top plate and the two C_az have their top plates on PLATEP and PLATEN. The hold capacitor has its top plate on HOLDDELAY.
+A matched group needs a common centroid, so some devices of the first netlist became more units of the same total width: each input gate is two units (10/0.13 um NMOS and 20/0.13 um PMOS), each feedback switch two units of 2/0.5 um, each CMFB device two units of 1/0.5 um, each CMFB diode two units of 1/0.5 um and each CMFB tail two units of 4/1 um (both twice the first width, see Storage after extraction). The loads are two units of 4.5/0.5 um with two fingers per side (first ten units of 0.9/0.5 um per side, since nine units a side have no common centroid in any array). R_HPF is 2 um wide and 20 um long, the same ten squares as the first 1 x 10 um, because a 2 um Rppd line varies less (SG13G2 Process Specification, section 2.8). The C_az groups are not matched yet, because a matched capacitor group shares one top plate and the two C_az have their top plates on PLATEP and PLATEN. The hold capacitor has its top plate on HOLDDELAY.
 
 ## Devices
 
-The table gives each device of the first netlist; the cells split some of them into units as above. Lengths are 0.13 um for switches and logic, 0.5 um for the analog devices, 1 um for the bias mirror and 0.3 um for the stage 2 pair. Widths are the unit's total width over its fingers.
+The table gives each device of the block; the cells split some of them into units as above. Lengths are 0.13 um for switches and logic, 0.5 um for the analog devices, 1 um for the bias mirror and 0.3 um for the stage 2 pair. Widths are the unit's total width over its fingers.
 
 | devices | unit | count | reason |
 |---|---|---|---|
 | XCHPF | MIM 18.5 x 18.5 um, 516 fF | 1 | passband ratio near 0.78 against C_Disc of 143 to 172 fF, bottom plate on IN so its substrate capacitance loads the CSA and not FILT |
 | XRHPF | Rppd 1 x 10 um, 2.64 kOhm at tt | 1 | tau near 1.8 ns, corner 118 to 147 MHz, amplitude above 10 mV at ff_cold |
-| XSWFILTN, XSWVTHN, XSWVCMSUBN, XSWVCMSTON | NMOS 16/0.13 um, 8 fingers | 4 | input gates sized at ss_cold, where a 16/32 um gate measures 2.2 kOhm at 0.6 V |
-| XSWFILTP, XSWVTHP, XSWVCMSUBP, XSWVCMSTOP | PMOS 32/0.13 um, 16 fingers | 4 | PMOS half of the same gates, the VCM pair being the replica of the FILT and VTH pair |
+| XSWFILTN, XSWVTHN, XSWVCMSUBN, XSWVCMSTON | NMOS 20/0.13 um, 10 fingers | 4 | input gates sized at ss_cold, where a 16/32 um gate measures 2.2 kOhm at 0.6 V, and widened by a quarter so that a storage that begins with the comparator firing completes there |
+| XSWFILTP, XSWVTHP, XSWVCMSUBP, XSWVCMSTOP | PMOS 40/0.13 um, 20 fingers | 4 | PMOS half of the same gates, the VCM pair being the replica of the FILT and VTH pair |
 | XCAZP1 to XCAZP8, XCAZN1 to XCAZN8 | MIM 6.5 x 6.5 um, 64.4 fF | 16 | C_az of 515 fF per side, top plates on the switches |
 | XPAIRP1, XPAIRP2, XPAIRN1, XPAIRN2 | NMOS 6/0.5 um, 2 fingers | 4 | gm 0.57 mS per side at 37.5 uA, Vgs 0.39 V, two units per side for an ABBA pair |
 | XLOADN1 to XLOADN9, XLOADP1 to XLOADP9 | PMOS 1/0.5 um | 18 | 37.5 uA per side from the CMFB node, ratio 9 to the CMFB diode (drawn as two fingered units of 4.5/0.5 um a side, ratio 4.5) |
@@ -71,8 +72,14 @@ The table gives each device of the first netlist; the cells split some of them i
 | XCHOLD | MIM 6 x 6 um, 55 fF | 1 | load of the hold delay, release 5.4 to 8.0 ns after AZ falls |
 | XHOLDBN1, XHOLDBN2, XHOLDBP1, XHOLDBP2 | NMOS 0.5/0.13 um, PMOS 2/0.13 um | 4 | NOR of AZ and HOLDDELAY |
 | XHOLDN, XHOLDP | NMOS 0.5/0.13 um, PMOS 1/0.13 um | 2 | HOLD |
+| XRSTDELAYN, XRSTDELAYP | NMOS 0.5/0.13 um from the hold delay's 5 uA sink, PMOS 1/0.13 um | 2 | RSTDELAY, AZ inverted with its falling edge delayed by the sink, which the hold delay uses only while AZ is low |
+| XCRST | MIM 3 x 3 um | 1 | load of the reset delay |
+| XRSTDELAYBN, XRSTDELAYBP | NMOS 0.5/0.13 um, PMOS 1/0.13 um | 2 | RSTDELAY inverted |
+| XRSTN1, XRSTN2 | NMOS 1/0.13 um | 2 | NOR of AZB and RSTDELAYB, pull-down |
+| XRSTP1, XRSTP2 | PMOS 2/0.13 um | 2 | series pull-up of the NOR, drives RST, high from AZ rising until RSTDELAY falls through the inverter's switching point |
+| XRST | NMOS 2/0.3 um | 1 | shorts S2OUT to S2DIODE while RST is high, at the stage 2 pair's length so that it sits in the pair's cell beside both nets |
 
-The block has 132 devices: 65 NMOS, 47 PMOS, 19 MIM capacitors and one Rppd resistor.
+The block has 142 devices: 70 NMOS, 51 PMOS, 20 MIM capacitors and one Rppd resistor.
 
 Matched groups are the input gates with their replica, the two C_az, the stage 1 pair, loads and feedback switches, the CMFB pairs and diodes, the stage 2 pair and mirror, and the bias diode with the tails and CMFB tails.
 
@@ -272,6 +279,26 @@ Every row but the delay is met on the extraction at every corner, mismatch inclu
 
 In the discriminator sign-off DRC took 23 s, LVS 17 s and extraction 17 s, the spec group 1456 s and the faults group 1121 s. The faults group runs each fault's rows with one job, so the C_az fault's 160 offset runs ran one after another and set the group's time: caz_tenfold took 1120 s from its patch to its verdict, 1085 s of it in the offset row, while tail_doubled (53 s), caz_tenfold_droop (61 s), cmfb_open_gain (90 s) and cmfb_open_lvs (107 s) ran on the other core. tail_doubled is caught by the current row (160.8 to 197.0 uA), caz_tenfold by the offset row (9 of its 160 runs give no figure), cmfb_open_lvs by LVS (41 nets in the layout, 40 in the schematic) and cmfb_open_gain by the gain row (-68.0 to -13.3 dB). caz_tenfold_droop is not caught and stays on the pending list.
 
+## Storage from a firing comparator
+
+Stage 2 runs open loop during storage, and the first inverter's short stores S2OUT's level on the coupling capacitor as the feedback phase ends. S2OUT is a node of high resistance that carries the coupling capacitor and its wiring, so where it ends after 10 ns depends on where it began. A pulse arriving just before AZ rises leaves it at its upper rail, and a comparator at rest at its lower rail. In the same way the stage 1 outputs, saturated one way or the other, kick the stage 1 gates as the feedback switches close. Two changes let a storage complete from either state.
+
+- Reset of S2OUT. RST shorts S2OUT to S2DIODE through a 2/0.3 um NMOS in the stage 2 cell from AZ rising until RSTDELAYB rises. RSTDELAY is AZ inverted by a starved inverter, whose pull-down runs through the hold delay's 5 uA sink, which the hold delay needs only while AZ is low. The 3 x 3 um MIM of `disc_rcap` loads RSTDELAY together with its wiring, and a NOR of AZB and RSTDELAYB makes the pulse. S2OUT then starts from stage 2's balanced point whichever rail it left, and moves in the rest of the phase only by stage 2's offset times its gain.
+- Input gates a quarter wider. The storage time constant at ss_cold is set mostly by C_az and the input gates, and it could not take up the stage 1 gates' kick within the phase. The gate units are 10/0.13 um NMOS and 20/0.13 um PMOS (two a device) instead of 8 and 16 um.
+
+Two rows of our own hold the block to this (README, section Block layout): `offset_after_pulse` stores 6 ns into a test pulse of 58.9 mV, twice the paper's amplitude, and `storage_rising` steps VTH upwards after a subtraction phase of 20 ns in which the comparator fires. Figures of `signoff run signoff/discriminator.toml` on a copy of the tree of commit FIXCOMMIT (extracted block, 40 fixed-seed samples where given):
+
+| row | figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|---|
+| offset_after_pulse | offset.vos_mv after the pulse, 3 sigma band of 40 samples (mV) | | -0.06 to 1.62 | | | -2 to 2 |
+| offset | offset.vos_mv, 3 sigma band of 40 samples (mV) | 0.09 to 0.70 | 0.14 to 1.16 | 0.13 to 0.62 | -0.23 to 0.64 | -2 to 2 |
+| storage_rising | storage.residual_pct, VTH rising (%) | 0.048 | 0.020 | 0.165 | 0.003 | at most 1 |
+| storage | storage.residual_pct, VTH falling (%) | 0.087 | 0.050 | 0.035 | 0.069 | at most 1 |
+
+After the pulse the offset's mean at ss_hot is 0.78 mV with a sigma of 0.28 mV, against 0.65 and 0.17 mV from the operating point. About 0.11 mV of the difference is the pulse's tail on IN, which reaches G1P through 1.24 fF of wiring while the gates float: sample 1 gives 0.495 mV, and 0.385 mV with those capacitors removed (`python3 studies/deck_variants.py RUN OUT cdropx:G1P/IN` on that sample's run folder of the same run). The rest was not split up.
+
+The changes cost a little elsewhere. On the block netlist the delay is 2.094, 2.324, 2.437 and 1.998 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/discriminator.toml delay --schematic --corner tt,ss_hot,ss_cold,ff_cold`, commit FIXCOMMIT), 2 to 4 % longer than before, from the switch's capacitance on S2OUT and S2DIODE and the wider gates on FILT. The filter's amplitude at ff_cold is 9.63 mV on the extraction, where the stretch row asks 9 mV. The block outline is 145.6 by 143.5 um (README, section Block layout, area table).
+
 ## Preamplifier sized for speed
 
 With the signal path's wiring budget attached (bench `delay_budget`: S1N, S1P and S2OUT 4 fF each, S2DIODE and INV1OUT 3 fF and INV1 2 fF, from each net to ground) the block netlist gives 2.915 ns at ss_cold, over the 2.7 ns that the plan sets for the signal core before layout. We tried the levers below on the block netlist of commit 3466ffb with `python3 studies/preamp_sizing.py NAME LEVERS`, which writes the variant netlist under `build/preamp_sizing/NAME` and runs `signoff sim` on it. Each line gives the delay with the budget at ss_cold, the gain at ss_hot and the storage residual at ss_cold, nominal, on the schematic.
@@ -374,29 +401,29 @@ So rows met before are missed on both drawings, and the new sizing stays in the 
 
 The block request `discriminator_next.yaml` (block `discriminator_next`) holds the kept sizing. The stage 1 pair and loads are at 0.3 um with W/L kept, R_HPF is twice as long, and a 2 fF MIM from AZFBB into INV1 cancels the short's release step. `make` writes the block's netlist beside the first one. The block is not drawn, so its slots only keep each cell near its place in the first block, and with them the block router cannot route AZFBB (section Drawn in the present floorplan).
 
-Row cells hold one device type and one channel length, so the new lengths move devices between cells. The unchanged cells `disc_n1`, `disc_caps`, `disc_n013_gates` and `disc_p013_gates` are reused as they are.
+Row cells hold one device type and one channel length, so the new lengths move devices between cells. The unchanged cells `disc_n1`, `disc_caps`, `disc_n013_gates`, `disc_p013_gates` and `disc_rcap` are reused as they are.
 
 | cell | groups (matched in bold) | taken from |
 |---|---|---|
-| `next_n03` | **stage 1 pair** (two units of 3.6/0.3 um with two fingers a side), **stage 2 pair** | the pair of `disc_n05` at its new length, joined to `disc_n03` |
+| `next_n03` | **stage 1 pair** (two units of 3.6/0.3 um with two fingers a side), **stage 2 pair**, the reset of S2OUT | the pair of `disc_n05` at its new length, joined to `disc_n03` |
 | `next_n05` | **feedback switches**, **CMFB pairs**, the first inverter's short | the rest of `disc_n05`, all still at 0.5 um |
 | `next_p03` | **stage 1 loads** (two units of 2.7/0.3 um with two fingers a side) | `disc_p05` |
 | `next_p05` | **CMFB diodes**, **stage 2 mirror** | the rest of `disc_p05`, both still at 0.5 um |
 | `next_rhpf` | R_HPF, Rppd 2 um wide and 40 um long | `disc_rhpf` |
-| `next_n013_logic`, `next_p013_logic` | the groups of `disc_n013_logic` and `disc_p013_logic`, with the cancelling inverter as one more unit of the 0.5 um NMOS group and of the 1 um PMOS group | `disc_n013_logic`, `disc_p013_logic` |
+| `next_n013_logic`, `next_p013_logic` | the groups of `disc_n013_logic` and `disc_p013_logic`, reset pulse included, with the cancelling inverter as one more unit of the 0.5 um NMOS group and of the 1 um PMOS group | `disc_n013_logic`, `disc_p013_logic` |
 | `next_cancel` | the cancelling MIM, 1.15 x 1.15 um | new |
 
 Matched groups keep their patterns and dummies, and the twins are those of the first block. S1N and S1P are twins in every cell where they reach a matched group (`next_n03`, `next_n05` and `next_p03`), and G1P and G1N in `next_n03` and `next_n05`. Each cell declares the currents that the first block's cells declare for the same nets. AZFBB carries 50 uA in the logic cells, as AZB does, whose inverter has the same sizes, and 10 uA in `next_cancel`, as INV1 does in the capacitor cell.
 
 The cancelling MIM cannot join `disc_caps`. That cell holds the coupling capacitor with its top plate on INV1, and a capacitor group's top plate is a net that no other group shares and no bottom plate joins (README, section Row cells). The request validation therefore refuses a cancelling group in that cell whichever plate faces INV1. In a cell of its own the MIM has its top plate on INV1, as the coupling capacitor has, so that the substrate capacitance of its bottom plate and via stack loads AZFBB, which the inverter drives, and not INV1. The kit's netlist gives the top plate first, so this is also the orientation that the study simulated. A plate of 1.15 x 1.15 um holds 1.32 um2 of MIM, just above the kit's minimum of 1.3 um2 a device (MIM.f).
 
-The second block has 161 units, 22 of them dummies: 78 NMOS, 40 PMOS, 20 MIM capacitors and one Rppd resistor besides the dummies. `tests/test_discriminator_next.py` flattens its netlist and the study's variant of the first block netlist to their devices and holds every device that is not a dummy to the same model, nets and sizes.
+The second block has 171 units, 22 of them dummies: 83 NMOS, 44 PMOS, 21 MIM capacitors and one Rppd resistor besides the dummies. `tests/test_discriminator_next.py` flattens its netlist and the study's variant of the first block netlist to their devices and holds every device that is not a dummy to the same model, nets and sizes.
 
-`signoff/discriminator.toml` names `discriminator_next` as a cell with its schematic and without a layout, and its bench `delay_budget` runs on it. DRC, LVS and extraction note the block as not laid out and leave it out, and the eight new cells pass DRC and LVS on their own. The bench with the wiring budget attached, from `signoff sim signoff/discriminator.toml delay_budget --schematic --corner tt,ss_hot,ss_cold,ff_cold` at commit 3466ffb:
+`signoff/discriminator.toml` names `discriminator_next` as a cell with its schematic and without a layout, and its bench `delay_budget` runs on it. DRC, LVS and extraction note the block as not laid out and leave it out, and the eight new cells pass DRC and LVS on their own. The bench with the wiring budget attached, from `signoff sim signoff/discriminator.toml delay_budget --schematic --corner tt,ss_hot,ss_cold,ff_cold` at commit FIXCOMMIT:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | target |
 |---|---|---|---|---|---|
-| delay_budget.td_ns (ns) | 1.932 | 2.093 | 2.344 | 1.858 | at most 2.7 |
-| delay_budget.amp_mv (mV) | 16.16 | 17.64 | 17.54 | 14.61 | |
+| delay_budget.td_ns (ns) | 1.991 | 2.152 | 2.390 | 1.917 | at most 2.7 |
+| delay_budget.amp_mv (mV) | 15.74 | 17.19 | 17.10 | 14.19 | |
 
-These equal the study's figures for the same levers above. The other benches instantiate the first block, so the second block's other figures are those of the variant, whose devices the test holds equal to the second block's.
+These are 0.05 to 0.06 ns longer than the study's figures for the same levers above, which were run at commit 3466ffb, before the reset of S2OUT and the wider input gates (section Storage from a firing comparator). The other benches instantiate the first block. The second block's other figures are those of the variant in the study at commit 3466ffb, and were not run again with the reset.
