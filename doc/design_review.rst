@@ -449,7 +449,7 @@ Findings of the second review
        The block request gives the plan's wiring budgets, and
        ``tests/test_block_budget.py`` reads them on the extraction of the
        present block with ``python3 -m genmatch.budget``: INV1OUT carries
-       22.37 fF against its 3 fF, a listed miss until the core is drawn.
+       25.18 fF against its 3 fF, a listed miss until the core is drawn.
    * - DR-19
      - The CI budget left out the fault rebuilds and priced a storage run as
        an offset run.

@@ -18,12 +18,12 @@ WIRE = Path("build") / "budget_wire"
 
 # Listed misses: budgeted nets whose extracted wiring is over budget on the drawn block
 MISSES = {
-    "S1N": "29.10 fF of wiring against 4 fF on the layout of commit d201d33",
-    "S1P": "29.02 fF of wiring against 4 fF on the layout of commit d201d33",
-    "S2DIODE": "19.99 fF of wiring against 3 fF on the layout of commit d201d33",
-    "S2OUT": "29.64 fF of wiring against 4 fF on the layout of commit d201d33",
-    "INV1": "11.98 fF of wiring against 2 fF on the layout of commit d201d33",
-    "INV1OUT": "22.37 fF of wiring against 3 fF on the layout of commit d201d33",
+    "S1N": "30.53 fF of wiring against 4 fF on the layout of commit 0feae58",
+    "S1P": "30.42 fF of wiring against 4 fF on the layout of commit 0feae58",
+    "S2DIODE": "14.54 fF of wiring against 3 fF on the layout of commit 0feae58",
+    "S2OUT": "24.96 fF of wiring against 4 fF on the layout of commit 0feae58",
+    "INV1": "12.25 fF of wiring against 2 fF on the layout of commit 0feae58",
+    "INV1OUT": "25.18 fF of wiring against 3 fF on the layout of commit 0feae58",
 }
 
 

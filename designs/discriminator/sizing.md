@@ -286,7 +286,7 @@ Stage 2 runs open loop during storage, and the first inverter's short stores S2O
 - Reset of S2OUT. RST shorts S2OUT to S2DIODE through a 2/0.3 um NMOS in the stage 2 cell from AZ rising until RSTDELAYB rises. RSTDELAY is AZ inverted by a starved inverter, whose pull-down runs through the hold delay's 5 uA sink, which the hold delay needs only while AZ is low. The 3 x 3 um MIM of `disc_rcap` loads RSTDELAY together with its wiring, and a NOR of AZB and RSTDELAYB makes the pulse. S2OUT then starts from stage 2's balanced point whichever rail it left, and moves in the rest of the phase only by stage 2's offset times its gain.
 - Input gates a quarter wider. The storage time constant at ss_cold is set mostly by C_az and the input gates, and it could not take up the stage 1 gates' kick within the phase. The gate units are 10/0.13 um NMOS and 20/0.13 um PMOS (two a device) instead of 8 and 16 um.
 
-Two rows of our own hold the block to this (README, section Block layout): `offset_after_pulse` stores 6 ns into a test pulse of 58.9 mV, twice the paper's amplitude, and `storage_rising` steps VTH upwards after a subtraction phase of 20 ns in which the comparator fires. Figures of `signoff run signoff/discriminator.toml` on a copy of the tree of commit FIXCOMMIT (extracted block, 40 fixed-seed samples where given):
+Two rows of our own hold the block to this (README, section Block layout): `offset_after_pulse` stores 6 ns into a test pulse of 58.9 mV, twice the paper's amplitude, and `storage_rising` steps VTH upwards after a subtraction phase of 20 ns in which the comparator fires. Figures of `signoff run signoff/discriminator.toml` on a copy of the tree of commit 0feae58 (extracted block, 40 fixed-seed samples where given):
 
 | row | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|---|
@@ -297,7 +297,7 @@ Two rows of our own hold the block to this (README, section Block layout): `offs
 
 After the pulse the offset's mean at ss_hot is 0.78 mV with a sigma of 0.28 mV, against 0.65 and 0.17 mV from the operating point. About 0.11 mV of the difference is the pulse's tail on IN, which reaches G1P through 1.24 fF of wiring while the gates float: sample 1 gives 0.495 mV, and 0.385 mV with those capacitors removed (`python3 studies/deck_variants.py RUN OUT cdropx:G1P/IN` on that sample's run folder of the same run). The rest was not split up.
 
-The changes cost a little elsewhere. On the block netlist the delay is 2.094, 2.324, 2.437 and 1.998 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/discriminator.toml delay --schematic --corner tt,ss_hot,ss_cold,ff_cold`, commit FIXCOMMIT), 2 to 4 % longer than before, from the switch's capacitance on S2OUT and S2DIODE and the wider gates on FILT. The filter's amplitude at ff_cold is 9.63 mV on the extraction, where the stretch row asks 9 mV. The block outline is 145.6 by 143.5 um (README, section Block layout, area table).
+The changes cost a little elsewhere. On the block netlist the delay is 2.094, 2.324, 2.437 and 1.998 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/discriminator.toml delay --schematic --corner tt,ss_hot,ss_cold,ff_cold`, commit 0feae58), 2 to 4 % longer than before, from the switch's capacitance on S2OUT and S2DIODE and the wider gates on FILT. The filter's amplitude at ff_cold is 9.63 mV on the extraction, where the stretch row asks 9 mV. The block outline is 145.6 by 143.5 um (README, section Block layout, area table).
 
 ## Preamplifier sized for speed
 
@@ -419,7 +419,7 @@ The cancelling MIM cannot join `disc_caps`. That cell holds the coupling capacit
 
 The second block has 171 units, 22 of them dummies: 83 NMOS, 44 PMOS, 21 MIM capacitors and one Rppd resistor besides the dummies. `tests/test_discriminator_next.py` flattens its netlist and the study's variant of the first block netlist to their devices and holds every device that is not a dummy to the same model, nets and sizes.
 
-`signoff/discriminator.toml` names `discriminator_next` as a cell with its schematic and without a layout, and its bench `delay_budget` runs on it. DRC, LVS and extraction note the block as not laid out and leave it out, and the eight new cells pass DRC and LVS on their own. The bench with the wiring budget attached, from `signoff sim signoff/discriminator.toml delay_budget --schematic --corner tt,ss_hot,ss_cold,ff_cold` at commit FIXCOMMIT:
+`signoff/discriminator.toml` names `discriminator_next` as a cell with its schematic and without a layout, and its bench `delay_budget` runs on it. DRC, LVS and extraction note the block as not laid out and leave it out, and the eight new cells pass DRC and LVS on their own. The bench with the wiring budget attached, from `signoff sim signoff/discriminator.toml delay_budget --schematic --corner tt,ss_hot,ss_cold,ff_cold` at commit 0feae58:
 
 | figure | tt | ss_hot | ss_cold | ff_cold | target |
 |---|---|---|---|---|---|
