@@ -185,12 +185,14 @@ The auto-zeroed particle discriminator is the first block built from the library
 |---|---|---|
 | IN | input | CSA output |
 | FILT | inout | filter output, also the test input of the gain and noise benches |
-| VCM | input | 0.6 V reference, filter return and common mode |
-| VTH | input | threshold reference, VCM plus the threshold |
+| VCM | input | 0.6 V reference, filter return and common mode, from a low-impedance source |
+| VTH | input | threshold reference, VCM plus the threshold, from a low-impedance source |
 | AZ | input | high for the storage phase |
 | IBIAS | input | 5 uA sunk by the block |
 | OUT | output | detection, held low while AZ is high, drives 20 fF |
 | VDD, VSS | supply | 1.2 V |
+
+Every storage phase switches VTH and VCM onto the two C_az of 515 fF, and the stored threshold must settle within the 10 ns phase, so both need sources of low impedance. A resistive divider or a DAC with a high output resistance lengthens the storage and can leave more than the storage row allows. Every figure of the block is measured with ideal sources on VTH and VCM.
 
 The block request `designs/discriminator/discriminator.yaml` is the single source of the block's netlist. It names the block's ports, the inner nets that benches probe (`labels`), each instance with its cell request under `designs/discriminator/cells/` and its slot, the nets that join instance ports with a declared current each, and the twin pairs. `python3 -m genmatch block REQUEST OUT` writes `OUT/NAME.spice` from it: the generated subcircuits of its cells, then `.subckt NAME` with one `X` line per instance. A block request that is wrong in any field stops with the field named and writes nothing, for example an unknown cell, a port on two nets, a cell port on no net, a block port that reaches nothing or a twin that names no net of the block. No device of the block lies outside a cell.
 

@@ -69,7 +69,7 @@ The table gives each device of the block; the cells split some of them into unit
 | XAZINBP1, XAZINBP2 | PMOS 8/0.13 um, 4 fingers | 2 | NOR pull-up, drives about 110 fF of input gates |
 | XAZINN, XAZINP | NMOS 4/0.13 um, 2 fingers, PMOS 8/0.13 um, 4 fingers | 2 | AZIN for the other side of the input gates |
 | XHOLDDELAYP, XHOLDDELAYN | PMOS 1/0.13 um, NMOS 0.5/0.13 um | 2 | falling edge delayed by the 5 uA sink |
-| XCHOLD | MIM 6 x 6 um, 55 fF | 1 | load of the hold delay, release 5.4 to 8.0 ns after AZ falls |
+| XCHOLD | MIM 6 x 6 um, 55 fF | 1 | load of the hold delay, release 5.4 to 8.0 ns after AZ falls on the block netlist and 6.9 to 11.0 ns on the drawn block (section Release of the hold) |
 | XHOLDBN1, XHOLDBN2, XHOLDBP1, XHOLDBP2 | NMOS 0.5/0.13 um, PMOS 2/0.13 um | 4 | NOR of AZ and HOLDDELAY |
 | XHOLDN, XHOLDP | NMOS 0.5/0.13 um, PMOS 1/0.13 um | 2 | HOLD |
 | XRSTDELAYN, XRSTDELAYP | NMOS 0.5/0.13 um from the hold delay's 5 uA sink, PMOS 1/0.13 um | 2 | RSTDELAY, AZ inverted with its falling edge delayed by the sink, which the hold delay uses only while AZ is low |
@@ -214,7 +214,7 @@ Figures of `taskset -c 0,1 signoff run signoff/discriminator.toml -D block_layou
 | blanking | storage.out_edges | 0 | 0 | 0 | 0 | 0 | met |
 | release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 | met |
 
-So every row but the delay holds after extraction at every corner, mismatch included; the delay is the subject of the study Delay of the discriminator after extraction. The storage figures differ from the table above by the 50 ps step that the storage bench had at commit 23715a1, taken back in the next commit (study Run time of the discriminator benches, section Second round). No offset run stopped this time, where the extraction of the table above lost two runs at ss_cold to "Timestep too small" at OUT's edge. Which runs stop changes with each extraction, so a later whole run may still lose one.
+So every row but the delay holds after extraction at the four sign-off corners, mismatch included; the delay is the subject of the study Delay of the discriminator after extraction. The storage figures differ from the table above by the 50 ps step that the storage bench had at commit 23715a1, taken back in the next commit (study Run time of the discriminator benches, section Second round). No offset run stopped this time, where the extraction of the table above lost two runs at ss_cold to "Timestep too small" at OUT's edge. Which runs stop changes with each extraction, so a later whole run may still lose one.
 
 The run is too long for CI. The spec group alone took 3683 s (61 minutes), more than the 60 minutes that `.ci/run` has for everything: the 160 offset runs took 3439 s of ngspice and the 164 storage runs 3203 s, two at a time (medians 21.2 and 19.0 s a run), the four delay runs 275 s, the filter runs 197 s, the noise runs 112 s, the current runs 48 s and the gain runs 32 s. Part of the time the machine carried other work on its other cores. The C_az fault adds 160 more offset runs. CI therefore judged the rows on the block netlist until the extraction without wire resistance and the shorter storage bench brought the whole run within its limit (section The whole run in CI).
 
@@ -263,7 +263,7 @@ Since commit 1e26621 `make test` runs `signoff run signoff/discriminator.toml` o
 | release | storage.release_edges, samples with an edge | 0 of 40 | 0 of 40 | 0 of 40 | 0 of 40 | 0 | met |
 | area (stretch) | bounding box (um2) | 17,562 | | | | at most 3,600 | missed |
 
-Every row but the delay is met on the extraction at every corner, mismatch included, and the delay stays on the pending list. The whole run took 3134 s (52 minutes) within the 60 minutes of `.ci/run`:
+Every row but the delay is met on the extraction at the four sign-off corners, mismatch included, and the delay stays on the pending list. The whole run took 3134 s (52 minutes) within the 60 minutes of `.ci/run`:
 
 | stage | time (s) |
 |---|---|
@@ -298,6 +298,17 @@ Two rows of our own hold the block to this (README, section Block layout): `offs
 After the pulse the offset's mean at ss_hot is 0.78 mV with a sigma of 0.28 mV, against 0.65 and 0.17 mV from the operating point. About 0.11 mV of the difference is the pulse's tail on IN, which reaches G1P through 1.24 fF of wiring while the gates float: sample 1 gives 0.495 mV, and 0.385 mV with those capacitors removed (`python3 studies/deck_variants.py RUN OUT cdropx:G1P/IN` on that sample's run folder of the same run). The rest was not split up.
 
 The changes cost a little elsewhere. On the block netlist the delay is 2.094, 2.324, 2.437 and 1.998 ns at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/discriminator.toml delay --schematic --corner tt,ss_hot,ss_cold,ff_cold`, commit 0feae58), 2 to 4 % longer than before, from the switch's capacitance on S2OUT and S2DIODE and the wider gates on FILT. The filter's amplitude at ff_cold is 9.63 mV on the extraction, where the stretch row asks 9 mV. The block outline is 145.6 by 143.5 um (README, section Block layout, area table).
+
+## Release of the hold
+
+OUT is held low until HOLD falls, after the hold delay's sink has discharged XCHOLD. From AZ's last fall to HOLD's last fall through mid-rail the release takes these times in the storage bench's release run. They come from `signoff sim signoff/discriminator.toml storage --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, with and without `--schematic`, and `python3 studies/deck_variants.py RUN OUT --probe PROBE` on each run folder, where the probe measures `trig v(az) val=VDD/2 fall=LAST targ v(xdut.hold) val=VDD/2 fall=LAST` (commit 0feae58).
+
+| netlist | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| block netlist (ns) | 6.09 | 6.61 | 7.99 | 5.39 |
+| drawn block, extracted (ns) | 7.90 | 8.84 | 10.99 | 6.86 |
+
+The wiring of the delay's nodes makes the release later on the drawn block, by up to 3 ns at ss_cold, so OUT is dead for up to 11 ns after each storage. The benches start their ramps and windows 20 ns after AZ falls.
 
 ## Preamplifier sized for speed
 
